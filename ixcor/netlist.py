@@ -188,12 +188,18 @@ def reduce(devices, reduction):
     def rename(net):
         return supplies.get(net, spice_name(net))
 
-    def tie(device, terminal, net):
-        if net in supplies:
-            return supplies[net]
+    def rule(net):
         for pattern, level in level_rules:
             if pattern.fullmatch(net):
                 return level
+        return None
+
+    def tie(device, terminal, net):
+        if net in supplies:
+            return supplies[net]
+        level = rule(net)
+        if level is not None:
+            return level
         if terminal == "g":
             return "0" if device.kind == "n" else "vdd"
         bulk = device.nodes[3]
@@ -203,11 +209,17 @@ def reduce(devices, reduction):
 
     full = [Device(d.path, [rename(n) for n in d.nodes], d.model, d.params) for d in kept]
     merged = {}
+    conducting = []
     for device in devices:
         if device.path in kept_paths:
             continue
         if not any(n in live for n in device.nodes[:3]):
             continue
+        drain, gate, source = device.nodes[:3]
+        if gate in live and (drain in live) != (source in live):
+            loose = source if drain in live else drain
+            if loose not in supplies and rule(loose) is None:
+                conducting.append(f"{device.path} ({loose})")
         nodes = [rename(n) if n in live else tie(device, t, n) for t, n in zip(MOS_TERMINALS, device.nodes)]
         params = {k: v for k, v in device.params.items() if k != "m"}
         key = (device.model, tuple(nodes), tuple(sorted(params.items())))
@@ -216,6 +228,9 @@ def reduce(devices, reduction):
             merged[key][1] += count
         else:
             merged[key] = [device.path, count]
+    if conducting:
+        shown = ", ".join(conducting[:5])
+        raise NetlistError(f"{len(conducting)} stubs can conduct from a kept net into a node with no stated level: {shown}")
     stubs = []
     for (model, nodes, params), (path, count) in merged.items():
         values = dict(params)

@@ -1,0 +1,198 @@
+import os
+import re
+from string import Template
+from dataclasses import dataclass
+from pathlib import Path
+
+from .netlist import Reduction, device_lines, read_netlist, reduce, spice_name
+
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
+COLUMNS = 64
+ROWS = 128
+WORD = 32
+DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
+
+
+class DeckError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DeckError("PDK_ROOT is not set")
+    return Path(root) / "sky130A"
+
+
+def macro_netlist_path():
+    return kit_root() / "libs.ref" / "sky130_sram_macros" / "spice" / f"{MACRO}.spice"
+
+
+def model_library():
+    return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+_devices = None
+
+
+def macro_devices():
+    global _devices
+    if _devices is None:
+        _devices = read_netlist(macro_netlist_path()).flatten(MACRO)
+    return _devices
+
+
+@dataclass(frozen=True)
+class Bit:
+    """A bit cell of port 0. Its partner shares the row and the data bit on the other mux input."""
+    row: int
+    column: int
+
+    @property
+    def bit(self):
+        return self.column // 2
+
+    @property
+    def address(self):
+        return self.row * 2 + self.column % 2
+
+    @property
+    def partner(self):
+        return Bit(self.row, self.column ^ 1)
+
+    @property
+    def label(self):
+        return f"r{self.row}_c{self.column}"
+
+
+def _cell_prefixes(devices, pattern, nets):
+    """Leaf cell instances under `pattern` that touch any of `nets`."""
+    regex = re.compile(pattern)
+    found = set()
+    for device in devices:
+        if regex.match(device.path) and any(n in nets for n in device.nodes[:3]):
+            found.add(device.path.rsplit(".", 1)[0] + ".*")
+    return sorted(found)
+
+
+def read_reduction(bit):
+    """Port 0 reads of `bit` (holding 1) and its partner (holding 0): the path in full, loads as stubs, port 1 idle."""
+    devices = macro_devices()
+    row, one, zero = bit.row, bit.column, bit.partner.column
+    bitlines = {f"xbank0.{line}_0_{c}" for line in ("bl", "br") for c in (one, zero)}
+    wordlines = {f"xbank0.wl_0_{row}", "xbank0.rbl_wl0"}
+    keep = [
+        "xcontrol0.*",
+        "xrow_address0.*",
+        "xcol_address0.*",
+        "xbank0.xcol_address_decoder0.*",
+        "xbank0.xport_address0.xrow_decoder.xpre*",
+        f"xbank0.xport_address0.xrow_decoder.xdec_and_{row}.*",
+        f"xbank0.xport_address0.xwordline_driver.xwl_driver_and{row}.*",
+        "xbank0.xport_address0.xrbl_driver.*",
+        f"xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{one}.*",
+        f"xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{zero}.*",
+        f"xbank0.xport_data0.xsense_amp_array0.xsa_d{bit.bit}.*",
+        f"xbank0.xbitcell_array.xdummy_row_*.xbit_r0_c{one}.*",
+        f"xbank0.xbitcell_array.xdummy_row_*.xbit_r0_c{zero}.*",
+    ]
+    keep += _cell_prefixes(devices, r"xbank0\.xbitcell_array\.xreplica_col_0\.", wordlines)
+    keep += _cell_prefixes(devices, r"xbank0\.xport_data0\.x(precharge|column_mux)_array", bitlines | {"rbl_bl0", "xbank0.rbl_br_0_0"})
+    # the other cells of each read column store the value that leaks against the read
+    levels = [
+        (rf".*\.xbit_r\d+_c{one}\.q", "0"),
+        (rf".*\.xbit_r\d+_c{one}\.q_bar", "vdd"),
+        (rf".*\.xbit_r\d+_c{zero}\.q", "vdd"),
+        (rf".*\.xbit_r\d+_c{zero}\.q_bar", "0"),
+        (r".*\.xbit_r\d+_c\d+\.q", "vdd"),
+        (r".*\.xbit_r\d+_c\d+\.q_bar", "0"),
+        (r".*\.xrbc_\d+\.q", "0"),
+        (r"xbank0\.(bl|br)_\d+_\d+", "vdd"),
+        (r"xbank0\.rbl_(bl|br)_\d+_\d+", "vdd"),
+        (r"xbank0\.wl_\d+_\d+", "0"),
+    ]
+    ties = [
+        (r"xbank0\.wl_1_\d+", "0"),
+        (r"xbank0\.rbl_wl1", "0"),
+        (r"xbank0\.(bl|br)_1_\d+", "vdd"),
+        (r"xbank0\.rbl_(bl|br)_1_\d+", "vdd"),
+        (r"rbl_bl1", "vdd"),
+    ]
+    return Reduction(keep=keep, levels=levels, ties=ties)
+
+
+def storage_node(bit):
+    return spice_name(f"xbank0.xbitcell_array.xbitcell_array.xbit_r{bit.row}_c{bit.column}.q")
+
+
+def reduced_lines(bit):
+    full, stubs = read_reduction_devices(bit)
+    return device_lines(full, "XF") + device_lines(stubs, "XS"), len(full), len(stubs)
+
+
+def read_reduction_devices(bit):
+    return reduce(macro_devices(), read_reduction(bit))
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Clock plan of a read deck in ns: a settling cycle, a read of 1, then a read of 0."""
+    warm: float = 1.0
+    high: float = 2.0
+    low: float = 4.0
+    max_step: float = 0.01
+
+    def edges(self, slew):
+        ramp = slew / 0.8
+        fall_0 = 0.1
+        rise_1 = fall_0 + ramp + self.warm
+        fall_1 = rise_1 + ramp + self.high
+        rise_2 = fall_1 + ramp + self.low
+        fall_2 = rise_2 + ramp + self.high
+        stop = fall_2 + ramp + self.low
+        return fall_0, rise_1, fall_1, rise_2, fall_2, stop
+
+    def scaled(self, factor):
+        return Timing(self.warm * factor, self.high * factor, self.low * factor, self.max_step * factor)
+
+
+def clock_points(timing, slew, vdd):
+    """PWL points of clk0; each edge is a straight ramp whose 10 to 90 percent time is `slew`."""
+    ramp = slew / 0.8
+    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    points = [(0.0, vdd)]
+    level = vdd
+    for edge in (fall_0, rise_1, fall_1, rise_2, fall_2):
+        points += [(edge, level), (edge + ramp, vdd - level)]
+        level = vdd - level
+    points.append((stop, level))
+    return points
+
+
+def pin_name(name):
+    return spice_name(name)
+
+
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options="method=gear"):
+    """Deck text for a read of 1 then of 0 on one data bit, at one clock slew (ns) and load (pF)."""
+    vdd = corner.vdd
+    if lines is None:
+        lines, _, _ = reduced_lines(bit)
+    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    switch = fall_1 + timing.low / 2
+    address = []
+    for index in range(8):
+        first = vdd if (bit.address >> index) & 1 else 0.0
+        second = vdd if (bit.partner.address >> index) & 1 else 0.0
+        source = f"{first:g}" if first == second else \
+            f"pwl(0 {first:g} {switch:.6g}n {first:g} {switch + 0.05:.6g}n {second:g})"
+        address.append(f"vaddr{index} {pin_name(f'addr0[{index}]')} 0 {source}")
+    clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
+    one, zero = storage_node(bit), storage_node(bit.partner)
+    template = Template((DECK_DIR / "read.sp").read_text())
+    return template.substitute(
+        cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(), temp=f"{corner.temp:g}",
+        vdd=f"{vdd:g}", options=options, clock=clock, address="\n".join(address),
+        dout=pin_name(f"dout0[{bit.bit}]"), load=f"{load:g}p", devices="\n".join(lines),
+        initial=f"v({one})={vdd:g} v({one}_bar)=0 v({zero})=0 v({zero}_bar)={vdd:g}",
+        step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
