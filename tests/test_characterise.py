@@ -1,0 +1,419 @@
+import json
+
+import numpy as np
+import pytest
+
+from ixcor import cli, decks
+from ixcor import characterise as chz
+from ixcor.characterise import CharacterisationError, CornerResult, cell_figures, measure_read, worst
+from ixcor.corners import Corner
+from ixcor.decks import Bit, Timing
+from ixcor.header import read_header
+
+SLEWS = [0.00125, 0.005, 0.04]
+LOADS = [0.0017225, 0.00689, 0.02756]
+BITS = ["r127_c63", "r0_c63"]
+KEYS = ("access", "rise_transition", "fall_delay", "fall_transition")
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(chz.shipped_liberty())
+
+
+def made_up(figures, edge="rising_edge", corner="TT_1p8V_25C", errors=None, bits=BITS):
+    """A corner result whose read at grid point (i, j) of each bit holds figures(bit, i, j)."""
+    result = CornerResult(corner, VDD, 25.0, "made-up", list(SLEWS), list(LOADS), list(bits))
+    for bit in bits:
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                read = dict(bit=bit, slew=slew, load=load, fall_edge=edge, core_seconds=1.0, peak_mb=10.0,
+                            points=100)
+                read.update(figures(bit, i, j))
+                result.reads.append(read)
+    result.capacitance = {"clk0": 0.002, "din0": 0.005}
+    if errors:
+        result.errors = list(errors)
+    return result
+
+
+def figures_of(tables):
+    return lambda bit, i, j: {key: float(tables[bit][key][i, j]) for key in KEYS}
+
+
+# worst bit
+
+@pytest.mark.parametrize("kind, pick", [
+    ("cell_rise", np.maximum), ("rise_transition", np.maximum),
+    ("cell_fall", np.minimum), ("fall_transition", np.minimum),
+])
+def test_worst_picks_the_bus_value_in_both_orders(kind, pick):
+    slow = np.array([[0.5, 0.6], [0.7, 0.8]])
+    fast = np.array([[0.4, 0.5], [0.6, 0.7]])
+    expected = slow if pick is np.maximum else fast
+    assert np.array_equal(worst([slow, fast], kind), expected)
+    assert np.array_equal(worst([fast, slow], kind), expected)
+
+
+@pytest.mark.parametrize("kind, pick", [
+    ("cell_rise", np.maximum), ("rise_transition", np.maximum),
+    ("cell_fall", np.minimum), ("fall_transition", np.minimum),
+])
+def test_worst_is_taken_element_by_element(kind, pick):
+    first = np.array([[0.5, 0.2], [0.1, 0.9]])
+    second = np.array([[0.3, 0.4], [0.8, 0.6]])
+    expected = pick(first, second)
+    assert np.array_equal(worst([first, second], kind), expected)
+    assert np.array_equal(worst([second, first], kind), expected)
+
+
+def test_worst_of_unknown_kind_fails():
+    with pytest.raises(CharacterisationError, match="rise_constraint"):
+        worst([np.ones((2, 2))], "rise_constraint")
+
+
+def test_worst_of_no_bit_fails():
+    with pytest.raises(CharacterisationError, match="no bit measured for cell_rise"):
+        worst([], "cell_rise")
+
+
+# corner results
+
+def test_table_is_laid_out_slew_by_load():
+    result = made_up(lambda bit, i, j: dict(access=10 * i + j + (0.5 if bit == "r0_c63" else 0),
+                                            rise_transition=0, fall_delay=0, fall_transition=0))
+    assert np.array_equal(result.table("r127_c63", "access"), [[0, 1, 2], [10, 11, 12], [20, 21, 22]])
+    assert np.array_equal(result.table("r0_c63", "access"), [[0.5, 1.5, 2.5], [10.5, 11.5, 12.5], [20.5, 21.5, 22.5]])
+
+
+def test_missing_grid_point_fails():
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0))
+    result.reads = [r for r in result.reads if not (r["bit"] == "r0_c63" and r["slew"] == 0.005 and r["load"] == 0.02756)]
+    assert result.table("r127_c63", "access").shape == (3, 3)
+    with pytest.raises(CharacterisationError, match=r"no read of r0_c63 at slew 0\.005 ns, load 0\.02756 pF"):
+        result.table("r0_c63", "access")
+
+
+def test_fall_edge_is_the_one_edge_of_every_read():
+    assert made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0)).fall_edge() == "rising_edge"
+    assert made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), edge="falling_edge").fall_edge() == "falling_edge"
+
+
+def test_mixed_fall_edges_fail():
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0))
+    result.reads[4]["fall_edge"] = "falling_edge"
+    with pytest.raises(CharacterisationError, match="different clock edges"):
+        result.fall_edge()
+
+
+def test_fall_edge_without_reads_fails():
+    result = CornerResult("TT_1p8V_25C", VDD, 25.0, "made-up", SLEWS, LOADS, BITS)
+    with pytest.raises(CharacterisationError):
+        result.fall_edge()
+
+
+def test_save_and_load_round_trip(tmp_path):
+    result = made_up(lambda bit, i, j: dict(access=0.3 + i / 7, rise_transition=0.01 * j, fall_delay=0.2,
+                                            fall_transition=0.0123456789),
+                     errors=["r0_c63 slew 0.04 ns load 0.02756 pF: no crossing"])
+    result.deck_devices = {"r127_c63": {"full": 1200, "stubs": 300}}
+    path = tmp_path / "corner" / "results.json"
+    result.save(path)
+    assert CornerResult.load(path) == result
+
+
+def test_garbled_results_name_the_file(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text('{"corner": "TT_1p8V_25C", "vdd": 1.8,')
+    with pytest.raises(CharacterisationError, match=str(path)):
+        CornerResult.load(path)
+
+
+def test_results_with_unknown_field_name_the_file(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps({"corner": "TT_1p8V_25C", "colour": "blue"}))
+    with pytest.raises(CharacterisationError, match=str(path)):
+        CornerResult.load(path)
+
+
+def test_missing_results_name_the_file(tmp_path):
+    path = tmp_path / "absent.json"
+    with pytest.raises(CharacterisationError, match=str(path)):
+        CornerResult.load(path)
+
+
+# cell figures
+
+def two_bit_tables():
+    base = np.arange(9, dtype=float).reshape(3, 3) / 10 + 0.3
+    mixed = base + np.where(np.arange(9).reshape(3, 3) % 2 == 0, 0.05, -0.05)
+    return {
+        "r127_c63": dict(access=base, rise_transition=base / 10, fall_delay=mixed, fall_transition=mixed / 10),
+        "r0_c63": dict(access=mixed, rise_transition=mixed / 10, fall_delay=base, fall_transition=base / 10),
+    }
+
+
+def test_rising_edge_fall_gives_two_groups():
+    tables = two_bit_tables()
+    result = made_up(figures_of(tables))
+    figures = cell_figures(result)
+    assert figures.run_id == "made-up"
+    assert figures.capacitance == {"clk0": 0.002, "din0": 0.005}
+    first, second = figures.arcs
+    assert (first.pin, first.related_pin, first.timing_type) == ("dout0", "clk0", "falling_edge")
+    assert (second.pin, second.related_pin, second.timing_type) == ("dout0", "clk0", "rising_edge")
+    one, other = tables["r127_c63"], tables["r0_c63"]
+    assert np.allclose(first.cell_rise, np.maximum(one["access"], other["access"]))
+    assert np.allclose(first.rise_transition, np.maximum(one["rise_transition"], other["rise_transition"]))
+    assert first.cell_fall is None and first.fall_transition is None
+    assert np.allclose(second.cell_fall, np.minimum(one["fall_delay"], other["fall_delay"]))
+    assert np.allclose(second.fall_transition, np.minimum(one["fall_transition"], other["fall_transition"]))
+    assert second.cell_rise is None and second.rise_transition is None
+
+
+def test_falling_edge_fall_gives_one_group():
+    tables = two_bit_tables()
+    figures = cell_figures(made_up(figures_of(tables), edge="falling_edge"))
+    (arc,) = figures.arcs
+    assert arc.timing_type == "falling_edge"
+    one, other = tables["r127_c63"], tables["r0_c63"]
+    assert np.allclose(arc.cell_rise, np.maximum(one["access"], other["access"]))
+    assert np.allclose(arc.cell_fall, np.minimum(one["fall_delay"], other["fall_delay"]))
+    assert np.allclose(arc.rise_transition, np.maximum(one["rise_transition"], other["rise_transition"]))
+    assert np.allclose(arc.fall_transition, np.minimum(one["fall_transition"], other["fall_transition"]))
+
+
+def test_result_with_errors_gives_no_figures():
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), errors=["r0_c63 slew 0.04 ns load 0.00689 pF: boom"])
+    with pytest.raises(CharacterisationError, match="TT_1p8V_25C is void: r0_c63 slew 0.04"):
+        cell_figures(result)
+
+
+# judge
+
+def planted(header, counted, apart=0.3, edge="rising_edge"):
+    """Shipped tables times `counted` on the kit's edge and times `apart` on the other one."""
+    # the second bit is faster on the rise and slower on the fall, so the first one is the worst
+    shipped = {kind: np.asarray(header.shipped_table("dout0", "clk0", kind).values, dtype=float)
+               for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    fall_factor = apart if edge == "rising_edge" else counted
+    first = dict(access=shipped["cell_rise"] * counted, rise_transition=shipped["rise_transition"] * counted,
+                 fall_delay=shipped["cell_fall"] * fall_factor, fall_transition=shipped["fall_transition"] * fall_factor)
+    second = dict(access=first["access"] * 0.9, rise_transition=first["rise_transition"] * 0.9,
+                  fall_delay=first["fall_delay"] * 1.1, fall_transition=first["fall_transition"] * 1.1)
+    return made_up(figures_of({"r127_c63": first, "r0_c63": second}), edge=edge)
+
+
+def test_shipped_corner_just_over_the_limit_is_not_written(header):
+    written, reasons, comparison = cli.judge(planted(header, 1.251), header)
+    assert written is False
+    assert comparison.median_pct == pytest.approx(25.1, abs=1e-6)
+    assert len(comparison.counted) == 18
+    assert len(comparison.apart) == 18
+    assert {entry.kind for entry in comparison.apart} == {"cell_fall", "fall_transition"}
+    (reason,) = reasons
+    assert "kit median" in reason and "25%" in reason
+
+
+def test_reason_shows_the_median_apart_from_the_limit(header):
+    # a median of 25.1 % printed to whole percent reads "kit median 25% ... over the specification's 25%"
+    _, reasons, _ = cli.judge(planted(header, 1.251), header)
+    assert "25.1" in reasons[0]
+
+
+def test_shipped_corner_just_under_the_limit_is_written(header):
+    written, reasons, comparison = cli.judge(planted(header, 1.249), header)
+    assert (written, reasons) == (True, [])
+    assert comparison.median_pct == pytest.approx(24.9, abs=1e-6)
+    assert len(comparison.counted) == 18
+
+
+def test_falling_edge_fall_is_counted(header):
+    written, _, comparison = cli.judge(planted(header, 1.249, edge="falling_edge"), header)
+    assert written is True
+    assert len(comparison.counted) == 36 and not comparison.apart
+    written, _, comparison = cli.judge(planted(header, 1.251, edge="falling_edge"), header)
+    assert written is False
+    assert comparison.median_pct == pytest.approx(25.1, abs=1e-6)
+
+
+def test_limit_comes_from_the_specification(header, tmp_path, monkeypatch):
+    assert cli.limits()["reference_plain_pct"] == 25
+    assert cli.LIMITS == cli.ROOT / "signoff" / "ixcor.limits.toml"
+    looser = tmp_path / "ixcor.limits.toml"
+    looser.write_text("[limits]\nreference_plain_pct = 30\n")
+    monkeypatch.setattr(cli, "LIMITS", looser)
+    written, reasons, _ = cli.judge(planted(header, 1.251), header)
+    assert (written, reasons) == (True, [])
+    looser.write_text("[limits]\nreference_plain_pct = 24.8\n")
+    written, reasons, _ = cli.judge(planted(header, 1.249), header)
+    assert written is False
+    assert "24.8%" in reasons[0]
+
+
+def test_missing_limits_file_is_named(header, tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "LIMITS", tmp_path / "absent.toml")
+    with pytest.raises(cli.UsageError, match="absent.toml"):
+        cli.judge(planted(header, 1.0), header)
+
+
+def test_limits_without_the_reference_limit_name_file_and_key(header, tmp_path, monkeypatch):
+    limits = tmp_path / "ixcor.limits.toml"
+    limits.write_text("[limits]\narc_error_pct = 5\n")
+    monkeypatch.setattr(cli, "LIMITS", limits)
+    with pytest.raises(cli.UsageError, match="ixcor.limits.toml.*reference_plain_pct"):
+        cli.judge(planted(header, 1.0), header)
+
+
+def test_other_corner_with_errors_is_void(header):
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), corner="TT_1p2V_n40C",
+                     errors=["r0_c63 slew 0.04 ns load 0.02756 pF: ngspice exited with 1"])
+    written, reasons, comparison = cli.judge(result, header)
+    assert written is False and comparison is None
+    assert reasons == ["void: r0_c63 slew 0.04 ns load 0.02756 pF: ngspice exited with 1"]
+
+
+def test_shipped_corner_with_errors_is_void(header):
+    result = planted(header, 1.0)
+    result.errors = [f"error {n}" for n in range(5)]
+    written, reasons, comparison = cli.judge(result, header)
+    assert written is False and comparison is None
+    assert reasons == ["void: error 0; error 1; error 2 ..."]
+
+
+def test_other_corner_without_errors_is_written_without_median(header):
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 3.0), corner="TT_1p2V_n40C")
+    assert cli.judge(result, header) == (True, [], None)
+
+
+@pytest.mark.parametrize("process", ["TT", "SS", "FF", "SF", "FS"])
+def test_read_deck_uses_the_models_of_the_corner(process):
+    text = decks.read_deck(Bit(127, 63), Corner(process, VDD, 25), 0.04, 0.00689, lines=[])
+    assert f"sky130.lib.spice {process.lower()}\n" in text
+
+
+# read measurements on synthetic raw files
+
+def write_raw(path, signals):
+    """An ngspice binary raw file of one transient plot; `signals` maps names to columns, time first."""
+    names = list(signals)
+    rows = np.column_stack([np.asarray(signals[name], dtype="<f8") for name in names])
+    lines = ["Title: synthetic read", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
+    for number, name in enumerate(names):
+        kind = "time" if name == "time" else ("current" if "#branch" in name else "voltage")
+        lines.append(f"\t{number}\t{name}\t{kind}")
+    lines.append("Binary:")
+    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(rows, dtype="<f8").tobytes())
+    return path
+
+
+BIT = Bit(127, 63)
+SLEW = 0.04
+RAMP = SLEW / 0.8
+EDGES = Timing().edges(SLEW)
+FALL_0, RISE_1, FALL_1, RISE_2, FALL_2, STOP = EDGES
+DOUT_RISE = FALL_1 + 0.3
+DOUT_RISE_SPAN = 0.1
+DOUT_FALL_SPAN = 0.15
+SENSE_2 = FALL_2 + 0.2
+
+
+def clock_wave():
+    points = [(0.0, VDD)]
+    level = VDD
+    for edge in EDGES[:5]:
+        points += [(edge, level), (edge + RAMP, VDD - level)]
+        level = VDD - level
+    return points + [(STOP, level)]
+
+
+def sense_wave():
+    return [(0.0, 0.0), (FALL_1 + 0.2, 0.0), (FALL_1 + 0.25, VDD), (RISE_2 + 0.1, VDD), (RISE_2 + 0.15, 0.0),
+            (SENSE_2, 0.0), (SENSE_2 + 0.05, VDD), (STOP - 0.5, VDD), (STOP - 0.45, 0.0), (STOP, 0.0)]
+
+
+def dout_wave(fall_start):
+    return [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + DOUT_RISE_SPAN, VDD),
+            (fall_start, VDD), (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
+
+
+def level(value):
+    return [(0.0, value), (STOP, value)]
+
+
+def read_raw_file(path, dout, one=None, zero=None):
+    waves = {
+        "v(clk0)": clock_wave(),
+        f"v({decks.pin_name('dout0[31]')})": dout,
+        "v(s_en0)": sense_wave(),
+        f"v({decks.storage_node(BIT)})": one or level(VDD),
+        f"v({decks.storage_node(BIT.partner)})": zero or level(0.0),
+    }
+    # every corner of every wave is a sample, so linear interpolation gives the crossings exactly
+    corners = {t for wave in waves.values() for t, _ in wave}
+    time = np.unique(np.concatenate([np.linspace(0.0, STOP, 3001), sorted(corners)]))
+    signals = {"time": time * 1e-9}
+    for name, wave in waves.items():
+        at, values = zip(*wave)
+        signals[name] = np.interp(time, at, values)
+    return write_raw(path, signals)
+
+
+def measured(path, header):
+    return measure_read(path, BIT, Corner("TT", VDD, 25), SLEW, 0.00689, Timing(), header)
+
+
+def test_read_with_fall_on_the_rising_edge(header, tmp_path):
+    fall_start = RISE_2 + 0.2
+    figures = measured(read_raw_file(tmp_path / "read.raw", dout_wave(fall_start)), header)
+    assert figures["access"] == pytest.approx(DOUT_RISE + DOUT_RISE_SPAN / 2 - (FALL_1 + RAMP / 2), abs=1e-6)
+    assert figures["rise_transition"] == pytest.approx(0.8 * DOUT_RISE_SPAN, abs=1e-6)
+    assert figures["fall_edge"] == "rising_edge"
+    assert figures["fall_delay"] == pytest.approx(fall_start + DOUT_FALL_SPAN / 2 - (RISE_2 + RAMP / 2), abs=1e-6)
+    assert figures["fall_transition"] == pytest.approx(0.8 * DOUT_FALL_SPAN, abs=1e-6)
+    assert figures["points"] > 3000
+
+
+def test_read_with_fall_after_the_second_sense_enable(header, tmp_path):
+    fall_start = SENSE_2 + 0.4
+    figures = measured(read_raw_file(tmp_path / "read.raw", dout_wave(fall_start)), header)
+    assert figures["fall_edge"] == "falling_edge"
+    assert figures["fall_delay"] == pytest.approx(fall_start + DOUT_FALL_SPAN / 2 - (FALL_2 + RAMP / 2), abs=1e-6)
+    assert figures["fall_transition"] == pytest.approx(0.8 * DOUT_FALL_SPAN, abs=1e-6)
+    assert figures["access"] == pytest.approx(DOUT_RISE + DOUT_RISE_SPAN / 2 - (FALL_1 + RAMP / 2), abs=1e-6)
+
+
+def test_dout_low_after_the_read_of_one_fails(header, tmp_path):
+    path = read_raw_file(tmp_path / "read.raw", level(0.0))
+    with pytest.raises(CharacterisationError, match=r"read\.raw: dout after the read of 1 is 0\.000 V"):
+        measured(path, header)
+
+
+def test_dout_high_after_the_read_of_zero_fails(header, tmp_path):
+    path = read_raw_file(tmp_path / "read.raw", [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.1, VDD), (STOP, VDD)])
+    with pytest.raises(CharacterisationError, match="dout after the read of 0"):
+        measured(path, header)
+
+
+def test_flipped_cell_fails(header, tmp_path):
+    flipped = [(0.0, VDD), (RISE_2 + 1.0, VDD), (RISE_2 + 1.1, 0.0), (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2), one=flipped)
+    with pytest.raises(CharacterisationError, match="cell r127_c63 is 0.000 V"):
+        measured(path, header)
+
+
+def test_disturbed_partner_fails(header, tmp_path):
+    disturbed = [(0.0, 0.0), (FALL_1 + 0.5, 0.0), (FALL_1 + 0.6, VDD), (STOP, VDD)]
+    path = read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2), zero=disturbed)
+    with pytest.raises(CharacterisationError, match="cell r127_c62 is 1.800 V"):
+        measured(path, header)
+
+
+def test_dout_glitch_before_the_rising_clock_edge_fails(header, tmp_path):
+    glitch = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.1, VDD), (FALL_1 + 1.5, VDD), (FALL_1 + 1.6, 0.0),
+              (FALL_1 + 2.0, 0.0), (FALL_1 + 2.1, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0), (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", glitch)
+    with pytest.raises(CharacterisationError, match="before the rising clock edge"):
+        measured(path, header)
