@@ -1,5 +1,5 @@
 * ixcor port 0 reads of bit cell ${cell} (1) and its partner (0), data bit ${bit}, ${corner}
-.lib ${models} tt
+.lib ${models} ${section}
 .temp ${temp}
 .options ${options}
 .param supply=${vdd}
@@ -14,6 +14,6 @@ cload ${dout} 0 ${load}
 ${devices}
 
 .ic ${initial}
-.save v(clk0) v(${dout}) i(vvdd)
+.save v(clk0) v(${dout}) v(s_en0) v(${one}) v(${zero}) i(vvdd)
 .tran ${step} ${stop} 0 ${max_step}
 .end

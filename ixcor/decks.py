@@ -35,6 +35,14 @@ def model_library():
 _devices = None
 
 
+def model_section(corner):
+    """Section of the kit's combined model library for the corner's process (tt, ss, ff, sf, fs)."""
+    section = corner.process.lower()
+    if section not in ("tt", "ss", "ff", "sf", "fs"):
+        raise DeckError(f"no model section for process {corner.process}")
+    return section
+
+
 def macro_devices():
     global _devices
     if _devices is None:
@@ -138,7 +146,7 @@ def read_reduction_devices(bit):
 class Timing:
     """Clock plan of a read deck in ns: a settling cycle, a read of 1, then a read of 0."""
     warm: float = 1.0
-    high: float = 2.0
+    high: float = 3.0
     low: float = 4.0
     max_step: float = 0.01
 
@@ -189,10 +197,20 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options="met
         address.append(f"vaddr{index} {pin_name(f'addr0[{index}]')} 0 {source}")
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
+    # start precharged, with the sense amplifier as after a read of 0: a word line that the
+    # registers' power-up state opens in the first low phase then gives a proper read
+    sense = spice_name(f"xbank0.xport_data0.xsense_amp_array0.xsa_d{bit.bit}")
+    initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
+               f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
+               "rbl_bl0": vdd, "xbank0.rbl_br_0_0": vdd}
+    for column in (bit.column, bit.partner.column):
+        initial[f"xbank0.bl_0_{column}"] = vdd
+        initial[f"xbank0.br_0_{column}"] = vdd
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
-        cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(), temp=f"{corner.temp:g}",
+        cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(), section=model_section(corner),
+        temp=f"{corner.temp:g}",
         vdd=f"{vdd:g}", options=options, clock=clock, address="\n".join(address),
-        dout=pin_name(f"dout0[{bit.bit}]"), load=f"{load:g}p", devices="\n".join(lines),
-        initial=f"v({one})={vdd:g} v({one}_bar)=0 v({zero})=0 v({zero}_bar)={vdd:g}",
+        dout=pin_name(f"dout0[{bit.bit}]"), load=f"{load:g}p", devices="\n".join(lines), one=one, zero=zero,
+        initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

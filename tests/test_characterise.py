@@ -239,7 +239,7 @@ def test_falling_edge_fall_is_counted(header):
 
 
 def test_limit_comes_from_the_specification(header, tmp_path, monkeypatch):
-    assert cli.limits()["reference_plain_pct"] == 25
+    assert cli.limits("reference_plain_pct") == 25
     assert cli.LIMITS == cli.ROOT / "signoff" / "ixcor.limits.toml"
     looser = tmp_path / "ixcor.limits.toml"
     looser.write_text("[limits]\nreference_plain_pct = 30\n")

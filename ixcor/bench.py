@@ -1,0 +1,36 @@
+from .characterise import CornerResult
+
+
+def summary(result):
+    reads = result.reads
+    runs = len(reads) + len(result.errors)
+    read_seconds = sum(r["core_seconds"] for r in reads)
+    return {
+        "corner": result.corner,
+        "run_id": result.run_id,
+        "deck_devices": result.deck_devices,
+        "read_runs": runs,
+        "failed_runs": len(result.errors),
+        "read_core_seconds": read_seconds,
+        "mean_read_core_seconds": read_seconds / len(reads) if reads else float("nan"),
+        "largest_read_core_seconds": max((r["core_seconds"] for r in reads), default=float("nan")),
+        "total_core_seconds": result.core_seconds,
+        "peak_mb": result.peak_mb,
+        "time_points": max((r["points"] for r in reads), default=0),
+    }
+
+
+def main(args):
+    total = 0.0
+    print("| corner | run | deck devices (full + stubs) | read runs | failed | core-s a read (mean, largest) "
+          "| corner core-s | peak MB |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
+    for path in args.results:
+        row = summary(CornerResult.load(path))
+        total += row["total_core_seconds"]
+        sizes = ", ".join(f"{bit} {d['full']} + {d['stubs']}" for bit, d in row["deck_devices"].items())
+        print(f"| {row['corner']} | {row['run_id']} | {sizes} | {row['read_runs']} | {row['failed_runs']} "
+              f"| {row['mean_read_core_seconds']:.0f}, {row['largest_read_core_seconds']:.0f} "
+              f"| {row['total_core_seconds']:.0f} | {row['peak_mb']:.0f} |")
+    print(f"\nall corners: {total:.0f} core-seconds, {total / 2 / 60:.1f} minutes on 2 cores")
+    return 0

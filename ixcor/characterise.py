@@ -1,0 +1,246 @@
+import json
+import math
+import os
+import time
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import decks
+from .header import read_header
+from .layout import far_and_near
+from .measure import MeasureError, crossing, transition
+from .raw import read_raw
+from .run import SimulationError, run_all, run_deck
+
+PER_RUN_MB = 1500
+SHIPPED = "TT_1p8V_25C"
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def shipped_liberty():
+    return decks.kit_root() / "libs.ref" / "sky130_sram_macros" / "lib" / f"{decks.MACRO}_{SHIPPED}.lib"
+
+
+@dataclass
+class ReadFigures:
+    """What one read deck gave: delays and transitions in ns, the fall's edge, and the cost."""
+    bit: str
+    slew: float
+    load: float
+    access: float
+    rise_transition: float
+    fall_edge: str
+    fall_delay: float
+    fall_transition: float
+    core_seconds: float
+    peak_mb: float
+    points: int
+
+
+def _check_level(time_ns, values, at, expect, vdd, what, deck):
+    value = float(np.interp(at, time_ns, values))
+    if abs(value - expect) > 0.1 * vdd:
+        raise CharacterisationError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
+
+
+def measure_read(raw_path, bit, corner, slew, load, timing, header):
+    """Figures of one read deck, after checking that both reads gave the right data."""
+    raw = read_raw(raw_path)
+    t = raw.time * 1e9
+    vdd = corner.vdd
+    dout = raw[decks.pin_name(f"dout0[{bit.bit}]")]
+    clock = raw["clk0"]
+    thresholds = header.thresholds
+    derate = header.slew_derate
+    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    deck = str(raw_path)
+
+    # function: a 1 after the first read, a 0 after the second, both cells kept
+    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
+    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
+    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
+    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
+
+    clock_fall = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", rise_1)
+    clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
+    clock_fall_2 = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", clock_rise)
+
+    rise_level = vdd * thresholds["output_threshold_pct_rise"] / 100
+    rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
+    if rise_at > clock_rise:
+        raise CharacterisationError(f"{deck}: dout rose at {rise_at:.3f} ns, after the next rising clock edge")
+    low = vdd * thresholds["slew_lower_threshold_pct_rise"] / 100
+    high = vdd * thresholds["slew_upper_threshold_pct_rise"] / 100
+    rise_slew = transition(t, dout, low, high, "rise", clock_fall) * derate
+
+    fall_level = vdd * thresholds["output_threshold_pct_fall"] / 100
+    fall_at = crossing(t, dout, fall_level, "fall", rise_at)
+    if fall_at < clock_rise:
+        raise CharacterisationError(f"{deck}: dout fell at {fall_at:.3f} ns, before the rising clock edge")
+    # a fall before the second sense enable is the precharge's reset, launched by the rising edge
+    sense = crossing(t, raw["s_en0"], vdd / 2, "rise", clock_fall_2)
+    if fall_at < sense:
+        edge, start = "rising_edge", clock_rise
+    else:
+        edge, start = "falling_edge", clock_fall_2
+    low = vdd * thresholds["slew_lower_threshold_pct_fall"] / 100
+    high = vdd * thresholds["slew_upper_threshold_pct_fall"] / 100
+    fall_slew = transition(t, dout, low, high, "fall", rise_at) * derate
+    return dict(access=rise_at - clock_fall, rise_transition=rise_slew, fall_edge=edge,
+                fall_delay=fall_at - start, fall_transition=fall_slew, points=raw.points)
+
+
+def worst(values, kind):
+    """The bus value from per-bit values: the slowest bit for a rise, which feeds setup checks
+    downstream, and the fastest for the reset fall, which feeds hold checks."""
+    if not values:
+        raise CharacterisationError(f"no bit measured for {kind}")
+    stacked = np.array(list(values))
+    if kind in ("cell_rise", "rise_transition"):
+        return stacked.max(axis=0)
+    if kind in ("cell_fall", "fall_transition"):
+        return stacked.min(axis=0)
+    raise CharacterisationError(f"no worst-bit rule for {kind}")
+
+
+def read_timing(corner):
+    """Clock plan scaled to the corner: phases grow as the supply drops and with cold."""
+    scale = 1.0
+    if corner.vdd < 1.8:
+        scale *= (1.8 / corner.vdd) ** 3
+    if corner.temp < 25:
+        scale *= 1.0 + (25 - corner.temp) / 130
+    return decks.Timing().scaled(round(scale * 2) / 2)
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    vdd: float
+    temp: float
+    run_id: str
+    slews: list
+    loads: list
+    bits: list
+    reads: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+    core_seconds: float = 0.0
+    peak_mb: float = 0.0
+    deck_devices: dict = field(default_factory=dict)
+
+    def table(self, bit, key):
+        rows = []
+        for slew in self.slews:
+            rows.append([self._read(bit, slew, load)[key] for load in self.loads])
+        return np.array(rows)
+
+    def _read(self, bit, slew, load):
+        for read in self.reads:
+            if read["bit"] == bit and math.isclose(read["slew"], slew) and math.isclose(read["load"], load):
+                return read
+        raise CharacterisationError(f"{self.corner}: no read of {bit} at slew {slew} ns, load {load} pF")
+
+    def fall_edge(self):
+        edges = {read["fall_edge"] for read in self.reads}
+        if len(edges) != 1:
+            raise CharacterisationError(f"{self.corner}: dout falls on different clock edges across the grid: {sorted(edges)}")
+        return edges.pop()
+
+    def save(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+            return cls(**data)
+        except (OSError, ValueError, TypeError) as error:
+            raise CharacterisationError(f"{path}: cannot read corner results ({error})") from error
+
+
+def grid(header, points=None):
+    template = header.templates["CELL_TABLE"]
+    slews, loads = list(template.index_1), list(template.index_2)
+    if points:
+        return slews, loads, [(slews[i], loads[j]) for i, j in points]
+    return slews, loads, [(s, c) for s in slews for c in loads]
+
+
+def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None):
+    """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult."""
+    from .pins import measure_capacitances
+
+    header = read_header(shipped_liberty())
+    slews, loads, chosen = grid(header, points)
+    if bits is None:
+        far, near = far_and_near(0)
+        bits = [far, near]
+    folder = Path(folder)
+    run_id = run_id or f"{corner.name}-{time.strftime('%Y%m%d-%H%M%S')}"
+    result = CornerResult(corner.name, corner.vdd, corner.temp, run_id, slews, loads, [b.label for b in bits])
+    timing = read_timing(corner)
+
+    lines = {}
+    for bit in bits:
+        text, full, stubs = decks.reduced_lines(bit)
+        lines[bit] = text
+        result.deck_devices[bit.label] = {"full": full, "stubs": stubs}
+
+    def job(bit, slew, load):
+        def run():
+            name = f"{bit.label}_s{slew:g}_c{load:g}"
+            text = decks.read_deck(bit, corner, slew, load, timing, lines=lines[bit])
+            try:
+                outcome = run_deck(text, folder / name)
+                figures = measure_read(outcome.raw, bit, corner, slew, load, timing, header)
+            except (SimulationError, MeasureError, CharacterisationError) as error:
+                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {error}"}
+            outcome.raw.unlink()
+            figures.update(bit=bit.label, slew=slew, load=load, core_seconds=outcome.core_seconds,
+                           peak_mb=outcome.peak_mb)
+            return figures
+        return run
+
+    jobs = [job(bit, slew, load) for bit in bits for slew, load in chosen]
+    for outcome in run_all(jobs, PER_RUN_MB, workers, label=f"{corner.name} reads"):
+        if "error" in outcome:
+            result.errors.append(outcome["error"])
+        else:
+            result.reads.append(outcome)
+
+    capacitance, cost = measure_capacitances(corner, folder / "pins", workers)
+    result.capacitance = capacitance
+    result.core_seconds = sum(r["core_seconds"] for r in result.reads) + cost["core_seconds"]
+    result.peak_mb = max([r["peak_mb"] for r in result.reads] + [cost["peak_mb"]])
+    result.save(folder / "results.json")
+    return result
+
+
+def cell_figures(result):
+    """Liberty figures of a complete corner: the dout0 arcs on the edges the runs showed."""
+    from .liberty import Arc, CellFigures
+
+    if result.errors:
+        raise CharacterisationError(f"{result.corner} is void: " + "; ".join(result.errors))
+    rise = {kind: worst([result.table(b, key) for b in result.bits], kind)
+            for kind, key in (("cell_rise", "access"), ("rise_transition", "rise_transition"))}
+    fall = {kind: worst([result.table(b, key) for b in result.bits], kind)
+            for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
+    edge = result.fall_edge()
+    arcs = []
+    if edge == "falling_edge":
+        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type="falling_edge", template="CELL_TABLE",
+                        timing_sense="non_unate", **rise, **fall))
+    else:
+        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type="falling_edge", template="CELL_TABLE",
+                        timing_sense="non_unate", **rise))
+        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type=edge, template="CELL_TABLE",
+                        timing_sense="non_unate", **fall))
+    return CellFigures(run_id=result.run_id, capacitance=dict(result.capacitance), arcs=arcs)

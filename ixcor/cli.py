@@ -1,0 +1,177 @@
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from . import characterise as chz
+from .corners import parse_corner
+from .header import read_header
+from .listing import ListingError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ixcor.limits.toml"
+CORNERS = ROOT / "corners.toml"
+
+
+class UsageError(Exception):
+    pass
+
+
+def limits(key):
+    try:
+        return tomllib.loads(LIMITS.read_text())["limits"][key]
+    except KeyError as error:
+        raise UsageError(f"{LIMITS}: no limits.{key} in the specification's limits") from error
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"{LIMITS}: cannot read the specification's limits ({error})") from error
+
+
+def corner_plan(path=CORNERS):
+    """The characterised corners and the grid points that CI recomputes for each."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise UsageError(f"{path}: {error}") from error
+    plan = {}
+    for entry in data.get("corner", []):
+        name = entry.get("name")
+        sample = entry.get("sample", "all")
+        parse_corner(name)
+        if sample != "all" and not (isinstance(sample, list) and all(len(p) == 2 for p in sample)):
+            raise UsageError(f"{path}: corner {name} has a garbled sample {sample!r}")
+        plan[name] = sample
+    if not plan:
+        raise UsageError(f"{path}: no corner")
+    return plan
+
+
+def judge(result, header):
+    """Whether a corner's Liberty may be written, the reasons it may not, and the kit median if any."""
+    from . import median
+
+    reasons = []
+    comparison = None
+    if result.errors:
+        reasons.append("void: " + "; ".join(result.errors[:3]) + (" ..." if len(result.errors) > 3 else ""))
+        return False, reasons, None
+    figures = chz.cell_figures(result)
+    if result.corner == chz.SHIPPED:
+        shipped, ours = median.kit_tables(header, figures.arcs)
+        comparison = median.compare(shipped, ours)
+        limit = limits("reference_plain_pct")
+        if not median.passes(comparison, limit):
+            reasons.append(f"kit median {comparison.median_pct:.1f}% against the shipped tables, "
+                           f"over the specification's {limit}%")
+    return not reasons, reasons, comparison
+
+
+def liberty_path(folder, corner_name):
+    return Path(folder) / f"{chz.decks.MACRO}_{corner_name}.lib"
+
+
+def command_corner(args):
+    corner = parse_corner(args.name)
+    points = None
+    if args.points:
+        points = [tuple(int(v) for v in p.split(",")) for p in args.points]
+    folder = Path(args.build) / corner.name
+    result = chz.characterise(corner, folder, points=points, workers=args.workers, run_id=args.run_id)
+    header = read_header(chz.shipped_liberty())
+    report(result, header, args)
+    return 0
+
+
+def report(result, header, args):
+    from . import median
+    from .liberty import write_library
+
+    complete = len(result.reads) == len(result.bits) * len(result.slews) * len(result.loads) or result.errors
+    written, reasons, comparison = judge(result, header) if complete else (False, ["partial grid"], None)
+    print(f"{result.corner}: {len(result.reads)} reads, {len(result.errors)} failed, "
+          f"{result.core_seconds:.0f} core-seconds, peak {result.peak_mb:.0f} MB")
+    for error in result.errors:
+        print(f"  {error}")
+    if comparison is not None:
+        text = median.report_text(comparison, result.run_id, result.corner)
+        Path(args.reports).mkdir(parents=True, exist_ok=True)
+        (Path(args.reports) / f"kit_median_{result.corner}.txt").write_text(text)
+        print(text)
+    if written:
+        path = write_library(liberty_path(args.libs, result.corner), header, parse_corner(result.corner),
+                             chz.cell_figures(result))
+        print(f"{result.corner}: written to {path}")
+    else:
+        print(f"{result.corner}: not written ({'; '.join(reasons)})")
+    status = {"corner": result.corner, "complete": bool(complete), "written": bool(written),
+              "reasons": reasons, "errors": len(result.errors),
+              "median_pct": None if comparison is None else comparison.median_pct}
+    (Path(args.build) / result.corner / "status.json").write_text(json.dumps(status, indent=1) + "\n")
+
+
+def command_check(args):
+    from . import listing
+
+    plan = corner_plan(args.corners)
+    statuses = {}
+    problems = []
+    for name in plan:
+        path = Path(args.build) / name / "status.json"
+        try:
+            status = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            problems.append(f"{name}: no status from its characterisation ({path}: {error})")
+            continue
+        if not status["complete"] and not status["errors"]:
+            problems.append(f"{name}: its sample shows no miss, so it cannot show why the corner is left out")
+        statuses[name] = status["written"]
+        print(f"{name}: {'written' if status['written'] else 'left out'}"
+              + ("" if status["written"] else f" ({'; '.join(status['reasons'])})"))
+    pending = listing.read_pending(args.pending)
+    configured = listing.configured_corners(args.config)
+    problems += listing.check(statuses, pending, configured)
+    for problem in problems:
+        print(f"ixcor check: {problem}")
+    return 1 if problems else 0
+
+
+def command_bench(args):
+    from . import bench
+    return bench.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ixcor", description="sky130 SRAM macro characterisation")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    corner = sub.add_parser("corner", help="characterise one corner and write its Liberty when it passes")
+    corner.add_argument("name", help="corner name as the shipped files give it, e.g. TT_1p2V_n40C")
+    corner.add_argument("--points", nargs="*", help="grid points as slew,load index pairs (default: all)")
+    corner.add_argument("--workers", type=int, default=None)
+    corner.add_argument("--build", default="build/corners")
+    corner.add_argument("--libs", default="libs")
+    corner.add_argument("--reports", default="reports")
+    corner.add_argument("--run-id", default=None)
+    corner.set_defaults(func=command_corner)
+
+    bench = sub.add_parser("bench", help="deck sizes, run counts, core-seconds and peak memory of corners")
+    bench.add_argument("results", nargs="+", help="results.json files of characterised corners")
+    bench.set_defaults(func=command_bench)
+
+    check = sub.add_parser("check", help="compare the corners' outcomes with the configuration and the pending list")
+    check.add_argument("--build", default="build/corners")
+    check.add_argument("--corners", default=str(CORNERS))
+    check.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    check.add_argument("--config", default=str(ROOT / "signoff" / "ixcor.toml"))
+    check.set_defaults(func=command_check)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except (UsageError, chz.CharacterisationError, ValueError, OSError, ListingError) as error:
+        print(f"ixcor: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+import re
+import tomllib
+from pathlib import Path
+
+
+class ListingError(Exception):
+    pass
+
+
+_ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+def read_pending(path):
+    """Rows of the pending list as key -> reason; every row needs a reason."""
+    rows = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ListingError(f"{path}: {error.strerror}") from error
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = _ROW.match(line)
+        if not match:
+            raise ListingError(f"{path}:{number}: a row needs a key and a reason: {line!r}")
+        key, reason = match.groups()
+        if key in rows:
+            raise ListingError(f"{path}:{number}: {key} is listed twice")
+        rows[key] = reason.strip()
+    return rows
+
+
+def configured_corners(path):
+    """Corners that the sign-off configuration names, each with its Liberty paths."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ListingError(f"{path}: {error}") from error
+    corners = {}
+    for entry in data.get("corner", []):
+        if "name" not in entry:
+            raise ListingError(f"{path}: a [[corner]] has no name")
+        corners[entry["name"]] = entry.get("lib", [])
+    return corners
+
+
+def left_out_key(corner):
+    return f"ixcor:liberty:{corner}/present"
+
+
+def check(statuses, pending, configured):
+    """Problems where a corner's outcome disagrees with the configuration or the pending list.
+
+    `statuses` maps each characterised corner to True when its Liberty is written."""
+    problems = []
+    for corner, written in sorted(statuses.items()):
+        listed = left_out_key(corner) in pending
+        named = corner in configured
+        if written and listed:
+            problems.append(f"{corner} is written but {left_out_key(corner)} is still listed")
+        if written and not named:
+            problems.append(f"{corner} is written but signoff/ixcor.toml has no [[corner]] for it")
+        if not written and named:
+            problems.append(f"{corner} is left out but signoff/ixcor.toml still names it")
+        if not written and not listed:
+            problems.append(f"{corner} is left out but {left_out_key(corner)} is not listed")
+    for key in pending:
+        match = re.fullmatch(r"ixcor:liberty:(\w+)/present", key)
+        if match and match.group(1) not in statuses:
+            problems.append(f"{key} is listed but {match.group(1)} was not characterised")
+    for corner in configured:
+        if corner not in statuses:
+            problems.append(f"signoff/ixcor.toml names {corner}, which was not characterised")
+    return problems
