@@ -90,7 +90,7 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
         edge, start = "falling_edge", clock_fall_2
     low = vdd * thresholds["slew_lower_threshold_pct_fall"] / 100
     high = vdd * thresholds["slew_upper_threshold_pct_fall"] / 100
-    fall_slew = transition(t, dout, low, high, "fall", rise_at) * derate
+    fall_slew = transition(t, dout, low, high, "fall", start) * derate
     return dict(access=rise_at - clock_fall, rise_transition=rise_slew, fall_edge=edge,
                 fall_delay=fall_at - start, fall_transition=fall_slew, points=raw.points)
 

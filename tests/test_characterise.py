@@ -417,3 +417,14 @@ def test_dout_glitch_before_the_rising_clock_edge_fails(header, tmp_path):
     path = read_raw_file(tmp_path / "read.raw", glitch)
     with pytest.raises(CharacterisationError, match="before the rising clock edge"):
         measured(path, header)
+
+
+def test_dip_above_the_delay_threshold_does_not_start_the_fall_transition(header, tmp_path):
+    # the read of 1 dips to 80% of the supply when the sense amplifier latches, as the kit's
+    # sense amplifier does at small loads; the fall transition is the precharge's edge alone
+    fall_start = RISE_2 + 0.2
+    dip = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + DOUT_RISE_SPAN, VDD), (FALL_1 + 1.0, VDD),
+           (FALL_1 + 1.05, 0.8 * VDD), (FALL_1 + 1.1, VDD), (fall_start, VDD),
+           (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
+    figures = measured(read_raw_file(tmp_path / "read.raw", dip), header)
+    assert figures["fall_transition"] == pytest.approx(0.8 * DOUT_FALL_SPAN, abs=1e-6)
