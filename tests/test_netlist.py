@@ -361,3 +361,19 @@ def test_device_lines():
 )
 def test_spice_name(net, name):
     assert spice_name(net) == name
+
+
+# stubs that could conduct from a kept net
+
+def test_stub_that_can_conduct_into_an_unstated_node_fails(array):
+    # row 1's word line is driven, so its cell on the kept bit line is an open path to its q
+    with pytest.raises(NetlistError, match=r"xc_r1_c0\.xa \(xc_r1_c0\.q\)"):
+        reduce(array, Reduction(keep=["xc_r0_c0.*", "xd0.*", "xd1.*"]))
+
+
+def test_stub_that_can_conduct_takes_a_stated_level(array):
+    levels = [(r"xc_r1_c\d\.q", "vdd"), (r"xc_r1_c\d\.qb", "0")]
+    _, stubs = reduce(array, Reduction(keep=["xc_r0_c0.*", "xd0.*", "xd1.*"], levels=levels))
+    named = by_path(stubs)
+    assert named["xc_r1_c0.xa"].nodes == ["bl_0", "wl1", "vdd", "0"]
+    assert named["xc_r1_c0.xb"].nodes == ["br_0", "wl1", "0", "0"]
