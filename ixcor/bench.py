@@ -4,7 +4,7 @@ from .characterise import CornerResult
 def summary(result):
     reads = result.reads
     runs = len(reads) + len(result.errors)
-    read_seconds = sum(r["core_seconds"] for r in reads)
+    read_seconds = result.read_core_seconds or sum(r["core_seconds"] for r in reads)
     return {
         "corner": result.corner,
         "run_id": result.run_id,
@@ -12,7 +12,7 @@ def summary(result):
         "read_runs": runs,
         "failed_runs": len(result.errors),
         "read_core_seconds": read_seconds,
-        "mean_read_core_seconds": read_seconds / len(reads) if reads else float("nan"),
+        "mean_read_core_seconds": read_seconds / runs if runs else float("nan"),
         "largest_read_core_seconds": max((r["core_seconds"] for r in reads), default=float("nan")),
         "total_core_seconds": result.core_seconds,
         "peak_mb": result.peak_mb,

@@ -131,6 +131,7 @@ class CornerResult:
     capacitance: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
     core_seconds: float = 0.0
+    read_core_seconds: float = 0.0
     peak_mb: float = 0.0
     deck_devices: dict = field(default_factory=dict)
 
@@ -197,11 +198,14 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
         def run():
             name = f"{bit.label}_s{slew:g}_c{load:g}"
             text = decks.read_deck(bit, corner, slew, load, timing, lines=lines[bit])
+            outcome = None
             try:
                 outcome = run_deck(text, folder / name)
                 figures = measure_read(outcome.raw, bit, corner, slew, load, timing, header)
             except (SimulationError, MeasureError, CharacterisationError) as error:
-                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {error}"}
+                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {error}",
+                        "core_seconds": outcome.core_seconds if outcome else 0.0,
+                        "peak_mb": outcome.peak_mb if outcome else 0.0}
             outcome.raw.unlink()
             figures.update(bit=bit.label, slew=slew, load=load, core_seconds=outcome.core_seconds,
                            peak_mb=outcome.peak_mb)
@@ -209,7 +213,8 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
         return run
 
     jobs = [job(bit, slew, load) for bit in bits for slew, load in chosen]
-    for outcome in run_all(jobs, PER_RUN_MB, workers, label=f"{corner.name} reads"):
+    outcomes = run_all(jobs, PER_RUN_MB, workers, label=f"{corner.name} reads")
+    for outcome in outcomes:
         if "error" in outcome:
             result.errors.append(outcome["error"])
         else:
@@ -217,8 +222,9 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
 
     capacitance, cost = measure_capacitances(corner, folder / "pins", workers)
     result.capacitance = capacitance
-    result.core_seconds = sum(r["core_seconds"] for r in result.reads) + cost["core_seconds"]
-    result.peak_mb = max([r["peak_mb"] for r in result.reads] + [cost["peak_mb"]])
+    result.read_core_seconds = sum(o["core_seconds"] for o in outcomes)
+    result.core_seconds = result.read_core_seconds + cost["core_seconds"]
+    result.peak_mb = max([o["peak_mb"] for o in outcomes] + [cost["peak_mb"]])
     result.save(folder / "results.json")
     return result
 

@@ -168,6 +168,7 @@ def report_text(result: Comparison, run_id: str, corner) -> str:
     counted = result.counted
     lines = [
         f"Kit median for {corner_name}, run {run_id}",
+        f"Written by 'ixcor corner {corner_name}' from its read decks and the shipped Liberty.",
         "",
         f"Median |error| {result.median_pct:.1f} % over {len(counted)} entries against the shipped tables.",
         "",

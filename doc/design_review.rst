@@ -1,0 +1,160 @@
+Design review findings
+======================
+
+The plan was reviewed before design work began (findings R1 to R11), and a
+second pass over the plan and the specification added four cases (S1 to S4).
+The runs of the first two corners added the findings F1 to F4. Each row gives
+the failing case, its severity, the fix or the reason there is none, and what
+covers it. A row that names a key of ``signoff/pending`` is open until that
+key is removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The shipped TT 1.8 V 25 C tables (access 0.339 to 0.484 ns, transitions
+       2 to 16 ps) are far from the macro's real figures, so the kit median
+       cannot pass at the shipped corner.
+     - high
+     - No bound is eased. The shipped corner is characterised and compared on
+       every CI run, left out of the library while it misses, and listed with
+       its measured median. Run ``TT_1p8V_25C-session1`` gave 4479.1 %.
+     - ``reports/kit_median_TT_1p8V_25C.txt`` (rewritten by CI),
+       ``test_shipped_corner_just_over_the_limit_is_not_written`` in
+       ``tests/test_characterise.py``, pending
+       ``ixcor:liberty:TT_1p8V_25C/present``
+   * - R2
+     - The thesis rule taken from the word line gives a low phase shorter
+       than the read needs, so the run at ``minimum_period`` fails.
+     - high
+     - Time1 to Time3 start at ``clk0`` falling through 90 percent of the
+       supply.
+     - pending ``ixcor:period``
+   * - R3
+     - A netlist with one sense amplifier leaves 31 of 32 ``dout`` bits
+       floating in signoff's simulation.
+     - high
+     - signoff simulates a separate macro model with every column's data path
+       and the whole of the accessed rows (``ixcor/macro.py``).
+     - ``tests/test_macro.py``, signoff ``logic``
+   * - R4
+     - Setup and hold on the read deck need about 35 times one corner's
+       budget.
+     - high
+     - A register deck for constraints, complete corners built outside CI, a
+       CI sample chosen by run count.
+     - ``ixcor bench`` (figures in the README), pending ``ixcor:constraints``
+   * - R5
+     - The read deck with the far column and replica column in full cannot
+       run in 20 s.
+     - high
+     - Only the two read cells are kept in full, the other cells of their
+       columns are merged stubs, and the replica column keeps its active
+       cells. A read deck holds 674 devices and 58 merged stubs and costs
+       about 55 core-seconds at TT 1.8 V 25 C.
+     - ``ixcor bench``; the stubs' effect on delay waits for the reference,
+       pending ``ixcor:reference``
+   * - R6
+     - A full-netlist transient takes hours and gives one point a port.
+     - high
+     - The gates compare the far bit only, read several slews in one
+       transient, and are held to 30 transients outside CI.
+     - pending ``ixcor:reference``
+   * - R7
+     - A cache key that holds the product's written values misses on every
+       change.
+     - high
+     - The key holds the full deck and its stimulus parameters only; the
+       planted fault patches the reduced-deck writer.
+     - pending ``ixcor:reference``, ``ixcor:fault:dout_pulldown``
+   * - R8
+     - A failed search drops a Liberty entry silently.
+     - high
+     - Brackets widen by doubling at most 6 times, and any search error voids
+       the corner. No search is built yet; a read deck whose function check
+       fails already voids its corner.
+     - ``test_dout_low_after_the_read_of_one_fails``, pending
+       ``ixcor:max_capacitance``, ``ixcor:constraints``
+   * - R9
+     - A single full-netlist trial at the written setup records a 250 ps
+       disagreement as within 20 ps.
+     - medium
+     - The written value is compared with the full netlist's own bisection.
+     - pending ``ixcor:reference``
+   * - R10
+     - A corner that moves across a bound fails CI both when listed and when
+       written.
+     - medium
+     - ``ixcor check`` compares the corners that CI finds left out with the
+       configuration and the pending list, in both directions.
+     - ``tests/test_listing.py``
+   * - R11
+     - Raw files with every vector and wrapped devices exhaust memory.
+     - medium
+     - Decks save only the measured nets, raw files are mapped by column and
+       deleted after measurement, and workers are limited by free memory.
+     - ``ixcor bench`` peak-memory column (448 MB a read deck)
+   * - S1
+     - A port 1 read of the other word of the row runs during a port 0 access
+       and loads the cells; every deck holds port 1 idle.
+     - medium
+     - Run C of ``doc/review_cases.txt`` showed the access 99.8 ps (5.8 %)
+       slower at TT 1.8 V 25 C with the data kept. Not fixed yet.
+     - pending ``ixcor:review:both_ports_row``
+   * - S2
+     - The slew axes stop at the shipped 0.04 ns, so OpenSTA extrapolates for
+       slow clock and data edges.
+     - medium
+     - At 0.3 ns extrapolation overstated access by 23.5 ps and the reset fall
+       by 17.7 ps at TT 1.8 V 25 C. The axes are not extended yet.
+     - pending ``ixcor:review:slew_axes``
+   * - S3
+     - Routes other than word and bit lines carry no R and C in the decks.
+     - medium
+     - 20 fF on ``dout0`` added 525 ps of access at TT 1.8 V 25 C. No
+       extraction of the routes yet.
+     - pending ``ixcor:review:route_rc``
+   * - S4
+     - The full-netlist setup and hold searches need about 120 transients
+       against 30.
+     - medium
+     - To be redesigned with the reference (several trials a transient).
+     - pending ``ixcor:review:reference_budget``
+   * - F1
+     - A stub whose gate is on a driven net and whose other side is tied by
+       the default rule conducts into a rail: the dummy row's access devices
+       on ``rbl_wl0`` pulled both bit lines of the read column to 0 V.
+     - high
+     - ``ixcor.netlist.reduce`` refuses such a stub unless a level is stated
+       for its node, and the read deck keeps the dummy cells of its columns
+       in full.
+     - ``test_stub_that_can_conduct_into_an_unstated_node_fails`` in
+       ``tests/test_netlist.py``
+   * - F2
+     - The registers' power-up state opened row 0 on bit lines that were not
+       precharged and flipped the near cell.
+     - high
+     - The decks start with the read columns and the replica bit line
+       precharged and the sense amplifier as after a read of 0.
+     - the function check of every read (``measure_read``)
+   * - F3
+     - After a read the sense amplifier's ``dint_bar`` is recharged only
+       through the NMOS column mux; at TT 1.2 V -40 C the latch keeps its
+       state, so reads fail.
+     - high
+     - None in ixcor: it is the macro's circuit. The corner is void and
+       listed.
+     - pending ``ixcor:liberty:TT_1p2V_n40C/present``
+   * - F4
+     - The fall transition search started at the ``dout`` rise and took the
+       dip at the sense enable for the start of the fall (3.6 ns instead of
+       0.38 ns).
+     - medium
+     - The search starts at the clock edge that launches the fall.
+     - ``test_dip_above_the_delay_threshold_does_not_start_the_fall_transition``
