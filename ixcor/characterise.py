@@ -53,8 +53,8 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     raw = read_raw(raw_path)
     t = raw.time * 1e9
     vdd = corner.vdd
-    dout = raw[decks.pin_name(f"dout0[{bit.bit}]")]
-    clock = raw["clk0"]
+    dout = raw[decks.pin_name(f"dout{bit.port}[{bit.bit}]")]
+    clock = raw[f"clk{bit.port}"]
     thresholds = header.thresholds
     derate = header.slew_derate
     fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
@@ -83,7 +83,7 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     if fall_at < clock_rise:
         raise CharacterisationError(f"{deck}: dout fell at {fall_at:.3f} ns, before the rising clock edge")
     # a fall before the second sense enable is the precharge's reset, launched by the rising edge
-    sense = crossing(t, raw["s_en0"], vdd / 2, "rise", clock_fall_2)
+    sense = crossing(t, raw[f"s_en{bit.port}"], vdd / 2, "rise", clock_fall_2)
     if fall_at < sense:
         edge, start = "rising_edge", clock_rise
     else:
@@ -147,8 +147,8 @@ class CornerResult:
                 return read
         raise CharacterisationError(f"{self.corner}: no read of {bit} at slew {slew} ns, load {load} pF")
 
-    def fall_edge(self):
-        edges = {read["fall_edge"] for read in self.reads}
+    def fall_edge(self, bits=None):
+        edges = {read["fall_edge"] for read in self.reads if bits is None or read["bit"] in bits}
         if len(edges) != 1:
             raise CharacterisationError(f"{self.corner}: dout falls on different clock edges across the grid: {sorted(edges)}")
         return edges.pop()
@@ -181,8 +181,7 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     header = read_header(shipped_liberty())
     slews, loads, chosen = grid(header, points)
     if bits is None:
-        far, near = far_and_near(0)
-        bits = [far, near]
+        bits = [cell for port in (0, 1) for cell in far_and_near(port)]
     folder = Path(folder)
     run_id = run_id or f"{corner.name}-{time.strftime('%Y%m%d-%H%M%S')}"
     result = CornerResult(corner.name, corner.vdd, corner.temp, run_id, slews, loads, [b.label for b in bits])
@@ -230,23 +229,26 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
 
 
 def cell_figures(result):
-    """Liberty figures of a complete corner: the dout0 arcs on the edges the runs showed."""
+    """Liberty figures of a complete corner: each port's dout arcs on the edges the runs showed."""
     from .liberty import Arc, CellFigures
 
     if result.errors:
         raise CharacterisationError(f"{result.corner} is void: " + "; ".join(result.errors))
-    rise = {kind: worst([result.table(b, key) for b in result.bits], kind)
-            for kind, key in (("cell_rise", "access"), ("rise_transition", "rise_transition"))}
-    fall = {kind: worst([result.table(b, key) for b in result.bits], kind)
-            for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
-    edge = result.fall_edge()
     arcs = []
-    if edge == "falling_edge":
-        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type="falling_edge", template="CELL_TABLE",
-                        timing_sense="non_unate", **rise, **fall))
-    else:
-        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type="falling_edge", template="CELL_TABLE",
-                        timing_sense="non_unate", **rise))
-        arcs.append(Arc(pin="dout0", related_pin="clk0", timing_type=edge, template="CELL_TABLE",
-                        timing_sense="non_unate", **fall))
+    for port in sorted({label.split("_")[0] for label in result.bits}):
+        bits = [label for label in result.bits if label.startswith(port + "_")]
+        pin, clock = f"dout{port[1:]}", f"clk{port[1:]}"
+        rise = {kind: worst([result.table(b, key) for b in bits], kind)
+                for kind, key in (("cell_rise", "access"), ("rise_transition", "rise_transition"))}
+        fall = {kind: worst([result.table(b, key) for b in bits], kind)
+                for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
+        edge = result.fall_edge(bits)
+        if edge == "falling_edge":
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+                            timing_sense="non_unate", **rise, **fall))
+        else:
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+                            timing_sense="non_unate", **rise))
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type=edge, template="CELL_TABLE",
+                            timing_sense="non_unate", **fall))
     return CellFigures(run_id=result.run_id, capacitance=dict(result.capacitance), arcs=arcs)

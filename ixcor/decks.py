@@ -52,9 +52,10 @@ def macro_devices():
 
 @dataclass(frozen=True)
 class Bit:
-    """A bit cell of port 0. Its partner shares the row and the data bit on the other mux input."""
+    """A bit cell read through one port. Its partner shares the row and the data bit on the other mux input."""
     row: int
     column: int
+    port: int = 0
 
     @property
     def bit(self):
@@ -66,11 +67,11 @@ class Bit:
 
     @property
     def partner(self):
-        return Bit(self.row, self.column ^ 1)
+        return Bit(self.row, self.column ^ 1, self.port)
 
     @property
     def label(self):
-        return f"r{self.row}_c{self.column}"
+        return f"p{self.port}_r{self.row}_c{self.column}"
 
 
 def _cell_prefixes(devices, pattern, nets):
@@ -84,28 +85,33 @@ def _cell_prefixes(devices, pattern, nets):
 
 
 def read_reduction(bit):
-    """Port 0 reads of `bit` (holding 1) and its partner (holding 0): the path in full, loads as stubs, port 1 idle."""
+    """Reads of `bit` (holding 1) and its partner (holding 0) through one port: the path in full,
+    loads as stubs, the other port idle with its word lines low and its bit lines precharged."""
     devices = macro_devices()
-    row, one, zero = bit.row, bit.column, bit.partner.column
-    bitlines = {f"xbank0.{line}_0_{c}" for line in ("bl", "br") for c in (one, zero)}
-    wordlines = {f"xbank0.wl_0_{row}", "xbank0.rbl_wl0"}
+    row, one, zero, port = bit.row, bit.column, bit.partner.column, bit.port
+    other = 1 - port
+    bitlines = {f"xbank0.{line}_{port}_{c}" for line in ("bl", "br") for c in (one, zero)}
+    replica_lines = {f"rbl_bl{port}", f"xbank0.rbl_br_{port}_{port}"}
+    wordlines = {f"xbank0.wl_{port}_{row}", f"xbank0.rbl_wl{port}"}
+    address = f"xbank0.xport_address{port}"
     keep = [
-        "xcontrol0.*",
-        "xrow_address0.*",
-        "xcol_address0.*",
-        "xbank0.xcol_address_decoder0.*",
-        "xbank0.xport_address0.xrow_decoder.xpre*",
-        f"xbank0.xport_address0.xrow_decoder.xdec_and_{row}.*",
-        f"xbank0.xport_address0.xwordline_driver.xwl_driver_and{row}.*",
-        "xbank0.xport_address0.xrbl_driver.*",
+        f"xcontrol{port}.*",
+        f"xrow_address{port}.*",
+        f"xcol_address{port}.*",
+        f"xbank0.xcol_address_decoder{port}.*",
+        f"{address}.xrow_decoder.xpre*",
+        f"{address}.xrow_decoder.xdec_and_{row}.*",
+        f"{address}.xwordline_driver.xwl_driver_and{row}.*",
+        f"{address}.xrbl_driver.*",
         f"xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{one}.*",
         f"xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{zero}.*",
-        f"xbank0.xport_data0.xsense_amp_array0.xsa_d{bit.bit}.*",
+        f"xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit.bit}.*",
         f"xbank0.xbitcell_array.xdummy_row_*.xbit_r0_c{one}.*",
         f"xbank0.xbitcell_array.xdummy_row_*.xbit_r0_c{zero}.*",
     ]
-    keep += _cell_prefixes(devices, r"xbank0\.xbitcell_array\.xreplica_col_0\.", wordlines)
-    keep += _cell_prefixes(devices, r"xbank0\.xport_data0\.x(precharge|column_mux)_array", bitlines | {"rbl_bl0", "xbank0.rbl_br_0_0"})
+    keep += _cell_prefixes(devices, rf"xbank0\.xbitcell_array\.xreplica_col_{port}\.", wordlines)
+    keep += _cell_prefixes(devices, rf"xbank0\.xport_data{port}\.x(precharge|column_mux)_array",
+                           bitlines | replica_lines)
     # the other cells of each read column store the value that leaks against the read
     levels = [
         (rf".*\.xbit_r\d+_c{one}\.q", "0"),
@@ -120,11 +126,11 @@ def read_reduction(bit):
         (r"xbank0\.wl_\d+_\d+", "0"),
     ]
     ties = [
-        (r"xbank0\.wl_1_\d+", "0"),
-        (r"xbank0\.rbl_wl1", "0"),
-        (r"xbank0\.(bl|br)_1_\d+", "vdd"),
-        (r"xbank0\.rbl_(bl|br)_1_\d+", "vdd"),
-        (r"rbl_bl1", "vdd"),
+        (rf"xbank0\.wl_{other}_\d+", "0"),
+        (rf"xbank0\.rbl_wl{other}", "0"),
+        (rf"xbank0\.(bl|br)_{other}_\d+", "vdd"),
+        (rf"xbank0\.rbl_(bl|br)_{other}_\d+", "vdd"),
+        (rf"rbl_bl{other}", "vdd"),
     ]
     return Reduction(keep=keep, levels=levels, ties=ties)
 
@@ -165,7 +171,7 @@ class Timing:
 
 
 def clock_points(timing, slew, vdd):
-    """PWL points of clk0; each edge is a straight ramp whose 10 to 90 percent time is `slew`."""
+    """PWL points of the clock; each edge is a straight ramp whose 10 to 90 percent time is `slew`."""
     ramp = slew / 0.8
     fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
     points = [(0.0, vdd)]
@@ -184,33 +190,36 @@ def pin_name(name):
 def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options="method=gear"):
     """Deck text for a read of 1 then of 0 on one data bit, at one clock slew (ns) and load (pF)."""
     vdd = corner.vdd
+    port = bit.port
     if lines is None:
         lines, _, _ = reduced_lines(bit)
     fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
     switch = fall_1 + timing.low / 2
-    address = []
+    controls = [f"vcsb csb{port} 0 0"]
+    if port == 0:
+        controls.append(f"vweb web0 0 {vdd:g}")
     for index in range(8):
         first = vdd if (bit.address >> index) & 1 else 0.0
         second = vdd if (bit.partner.address >> index) & 1 else 0.0
         source = f"{first:g}" if first == second else \
             f"pwl(0 {first:g} {switch:.6g}n {first:g} {switch + 0.05:.6g}n {second:g})"
-        address.append(f"vaddr{index} {pin_name(f'addr0[{index}]')} 0 {source}")
+        controls.append(f"vaddr{index} {pin_name(f'addr{port}[{index}]')} 0 {source}")
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
     # start precharged, with the sense amplifier as after a read of 0: a word line that the
     # registers' power-up state opens in the first low phase then gives a proper read
-    sense = spice_name(f"xbank0.xport_data0.xsense_amp_array0.xsa_d{bit.bit}")
+    sense = spice_name(f"xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit.bit}")
     initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
                f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
-               "rbl_bl0": vdd, "xbank0.rbl_br_0_0": vdd}
+               f"rbl_bl{port}": vdd, f"xbank0.rbl_br_{port}_{port}": vdd}
     for column in (bit.column, bit.partner.column):
-        initial[f"xbank0.bl_0_{column}"] = vdd
-        initial[f"xbank0.br_0_{column}"] = vdd
+        initial[f"xbank0.bl_{port}_{column}"] = vdd
+        initial[f"xbank0.br_{port}_{column}"] = vdd
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
-        cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(), section=model_section(corner),
-        temp=f"{corner.temp:g}",
-        vdd=f"{vdd:g}", options=options, clock=clock, address="\n".join(address),
-        dout=pin_name(f"dout0[{bit.bit}]"), load=f"{load:g}p", devices="\n".join(lines), one=one, zero=zero,
+        port=port, cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(),
+        section=model_section(corner), temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options, clock=clock,
+        controls="\n".join(controls), dout=pin_name(f"dout{port}[{bit.bit}]"), load=f"{load:g}p",
+        devices="\n".join(lines), one=one, zero=zero,
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

@@ -226,4 +226,4 @@ def far_and_near(port, mag_folder=None):
 
     far_row, near_row = _far_near(rows[f"wl_{port}"], data_side == "below", array.path, f"wl_{port}")
     far_column, near_column = _far_near(columns[f"bl_{port}"], decoder_side == "left", array.path, f"bl_{port}")
-    return Bit(far_row, far_column), Bit(near_row, near_column)
+    return Bit(far_row, far_column, port), Bit(near_row, near_column, port)

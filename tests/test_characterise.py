@@ -12,7 +12,7 @@ from ixcor.header import read_header
 
 SLEWS = [0.00125, 0.005, 0.04]
 LOADS = [0.0017225, 0.00689, 0.02756]
-BITS = ["r127_c63", "r0_c63"]
+BITS = ["p0_r127_c63", "p0_r0_c63"]
 KEYS = ("access", "rise_transition", "fall_delay", "fall_transition")
 VDD = 1.8
 
@@ -81,18 +81,18 @@ def test_worst_of_no_bit_fails():
 # corner results
 
 def test_table_is_laid_out_slew_by_load():
-    result = made_up(lambda bit, i, j: dict(access=10 * i + j + (0.5 if bit == "r0_c63" else 0),
+    result = made_up(lambda bit, i, j: dict(access=10 * i + j + (0.5 if bit == "p0_r0_c63" else 0),
                                             rise_transition=0, fall_delay=0, fall_transition=0))
-    assert np.array_equal(result.table("r127_c63", "access"), [[0, 1, 2], [10, 11, 12], [20, 21, 22]])
-    assert np.array_equal(result.table("r0_c63", "access"), [[0.5, 1.5, 2.5], [10.5, 11.5, 12.5], [20.5, 21.5, 22.5]])
+    assert np.array_equal(result.table("p0_r127_c63", "access"), [[0, 1, 2], [10, 11, 12], [20, 21, 22]])
+    assert np.array_equal(result.table("p0_r0_c63", "access"), [[0.5, 1.5, 2.5], [10.5, 11.5, 12.5], [20.5, 21.5, 22.5]])
 
 
 def test_missing_grid_point_fails():
     result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0))
-    result.reads = [r for r in result.reads if not (r["bit"] == "r0_c63" and r["slew"] == 0.005 and r["load"] == 0.02756)]
-    assert result.table("r127_c63", "access").shape == (3, 3)
-    with pytest.raises(CharacterisationError, match=r"no read of r0_c63 at slew 0\.005 ns, load 0\.02756 pF"):
-        result.table("r0_c63", "access")
+    result.reads = [r for r in result.reads if not (r["bit"] == "p0_r0_c63" and r["slew"] == 0.005 and r["load"] == 0.02756)]
+    assert result.table("p0_r127_c63", "access").shape == (3, 3)
+    with pytest.raises(CharacterisationError, match=r"no read of p0_r0_c63 at slew 0\.005 ns, load 0\.02756 pF"):
+        result.table("p0_r0_c63", "access")
 
 
 def test_fall_edge_is_the_one_edge_of_every_read():
@@ -117,7 +117,7 @@ def test_save_and_load_round_trip(tmp_path):
     result = made_up(lambda bit, i, j: dict(access=0.3 + i / 7, rise_transition=0.01 * j, fall_delay=0.2,
                                             fall_transition=0.0123456789),
                      errors=["r0_c63 slew 0.04 ns load 0.02756 pF: no crossing"])
-    result.deck_devices = {"r127_c63": {"full": 1200, "stubs": 300}}
+    result.deck_devices = {"p0_r127_c63": {"full": 1200, "stubs": 300}}
     path = tmp_path / "corner" / "results.json"
     result.save(path)
     assert CornerResult.load(path) == result
@@ -149,8 +149,8 @@ def two_bit_tables():
     base = np.arange(9, dtype=float).reshape(3, 3) / 10 + 0.3
     mixed = base + np.where(np.arange(9).reshape(3, 3) % 2 == 0, 0.05, -0.05)
     return {
-        "r127_c63": dict(access=base, rise_transition=base / 10, fall_delay=mixed, fall_transition=mixed / 10),
-        "r0_c63": dict(access=mixed, rise_transition=mixed / 10, fall_delay=base, fall_transition=base / 10),
+        "p0_r127_c63": dict(access=base, rise_transition=base / 10, fall_delay=mixed, fall_transition=mixed / 10),
+        "p0_r0_c63": dict(access=mixed, rise_transition=mixed / 10, fall_delay=base, fall_transition=base / 10),
     }
 
 
@@ -163,7 +163,7 @@ def test_rising_edge_fall_gives_two_groups():
     first, second = figures.arcs
     assert (first.pin, first.related_pin, first.timing_type) == ("dout0", "clk0", "falling_edge")
     assert (second.pin, second.related_pin, second.timing_type) == ("dout0", "clk0", "rising_edge")
-    one, other = tables["r127_c63"], tables["r0_c63"]
+    one, other = tables["p0_r127_c63"], tables["p0_r0_c63"]
     assert np.allclose(first.cell_rise, np.maximum(one["access"], other["access"]))
     assert np.allclose(first.rise_transition, np.maximum(one["rise_transition"], other["rise_transition"]))
     assert first.cell_fall is None and first.fall_transition is None
@@ -177,7 +177,7 @@ def test_falling_edge_fall_gives_one_group():
     figures = cell_figures(made_up(figures_of(tables), edge="falling_edge"))
     (arc,) = figures.arcs
     assert arc.timing_type == "falling_edge"
-    one, other = tables["r127_c63"], tables["r0_c63"]
+    one, other = tables["p0_r127_c63"], tables["p0_r0_c63"]
     assert np.allclose(arc.cell_rise, np.maximum(one["access"], other["access"]))
     assert np.allclose(arc.cell_fall, np.minimum(one["fall_delay"], other["fall_delay"]))
     assert np.allclose(arc.rise_transition, np.maximum(one["rise_transition"], other["rise_transition"]))
@@ -202,7 +202,7 @@ def planted(header, counted, apart=0.3, edge="rising_edge"):
                  fall_delay=shipped["cell_fall"] * fall_factor, fall_transition=shipped["fall_transition"] * fall_factor)
     second = dict(access=first["access"] * 0.9, rise_transition=first["rise_transition"] * 0.9,
                   fall_delay=first["fall_delay"] * 1.1, fall_transition=first["fall_transition"] * 1.1)
-    return made_up(figures_of({"r127_c63": first, "r0_c63": second}), edge=edge)
+    return made_up(figures_of({"p0_r127_c63": first, "p0_r0_c63": second}), edge=edge)
 
 
 def test_shipped_corner_just_over_the_limit_is_not_written(header):
@@ -400,14 +400,14 @@ def test_dout_high_after_the_read_of_zero_fails(header, tmp_path):
 def test_flipped_cell_fails(header, tmp_path):
     flipped = [(0.0, VDD), (RISE_2 + 1.0, VDD), (RISE_2 + 1.1, 0.0), (STOP, 0.0)]
     path = read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2), one=flipped)
-    with pytest.raises(CharacterisationError, match="cell r127_c63 is 0.000 V"):
+    with pytest.raises(CharacterisationError, match="cell p0_r127_c63 is 0.000 V"):
         measured(path, header)
 
 
 def test_disturbed_partner_fails(header, tmp_path):
     disturbed = [(0.0, 0.0), (FALL_1 + 0.5, 0.0), (FALL_1 + 0.6, VDD), (STOP, VDD)]
     path = read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2), zero=disturbed)
-    with pytest.raises(CharacterisationError, match="cell r127_c62 is 1.800 V"):
+    with pytest.raises(CharacterisationError, match="cell p0_r127_c62 is 1.800 V"):
         measured(path, header)
 
 
@@ -428,3 +428,16 @@ def test_dip_above_the_delay_threshold_does_not_start_the_fall_transition(header
            (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
     figures = measured(read_raw_file(tmp_path / "read.raw", dip), header)
     assert figures["fall_transition"] == pytest.approx(0.8 * DOUT_FALL_SPAN, abs=1e-6)
+
+
+def test_each_port_gets_its_own_arcs_from_its_own_bits():
+    bits = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+    slow = {"p0_r127_c63": 2.0, "p0_r0_c0": 1.0, "p1_r0_c0": 5.0, "p1_r127_c63": 7.0}
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, slow[bit]), bits=bits)
+    arcs = {(arc.pin, arc.related_pin, arc.timing_type): arc for arc in cell_figures(result).arcs}
+    assert sorted(arcs) == [("dout0", "clk0", "falling_edge"), ("dout0", "clk0", "rising_edge"),
+                            ("dout1", "clk1", "falling_edge"), ("dout1", "clk1", "rising_edge")]
+    assert np.all(arcs["dout0", "clk0", "falling_edge"].cell_rise == 2.0)
+    assert np.all(arcs["dout0", "clk0", "rising_edge"].cell_fall == 1.0)
+    assert np.all(arcs["dout1", "clk1", "falling_edge"].cell_rise == 7.0)
+    assert np.all(arcs["dout1", "clk1", "rising_edge"].cell_fall == 5.0)

@@ -42,7 +42,7 @@ def test_kit_port_0(kit):
 def test_kit_port_1_is_the_mirror(kit):
     placed, cells = kit[1]
     assert placed == ("right", "above")
-    assert cells == (Bit(0, 0), Bit(127, 63))
+    assert cells == (Bit(0, 0, 1), Bit(127, 63, 1))
 
 
 def test_kit_labels():
@@ -67,7 +67,7 @@ def test_swapped_decoders_flip_the_columns():
 
 def test_swapped_port_1():
     assert sides(1, SWAPPED) == ("left", "above")
-    assert far_and_near(1, SWAPPED) == (Bit(0, 3), Bit(2, 0))
+    assert far_and_near(1, SWAPPED) == (Bit(0, 3, 1), Bit(2, 0, 1))
 
 
 def test_data_above_flips_the_rows(swapped):
@@ -85,7 +85,7 @@ def test_mirrored_array(swapped):
     # column 0 now lies at the right, beside the port 0 decoder
     edit(swapped, REPLICA, "transform 1 0 50 0 1 20", "transform -1 0 450 0 1 20")
     assert far_and_near(0, swapped) == (Bit(2, 3), Bit(0, 0))
-    assert far_and_near(1, swapped) == (Bit(0, 0), Bit(2, 3))
+    assert far_and_near(1, swapped) == (Bit(0, 0, 1), Bit(2, 3, 1))
 
 
 def test_flipped_array(swapped):

@@ -52,3 +52,13 @@ def test_read_deck_holds_the_two_cells_and_the_sense_amplifier():
     for path in ("xbit_r127_c63.x3", "xbit_r127_c62.x3", "xsa_d31.x1008", "xxmux63.xmux_tx1"):
         assert f"$ xbank0." in text and path in text
     assert "cload dout0_31 0 0.00689p" in text
+
+
+def test_port_1_deck_drives_port_1_and_holds_port_0_idle():
+    bit = decks.Bit(0, 0, 1)
+    text = decks.read_deck(bit, CORNER, SLEW, LOAD)
+    assert "vclk clk1 0 pwl(" in text and "vcsb csb1 0 0" in text
+    assert "web0" not in text.split(".ic")[0].split("cload")[0]
+    assert "xsa_d0.x1008" in text and "xport_data1" in text
+    assert "xbank0.wl_0_" not in text
+    assert "cload dout1_0 0 0.00689p" in text
