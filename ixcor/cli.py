@@ -135,6 +135,25 @@ def command_check(args):
     return 1 if problems else 0
 
 
+def command_offgrid(args):
+    from . import offgrid
+
+    corner = parse_corner(args.name)
+    liberty = Path(args.libs) / f"{chz.decks.MACRO}_{corner.name}.lib"
+    rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
+                           limits("arc_error_pct"), limits("arc_error_ps"), args.workers)
+    text = offgrid.report(rows, corner.name, args.run_id or "unnamed")
+    Path(args.reports).mkdir(parents=True, exist_ok=True)
+    (Path(args.reports) / f"offgrid_{corner.name}.txt").write_text(text)
+    offgrid.save(rows, Path(args.build) / corner.name / "offgrid.json")
+    print(text)
+    misses = [row for row in rows if not row["ok"]]
+    for row in misses:
+        print(f"ixcor offgrid: {corner.name} {row['pin']} {row['kind']} misses by {row['error_pct']:.2f} % "
+              f"({row['error_ps']:.1f} ps)")
+    return 1 if misses else 0
+
+
 def command_bench(args):
     from . import bench
     return bench.main(args)
@@ -158,6 +177,15 @@ def main(argv=None):
     bench.add_argument("results", nargs="+", help="results.json files of characterised corners")
     bench.set_defaults(func=command_bench)
 
+    between = sub.add_parser("offgrid", help="compare a written Liberty with read decks between its grid points")
+    between.add_argument("name", help="corner name")
+    between.add_argument("--libs", default="libs")
+    between.add_argument("--build", default="build/corners")
+    between.add_argument("--reports", default="reports")
+    between.add_argument("--workers", type=int, default=None)
+    between.add_argument("--run-id", default=None)
+    between.set_defaults(func=command_offgrid)
+
     check = sub.add_parser("check", help="compare the corners' outcomes with the configuration and the pending list")
     check.add_argument("--build", default="build/corners")
     check.add_argument("--corners", default=str(CORNERS))
@@ -168,7 +196,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.func(args)
-    except (UsageError, chz.CharacterisationError, ValueError, OSError, ListingError) as error:
+    except (UsageError, chz.CharacterisationError, ValueError, OSError, ListingError, KeyError) as error:
         print(f"ixcor: {error}", file=sys.stderr)
         return 2
 

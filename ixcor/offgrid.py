@@ -1,0 +1,87 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as chz
+from . import decks
+from .header import read_header
+from .layout import far_and_near
+from .measure import interpolate
+from .run import run_all, run_deck
+
+KINDS = {"cell_rise": "access", "rise_transition": "rise_transition",
+         "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
+
+
+class OffGridError(Exception):
+    pass
+
+
+def midpoints(index):
+    """The point halfway along the last interval of an index."""
+    if len(index) < 2:
+        raise OffGridError(f"index {index} has no interval")
+    return (index[-2] + index[-1]) / 2
+
+
+def error(table_value, measured, limit_pct, limit_ps):
+    """Error of a table value against a measurement, and whether it is within the larger bound."""
+    if measured <= 0:
+        raise OffGridError(f"measured value {measured} is not positive")
+    difference_ps = abs(table_value - measured) * 1000
+    percent = difference_ps / (measured * 1000) * 100
+    return percent, difference_ps, percent <= limit_pct or difference_ps <= limit_ps
+
+
+def compare(liberty_path, corner, folder, limit_pct, limit_ps, workers=None):
+    """Read decks at one point between the grid points, against the Liberty's interpolated tables."""
+    library = read_header(liberty_path)
+    header = read_header(chz.shipped_liberty())
+    template = library.templates["CELL_TABLE"]
+    slew, load = midpoints(template.index_1), midpoints(template.index_2)
+    timing = chz.read_timing(corner)
+    bits = [cell for port in (0, 1) for cell in far_and_near(port)]
+
+    def job(bit):
+        def run():
+            outcome = run_deck(decks.read_deck(bit, corner, slew, load, timing), Path(folder) / bit.label)
+            figures = chz.measure_read(outcome.raw, bit, corner, slew, load, timing, header)
+            outcome.raw.unlink()
+            return bit, figures
+        return run
+
+    measured = run_all([job(bit) for bit in bits], chz.PER_RUN_MB, workers, label=f"{corner.name} off-grid")
+    rows = []
+    for port in (0, 1):
+        reads = [figures for bit, figures in measured if bit.port == port]
+        timings = library.cell.port(f"dout{port}").timings
+        for kind, key in KINDS.items():
+            groups = [t for t in timings if kind in t.tables]
+            if len(groups) != 1:
+                raise OffGridError(f"{liberty_path}: dout{port} has {len(groups)} timing groups with {kind}")
+            group = groups[0]
+            index_1, index_2 = group.indexes[kind]
+            table_value = interpolate(index_1, index_2, group.tables[kind], slew, load)
+            value = float(chz.worst([np.array([[r[key]]]) for r in reads], kind)[0, 0])
+            percent, picoseconds, ok = error(table_value, value, limit_pct, limit_ps)
+            rows.append(dict(pin=f"dout{port}", kind=kind, timing_type=group.timing_type, slew=slew, load=load,
+                             liberty=table_value, ngspice=value, error_pct=percent, error_ps=picoseconds, ok=ok))
+    return rows
+
+
+def report(rows, corner_name, run_id):
+    lines = [f"Liberty between grid points for {corner_name}, run {run_id}",
+             "Written by 'ixcor offgrid'; each value is the worst bit of the read decks at the point.", "",
+             "pin    table            edge          slew ns  load pF   Liberty ns  ngspice ns  error",
+             ]
+    for row in rows:
+        lines.append(f"{row['pin']:6} {row['kind']:16} {row['timing_type']:13} {row['slew']:<8.5g} "
+                     f"{row['load']:<9.5g} {row['liberty']:<11.5g} {row['ngspice']:<11.5g} "
+                     f"{row['error_pct']:.2f} % ({row['error_ps']:.1f} ps){'' if row['ok'] else '  MISS'}")
+    return "\n".join(lines) + "\n"
+
+
+def save(rows, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(rows, indent=1) + "\n")
