@@ -24,7 +24,7 @@ key is removed.
      - high
      - No bound is eased. The shipped corner is characterised and compared on
        every CI run, left out of the library while it misses, and listed with
-       its measured median. Run ``TT_1p8V_25C-session1`` gave 4479.1 %.
+       its measured median. Run ``TT_1p8V_25C-session2`` gave 4249.1 %.
      - ``reports/kit_median_TT_1p8V_25C.txt`` (rewritten by CI),
        ``test_shipped_corner_just_over_the_limit_is_not_written`` in
        ``tests/test_characterise.py``, pending
@@ -56,8 +56,9 @@ key is removed.
      - high
      - Only the two read cells are kept in full, the other cells of their
        columns are merged stubs, and the replica column keeps its active
-       cells. A read deck holds 674 devices and 58 merged stubs and costs
-       about 55 core-seconds at TT 1.8 V 25 C.
+       cells. A port 0 read deck holds 674 devices and 58 merged stubs and
+       costs 39 to 45 core-seconds at TT 1.8 V 25 C (run
+       ``TT_1p8V_25C-session2``).
      - ``ixcor bench``; the stubs' effect on delay waits for the reference,
        pending ``ixcor:reference``
    * - R6

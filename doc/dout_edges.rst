@@ -1,7 +1,7 @@
-Clock edges of the dout0 transitions
-=====================================
+Clock edges of the dout transitions
+===================================
 
-The read data path of port 0 has no output latch. ``dout0`` is driven by the
+The read data paths have no output latch. Each bit of ``dout0`` and ``dout1`` is driven by the
 inverter of the sense amplifier (``X1007``, ``X1008`` in
 ``sky130_fd_bd_sram__openram_sense_amp``), whose input ``dint_bar`` is joined to
 the right bit line through the column mux and the PMOS isolation device
@@ -24,18 +24,18 @@ What the runs showed
    * - corner and run
      - rise of dout0
      - fall of dout0
-   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session1``, 18 reads
+   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session2``, 36 reads of both ports
      - after the falling edge, in every read
-     - after the rising edge (reset), in every read, 2.02 to 2.51 ns after it
-   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session1``, 18 reads
+     - after the rising edge (reset), in every read, 1.97 to 2.51 ns after it
+   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session2``, 36 reads of both ports
      - after the falling edge, in every read
-     - after the rising edge (reset), in every read
-   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session1``
-     - none: dout0 stays at 0 V through the read of 1
+     - after the rising edge (reset), in every read, 1.58 to 2.06 ns after it
+   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session2``, 36 reads of both ports
+     - none: dout stays at 0 V through the read of 1
      - none
 
 The written Liberty therefore carries ``cell_rise`` and ``rise_transition`` of
-``dout0`` in a ``falling_edge`` group and ``cell_fall`` and
+``dout0`` and ``dout1`` in a ``falling_edge`` group and ``cell_fall`` and
 ``fall_transition`` in a ``rising_edge`` group. The shipped file puts both on
 the falling edge, so the kit median reports its ``cell_fall`` and
 ``fall_transition`` apart.

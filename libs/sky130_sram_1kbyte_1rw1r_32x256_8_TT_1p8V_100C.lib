@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session1";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session2";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -195,6 +195,38 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       related_ground_pin : vssd1;
       memory_read () {
         address : addr1;
+      }
+      pin (dout1[31:0]) {
+        timing () {
+          related_pin : "clk1";
+          timing_type : falling_edge;
+          timing_sense : non_unate;
+          cell_rise (CELL_TABLE) {
+            values ("1.80661, 1.92645, 2.26079", \
+                    "1.80713, 1.92698, 2.26132", \
+                    "1.8145, 1.93437, 2.26869");
+          }
+          rise_transition (CELL_TABLE) {
+            values ("0.303646, 0.447662, 0.942937", \
+                    "0.303486, 0.447627, 0.942887", \
+                    "0.303593, 0.447696, 0.942889");
+          }
+        }
+        timing () {
+          related_pin : "clk1";
+          timing_type : rising_edge;
+          timing_sense : non_unate;
+          cell_fall (CELL_TABLE) {
+            values ("1.58243, 1.68184, 1.97837", \
+                    "1.58283, 1.68224, 1.97877", \
+                    "1.59018, 1.68958, 1.98611");
+          }
+          fall_transition (CELL_TABLE) {
+            values ("0.2144, 0.35225, 0.811089", \
+                    "0.214326, 0.352228, 0.811064", \
+                    "0.214281, 0.35208, 0.811074");
+          }
+        }
       }
     }
 
