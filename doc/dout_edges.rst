@@ -8,9 +8,9 @@ the right bit line through the column mux and the PMOS isolation device
 ``X1006`` while the sense enable is low.
 
 Each read deck reads a 1 from the bit cell under test and then a 0 from its
-partner on the other input of the column mux, on the same data bit. The deck
-saves ``dout0``, ``clk0``, ``s_en0`` and both storage nodes, and
-``ixcor.characterise.measure_read`` classes the fall of ``dout0`` by what
+partner on the other input of the column mux, on the same data bit and port.
+The deck saves the port's ``dout`` bit, clock and sense enable and both storage
+nodes, and ``ixcor.characterise.measure_read`` classes the fall of ``dout`` by what
 launches it: a fall that crosses 50 percent before the sense enable of the
 second read rises is the reset by the precharge and belongs to the rising edge
 of ``clk0``; a later fall is the sensed 0 and belongs to the falling edge.
@@ -22,8 +22,8 @@ What the runs showed
    :header-rows: 1
 
    * - corner and run
-     - rise of dout0
-     - fall of dout0
+     - rise of dout
+     - fall of dout
    * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session2``, 36 reads of both ports
      - after the falling edge, in every read
      - after the rising edge (reset), in every read, 1.97 to 2.51 ns after it
@@ -42,10 +42,10 @@ the falling edge, so the kit median reports its ``cell_fall`` and
 
 The rise starts before the sense enable. While the enable is low the
 isolation devices pass the falling bit line to ``dint_bar``, and the output
-inverter follows it, so ``dout0`` drifts up and crosses 50 percent before the
+inverter follows it, so ``dout`` drifts up and crosses 50 percent before the
 latch fires. The latch then completes the edge, which makes the 10 to 90
 percent rise transition long (0.58 to 1.39 ns at TT 1.8 V 25 C). At small loads
-``dout0`` dips to about 90 percent of the supply when the latch fires.
+``dout`` dips to about 90 percent of the supply when the latch fires.
 
 The reset is slow because ``dint_bar`` is charged through the NMOS column mux,
 which passes at most the supply less a threshold, and through the PMOS
