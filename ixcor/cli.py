@@ -154,6 +154,19 @@ def command_offgrid(args):
     return 1 if misses else 0
 
 
+def command_span(args):
+    from . import span
+
+    folder = Path(args.build) / "span"
+    outcomes, slew, load = span.function_grid(args.supplies, args.temps, folder, args.workers)
+    text = span.report(outcomes, args.supplies, args.temps, slew, load, args.run_id or "unnamed")
+    span.save(outcomes, folder / "function.json")
+    Path(args.reports).mkdir(parents=True, exist_ok=True)
+    (Path(args.reports) / "function_TT.txt").write_text(text)
+    print(text)
+    return 0
+
+
 def command_bench(args):
     from . import bench
     return bench.main(args)
@@ -185,6 +198,15 @@ def main(argv=None):
     between.add_argument("--workers", type=int, default=None)
     between.add_argument("--run-id", default=None)
     between.set_defaults(func=command_offgrid)
+
+    spread = sub.add_parser("span", help="read function and access of the far cells over supply and temperature")
+    spread.add_argument("--supplies", type=float, nargs="+", default=[1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8])
+    spread.add_argument("--temps", type=float, nargs="+", default=[-40, 25, 100, 125])
+    spread.add_argument("--build", default="build")
+    spread.add_argument("--reports", default="reports")
+    spread.add_argument("--workers", type=int, default=None)
+    spread.add_argument("--run-id", default=None)
+    spread.set_defaults(func=command_span)
 
     check = sub.add_parser("check", help="compare the corners' outcomes with the configuration and the pending list")
     check.add_argument("--build", default="build/corners")
