@@ -7,6 +7,7 @@ from pathlib import Path
 from . import characterise as chz
 from .corners import parse_corner
 from .header import read_header
+from .layout import far_and_near
 from .listing import ListingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +41,10 @@ def corner_plan(path=CORNERS):
         parse_corner(name)
         if sample != "all" and not (isinstance(sample, list) and all(len(p) == 2 for p in sample)):
             raise UsageError(f"{path}: corner {name} has a garbled sample {sample!r}")
-        plan[name] = sample
+        ports = entry.get("ports", [0, 1])
+        if not ports or any(port not in (0, 1) for port in ports):
+            raise UsageError(f"{path}: corner {name} has garbled ports {ports!r}")
+        plan[name] = {"sample": sample, "ports": ports, "far_only": bool(entry.get("far_only", False))}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan
@@ -75,8 +79,9 @@ def command_corner(args):
     points = None
     if args.points:
         points = [tuple(int(v) for v in p.split(",")) for p in args.points]
+    bits = [cell for port in args.ports for cell in far_and_near(port)[:1 if args.far_only else 2]]
     folder = Path(args.build) / corner.name
-    result = chz.characterise(corner, folder, points=points, workers=args.workers, run_id=args.run_id)
+    result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers, run_id=args.run_id)
     header = read_header(chz.shipped_liberty())
     report(result, header, args)
     return 0
@@ -86,8 +91,18 @@ def report(result, header, args):
     from . import median
     from .liberty import write_library
 
-    complete = len(result.reads) == len(result.bits) * len(result.slews) * len(result.loads) or result.errors
-    written, reasons, comparison = judge(result, header) if complete else (False, ["partial grid"], None)
+    # a miss shows on any sample, but only both ports on the whole grid can be written
+    whole_grid = len(result.reads) == len(result.bits) * len(result.slews) * len(result.loads)
+    both_ports = {label.split("_")[0] for label in result.bits} == {"p0", "p1"}
+    if result.errors or whole_grid:
+        written, reasons, comparison = judge(result, header)
+    else:
+        written, reasons, comparison = False, [], None
+    miss = bool(reasons)
+    if written and not both_ports:
+        written, reasons = False, ["one port only"]
+    elif not written and not reasons:
+        reasons = ["partial grid"]
     print(f"{result.corner}: {len(result.reads)} reads, {len(result.errors)} failed, "
           f"{result.core_seconds:.0f} core-seconds, peak {result.peak_mb:.0f} MB")
     for error in result.errors:
@@ -103,10 +118,25 @@ def report(result, header, args):
         print(f"{result.corner}: written to {path}")
     else:
         print(f"{result.corner}: not written ({'; '.join(reasons)})")
-    status = {"corner": result.corner, "complete": bool(complete), "written": bool(written),
+    status = {"corner": result.corner, "complete": whole_grid and both_ports, "miss": miss, "written": bool(written),
               "reasons": reasons, "errors": len(result.errors),
               "median_pct": None if comparison is None else comparison.median_pct}
     (Path(args.build) / result.corner / "status.json").write_text(json.dumps(status, indent=1) + "\n")
+
+
+def command_sample(args):
+    """The fixed CI sample of corners.toml, each corner from scratch."""
+    for name, entry in corner_plan(args.corners).items():
+        argv = ["corner", name, "--build", args.build, "--libs", args.libs, "--reports", args.reports,
+                "--run-id", f"{name}-{args.run_id}", "--ports", *map(str, entry["ports"])]
+        if entry["sample"] != "all":
+            argv += ["--points", *(f"{a},{b}" for a, b in entry["sample"])]
+        if entry["far_only"]:
+            argv.append("--far-only")
+        status = main(argv)
+        if status:
+            return status
+    return 0
 
 
 def command_check(args):
@@ -122,7 +152,7 @@ def command_check(args):
         except (OSError, ValueError) as error:
             problems.append(f"{name}: no status from its characterisation ({path}: {error})")
             continue
-        if not status["complete"] and not status["errors"]:
+        if not status["written"] and not status["miss"]:
             problems.append(f"{name}: its sample shows no miss, so it cannot show why the corner is left out")
         statuses[name] = status["written"]
         print(f"{name}: {'written' if status['written'] else 'left out'}"
@@ -179,6 +209,8 @@ def main(argv=None):
     corner = sub.add_parser("corner", help="characterise one corner and write its Liberty when it passes")
     corner.add_argument("name", help="corner name as the shipped files give it, e.g. TT_1p2V_n40C")
     corner.add_argument("--points", nargs="*", help="grid points as slew,load index pairs (default: all)")
+    corner.add_argument("--ports", type=int, nargs="+", choices=(0, 1), default=[0, 1])
+    corner.add_argument("--far-only", action="store_true", help="the far cell of each port, not the near one")
     corner.add_argument("--workers", type=int, default=None)
     corner.add_argument("--build", default="build/corners")
     corner.add_argument("--libs", default="libs")
@@ -207,6 +239,14 @@ def main(argv=None):
     spread.add_argument("--workers", type=int, default=None)
     spread.add_argument("--run-id", default=None)
     spread.set_defaults(func=command_span)
+
+    sample = sub.add_parser("sample", help="characterise the fixed CI sample of corners.toml from scratch")
+    sample.add_argument("--corners", default=str(CORNERS))
+    sample.add_argument("--build", default="build/corners")
+    sample.add_argument("--libs", default="build/libs")
+    sample.add_argument("--reports", default="build/reports")
+    sample.add_argument("--run-id", default="sample")
+    sample.set_defaults(func=command_sample)
 
     check = sub.add_parser("check", help="compare the corners' outcomes with the configuration and the pending list")
     check.add_argument("--build", default="build/corners")
