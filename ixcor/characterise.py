@@ -57,10 +57,11 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     clock = raw[f"clk{bit.port}"]
     thresholds = header.thresholds
     derate = header.slew_derate
-    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
     deck = str(raw_path)
 
-    # function: a 1 after the first read, a 0 after the second, both cells kept
+    # function: 0, 1 and 0 after the three reads, both cells kept
+    _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
     _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
     _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
     _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)

@@ -150,21 +150,23 @@ def read_reduction_devices(bit):
 
 @dataclass(frozen=True)
 class Timing:
-    """Clock plan of a read deck in ns: a settling cycle, a read of 1, then a read of 0."""
+    """Clock plan of a read deck in ns: the clock starts low, and three reads follow (0, 1, 0)."""
     warm: float = 1.0
     high: float = 3.0
     low: float = 4.0
     max_step: float = 0.01
 
     def edges(self, slew):
+        """Each 10 to 90 percent ramp starts at the returned time; the clock stops at `stop`."""
         ramp = slew / 0.8
-        fall_0 = 0.1
-        rise_1 = fall_0 + ramp + self.warm
+        rise_0 = self.warm
+        fall_0 = rise_0 + ramp + self.high
+        rise_1 = fall_0 + ramp + self.low
         fall_1 = rise_1 + ramp + self.high
         rise_2 = fall_1 + ramp + self.low
         fall_2 = rise_2 + ramp + self.high
         stop = fall_2 + ramp + self.low
-        return fall_0, rise_1, fall_1, rise_2, fall_2, stop
+        return rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop
 
     def scaled(self, factor):
         return Timing(self.warm * factor, self.high * factor, self.low * factor, self.max_step * factor)
@@ -173,10 +175,10 @@ class Timing:
 def clock_points(timing, slew, vdd):
     """PWL points of the clock; each edge is a straight ramp whose 10 to 90 percent time is `slew`."""
     ramp = slew / 0.8
-    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
-    points = [(0.0, vdd)]
-    level = vdd
-    for edge in (fall_0, rise_1, fall_1, rise_2, fall_2):
+    *edges, stop = timing.edges(slew)
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for edge in edges:
         points += [(edge, level), (edge + ramp, vdd - level)]
         level = vdd - level
     points.append((stop, level))
@@ -188,26 +190,31 @@ def pin_name(name):
 
 
 def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options="method=gear"):
-    """Deck text for a read of 1 then of 0 on one data bit, at one clock slew (ns) and load (pF)."""
+    """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF)."""
     vdd = corner.vdd
     port = bit.port
     if lines is None:
         lines, _, _ = reduced_lines(bit)
-    fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
-    switch = fall_1 + timing.low / 2
+    rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    # the partner is read first, so that the sense amplifier has gone through a read and a
+    # precharge as in use, then the bit, then the partner again
+    switches = (fall_0 + timing.low / 2, fall_1 + timing.low / 2)
     controls = [f"vcsb csb{port} 0 0"]
     if port == 0:
         controls.append(f"vweb web0 0 {vdd:g}")
     for index in range(8):
-        first = vdd if (bit.address >> index) & 1 else 0.0
-        second = vdd if (bit.partner.address >> index) & 1 else 0.0
-        source = f"{first:g}" if first == second else \
-            f"pwl(0 {first:g} {switch:.6g}n {first:g} {switch + 0.05:.6g}n {second:g})"
+        zero = vdd if (bit.partner.address >> index) & 1 else 0.0
+        one = vdd if (bit.address >> index) & 1 else 0.0
+        if zero == one:
+            source = f"{zero:g}"
+        else:
+            source = (f"pwl(0 {zero:g} {switches[0]:.6g}n {zero:g} {switches[0] + 0.05:.6g}n {one:g} "
+                      f"{switches[1]:.6g}n {one:g} {switches[1] + 0.05:.6g}n {zero:g})")
         controls.append(f"vaddr{index} {pin_name(f'addr{port}[{index}]')} 0 {source}")
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
-    # start precharged, with the sense amplifier as after a read of 0: a word line that the
-    # registers' power-up state opens in the first low phase then gives a proper read
+    # start precharged: a word line that the registers' power-up state opens before the
+    # first rising edge then gives a proper read
     sense = spice_name(f"xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit.bit}")
     initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
                f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,

@@ -313,7 +313,7 @@ BIT = Bit(127, 63)
 SLEW = 0.04
 RAMP = SLEW / 0.8
 EDGES = Timing().edges(SLEW)
-FALL_0, RISE_1, FALL_1, RISE_2, FALL_2, STOP = EDGES
+RISE_0, FALL_0, RISE_1, FALL_1, RISE_2, FALL_2, STOP = EDGES
 DOUT_RISE = FALL_1 + 0.3
 DOUT_RISE_SPAN = 0.1
 DOUT_FALL_SPAN = 0.15
@@ -321,9 +321,9 @@ SENSE_2 = FALL_2 + 0.2
 
 
 def clock_wave():
-    points = [(0.0, VDD)]
-    level = VDD
-    for edge in EDGES[:5]:
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for edge in EDGES[:6]:
         points += [(edge, level), (edge + RAMP, VDD - level)]
         level = VDD - level
     return points + [(STOP, level)]
