@@ -229,8 +229,10 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     return result
 
 
-def cell_figures(result):
-    """Liberty figures of a complete corner: each port's dout arcs on the edges the runs showed."""
+def cell_figures(result, leave_out=()):
+    """Liberty figures of a complete corner: each port's dout arcs on the edges the runs showed.
+
+    `leave_out` names outputs whose reset tables (cell_fall, fall_transition) miss a gate and stay out."""
     from .liberty import Arc, CellFigures
 
     if result.errors:
@@ -244,7 +246,10 @@ def cell_figures(result):
         fall = {kind: worst([result.table(b, key) for b in bits], kind)
                 for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
         edge = result.fall_edge(bits)
-        if edge == "falling_edge":
+        if pin in leave_out:
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+                            timing_sense="non_unate", **rise))
+        elif edge == "falling_edge":
             arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
                             timing_sense="non_unate", **rise, **fall))
         else:

@@ -44,7 +44,11 @@ def corner_plan(path=CORNERS):
         ports = entry.get("ports", [0, 1])
         if not ports or any(port not in (0, 1) for port in ports):
             raise UsageError(f"{path}: corner {name} has garbled ports {ports!r}")
-        plan[name] = {"sample": sample, "ports": ports, "far_only": bool(entry.get("far_only", False))}
+        leave_out = entry.get("leave_out_reset", [])
+        if any(pin not in ("dout0", "dout1") for pin in leave_out):
+            raise UsageError(f"{path}: corner {name} leaves out the reset of {leave_out!r}; use dout0 or dout1")
+        plan[name] = {"sample": sample, "ports": ports, "far_only": bool(entry.get("far_only", False)),
+                      "leave_out_reset": list(leave_out)}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan
@@ -113,8 +117,11 @@ def report(result, header, args):
         (Path(args.reports) / f"kit_median_{result.corner}.txt").write_text(text)
         print(text)
     if written:
+        leave_out = corner_plan().get(result.corner, {}).get("leave_out_reset", [])
         path = write_library(liberty_path(args.libs, result.corner), header, parse_corner(result.corner),
-                             chz.cell_figures(result))
+                             chz.cell_figures(result, leave_out))
+        for pin in leave_out:
+            print(f"{result.corner}: the reset tables of {pin} are left out (corners.toml)")
         print(f"{result.corner}: written to {path}")
     else:
         print(f"{result.corner}: not written ({'; '.join(reasons)})")
@@ -160,6 +167,8 @@ def command_check(args):
     pending = listing.read_pending(args.pending)
     configured = listing.configured_corners(args.config)
     problems += listing.check(statuses, pending, configured)
+    left_out = {(name, pin) for name, entry in plan.items() for pin in entry["leave_out_reset"]}
+    problems += listing.check_arcs(left_out, pending)
     for problem in problems:
         print(f"ixcor check: {problem}")
     return 1 if problems else 0

@@ -45,7 +45,7 @@ def configured_corners(path):
 
 
 def left_out_key(corner):
-    return f"ixcor:liberty:{corner}/present"
+    return f"corner:{corner}/present"
 
 
 def check(statuses, pending, configured):
@@ -58,17 +58,32 @@ def check(statuses, pending, configured):
         named = corner in configured
         if written and listed:
             problems.append(f"{corner} is written but {left_out_key(corner)} is still listed")
-        if written and not named:
-            problems.append(f"{corner} is written but signoff/ixcor.toml has no [[corner]] for it")
+        if written and not configured.get(corner):
+            problems.append(f"{corner} is written but signoff/ixcor.toml has no [[corner]] with its lib")
         if not written and named:
             problems.append(f"{corner} is left out but signoff/ixcor.toml still names it")
         if not written and not listed:
             problems.append(f"{corner} is left out but {left_out_key(corner)} is not listed")
     for key in pending:
-        match = re.fullmatch(r"ixcor:liberty:(\w+)/present", key)
+        match = re.fullmatch(r"corner:(\w+)/present", key)
         if match and match.group(1) not in statuses:
             problems.append(f"{key} is listed but {match.group(1)} was not characterised")
     for corner in configured:
         if corner not in statuses:
             problems.append(f"signoff/ixcor.toml names {corner}, which was not characterised")
+    return problems
+
+
+def arc_key(corner, pin):
+    return f"arc:{corner}/{pin}/reset"
+
+
+def check_arcs(left_out, pending):
+    """Problems where the reset tables left out of a written corner and the pending list disagree."""
+    problems = [f"the reset of {pin} at {corner} is left out but {arc_key(corner, pin)} is not listed"
+                for corner, pin in sorted(left_out) if arc_key(corner, pin) not in pending]
+    for key in pending:
+        match = re.fullmatch(r"arc:(\w+)/(dout[01])/reset", key)
+        if match and (match.group(1), match.group(2)) not in left_out:
+            problems.append(f"{key} is listed but corners.toml does not leave that reset out")
     return problems

@@ -58,6 +58,10 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, workers=None):
         timings = library.cell.port(f"dout{port}").timings
         for kind, key in KINDS.items():
             groups = [t for t in timings if kind in t.tables]
+            if not groups:
+                rows.append(dict(pin=f"dout{port}", kind=kind, timing_type="left out", slew=slew, load=load,
+                                 liberty=None, ngspice=None, error_pct=None, error_ps=None, ok=True))
+                continue
             if len(groups) != 1:
                 raise OffGridError(f"{liberty_path}: dout{port} has {len(groups)} timing groups with {kind}")
             group = groups[0]
@@ -76,6 +80,9 @@ def report(rows, corner_name, run_id):
              "pin    table            edge          slew ns  load pF   Liberty ns  ngspice ns  error",
              ]
     for row in rows:
+        if row["liberty"] is None:
+            lines.append(f"{row['pin']:6} {row['kind']:16} left out of the Liberty, not compared")
+            continue
         lines.append(f"{row['pin']:6} {row['kind']:16} {row['timing_type']:13} {row['slew']:<8.5g} "
                      f"{row['load']:<9.5g} {row['liberty']:<11.5g} {row['ngspice']:<11.5g} "
                      f"{row['error_pct']:.2f} % ({row['error_ps']:.1f} ps){'' if row['ok'] else '  MISS'}")

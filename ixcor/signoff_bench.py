@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -92,7 +93,22 @@ def deck_text(corner, header, netlist, ports, timing):
     return "\n".join(lines) + "\n"
 
 
-def figures(raw_path, corner, timing, liberty):
+def deck_value(results, port, kind):
+    """The bus value of one table of the read decks at the bench's grid point."""
+    key = {"cell_rise": "access", "rise_transition": "rise_transition", "cell_fall": "fall_delay",
+           "fall_transition": "fall_transition"}[kind]
+    bits = [label for label in results.bits if label.startswith(f"p{port}_")]
+    if not bits:
+        raise BenchError(f"the read decks of {results.corner} hold no bit of port {port}")
+    try:
+        row = next(i for i, value in enumerate(results.slews) if math.isclose(value, SLEW))
+        column = next(i for i, value in enumerate(results.loads) if math.isclose(value, LOAD))
+    except StopIteration:
+        raise BenchError(f"the read decks of {results.corner} hold no point at {SLEW} ns, {LOAD} pF") from None
+    return float(chz.worst([results.table(bit, key) for bit in bits], kind)[row, column])
+
+
+def figures(raw_path, corner, timing, liberty, results=None):
     """Function of every bit and the far bits' delays and transitions against the Liberty."""
     raw = read_raw(raw_path)
     t = raw.time * 1e9
@@ -131,9 +147,13 @@ def figures(raw_path, corner, timing, liberty):
             "fall_transition": transition(t, dout, low_fall, high_fall, "fall", fall_start) * library.slew_derate,
         }
         for kind in KINDS:
-            group = next(g for g in timings if kind in g.tables)
-            index_1, index_2 = group.indexes[kind]
-            table = interpolate(index_1, index_2, group.tables[kind], SLEW, LOAD)
+            groups = [g for g in timings if kind in g.tables]
+            if groups:
+                index_1, index_2 = groups[0].indexes[kind]
+                table = interpolate(index_1, index_2, groups[0].tables[kind], SLEW, LOAD)
+            else:
+                # a table left out of the Liberty is compared with the read decks that CI ran
+                table = deck_value(results, port, kind)
             result[f"p{port}_{kind}_ns"] = measured[kind]
             result[f"p{port}_{kind}_error_pct"] = abs(table - measured[kind]) / measured[kind] * 100
     return result
@@ -152,8 +172,10 @@ def main():
     timing = bench_timing(corner)
     try:
         outcome = run_deck(deck_text(corner, header, netlist, port_list(netlist), timing), folder, "read")
-        values = figures(outcome.raw, corner, timing, liberty)
-    except (SimulationError, MeasureError, RawError, BenchError, OSError, StopIteration, KeyError) as error:
+        results = chz.CornerResult.load(Path("build/corners") / corner.name / "results.json")
+        values = figures(outcome.raw, corner, timing, liberty, results)
+    except (SimulationError, MeasureError, RawError, BenchError, OSError, KeyError, ValueError,
+            chz.CharacterisationError) as error:
         print(f"ixcor bench: {error}", file=sys.stderr)
         return 1
     print(f"ixcor bench: {outcome.core_seconds:.0f} core-seconds, peak {outcome.peak_mb:.0f} MB", file=sys.stderr)

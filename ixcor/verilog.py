@@ -28,10 +28,9 @@ def middle_delays(liberty_path, port):
                 index_1, index_2 = timing.indexes[kind]
                 delays[kind] = interpolate(index_1, index_2, timing.tables[kind],
                                            index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-    missing = {"cell_rise", "cell_fall"} - set(delays)
-    if missing:
-        raise VerilogError(f"{liberty_path}: dout{port} has no {', '.join(sorted(missing))}")
-    return delays["cell_rise"], delays["cell_fall"]
+    if "cell_rise" not in delays:
+        raise VerilogError(f"{liberty_path}: dout{port} has no cell_rise")
+    return delays["cell_rise"], delays.get("cell_fall")
 
 
 def model_text(kit_text, liberty_path, source="kit model"):
@@ -49,7 +48,9 @@ def model_text(kit_text, liberty_path, source="kit model"):
     lines = ["  specify"]
     for port in (0, 1):
         rise, fall = middle_delays(liberty_path, port)
-        lines.append(f"    (clk{port} *> dout{port}) = ({rise:.4f}, {fall:.4f});")
+        # a reset left out of the Liberty gives the path its rise delay alone
+        delays = f"{rise:.4f}" if fall is None else f"{rise:.4f}, {fall:.4f}"
+        lines.append(f"    (clk{port} *> dout{port}) = ({delays});")
     lines.append("  endspecify")
     end = text.rfind("endmodule")
     if end < 0:

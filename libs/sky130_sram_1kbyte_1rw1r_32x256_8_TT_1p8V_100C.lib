@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session2";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session3";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -120,29 +120,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.56222, 1.67182, 1.99174", \
-                    "1.56268, 1.67227, 1.99219", \
-                    "1.57018, 1.67979, 1.99973");
+            values ("1.5578, 1.66707, 1.98707", \
+                    "1.55831, 1.6676, 1.98759", \
+                    "1.56582, 1.67512, 1.9951");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.250905, 0.40413, 0.888953", \
-                    "0.250773, 0.404119, 0.889024", \
-                    "0.250679, 0.404104, 0.889025");
-          }
-        }
-        timing () {
-          related_pin : "clk0";
-          timing_type : rising_edge;
-          timing_sense : non_unate;
-          cell_fall (CELL_TABLE) {
-            values ("1.63129, 1.7306, 2.0272", \
-                    "1.63169, 1.73099, 2.02759", \
-                    "1.63877, 1.73807, 2.03467");
-          }
-          fall_transition (CELL_TABLE) {
-            values ("0.213422, 0.351446, 0.809041", \
-                    "0.213407, 0.351404, 0.809049", \
-                    "0.213564, 0.351418, 0.809065");
+            values ("0.250326, 0.401422, 0.886701", \
+                    "0.250448, 0.401484, 0.886718", \
+                    "0.250274, 0.401327, 0.886731");
           }
         }
       }
@@ -202,29 +187,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.80661, 1.92645, 2.26079", \
-                    "1.80713, 1.92698, 2.26132", \
-                    "1.8145, 1.93437, 2.26869");
+            values ("1.80095, 1.92025, 2.25474", \
+                    "1.8015, 1.9208, 2.25529", \
+                    "1.80888, 1.92822, 2.2627");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.303646, 0.447662, 0.942937", \
-                    "0.303486, 0.447627, 0.942887", \
-                    "0.303593, 0.447696, 0.942889");
-          }
-        }
-        timing () {
-          related_pin : "clk1";
-          timing_type : rising_edge;
-          timing_sense : non_unate;
-          cell_fall (CELL_TABLE) {
-            values ("1.58243, 1.68184, 1.97837", \
-                    "1.58283, 1.68224, 1.97877", \
-                    "1.59018, 1.68958, 1.98611");
-          }
-          fall_transition (CELL_TABLE) {
-            values ("0.2144, 0.35225, 0.811089", \
-                    "0.214326, 0.352228, 0.811064", \
-                    "0.214281, 0.35208, 0.811074");
+            values ("0.302608, 0.447181, 0.942275", \
+                    "0.302618, 0.447151, 0.942316", \
+                    "0.302495, 0.447112, 0.942282");
           }
         }
       }

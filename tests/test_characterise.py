@@ -441,3 +441,13 @@ def test_each_port_gets_its_own_arcs_from_its_own_bits():
     assert np.all(arcs["dout0", "clk0", "rising_edge"].cell_fall == 1.0)
     assert np.all(arcs["dout1", "clk1", "falling_edge"].cell_rise == 7.0)
     assert np.all(arcs["dout1", "clk1", "rising_edge"].cell_fall == 5.0)
+
+
+def test_left_out_reset_keeps_only_the_rise_group():
+    bits = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=bits)
+    arcs = cell_figures(result, leave_out=["dout0"]).arcs
+    groups = sorted((arc.pin, arc.timing_type) for arc in arcs)
+    assert groups == [("dout0", "falling_edge"), ("dout1", "falling_edge"), ("dout1", "rising_edge")]
+    dout0 = next(arc for arc in arcs if arc.pin == "dout0")
+    assert dout0.cell_fall is None and dout0.fall_transition is None and dout0.cell_rise is not None

@@ -18,12 +18,12 @@ def test_pending_rows_and_comments(tmp_path):
     path = written(tmp_path / "pending", "\n".join([
         "# left-out checks, one key and its reason a row",
         "",
-        f"ixcor:liberty:{COLD}/present   kit median over the limit at 1.2 V",
+        f"corner:{COLD}/present   kit median over the limit at 1.2 V",
         "   # indented comment",
         "ixcor:other/check\tstill open  ",
     ]) + "\n")
     assert read_pending(path) == {
-        f"ixcor:liberty:{COLD}/present": "kit median over the limit at 1.2 V",
+        f"corner:{COLD}/present": "kit median over the limit at 1.2 V",
         "ixcor:other/check": "still open",
     }
 
@@ -32,7 +32,7 @@ def test_empty_pending_list(tmp_path):
     assert read_pending(written(tmp_path / "pending", "# nothing left out\n\n")) == {}
 
 
-@pytest.mark.parametrize("row", [f"ixcor:liberty:{COLD}/present", f"ixcor:liberty:{COLD}/present   "])
+@pytest.mark.parametrize("row", [f"corner:{COLD}/present", f"corner:{COLD}/present   "])
 def test_row_without_reason_fails(tmp_path, row):
     path = written(tmp_path / "pending", f"# header\n{row}\n")
     with pytest.raises(ListingError, match=rf"pending:2: a row needs a key and a reason"):
@@ -40,8 +40,8 @@ def test_row_without_reason_fails(tmp_path, row):
 
 
 def test_duplicate_key_fails(tmp_path):
-    path = written(tmp_path / "pending", f"ixcor:liberty:{COLD}/present first\n\nixcor:liberty:{COLD}/present again\n")
-    with pytest.raises(ListingError, match=rf"pending:3: ixcor:liberty:{COLD}/present is listed twice"):
+    path = written(tmp_path / "pending", f"corner:{COLD}/present first\n\ncorner:{COLD}/present again\n")
+    with pytest.raises(ListingError, match=rf"pending:3: corner:{COLD}/present is listed twice"):
         read_pending(path)
 
 
@@ -93,50 +93,61 @@ def test_missing_configuration_fails(tmp_path):
 
 def test_consistent_set_has_no_problem():
     statuses = {TT: True, COLD: False}
-    pending = {left_out_key(COLD): "kit median over the limit", "ixcor:other/check": "open"}
+    pending = {left_out_key(COLD): "kit median over the limit", "plan:other": "open"}
     configured = {TT: [f"libs/a_{TT}.lib"]}
     assert check(statuses, pending, configured) == []
 
 
 def test_written_corner_still_listed():
-    problems = check({TT: True}, {left_out_key(TT): "old reason"}, {TT: []})
-    assert problems == [f"{TT} is written but ixcor:liberty:{TT}/present is still listed"]
+    problems = check({TT: True}, {left_out_key(TT): "old reason"}, {TT: ["a.lib"]})
+    assert problems == [f"{TT} is written but corner:{TT}/present is still listed"]
 
 
-def test_written_corner_not_configured():
-    problems = check({TT: True}, {}, {})
-    assert problems == [f"{TT} is written but signoff/ixcor.toml has no [[corner]] for it"]
+def test_written_corner_without_its_lib():
+    assert check({TT: True}, {}, {TT: []}) == [f"{TT} is written but signoff/ixcor.toml has no [[corner]] with its lib"]
+    assert check({TT: True}, {}, {}) == [f"{TT} is written but signoff/ixcor.toml has no [[corner]] with its lib"]
 
 
 def test_left_out_corner_still_configured():
-    problems = check({COLD: False}, {left_out_key(COLD): "reason"}, {COLD: []})
-    assert problems == [f"{COLD} is left out but signoff/ixcor.toml still names it"]
+    for libs in ([], ["a.lib"]):
+        problems = check({COLD: False}, {left_out_key(COLD): "reason"}, {COLD: libs})
+        assert problems == [f"{COLD} is left out but signoff/ixcor.toml still names it"]
 
 
 def test_left_out_corner_not_listed():
     problems = check({COLD: False}, {}, {})
-    assert problems == [f"{COLD} is left out but ixcor:liberty:{COLD}/present is not listed"]
+    assert problems == [f"{COLD} is left out but corner:{COLD}/present is not listed"]
 
 
 def test_listed_corner_not_characterised():
-    problems = check({TT: True}, {left_out_key(LOW): "reason"}, {TT: []})
-    assert problems == [f"ixcor:liberty:{LOW}/present is listed but {LOW} was not characterised"]
+    problems = check({TT: True}, {left_out_key(LOW): "reason"}, {TT: ["a.lib"]})
+    assert problems == [f"corner:{LOW}/present is listed but {LOW} was not characterised"]
 
 
 def test_configured_corner_not_characterised():
-    problems = check({TT: True}, {}, {TT: [], LOW: []})
+    problems = check({TT: True}, {}, {TT: ["a.lib"], LOW: []})
     assert problems == [f"signoff/ixcor.toml names {LOW}, which was not characterised"]
 
 
 def test_every_problem_is_reported():
     statuses = {TT: True, COLD: False}
     pending = {left_out_key(TT): "stale", left_out_key(LOW): "stale"}
-    configured = {COLD: [], LOW: []}
+    configured = {COLD: ["b.lib"], LOW: []}
     assert sorted(check(statuses, pending, configured)) == sorted([
-        f"{TT} is written but ixcor:liberty:{TT}/present is still listed",
-        f"{TT} is written but signoff/ixcor.toml has no [[corner]] for it",
+        f"{TT} is written but corner:{TT}/present is still listed",
+        f"{TT} is written but signoff/ixcor.toml has no [[corner]] with its lib",
         f"{COLD} is left out but signoff/ixcor.toml still names it",
-        f"{COLD} is left out but ixcor:liberty:{COLD}/present is not listed",
-        f"ixcor:liberty:{LOW}/present is listed but {LOW} was not characterised",
+        f"{COLD} is left out but corner:{COLD}/present is not listed",
+        f"corner:{LOW}/present is listed but {LOW} was not characterised",
         f"signoff/ixcor.toml names {LOW}, which was not characterised",
     ])
+
+
+def test_left_out_reset_must_be_listed_and_the_other_way_round():
+    from ixcor.listing import check_arcs
+    left_out = {("TT_1p8V_100C", "dout0")}
+    assert check_arcs(left_out, {"arc:TT_1p8V_100C/dout0/reset": "9% off"}) == []
+    assert check_arcs(left_out, {}) == [
+        "the reset of dout0 at TT_1p8V_100C is left out but arc:TT_1p8V_100C/dout0/reset is not listed"]
+    assert check_arcs(set(), {"arc:TT_1p8V_100C/dout1/reset": "x"}) == [
+        "arc:TT_1p8V_100C/dout1/reset is listed but corners.toml does not leave that reset out"]

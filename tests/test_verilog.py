@@ -19,12 +19,19 @@ def test_memory_is_declared_before_its_first_use(text):
 
 
 def test_specify_delays_are_the_liberty_middle_entries(text):
-    found = dict((int(port), (float(rise), float(fall))) for port, rise, fall in
-                 re.findall(r"\(clk(\d) \*> dout\d\) = \(([\d.]+), ([\d.]+)\);", text))
+    found = {int(port): [float(v) for v in values.split(",")] for port, values in
+             re.findall(r"\(clk(\d) \*> dout\d\) = \(([\d., ]+)\);", text)}
+    assert sorted(found) == [0, 1]
     for port in (0, 1):
         rise, fall = middle_delays(LIBERTY, port)
-        assert found[port] == pytest.approx((rise, fall), abs=1e-4)
-        assert rise > 1.0 and fall > 1.0
+        expected = [rise] if fall is None else [rise, fall]
+        assert found[port] == pytest.approx(expected, abs=1e-4)
+        assert rise > 1.0
+
+
+def test_left_out_reset_gives_the_rise_delay_alone(tmp_path):
+    # the committed corner leaves its reset tables out, so its paths carry one delay each
+    assert middle_delays(LIBERTY, 0)[1] is None
 
 
 def test_iverilog_compiles_the_model(text, tmp_path):
