@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work began (findings R1 to R11), and a
-second pass over the plan and the specification added four cases (S1 to S4).
-The runs of the first two corners added the findings F1 to F4. Each row gives
+Findings R1 to R11 are those of the design review of the architecture, made
+before design work began. Cases S1 to S4 come from a second pass over the
+architecture and the specification.
+The runs of the first corners added the findings F1 to F6. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -24,11 +25,11 @@ key is removed.
      - high
      - No bound is eased. The shipped corner is characterised and compared on
        every CI run, left out of the library while it misses, and listed with
-       its measured median. Run ``TT_1p8V_25C-session2`` gave 4249.1 %.
+       its measured median. Run ``TT_1p8V_25C-session3`` gave 3948.5 %.
      - ``reports/kit_median_TT_1p8V_25C.txt`` (rewritten by CI),
        ``test_shipped_corner_just_over_the_limit_is_not_written`` in
        ``tests/test_characterise.py``, pending
-       ``ixcor:liberty:TT_1p8V_25C/present``
+       ``corner:TT_1p8V_25C/present``
    * - R2
      - The thesis rule taken from the word line gives a low phase shorter
        than the read needs, so the run at ``minimum_period`` fails.
@@ -41,8 +42,12 @@ key is removed.
        floating in signoff's simulation.
      - high
      - signoff simulates a separate macro model with every column's data path
-       and the whole of the accessed rows (``ixcor/macro.py``).
-     - ``tests/test_macro.py``, signoff ``logic``
+       and the whole of rows 0 and 127 (``ixcor/macro.py``). Its own logic run
+       did not finish in 30 minutes, so a read bench of the same netlist, in
+       which both ports read 0, 1 and 0 on every bit, stands in for logic and
+       arcs.
+     - ``tests/test_macro.py``, the read bench's binding rows in
+       ``signoff/ixcor.toml``, pending ``tool:macro_simulation``
    * - R4
      - Setup and hold on the read deck need about 35 times one corner's
        budget.
@@ -57,8 +62,9 @@ key is removed.
      - Only the two read cells are kept in full, the other cells of their
        columns are merged stubs, and the replica column keeps its active
        cells. A port 0 read deck holds 674 devices and 58 merged stubs and
-       costs 39 to 45 core-seconds at TT 1.8 V 25 C (run
-       ``TT_1p8V_25C-session2``).
+       costs 57 to 64 core-seconds at TT 1.8 V 25 C (run
+       ``TT_1p8V_25C-session3``). The reset arcs of this reduction miss the
+       macro model (F5).
      - ``ixcor bench``; the stubs' effect on delay waits for the reference,
        pending ``ixcor:reference``
    * - R6
@@ -151,7 +157,7 @@ key is removed.
      - high
      - None in ixcor: it is the macro's circuit. The corner is void and
        listed.
-     - pending ``ixcor:liberty:TT_1p2V_n40C/present``
+     - pending ``corner:TT_1p2V_n40C/present``, ``reports/function_TT.txt``
    * - F4
      - The fall transition search started at the ``dout`` rise and took the
        dip at the sense enable for the start of the fall (3.6 ns instead of
@@ -159,3 +165,25 @@ key is removed.
      - medium
      - The search starts at the clock edge that launches the fall.
      - ``test_dip_above_the_delay_threshold_does_not_start_the_fall_transition``
+   * - F5
+     - The read deck keeps only the read column's precharge, mux and sense
+       amplifier, and ties the other columns' bit lines at the supply. The read
+       bench of the macro model, where every column reads, gives a reset
+       (``cell_fall``) 8.5 % (port 0) and 13.7 % (port 1) faster at
+       TT 1.8 V 100 C, with fall transitions 10.9 % and 16.2 % faster. The
+       access arcs agree within 1.8 %.
+     - high
+     - The reset tables of TT 1.8 V 100 C are left out of its Liberty. A read
+       deck with port 0's whole data block and the dummy access devices in full
+       gave 1.599 ns against the bench's 1.596 ns, at five times the cost of a
+       run.
+     - the read bench's rows in ``signoff/ixcor.toml`` (rebuilt on every CI
+       run), pending ``arc:TT_1p8V_100C/dout0/reset``,
+       ``arc:TT_1p8V_100C/dout1/reset``
+   * - F6
+     - A bench that starts from 0 V on every node and measures the first read
+       finds the replica bit line not yet precharged, and reads 10 % fast.
+     - medium
+     - The read decks and the bench read 0, 1 and 0, and measure the second
+       read, after a whole read and precharge.
+     - the read bench's access rows, within 1.8 % of the read decks

@@ -6,7 +6,7 @@ ixcor characterises the sky130A SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8` (
 
 The kit netlist is flattened into 143,910 devices. A read deck keeps in full the path of one read of port 0: the clock buffers and control logic with the replica column's active cells and the delay chain, the address registers, the predecoders, the accessed row's decoder and word-line driver, the two bit cells of one data bit on the accessed row (one holding 1, its partner on the other column-mux input holding 0), the dummy cells of their columns, their precharge and column mux and the sense amplifier. Every other device on a net of that path is a stub whose other terminals are tied to the net's static level, and identical stubs are merged. A stub that could conduct from the path into a node without a stated level is refused. A deck holds 674 devices and 58 merged stubs.
 
-Each deck reads the 1 and then the 0 through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout0` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that both reads returned the right data and that both cells kept it. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
+Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout0` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that both reads returned the right data and that both cells kept it. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
 
 | stage | module |
 | --- | --- |
@@ -21,6 +21,9 @@ Each deck reads the 1 and then the 0 through one port, the other port idle, with
 | Liberty writer | `ixcor/liberty.py` |
 | kit median | `ixcor/median.py` |
 | Liberty between grid points | `ixcor/offgrid.py` |
+| read function over supply and temperature | `ixcor/span.py` |
+| Verilog model for signoff | `ixcor/verilog.py` |
+| read bench of the macro model for signoff | `ixcor/signoff_bench.py` |
 | corner listing check | `ixcor/listing.py` |
 | macro model for signoff | `ixcor/macro.py` |
 | benchmark | `ixcor/bench.py` |
@@ -41,15 +44,25 @@ The tests:
 
 | corner | outcome | run |
 | --- | --- | --- |
-| TT 1.8 V 100 C | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`; between grid points within 1.7 % of the read decks (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-session2`) | `TT_1p8V_100C-session2` |
-| TT 1.8 V 25 C | left out: kit median 4249.1 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-session2` |
-| TT 1.2 V -40 C | void: the read of 1 leaves `dout0` and `dout1` at 0 V at every grid point | `TT_1p2V_n40C-session2` |
+| TT 1.8 V 100 C | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the access arcs of `dout0` and `dout1`, within 1.6 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-session3`); the reset arcs are left out while they miss the read bench of the macro model (8.5 to 16.2 %) | `TT_1p8V_100C-session3` |
+| TT 1.8 V 25 C | left out: kit median 3948.5 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-session3` |
+| TT 1.2 V -40 C | void: the read of 1 leaves `dout0` and `dout1` at 0 V at every grid point | `TT_1p2V_n40C-session3` |
 
-A corner is written only when every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out stands in `signoff/pending` as `ixcor:liberty:CORNER/present` with its reason. `ixcor check` fails when the corners that a run leaves out differ from those that `signoff/ixcor.toml` leaves out and the pending list names.
+A corner is written only when every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner as `arc:CORNER/PIN/reset`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out.
+
+The macro reads correctly down to these supplies, from `ixcor span` (run `span-session2`, far cells of both ports at the largest slew and load, `reports/function_TT.txt`):
+
+| temperature | -40 C | 25 C | 100 C | 125 C |
+| --- | --- | --- | --- | --- |
+| lowest working supply on a 0.1 V grid | 1.8 V | 1.6 V | 1.2 V | 1.2 V |
+
+Below these, a read of 1 after a read of 0 leaves `dout` at 0 V, or a read of 0 after a read of 1 leaves it high, because the sense amplifier's latch is not reset through the NMOS column mux (`doc/dout_edges.rst`). A chip that must work from -40 C therefore runs the macro at 1.8 V.
 
 ## Sign-off
 
 The project needs the `signoff` command, run from the root as `signoff run signoff/ixcor.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `signoff/ixcor.limits.toml` is the specification's part of the configuration and is kept equal to the locked copy.
+
+signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. Its own logic and arcs runs of the macro model (`python3 -m ixcor.macro`, 6,958 devices with every column's data path and rows 0 and 127 in full) do not finish in 30 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`): both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty within the specification's arc error. The corner's Liberty is also rebuilt by CI and compared with the committed file, and compared with fresh read decks between its grid points (`ixcor offgrid`).
 
 ## Benchmark
 
@@ -57,8 +70,8 @@ The project needs the `signoff` command, run from the root as `signoff run signo
 
 | corner | deck devices (full + stubs) | read runs | core-seconds a read (mean, largest) | corner core-seconds | peak MB |
 | --- | --- | --- | --- | --- | --- |
-| TT_1p8V_25C | port 0: 674 + 58, port 1: 638 + 57 | 36 | 39, 45 | 1407 | 448 |
-| TT_1p8V_100C | port 0: 674 + 58, port 1: 638 + 57 | 36 | 42, 48 | 1517 | 448 |
-| TT_1p2V_n40C | port 0: 674 + 58, port 1: 638 + 57 | 36 (all fail the function check) | 46 | 1657 | 448 |
+| TT_1p8V_25C | port 0: 674 + 58, port 1: 638 + 57 | 36 | 57, 64 | 2066 | 448 |
+| TT_1p8V_100C | port 0: 674 + 58, port 1: 638 + 57 | 36 | 56, 58 | 2033 | 448 |
+| TT_1p2V_n40C | port 0: 674 + 58, port 1: 638 + 57 | 36 (all fail the function check) | 60 | 2195 | 448 |
 
-Corner core-seconds include the two pin-capacitance runs. The CI sample is every grid point of TT 1.8 V 25 C and TT 1.8 V 100 C, the largest slew and load of TT 1.2 V -40 C (`corners.toml`) and the four runs of `ixcor offgrid`, about 3,300 core-seconds, or 28 minutes on 2 cores.
+These are the runs named in the corner table, on 8 cores; corner core-seconds include the two pin-capacitance runs. The read bench of the macro model took 14 minutes and 2.8 GB on one core (run `bench-session3`). The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the far cell of port 0 of TT 1.2 V -40 C at the largest slew and load, about 2,600 core-seconds of reads with the four runs of `ixcor offgrid`, or 22 minutes on 2 cores, before the read bench.
