@@ -9,6 +9,7 @@ from ixcor.characterise import CharacterisationError, CornerResult, cell_figures
 from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
 from ixcor.header import read_header
+from synthetic import write_raw
 
 SLEWS = [0.00125, 0.005, 0.04]
 LOADS = [0.0017225, 0.00689, 0.02756]
@@ -294,20 +295,6 @@ def test_read_deck_uses_the_models_of_the_corner(process):
 
 
 # read measurements on synthetic raw files
-
-def write_raw(path, signals):
-    """An ngspice binary raw file of one transient plot; `signals` maps names to columns, time first."""
-    names = list(signals)
-    rows = np.column_stack([np.asarray(signals[name], dtype="<f8") for name in names])
-    lines = ["Title: synthetic read", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
-    for number, name in enumerate(names):
-        kind = "time" if name == "time" else ("current" if "#branch" in name else "voltage")
-        lines.append(f"\t{number}\t{name}\t{kind}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(rows, dtype="<f8").tobytes())
-    return path
-
 
 BIT = Bit(127, 63)
 SLEW = 0.04

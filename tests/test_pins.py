@@ -9,6 +9,7 @@ from ixcor.corners import Corner
 from ixcor.netlist import Device
 from ixcor.pins import PinError, charge_capacitance, input_pins, measure_capacitances, signature
 from ixcor.raw import RawError
+from synthetic import write_raw
 
 VDD = 1.8
 TIMES = (0.5, 2.55, 4.6)
@@ -19,20 +20,6 @@ TT = Corner("TT", VDD, 25)
 @pytest.fixture(scope="module")
 def devices():
     return decks.macro_devices()
-
-
-def write_raw(path, signals):
-    """An ngspice binary raw file of one transient plot; `signals` maps names to columns, time first."""
-    names = list(signals)
-    rows = np.column_stack([np.asarray(signals[name], dtype="<f8") for name in names])
-    lines = ["Title: synthetic pin", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
-    for number, name in enumerate(names):
-        kind = "time" if name == "time" else ("current" if "#branch" in name else "voltage")
-        lines.append(f"\t{number}\t{name}\t{kind}")
-    lines.append("Binary:")
-    path.write_bytes(("\n".join(lines) + "\n").encode() + np.ascontiguousarray(rows, dtype="<f8").tobytes())
-    return path
 
 
 def pulse_raw(path, rise_pf, fall_pf, step_ns=0.01):
