@@ -50,7 +50,7 @@ The tests:
 
 A corner is written only when every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner as `arc:CORNER/PIN/reset`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out.
 
-The macro reads correctly down to these supplies, from `ixcor span` (run `span-session2`, far cells of both ports at the largest slew and load, `reports/function_TT.txt`):
+The macro reads correctly down to these supplies, from `ixcor span` (run `span-session3`, far cells of both ports at the largest slew and load, `reports/function_TT.txt`):
 
 | temperature | -40 C | 25 C | 100 C | 125 C |
 | --- | --- | --- | --- | --- |
