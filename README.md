@@ -4,9 +4,9 @@ ixcor characterises the sky130A SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8` (
 
 ## Design
 
-The kit netlist is flattened into 143,910 devices. A read deck keeps in full the path of one read of port 0: the clock buffers and control logic with the replica column's active cells and the delay chain, the address registers, the predecoders, the accessed row's decoder and word-line driver, the two bit cells of one data bit on the accessed row (one holding 1, its partner on the other column-mux input holding 0), the dummy cells of their columns, their precharge and column mux and the sense amplifier. Every other device on a net of that path is a stub whose other terminals are tied to the net's static level, and identical stubs are merged. A stub that could conduct from the path into a node without a stated level is refused. A deck holds 674 devices and 58 merged stubs.
+The kit netlist is flattened into 143,910 devices. A read deck keeps in full the path of one read through one port, here port 0: the clock buffers and control logic with the replica column's active cells and the delay chain, the address registers, the predecoders, the accessed row's decoder and word-line driver, the two bit cells of one data bit on the accessed row (one holding 1, its partner on the other column-mux input holding 0), the dummy cells of their columns, their precharge and column mux and the sense amplifier. Every other device on a net of that path is a stub whose other terminals are tied to the net's static level, and identical stubs are merged. A stub that could conduct from the path into a node without a stated level is refused. A port 0 deck holds 674 devices and 58 merged stubs, a port 1 deck 638 and 57; port 1's deck is the mirror, with port 0 idle.
 
-Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout0` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that both reads returned the right data and that both cells kept it. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
+Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
 
 | stage | module |
 | --- | --- |
@@ -28,7 +28,7 @@ Each deck reads the 0, the 1 and the 0 again through one port, the other port id
 | macro model for signoff | `ixcor/macro.py` |
 | benchmark | `ixcor/bench.py` |
 
-The clock edges of `dout0` are described in `doc/dout_edges.rst`, the review findings in `doc/design_review.rst`.
+The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, the review findings in `doc/design_review.rst` and the runs behind the second pass over the architecture in `doc/review_cases.txt`.
 
 ## Set-up
 
