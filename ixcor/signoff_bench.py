@@ -23,12 +23,19 @@ class BenchError(Exception):
     pass
 
 
-def port_list(netlist):
-    """The macro's ports, in the order of its .subckt line."""
-    for line in Path(netlist).read_text().splitlines():
+def port_list(netlist, depth=0):
+    """The macro's ports, in the order of its .subckt line, following .include lines."""
+    netlist = Path(netlist)
+    for line in netlist.read_text().splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == decks.MACRO:
             return words[2:]
+        if len(words) == 2 and words[0].lower() == ".include" and depth < 4:
+            included = Path(words[1].strip("\"'"))
+            try:
+                return port_list(included if included.is_absolute() else netlist.parent / included, depth + 1)
+            except BenchError:
+                continue
     raise BenchError(f"{netlist}: no .subckt {decks.MACRO}")
 
 

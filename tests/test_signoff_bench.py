@@ -35,3 +35,20 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert signoff_bench.main() == 2
     assert "environment is incomplete" in capsys.readouterr().err
+
+
+def test_port_list_follows_an_include(tmp_path):
+    macro = tmp_path / "macro.sp"
+    macro.write_text(".subckt sky130_sram_1kbyte_1rw1r_32x256_8 clk0 vccd1 vssd1\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* the cells of bench read\n.include "{macro}"\n')
+    assert port_list(cells) == ["clk0", "vccd1", "vssd1"]
+
+
+def test_include_without_the_macro_fails(tmp_path):
+    other = tmp_path / "other.sp"
+    other.write_text(".subckt other a\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".include {other.name}\n")
+    with pytest.raises(BenchError, match="cells.spice: no .subckt"):
+        port_list(cells)
