@@ -142,7 +142,13 @@ def figures(raw_path, corner, timing, liberty, results=None):
         dout = raw[f"dout{port}_{far.bit}"]
         timings = library.cell.port(f"dout{port}").timings
         edges = {kind: group.timing_type for group in timings for kind in group.tables}
-        fall_start = rise_2 if edges["cell_fall"] == "rising_edge" else fall_2
+        if "cell_fall" in edges:
+            fall_edge = edges["cell_fall"]
+        elif results is not None:
+            fall_edge = results.fall_edge([label for label in results.bits if label.startswith(f"p{port}_")])
+        else:
+            raise BenchError(f"{liberty}: dout{port} has no cell_fall and no read decks give its edge")
+        fall_start = rise_2 if fall_edge == "rising_edge" else fall_2
         rise_at = crossing(t, dout, vdd * thresholds["output_threshold_pct_rise"] / 100, "rise", fall_1)
         fall_at = crossing(t, dout, vdd * thresholds["output_threshold_pct_fall"] / 100, "fall", fall_start)
         low_rise, high_rise = (vdd * thresholds[f"slew_{end}_threshold_pct_rise"] / 100 for end in ("lower", "upper"))
