@@ -156,9 +156,12 @@ def _table_lines(entries) -> list[str]:
         edges = first.our_timing_type
         if first.apart:
             edges = f"ours {first.our_timing_type}, shipped {first.shipped_timing_type}"
+        ours = [entry.ours for entry in members]
+        shipped = [entry.shipped for entry in members]
         lines.append(
             f"  {pin} from {related_pin} {kind} ({edges}): {len(members)} entries, "
-            f"median |error| {np.median(errors):.1f} %, largest {max(errors):.1f} %"
+            f"median |error| {np.median(errors):.1f} %, largest {max(errors):.1f} %; "
+            f"ours {min(ours):.4g} to {max(ours):.4g}, shipped {min(shipped):.4g} to {max(shipped):.4g}"
         )
     return lines
 

@@ -123,14 +123,17 @@ def figures(raw_path, corner, timing, liberty, results=None):
     library = read_header(liberty)
     thresholds = library.thresholds
     result = {}
+    # the clock edges are taken at the Liberty's input thresholds, as the read decks take them
+    clock_rise = vdd * thresholds["input_threshold_pct_rise"] / 100
+    clock_fall = vdd * thresholds["input_threshold_pct_fall"] / 100
     for port in (0, 1):
         clock = raw[f"clk{port}"]
-        rise_0 = crossing(t, clock, vdd / 2, "rise", 0.0)
-        fall_0 = crossing(t, clock, vdd / 2, "fall", rise_0)
-        rise_1 = crossing(t, clock, vdd / 2, "rise", fall_0)
-        fall_1 = crossing(t, clock, vdd / 2, "fall", rise_1)
-        rise_2 = crossing(t, clock, vdd / 2, "rise", fall_1)
-        fall_2 = crossing(t, clock, vdd / 2, "fall", rise_2)
+        rise_0 = crossing(t, clock, clock_rise, "rise", 0.0)
+        fall_0 = crossing(t, clock, clock_fall, "fall", rise_0)
+        rise_1 = crossing(t, clock, clock_rise, "rise", fall_0)
+        fall_1 = crossing(t, clock, clock_fall, "fall", rise_1)
+        rise_2 = crossing(t, clock, clock_rise, "rise", fall_1)
+        fall_2 = crossing(t, clock, clock_fall, "fall", rise_2)
         # the reads are judged just before the edge that ends each of them
         ones = [float(np.interp(rise_2 - 0.01, t, raw[f"dout{port}_{b}"])) for b in range(32)]
         zeros = [float(np.interp(rise_1 - 0.01, t, raw[f"dout{port}_{b}"])) for b in range(32)]

@@ -1,17 +1,14 @@
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ixcor.characterise import shipped_liberty
+from ixcor.decks import DeckError
 from ixcor.header import HeaderError, Template, read_header, shipped_table
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "tiny_macro.lib"
-KIT_LIBERTY = (
-    Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    / "sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"
-)
 
 
 def edited(tmp_path, old, new):
@@ -199,8 +196,14 @@ def test_derate_defaults_to_one(tmp_path):
     assert header.slew_derate == 1.0
 
 
+def test_shipped_liberty_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DeckError, match="PDK_ROOT is not set"):
+        shipped_liberty()
+
+
 def test_kit_header():
-    header = read_header(KIT_LIBERTY)
+    header = read_header(shipped_liberty())
     assert header.library_name == "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib"
     assert header.units["time_unit"] == (1, "ns")
     assert header.units["capacitive_load_unit"][1].lower() == "pf"

@@ -1,6 +1,5 @@
 import dataclasses
 import json
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,16 +7,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from ixcor.characterise import shipped_liberty
 from ixcor.corners import Corner
 from ixcor.header import Template, read_header
 from ixcor.liberty import Arc, CellFigures, LibertyError, library_name, write_library
 
 CASES = Path(__file__).parent / "cases"
 TINY = CASES / "tiny_macro.lib"
-KIT_LIBERTY = (
-    Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    / "sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"
-)
 CORNER = Corner("TT", 1.2, -40)
 
 
@@ -270,7 +266,7 @@ def test_opensta_and_yosys_read_tiny(tiny_written, tmp_path):
 
 
 def test_kit_cell_reads_clean_in_opensta_and_yosys(tmp_path):
-    header = read_header(KIT_LIBERTY)
+    header = read_header(shipped_liberty())
     corner = Corner("TT", 1.8, 25)
     path = write_library(tmp_path / "kit.lib", header, corner, kit_figures(header))
     assert read_header(path).library_name == "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib"

@@ -1,19 +1,15 @@
-import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ixcor.characterise import shipped_liberty
 from ixcor.corners import Corner
 from ixcor.header import HeaderError, read_header
 from ixcor.liberty import Arc
 from ixcor.median import MedianError, Table, compare, histogram, kit_tables, on_grid, passes, report_text
 
 TINY = Path(__file__).parent / "cases" / "tiny_macro.lib"
-KIT_LIBERTY = (
-    Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    / "sky130A/libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"
-)
 KEY = ("dout0", "clk0", "cell_rise")
 
 
@@ -173,7 +169,7 @@ def test_kit_tables_refuse_a_repeated_table():
 
 
 def test_kit_median_on_the_kit_file():
-    header = read_header(KIT_LIBERTY)
+    header = read_header(shipped_liberty())
     arcs = []
     for port in "01":
         pin, clock = "dout" + port, "clk" + port

@@ -1,7 +1,24 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from ixcor import signoff_bench
-from ixcor.signoff_bench import BenchError, address_source, port_list
+from ixcor.characterise import CornerResult
+from ixcor.corners import Corner
+from ixcor.decks import Timing
+from ixcor.measure import MeasureError
+from ixcor.raw import RawError, read_raw
+from ixcor.signoff_bench import KINDS, BenchError, address_source, bench_timing, deck_value, figures, port_list
+from synthetic import clock_wave, write_raw, write_waves
+
+CASES = Path(__file__).parent / "cases"
+BENCH_LIBERTY = CASES / "bench_macro.lib"
+CONFIG = Path(__file__).parents[1] / "signoff" / "ixcor.toml"
+VDD = 1.8
+CORNER = Corner("TT", VDD, 100)
 
 
 def test_port_list_keeps_the_subcircuit_order(tmp_path):
@@ -52,3 +69,230 @@ def test_include_without_the_macro_fails(tmp_path):
     cells.write_text(f".include {other.name}\n")
     with pytest.raises(BenchError, match="cells.spice: no .subckt"):
         port_list(cells)
+
+
+# figures on a synthetic bench: clock ramps of 0.2 ns starting at 1, 4, 8, 11, 15 and 18 ns on port 0,
+# 0.05 ns later on port 1
+
+CLOCK_SLEW = 0.16
+TIMING = {0: Timing(1.0, 2.8, 3.8), 1: Timing(1.05, 2.8, 3.8)}
+STOP = 22.0
+# bench_macro.lib puts the clock's rising edge at 40 % and its falling edge at 60 %, both 0.08 ns into the ramp
+CROSS = 0.08
+FAR = {0: 31, 1: 0}
+FAR_RISE = {0: (12.6, 0.5), 1: (12.9, 0.6)}
+FAR_RESET = {0: (0.92, 0.4), 1: (1.17, 0.5)}
+
+# far bits by hand, output thresholds 45 % and 55 %, slew thresholds 20 to 80 % and 75 to 25 %, derate 0.6
+MEASURED = {
+    0: {"cell_rise": 12.825 - 11.08, "rise_transition": 0.18, "cell_fall": 16.18 - 15.08, "fall_transition": 0.12},
+    1: {"cell_rise": 13.17 - 11.13, "rise_transition": 0.216, "cell_fall": 16.525 - 15.13, "fall_transition": 0.15},
+}
+# bench_macro.lib at 0.005 ns and 0.00689 pF, a fifth of the way along its first row
+TABLE = {
+    0: {"cell_rise": 1.7, "rise_transition": 0.4, "cell_fall": 1.0, "fall_transition": 0.25},
+    1: {"cell_rise": 2.1, "rise_transition": 0.45, "cell_fall": 1.2, "fall_transition": 0.2},
+}
+
+
+def dout_wave(rise, reset, zero_first, one, zero_last):
+    (start, rise_span), (fall_start, fall_span) = rise, reset
+    return [(0.0, zero_first), (start, zero_first), (start + rise_span, one), (fall_start, one),
+            (fall_start + fall_span, zero_last), (STOP, zero_last)]
+
+
+def bench_waves(fall_edge="rising_edge", ones=None, zeros_first=None, zeros_last=None):
+    """Every bit reads 0, 1 and 0; `ones` and `zeros_*` map (port, bit) to a level other than the rails."""
+    ones, zeros_first, zeros_last = ones or {}, zeros_first or {}, zeros_last or {}
+    waves = {}
+    for port in (0, 1):
+        edges = TIMING[port].edges(CLOCK_SLEW)
+        waves[f"v(clk{port})"] = clock_wave(TIMING[port], CLOCK_SLEW, VDD)
+        fall_1 = edges[3] + CROSS
+        reset_edge = (edges[4] if fall_edge == "rising_edge" else edges[5]) + CROSS
+        for bit in range(32):
+            if bit == FAR[port]:
+                rise = FAR_RISE[port]
+                after, fall_span = FAR_RESET[port]
+            else:
+                rise = (fall_1 + 0.8 + 0.02 * bit, 0.3)
+                after, fall_span = 0.5 + 0.01 * bit, 0.3
+            key = (port, bit)
+            waves[f"v(dout{port}_{bit})"] = dout_wave(rise, (reset_edge + after, fall_span), zeros_first.get(key, 0.0),
+                                                      ones.get(key, VDD), zeros_last.get(key, 0.0))
+    return waves
+
+
+def bench_raw(path, **levels):
+    return write_waves(path, bench_waves(**levels), STOP)
+
+
+def spec_passes(figure, value):
+    row = next(row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["figure"] == f"read.{figure}")
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def bench_figures(path, liberty=BENCH_LIBERTY, results=None):
+    return figures(path, CORNER, bench_timing(CORNER), liberty, results)
+
+
+def without_reset(tmp_path):
+    text, count = re.subn(r'        timing \(\) \{\n          related_pin : "clk\d";\n'
+                          r'          timing_type : rising_edge;.*?\n        \}\n', "", BENCH_LIBERTY.read_text(),
+                          flags=re.S)
+    assert count == 2 and "cell_fall" not in text
+    path = tmp_path / "bench_without_reset.lib"
+    path.write_text(text)
+    return path
+
+
+# bus values of the read decks
+
+SLEWS = [0.00125, 0.005, 0.04]
+LOADS = [0.0017225, 0.00689, 0.02756]
+BITS = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+OTHER_POINT = dict(access=9.0, rise_transition=9.0, fall_delay=0.01, fall_transition=0.01)
+OTHER_PORT = dict(access=8.0, rise_transition=8.0, fall_delay=0.02, fall_transition=0.02)
+
+
+def deck_results(at_bench, edge="rising_edge", slews=SLEWS, bits=BITS):
+    """Reads of every bit at every point; away from the bench's point, and on bits not in `at_bench`,
+    rises are slower and falls faster than any of the given ones."""
+    result = CornerResult("TT_1p8V_100C", VDD, 100.0, "made-up", list(slews), list(LOADS), list(bits))
+    for bit in bits:
+        for slew in slews:
+            for load in LOADS:
+                here = math.isclose(slew, 0.005) and math.isclose(load, 0.00689)
+                values = at_bench.get(bit, OTHER_PORT) if here else OTHER_POINT
+                result.reads.append(dict(bit=bit, slew=slew, load=load, fall_edge=edge, **values))
+    return result
+
+
+SLOW_RISE = dict(access=1.80, rise_transition=0.50, fall_delay=1.15, fall_transition=0.30)
+FAST_FALL = dict(access=1.70, rise_transition=0.45, fall_delay=1.05, fall_transition=0.20)
+
+
+@pytest.mark.parametrize("port", [0, 1])
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_deck_value_is_the_slowest_rise_and_the_fastest_fall(port, slow_first):
+    bits = [bit for bit in BITS if bit.startswith(f"p{port}_")]
+    slow, fast = bits if slow_first else bits[::-1]
+    results = deck_results({slow: SLOW_RISE, fast: FAST_FALL})
+    assert deck_value(results, port, "cell_rise") == 1.80
+    assert deck_value(results, port, "rise_transition") == 0.50
+    assert deck_value(results, port, "cell_fall") == 1.05
+    assert deck_value(results, port, "fall_transition") == 0.20
+
+
+def test_deck_value_without_bits_of_the_port_fails():
+    results = deck_results({"p0_r127_c63": SLOW_RISE}, bits=["p0_r127_c63"])
+    with pytest.raises(BenchError, match="hold no bit of port 1"):
+        deck_value(results, 1, "cell_rise")
+
+
+def test_deck_value_without_the_bench_point_fails():
+    results = deck_results({}, slews=[0.00125, 0.04])
+    with pytest.raises(BenchError, match="hold no point at 0.005 ns, 0.00689 pF"):
+        deck_value(results, 0, "cell_rise")
+
+
+# function of every bit
+
+@pytest.mark.parametrize("port", [0, 1])
+@pytest.mark.parametrize("low, high", [(0, 31), (31, 0)])
+@pytest.mark.parametrize("one_pct, zero_pct, passes", [(89.9, 10.1, False), (90.1, 9.9, True)])
+@pytest.mark.parametrize("read", ["first", "last"])
+def test_lowest_one_and_highest_zero(tmp_path, port, low, high, one_pct, zero_pct, passes, read):
+    # a second bit lies half a percent inside each level, so that the figure is the extreme bit's
+    ones = {(port, low): VDD * one_pct / 100, (port, 15): VDD * (one_pct + 0.5) / 100}
+    zeros = {(port, high): VDD * zero_pct / 100, (port, 16): VDD * (zero_pct - 0.5) / 100}
+    values = bench_figures(bench_raw(tmp_path / "bench.raw", ones=ones, **{f"zeros_{read}": zeros}))
+
+    assert values[f"p{port}_ones_min_pct"] == pytest.approx(one_pct, abs=1e-9)
+    assert values[f"p{port}_zeros_max_pct"] == pytest.approx(zero_pct, abs=1e-9)
+    assert spec_passes(f"p{port}_ones_min_pct", values[f"p{port}_ones_min_pct"]) is passes
+    assert spec_passes(f"p{port}_zeros_max_pct", values[f"p{port}_zeros_max_pct"]) is passes
+    assert values[f"p{1 - port}_ones_min_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert values[f"p{1 - port}_zeros_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# far bits against the Liberty
+
+@pytest.mark.parametrize("port", [0, 1])
+@pytest.mark.parametrize("kind", KINDS)
+def test_far_bit_against_the_liberty(tmp_path, port, kind):
+    values = bench_figures(bench_raw(tmp_path / "bench.raw"))
+    measured, table = MEASURED[port][kind], TABLE[port][kind]
+    assert values[f"p{port}_{kind}_ns"] == pytest.approx(measured, abs=1e-9)
+    assert values[f"p{port}_{kind}_error_pct"] == pytest.approx(abs(table - measured) / measured * 100, abs=1e-6)
+
+
+@pytest.mark.parametrize("port", [0, 1])
+def test_reset_left_out_is_compared_with_the_read_decks(tmp_path, port):
+    # the read decks give the falling edge; the bench's reset starts the same time after it
+    results = deck_results({BITS[0]: SLOW_RISE, BITS[1]: FAST_FALL, BITS[2]: SLOW_RISE, BITS[3]: FAST_FALL},
+                           edge="falling_edge")
+    values = bench_figures(bench_raw(tmp_path / "bench.raw", fall_edge="falling_edge"), without_reset(tmp_path),
+                           results)
+    for kind, deck in (("cell_fall", 1.05), ("fall_transition", 0.20)):
+        measured = MEASURED[port][kind]
+        assert values[f"p{port}_{kind}_ns"] == pytest.approx(measured, abs=1e-9)
+        assert values[f"p{port}_{kind}_error_pct"] == pytest.approx(abs(deck - measured) / measured * 100, abs=1e-6)
+    for kind in ("cell_rise", "rise_transition"):
+        measured, table = MEASURED[port][kind], TABLE[port][kind]
+        assert values[f"p{port}_{kind}_error_pct"] == pytest.approx(abs(table - measured) / measured * 100, abs=1e-6)
+
+
+def test_reset_edge_comes_from_the_liberty(tmp_path):
+    # the Liberty puts the reset on the rising edge, so a dout that falls after the falling edge is late
+    path = bench_raw(tmp_path / "bench.raw", fall_edge="falling_edge")
+    values = bench_figures(path)
+    assert values["p0_cell_fall_ns"] == pytest.approx(19.18 - 15.08, abs=1e-9)
+
+
+def test_reset_left_out_without_read_decks_fails(tmp_path):
+    with pytest.raises(BenchError, match="dout0 has no cell_fall and no read decks give its edge"):
+        bench_figures(bench_raw(tmp_path / "bench.raw"), without_reset(tmp_path))
+
+
+def test_far_bit_that_never_rises_fails(tmp_path):
+    waves = bench_waves()
+    waves["v(dout0_31)"] = [(0.0, 0.0), (STOP, 0.0)]
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        bench_figures(write_waves(tmp_path / "bench.raw", waves, STOP))
+
+
+# missing, garbled or short raw files
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "bench.raw"
+    path.write_bytes(b"ngspice stopped\x00\x17\n")
+    with pytest.raises(RawError, match="garbled header"):
+        bench_figures(path)
+
+
+def test_truncated_raw_fails(tmp_path):
+    path = bench_raw(tmp_path / "bench.raw")
+    path.write_bytes(path.read_bytes()[:-800])
+    with pytest.raises(RawError, match="short file"):
+        bench_figures(path)
+
+
+def test_raw_of_a_run_stopped_in_the_third_read_fails(tmp_path):
+    raw = read_raw(bench_raw(tmp_path / "full.raw"))
+    kept = raw.time <= 17.0e-9
+    signals = {name: raw[name][kept] for name in raw.names}
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        bench_figures(write_raw(tmp_path / "bench.raw", signals))
+
+
+def test_raw_without_a_bit_fails(tmp_path):
+    waves = bench_waves()
+    del waves["v(dout1_7)"]
+    with pytest.raises(RawError, match="no variable 'dout1_7'"):
+        bench_figures(write_waves(tmp_path / "bench.raw", waves, STOP))
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(RawError, match="raw file not found"):
+        bench_figures(tmp_path / "bench.raw")

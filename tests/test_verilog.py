@@ -1,11 +1,29 @@
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from ixcor.decks import DeckError
 from ixcor.verilog import VerilogError, kit_model, middle_delays, model_text
 
-LIBERTY = "libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+LIBERTY = Path(__file__).parents[1] / "libs" / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+
+
+def middle_entries(port):
+    """The middle entries of dout's delay tables, read from the Liberty's text."""
+    text = LIBERTY.read_text()
+    bus = text[text.index(f"bus (dout{port})"):]
+    bus = bus[:bus.index("\n    }\n")]
+    entries = {}
+    for kind in ("cell_rise", "cell_fall"):
+        found = re.search(kind + r" \(CELL_TABLE\) \{\s*values \((.*?)\);", bus, re.S)
+        if found:
+            rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', found.group(1))]
+            # an odd number of points each way puts the middle entry on the grid
+            assert len(rows) % 2 == 1 and all(len(row) == len(rows) for row in rows)
+            entries[kind] = rows[len(rows) // 2][len(rows) // 2]
+    return entries
 
 
 @pytest.fixture(scope="module")
@@ -23,10 +41,11 @@ def test_specify_delays_are_the_liberty_middle_entries(text):
              re.findall(r"\(clk(\d) \*> dout\d\) = \(([\d., ]+)\);", text)}
     assert sorted(found) == [0, 1]
     for port in (0, 1):
-        rise, fall = middle_delays(LIBERTY, port)
-        expected = [rise] if fall is None else [rise, fall]
-        assert found[port] == pytest.approx(expected, abs=1e-4)
-        assert rise > 1.0
+        entries = middle_entries(port)
+        expected = [entries["cell_rise"]] + ([entries["cell_fall"]] if "cell_fall" in entries else [])
+        assert found[port] == pytest.approx(expected, abs=5e-5)
+    assert found[0][0] == pytest.approx(1.6676, abs=5e-5)
+    assert found[1][0] == pytest.approx(1.9208, abs=5e-5)
 
 
 def test_left_out_reset_gives_the_rise_delay_alone(tmp_path):
@@ -48,5 +67,17 @@ def test_model_without_memory_fails():
 
 
 def test_liberty_without_dout_delays_fails(tmp_path):
-    with pytest.raises(Exception):
-        middle_delays(tmp_path / "missing.lib", 0)
+    text, count = re.subn(r"(bus \(dout0\).*?)          cell_rise \(CELL_TABLE\) \{.*?\n          \}\n", r"\1",
+                          LIBERTY.read_text(), count=1, flags=re.S)
+    assert count == 1
+    path = tmp_path / "without_dout0_delays.lib"
+    path.write_text(text)
+    assert middle_delays(path, 1)[0] == pytest.approx(middle_entries(1)["cell_rise"])
+    with pytest.raises(VerilogError, match="without_dout0_delays.lib: dout0 has no cell_rise"):
+        middle_delays(path, 0)
+
+
+def test_kit_model_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(DeckError, match="PDK_ROOT is not set"):
+        kit_model()
