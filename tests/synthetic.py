@@ -37,7 +37,8 @@ def write_waves(path, waves, stop):
     """A raw file of (ns, V) corner points by signal name, sampled from 0 to `stop` ns."""
     # every corner of every wave is a sample, so linear interpolation gives the crossings exactly
     corners = {t for wave in waves.values() for t, _ in wave}
-    time = np.unique(np.concatenate([np.linspace(0.0, stop, 3001), sorted(corners)]))
+    # nearly equal corners would give two samples at one time
+    time = np.unique(np.round(np.concatenate([np.linspace(0.0, stop, 3001), sorted(corners)]), 12))
     signals = {"time": time * 1e-9}
     for name, wave in waves.items():
         at, values = zip(*wave)
