@@ -21,8 +21,12 @@ def kit_model():
 def middle_delays(liberty_path, port):
     """cell_rise and cell_fall of a port's dout at the middle of the CELL_TABLE grid, in ns."""
     library = read_header(liberty_path)
+    try:
+        timings = library.cell.port(f"dout{port}").timings
+    except KeyError as error:
+        raise VerilogError(f"{liberty_path}: {error.args[0]}") from None
     delays = {}
-    for timing in library.cell.port(f"dout{port}").timings:
+    for timing in timings:
         for kind in ("cell_rise", "cell_fall"):
             if kind in timing.tables:
                 index_1, index_2 = timing.indexes[kind]

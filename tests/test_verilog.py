@@ -81,3 +81,11 @@ def test_kit_model_needs_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(DeckError, match="PDK_ROOT is not set"):
         kit_model()
+
+
+def test_liberty_without_the_dout_bus_fails(tmp_path):
+    text = LIBERTY.read_text().replace("bus (dout1)", "bus (dataout1)", 1)
+    path = tmp_path / "without_dout1.lib"
+    path.write_text(text)
+    with pytest.raises(VerilogError, match="no pin or bus 'dout1'"):
+        middle_delays(path, 1)
