@@ -1,6 +1,6 @@
 import json
 import math
-import os
+import threading
 import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -11,7 +11,7 @@ from . import decks
 from .header import read_header
 from .layout import far_and_near
 from .measure import MeasureError, crossing, transition
-from .raw import read_raw
+from .raw import RawError, read_raw
 from .run import SimulationError, run_all, run_deck
 
 PER_RUN_MB = 1500
@@ -20,6 +20,26 @@ SHIPPED = "TT_1p8V_25C"
 
 class CharacterisationError(Exception):
     pass
+
+
+class FunctionError(CharacterisationError):
+    """A read that measured wrong data. It voids the corner."""
+
+
+class DeckFailure(CharacterisationError):
+    """A deck that ngspice could not run or whose raw file could not be measured. It stops the command."""
+
+    def __init__(self, folder, cause):
+        self.folder = Path(folder)
+        detail = str(cause)
+        for name in ("deck.sp", "deck.raw"):
+            detail = detail.removeprefix(f"{self.folder / name}: ")
+        self.detail = detail
+        super().__init__(f"deck {self.folder} failed: {detail}")
+
+    @property
+    def summary(self):
+        return str(self).splitlines()[0]
 
 
 def shipped_liberty():
@@ -44,8 +64,10 @@ class ReadFigures:
 
 def _check_level(time_ns, values, at, expect, vdd, what, deck):
     value = float(np.interp(at, time_ns, values))
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{deck}: {what} is {value} at {at:.3f} ns, the raw file is garbled")
     if abs(value - expect) > 0.1 * vdd:
-        raise CharacterisationError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
+        raise FunctionError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
 
 
 def measure_read(raw_path, bit, corner, slew, load, timing, header):
@@ -62,19 +84,28 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
 
     # function: 0, 1 and 0 after the three reads, both cells kept
     _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
-    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
-    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
-    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
-    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
 
     clock_fall = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", rise_1)
     clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
     clock_fall_2 = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", clock_rise)
 
+    # a late 1 also fails the level check at the next edge; it is looked for first so the error names the edge
     rise_level = vdd * thresholds["output_threshold_pct_rise"] / 100
-    rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
-    if rise_at > clock_rise:
-        raise CharacterisationError(f"{deck}: dout rose at {rise_at:.3f} ns, after the next rising clock edge")
+    try:
+        rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
+    except MeasureError:
+        rise_at = None
+    if rise_at is not None and rise_at > clock_rise:
+        raise FunctionError(f"{deck}: dout rose at {rise_at:.3f} ns, after the next rising clock edge "
+                            f"at {clock_rise:.3f} ns")
+
+    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
+    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
+    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
+    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
+    if rise_at is None:
+        rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
+
     low = vdd * thresholds["slew_lower_threshold_pct_rise"] / 100
     high = vdd * thresholds["slew_upper_threshold_pct_rise"] / 100
     rise_slew = transition(t, dout, low, high, "rise", clock_fall) * derate
@@ -171,13 +202,54 @@ def grid(header, points=None):
     template = header.templates["CELL_TABLE"]
     slews, loads = list(template.index_1), list(template.index_2)
     if points:
+        for i, j in points:
+            if not (0 <= i < len(slews) and 0 <= j < len(loads)):
+                raise CharacterisationError(f"grid point ({i}, {j}) is outside the {len(slews)} by {len(loads)} "
+                                            "grid of CELL_TABLE")
         return slews, loads, [(slews[i], loads[j]) for i, j in points]
     return slews, loads, [(s, c) for s in slews for c in loads]
 
 
+def run_read(bit, corner, slew, load, timing, header, folder, lines=None):
+    """One read deck run and measured: its figures, or the function failure that voids the point, and the run.
+
+    A deck that ngspice cannot run, or whose raw file cannot be measured, raises DeckFailure."""
+    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines)
+    try:
+        outcome = run_deck(text, folder)
+        figures = measure_read(outcome.raw, bit, corner, slew, load, timing, header)
+    except FunctionError as error:
+        return None, str(error), outcome
+    except (SimulationError, RawError, MeasureError, CharacterisationError) as error:
+        raise DeckFailure(folder, error) from error
+    outcome.raw.unlink()
+    return figures, None, outcome
+
+
+def stopping(jobs):
+    """Jobs for run_all that return None without running once one of them has raised."""
+    stop = threading.Event()
+
+    def guarded(job):
+        def run():
+            if stop.is_set():
+                return None
+            try:
+                return job()
+            except Exception:
+                stop.set()
+                raise
+        return run
+
+    return [guarded(job) for job in jobs]
+
+
 def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None):
-    """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult."""
-    from .pins import measure_capacitances
+    """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult.
+
+    A read that measured wrong data voids the corner and is kept in `errors`; any other failure of a deck
+    raises DeckFailure with its run folder."""
+    from .pins import PinError, measure_capacitances
 
     header = read_header(shipped_liberty())
     slews, loads, chosen = grid(header, points)
@@ -197,30 +269,27 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     def job(bit, slew, load):
         def run():
             name = f"{bit.label}_s{slew:g}_c{load:g}"
-            text = decks.read_deck(bit, corner, slew, load, timing, lines=lines[bit])
-            outcome = None
-            try:
-                outcome = run_deck(text, folder / name)
-                figures = measure_read(outcome.raw, bit, corner, slew, load, timing, header)
-            except (SimulationError, MeasureError, CharacterisationError) as error:
-                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {error}",
-                        "core_seconds": outcome.core_seconds if outcome else 0.0,
-                        "peak_mb": outcome.peak_mb if outcome else 0.0}
-            outcome.raw.unlink()
+            figures, wrong, outcome = run_read(bit, corner, slew, load, timing, header, folder / name, lines[bit])
+            if wrong:
+                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {wrong}",
+                        "core_seconds": outcome.core_seconds, "peak_mb": outcome.peak_mb}
             figures.update(bit=bit.label, slew=slew, load=load, core_seconds=outcome.core_seconds,
                            peak_mb=outcome.peak_mb)
             return figures
         return run
 
     jobs = [job(bit, slew, load) for bit in bits for slew, load in chosen]
-    outcomes = run_all(jobs, PER_RUN_MB, workers, label=f"{corner.name} reads")
+    outcomes = run_all(stopping(jobs), PER_RUN_MB, workers, label=f"{corner.name} reads")
     for outcome in outcomes:
         if "error" in outcome:
             result.errors.append(outcome["error"])
         else:
             result.reads.append(outcome)
 
-    capacitance, cost = measure_capacitances(corner, folder / "pins", workers)
+    try:
+        capacitance, cost = measure_capacitances(corner, folder / "pins", workers)
+    except (SimulationError, RawError, MeasureError, PinError) as error:
+        raise DeckFailure(folder / "pins", error) from error
     result.capacitance = capacitance
     result.read_core_seconds = sum(o["core_seconds"] for o in outcomes)
     result.core_seconds = result.read_core_seconds + cost["core_seconds"]

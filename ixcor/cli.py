@@ -9,6 +9,7 @@ from .corners import parse_corner
 from .header import read_header
 from .layout import far_and_near
 from .listing import ListingError
+from .offgrid import OffGridError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ixcor.limits.toml"
@@ -28,27 +29,66 @@ def limits(key):
         raise UsageError(f"{LIMITS}: cannot read the specification's limits ({error})") from error
 
 
+PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset")
+
+
+def _index_pair(point):
+    return (isinstance(point, list) and len(point) == 2
+            and all(isinstance(index, int) and not isinstance(index, bool) and index >= 0 for index in point))
+
+
 def corner_plan(path=CORNERS):
     """The characterised corners and the grid points that CI recomputes for each."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UsageError(f"{path}: {error}") from error
+    unknown = sorted(set(data) - {"corner"})
+    if unknown:
+        raise UsageError(f"{path}: unknown key {unknown[0]!r}; only [[corner]] tables are read")
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise UsageError(f"{path}: key 'corner' must be an array of tables, written [[corner]]")
     plan = {}
-    for entry in data.get("corner", []):
+    for number, entry in enumerate(entries, 1):
         name = entry.get("name")
+        where = f"{path}: [[corner]] {name if isinstance(name, str) else f'number {number}'}"
+        unknown = sorted(set(entry) - set(PLAN_KEYS))
+        if unknown:
+            raise UsageError(f"{where}: unknown key {unknown[0]!r}, expected one of {', '.join(PLAN_KEYS)}")
+        if not isinstance(name, str):
+            raise UsageError(f"{where}: key 'name' must be a corner name string, not {name!r}")
+        try:
+            parse_corner(name)
+        except ValueError as error:
+            raise UsageError(f"{where}: key 'name': {error}") from error
+        if name in plan:
+            raise UsageError(f"{where}: key 'name' repeats a corner already planned")
+
         sample = entry.get("sample", "all")
-        parse_corner(name)
-        if sample != "all" and not (isinstance(sample, list) and all(len(p) == 2 for p in sample)):
-            raise UsageError(f"{path}: corner {name} has a garbled sample {sample!r}")
+        if sample != "all" and not (isinstance(sample, list) and sample and all(map(_index_pair, sample))):
+            raise UsageError(f"{where}: key 'sample' must be \"all\" or a list of [slew, load] index pairs, "
+                             f"not {sample!r}")
+        if isinstance(sample, list) and len({tuple(point) for point in sample}) != len(sample):
+            raise UsageError(f"{where}: key 'sample' repeats a grid point: {sample!r}")
+
         ports = entry.get("ports", [0, 1])
-        if not ports or any(port not in (0, 1) for port in ports):
-            raise UsageError(f"{path}: corner {name} has garbled ports {ports!r}")
+        if not (isinstance(ports, list) and ports
+                and all(isinstance(port, int) and not isinstance(port, bool) and port in (0, 1) for port in ports)
+                and len(set(ports)) == len(ports)):
+            raise UsageError(f"{where}: key 'ports' must be a list of distinct ports 0 and 1, not {ports!r}")
+
+        far_only = entry.get("far_only", False)
+        if not isinstance(far_only, bool):
+            raise UsageError(f"{where}: key 'far_only' must be true or false, not {far_only!r}")
+
         leave_out = entry.get("leave_out_reset", [])
-        if any(pin not in ("dout0", "dout1") for pin in leave_out):
-            raise UsageError(f"{path}: corner {name} leaves out the reset of {leave_out!r}; use dout0 or dout1")
-        plan[name] = {"sample": sample, "ports": ports, "far_only": bool(entry.get("far_only", False)),
-                      "leave_out_reset": list(leave_out)}
+        if not (isinstance(leave_out, list) and all(pin in ("dout0", "dout1") for pin in leave_out)
+                and len(set(leave_out)) == len(leave_out)):
+            raise UsageError(f"{where}: key 'leave_out_reset' must be a list of distinct pins dout0 and dout1, "
+                             f"not {leave_out!r}")
+
+        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, "leave_out_reset": list(leave_out)}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan
@@ -78,20 +118,38 @@ def liberty_path(folder, corner_name):
     return Path(folder) / f"{chz.decks.MACRO}_{corner_name}.lib"
 
 
+def stopped(name, failure):
+    """Print a deck failure with the command's last line, which names the deck."""
+    sys.stdout.flush()
+    print(f"ixcor: {failure}", file=sys.stderr)
+    print(f"{name}: stopped, {failure.summary}", file=sys.stderr, flush=True)
+    return 1
+
+
 def command_corner(args):
     corner = parse_corner(args.name)
+    leave_out = corner_plan(args.corners).get(corner.name, {}).get("leave_out_reset", [])
     points = None
     if args.points:
         points = [tuple(int(v) for v in p.split(",")) for p in args.points]
     bits = [cell for port in args.ports for cell in far_and_near(port)[:1 if args.far_only else 2]]
     folder = Path(args.build) / corner.name
-    result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers, run_id=args.run_id)
+    status_path = folder / "status.json"
+    status_path.unlink(missing_ok=True)
+    try:
+        result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers,
+                                  run_id=args.run_id)
+    except chz.DeckFailure as failure:
+        status = {"corner": corner.name, "stopped": failure.summary, "complete": False, "miss": False,
+                  "written": False, "reasons": [], "errors": 0, "median_pct": None}
+        status_path.write_text(json.dumps(status, indent=1) + "\n")
+        return stopped(corner.name, failure)
     header = read_header(chz.shipped_liberty())
-    report(result, header, args)
+    report(result, header, args, leave_out)
     return 0
 
 
-def report(result, header, args):
+def report(result, header, args, leave_out=()):
     from . import median
     from .liberty import write_library
 
@@ -107,7 +165,7 @@ def report(result, header, args):
         written, reasons = False, ["one port only"]
     elif not written and not reasons:
         reasons = ["partial grid"]
-    print(f"{result.corner}: {len(result.reads)} reads, {len(result.errors)} failed, "
+    print(f"{result.corner}: {len(result.reads)} reads, {len(result.errors)} failed the function check, "
           f"{result.core_seconds:.0f} core-seconds, peak {result.peak_mb:.0f} MB")
     for error in result.errors:
         print(f"  {error}")
@@ -116,26 +174,27 @@ def report(result, header, args):
         Path(args.reports).mkdir(parents=True, exist_ok=True)
         (Path(args.reports) / f"kit_median_{result.corner}.txt").write_text(text)
         print(text)
+    path = None
     if written:
-        leave_out = corner_plan().get(result.corner, {}).get("leave_out_reset", [])
         path = write_library(liberty_path(args.libs, result.corner), header, parse_corner(result.corner),
                              chz.cell_figures(result, leave_out))
         for pin in leave_out:
             print(f"{result.corner}: the reset tables of {pin} are left out (corners.toml)")
-        print(f"{result.corner}: written to {path}")
-    else:
-        print(f"{result.corner}: not written ({'; '.join(reasons)})")
     status = {"corner": result.corner, "complete": whole_grid and both_ports, "miss": miss, "written": bool(written),
               "reasons": reasons, "errors": len(result.errors),
               "median_pct": None if comparison is None else comparison.median_pct}
     (Path(args.build) / result.corner / "status.json").write_text(json.dumps(status, indent=1) + "\n")
+    if written:
+        print(f"{result.corner}: written to {path}", flush=True)
+    else:
+        print(f"{result.corner}: not written ({'; '.join(reasons)})", flush=True)
 
 
 def command_sample(args):
     """The fixed CI sample of corners.toml, each corner from scratch."""
     for name, entry in corner_plan(args.corners).items():
-        argv = ["corner", name, "--build", args.build, "--libs", args.libs, "--reports", args.reports,
-                "--run-id", f"{name}-{args.run_id}", "--ports", *map(str, entry["ports"])]
+        argv = ["corner", name, "--corners", args.corners, "--build", args.build, "--libs", args.libs,
+                "--reports", args.reports, "--run-id", f"{name}-{args.run_id}", "--ports", *map(str, entry["ports"])]
         if entry["sample"] != "all":
             argv += ["--points", *(f"{a},{b}" for a, b in entry["sample"])]
         if entry["far_only"]:
@@ -159,6 +218,9 @@ def command_check(args):
         except (OSError, ValueError) as error:
             problems.append(f"{name}: no status from its characterisation ({path}: {error})")
             continue
+        if status.get("stopped"):
+            problems.append(f"{name}: its characterisation stopped ({status['stopped']})")
+            continue
         if not status["written"] and not status["miss"]:
             problems.append(f"{name}: its sample shows no miss, so it cannot show why the corner is left out")
         statuses[name] = status["written"]
@@ -178,9 +240,13 @@ def command_offgrid(args):
     from . import offgrid
 
     corner = parse_corner(args.name)
+    leave_out = corner_plan(args.corners).get(corner.name, {}).get("leave_out_reset", [])
     liberty = Path(args.libs) / f"{chz.decks.MACRO}_{corner.name}.lib"
-    rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
-                           limits("arc_error_pct"), limits("arc_error_ps"), args.workers)
+    try:
+        rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
+                               limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers)
+    except chz.DeckFailure as failure:
+        return stopped(f"{corner.name} off-grid", failure)
     text = offgrid.report(rows, corner.name, args.run_id or "unnamed")
     Path(args.reports).mkdir(parents=True, exist_ok=True)
     (Path(args.reports) / f"offgrid_{corner.name}.txt").write_text(text)
@@ -188,8 +254,12 @@ def command_offgrid(args):
     print(text)
     misses = [row for row in rows if not row["ok"]]
     for row in misses:
-        print(f"ixcor offgrid: {corner.name} {row['pin']} {row['kind']} misses by {row['error_pct']:.2f} % "
-              f"({row['error_ps']:.1f} ps)")
+        if row["liberty"] is None:
+            print(f"ixcor offgrid: {corner.name} {row['pin']} {row['kind']} is missing from the Liberty, "
+                  "and corners.toml does not leave it out")
+        else:
+            print(f"ixcor offgrid: {corner.name} {row['pin']} {row['kind']} misses by {row['error_pct']:.2f} % "
+                  f"({row['error_ps']:.1f} ps)")
     return 1 if misses else 0
 
 
@@ -197,7 +267,10 @@ def command_span(args):
     from . import span
 
     folder = Path(args.build) / "span"
-    outcomes, slew, load = span.function_grid(args.supplies, args.temps, folder, args.workers)
+    try:
+        outcomes, slew, load = span.function_grid(args.supplies, args.temps, folder, args.workers)
+    except chz.DeckFailure as failure:
+        return stopped("span", failure)
     text = span.report(outcomes, args.supplies, args.temps, slew, load, args.run_id or "unnamed")
     span.save(outcomes, folder / "function.json")
     Path(args.reports).mkdir(parents=True, exist_ok=True)
@@ -220,6 +293,7 @@ def main(argv=None):
     corner.add_argument("--points", nargs="*", help="grid points as slew,load index pairs (default: all)")
     corner.add_argument("--ports", type=int, nargs="+", choices=(0, 1), default=[0, 1])
     corner.add_argument("--far-only", action="store_true", help="the far cell of each port, not the near one")
+    corner.add_argument("--corners", default=str(CORNERS), help="corner plan with the reset tables left out")
     corner.add_argument("--workers", type=int, default=None)
     corner.add_argument("--build", default="build/corners")
     corner.add_argument("--libs", default="libs")
@@ -236,6 +310,7 @@ def main(argv=None):
     between.add_argument("--libs", default="libs")
     between.add_argument("--build", default="build/corners")
     between.add_argument("--reports", default="reports")
+    between.add_argument("--corners", default=str(CORNERS), help="corner plan with the reset tables left out")
     between.add_argument("--workers", type=int, default=None)
     between.add_argument("--run-id", default=None)
     between.set_defaults(func=command_offgrid)
@@ -267,8 +342,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.func(args)
-    except (UsageError, chz.CharacterisationError, ValueError, OSError, ListingError, KeyError) as error:
-        print(f"ixcor: {error}", file=sys.stderr)
+    except (UsageError, chz.CharacterisationError, OffGridError, ValueError, OSError, ListingError,
+            KeyError) as error:
+        sys.stdout.flush()
+        print(f"ixcor: {error}", file=sys.stderr, flush=True)
         return 2
 
 

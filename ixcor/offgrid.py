@@ -4,14 +4,14 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as chz
-from . import decks
 from .header import read_header
 from .layout import far_and_near
 from .measure import interpolate
-from .run import run_all, run_deck
+from .run import run_all
 
 KINDS = {"cell_rise": "access", "rise_transition": "rise_transition",
          "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
+RESET_KINDS = ("cell_fall", "fall_transition")
 
 
 class OffGridError(Exception):
@@ -34,8 +34,10 @@ def error(table_value, measured, limit_pct, limit_ps):
     return percent, difference_ps, percent <= limit_pct or difference_ps <= limit_ps
 
 
-def compare(liberty_path, corner, folder, limit_pct, limit_ps, workers=None):
-    """Read decks at one point between the grid points, against the Liberty's interpolated tables."""
+def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None):
+    """Read decks at one point between the grid points, against the Liberty's interpolated tables.
+
+    `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
     library = read_header(liberty_path)
     header = read_header(chz.shipped_liberty())
     template = library.templates["CELL_TABLE"]
@@ -45,31 +47,42 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, workers=None):
 
     def job(bit):
         def run():
-            outcome = run_deck(decks.read_deck(bit, corner, slew, load, timing), Path(folder) / bit.label)
-            figures = chz.measure_read(outcome.raw, bit, corner, slew, load, timing, header)
-            outcome.raw.unlink()
+            figures, wrong, _ = chz.run_read(bit, corner, slew, load, timing, header, Path(folder) / bit.label)
+            if wrong:
+                raise OffGridError(f"{corner.name}: the read between grid points measured wrong data: {wrong}")
             return bit, figures
         return run
 
-    measured = run_all([job(bit) for bit in bits], chz.PER_RUN_MB, workers, label=f"{corner.name} off-grid")
+    measured = run_all(chz.stopping([job(bit) for bit in bits]), chz.PER_RUN_MB, workers,
+                       label=f"{corner.name} off-grid")
+    reads = {port: [figures for bit, figures in measured if bit.port == port] for port in (0, 1)}
+    return table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps)
+
+
+def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps):
+    """One row a table of each port: the Liberty's value at the point against the worst bit's reads.
+
+    A missing table passes only when it is a reset table that `leave_out` names."""
     rows = []
     for port in (0, 1):
-        reads = [figures for bit, figures in measured if bit.port == port]
-        timings = library.cell.port(f"dout{port}").timings
+        pin = f"dout{port}"
+        timings = library.cell.port(pin).timings
         for kind, key in KINDS.items():
             groups = [t for t in timings if kind in t.tables]
             if not groups:
-                rows.append(dict(pin=f"dout{port}", kind=kind, timing_type="left out", slew=slew, load=load,
-                                 liberty=None, ngspice=None, error_pct=None, error_ps=None, ok=True))
+                left_out = pin in leave_out and kind in RESET_KINDS
+                rows.append(dict(pin=pin, kind=kind, timing_type="left out" if left_out else "missing",
+                                 slew=slew, load=load, liberty=None, ngspice=None, error_pct=None, error_ps=None,
+                                 ok=left_out))
                 continue
             if len(groups) != 1:
-                raise OffGridError(f"{liberty_path}: dout{port} has {len(groups)} timing groups with {kind}")
+                raise OffGridError(f"{liberty_path}: {pin} has {len(groups)} timing groups with {kind}")
             group = groups[0]
             index_1, index_2 = group.indexes[kind]
             table_value = interpolate(index_1, index_2, group.tables[kind], slew, load)
-            value = float(chz.worst([np.array([[r[key]]]) for r in reads], kind)[0, 0])
+            value = float(chz.worst([np.array([[r[key]]]) for r in reads[port]], kind)[0, 0])
             percent, picoseconds, ok = error(table_value, value, limit_pct, limit_ps)
-            rows.append(dict(pin=f"dout{port}", kind=kind, timing_type=group.timing_type, slew=slew, load=load,
+            rows.append(dict(pin=pin, kind=kind, timing_type=group.timing_type, slew=slew, load=load,
                              liberty=table_value, ngspice=value, error_pct=percent, error_ps=picoseconds, ok=ok))
     return rows
 
@@ -80,8 +93,11 @@ def report(rows, corner_name, run_id):
              "pin    table            edge          slew ns  load pF   Liberty ns  ngspice ns  error",
              ]
     for row in rows:
+        if row["liberty"] is None and row["ok"]:
+            lines.append(f"{row['pin']:6} {row['kind']:16} left out of the Liberty by corners.toml, not compared")
+            continue
         if row["liberty"] is None:
-            lines.append(f"{row['pin']:6} {row['kind']:16} left out of the Liberty, not compared")
+            lines.append(f"{row['pin']:6} {row['kind']:16} missing from the Liberty  MISS")
             continue
         lines.append(f"{row['pin']:6} {row['kind']:16} {row['timing_type']:13} {row['slew']:<8.5g} "
                      f"{row['load']:<9.5g} {row['liberty']:<11.5g} {row['ngspice']:<11.5g} "

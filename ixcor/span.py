@@ -6,8 +6,7 @@ from . import decks
 from .corners import Corner
 from .header import read_header
 from .layout import far_and_near
-from .measure import MeasureError
-from .run import SimulationError, run_all, run_deck
+from .run import run_all
 
 
 def lowest_working(outcomes, supplies, temperature):
@@ -22,7 +21,9 @@ def lowest_working(outcomes, supplies, temperature):
 
 
 def function_grid(supplies, temperatures, folder, workers=None):
-    """Reads of the far cell of each port at the largest slew and load, at every supply and temperature."""
+    """Reads of the far cell of each port at the largest slew and load, at every supply and temperature.
+
+    A read that measured wrong data marks its point as failing; any other failure of a deck raises DeckFailure."""
     header = read_header(chz.shipped_liberty())
     template = header.templates["CELL_TABLE"]
     slew, load = template.index_1[-1], template.index_2[-1]
@@ -34,24 +35,22 @@ def function_grid(supplies, temperatures, folder, workers=None):
             corner = Corner("TT", supply, temperature)
             timing = chz.read_timing(corner)
             outcome = {"vdd": supply, "temp": temperature, "works": True, "access": {}, "failure": None,
+                       "clock": {"high": timing.high, "low": timing.low, "max_step": timing.max_step},
                        "core_seconds": 0.0}
             for bit in bits:
-                try:
-                    result = run_deck(decks.read_deck(bit, corner, slew, load, timing, lines=lines[bit]),
-                                      Path(folder) / corner.name / bit.label)
-                    outcome["core_seconds"] += result.core_seconds
-                    figures = chz.measure_read(result.raw, bit, corner, slew, load, timing, header)
-                    result.raw.unlink()
-                    outcome["access"][bit.label] = figures["access"]
-                except (SimulationError, MeasureError, chz.CharacterisationError) as error:
+                figures, wrong, result = chz.run_read(bit, corner, slew, load, timing, header,
+                                                      Path(folder) / corner.name / bit.label, lines[bit])
+                outcome["core_seconds"] += result.core_seconds
+                if wrong:
                     outcome["works"] = False
-                    outcome["failure"] = f"{bit.label}: {str(error).split(': ', 1)[-1]}"
+                    outcome["failure"] = f"{bit.label}: {wrong.split(': ', 1)[-1]}"
                     break
+                outcome["access"][bit.label] = figures["access"]
             return outcome
         return run
 
     jobs = [job(s, t) for t in temperatures for s in supplies]
-    results = run_all(jobs, chz.PER_RUN_MB, workers, label="function grid")
+    results = run_all(chz.stopping(jobs), chz.PER_RUN_MB, workers, label="function grid")
     return {(r["vdd"], r["temp"]): r for r in results}, slew, load
 
 
@@ -71,6 +70,16 @@ def report(outcomes, supplies, temperatures, slew, load, run_id):
         working = lowest_working(outcomes, supplies, temperature)
         lines.append(f"lowest working supply at {temperature:g} C: "
                      + (f"{working:g} V" if working is not None else "none on the grid"))
+
+    lines += ["", "The clock of each point is the read decks' plan for its corner, given below as high phase,",
+              "low phase and maximum time step in ns. Each verdict above holds for the clock of its point only.",
+              "A read that works here can fail with shorter phases.", ""]
+    lines.append("supply V | " + " | ".join(f"{t:g} C" for t in temperatures))
+    for supply in sorted(supplies, reverse=True):
+        clocks = [outcomes[(supply, temperature)]["clock"] for temperature in temperatures]
+        lines.append(f"{supply:g} | " + " | ".join(f"{c['high']:g} / {c['low']:g} / {c['max_step']:g}"
+                                                   for c in clocks))
+
     failures = [o for o in outcomes.values() if not o["works"]]
     if failures:
         lines += ["", "failures:"]

@@ -5,11 +5,13 @@ import pytest
 
 from ixcor import cli, decks
 from ixcor import characterise as chz
-from ixcor.characterise import CharacterisationError, CornerResult, cell_figures, measure_read, worst
+from ixcor.characterise import CharacterisationError, CornerResult, FunctionError, cell_figures, measure_read, worst
 from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
 from ixcor.header import read_header
-from synthetic import write_raw
+from ixcor.measure import MeasureError
+from ixcor.raw import RawError
+import synthetic
 
 SLEWS = [0.00125, 0.005, 0.04]
 LOADS = [0.0017225, 0.00689, 0.02756]
@@ -269,10 +271,10 @@ def test_limits_without_the_reference_limit_name_file_and_key(header, tmp_path, 
 
 def test_other_corner_with_errors_is_void(header):
     result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), corner="TT_1p2V_n40C",
-                     errors=["r0_c63 slew 0.04 ns load 0.02756 pF: ngspice exited with 1"])
+                     errors=["r0_c63 slew 0.04 ns load 0.02756 pF: dout after the read of 1 is 0.000 V"])
     written, reasons, comparison = cli.judge(result, header)
     assert written is False and comparison is None
-    assert reasons == ["void: r0_c63 slew 0.04 ns load 0.02756 pF: ngspice exited with 1"]
+    assert reasons == ["void: r0_c63 slew 0.04 ns load 0.02756 pF: dout after the read of 1 is 0.000 V"]
 
 
 def test_shipped_corner_with_errors_is_void(header):
@@ -307,45 +309,17 @@ DOUT_FALL_SPAN = 0.15
 SENSE_2 = FALL_2 + 0.2
 
 
-def clock_wave():
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for edge in EDGES[:6]:
-        points += [(edge, level), (edge + RAMP, VDD - level)]
-        level = VDD - level
-    return points + [(STOP, level)]
-
-
-def sense_wave():
-    return [(0.0, 0.0), (FALL_1 + 0.2, 0.0), (FALL_1 + 0.25, VDD), (RISE_2 + 0.1, VDD), (RISE_2 + 0.15, 0.0),
-            (SENSE_2, 0.0), (SENSE_2 + 0.05, VDD), (STOP - 0.5, VDD), (STOP - 0.45, 0.0), (STOP, 0.0)]
-
-
 def dout_wave(fall_start):
     return [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + DOUT_RISE_SPAN, VDD),
             (fall_start, VDD), (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
 
 
 def level(value):
-    return [(0.0, value), (STOP, value)]
+    return synthetic.level(value, STOP)
 
 
 def read_raw_file(path, dout, one=None, zero=None):
-    waves = {
-        "v(clk0)": clock_wave(),
-        f"v({decks.pin_name('dout0[31]')})": dout,
-        "v(s_en0)": sense_wave(),
-        f"v({decks.storage_node(BIT)})": one or level(VDD),
-        f"v({decks.storage_node(BIT.partner)})": zero or level(0.0),
-    }
-    # every corner of every wave is a sample, so linear interpolation gives the crossings exactly
-    corners = {t for wave in waves.values() for t, _ in wave}
-    time = np.unique(np.concatenate([np.linspace(0.0, STOP, 3001), sorted(corners)]))
-    signals = {"time": time * 1e-9}
-    for name, wave in waves.items():
-        at, values = zip(*wave)
-        signals[name] = np.interp(time, at, values)
-    return write_raw(path, signals)
+    return synthetic.write_read_raw(path, BIT, Timing(), SLEW, VDD, dout, one, zero)
 
 
 def measured(path, header):
@@ -402,8 +376,9 @@ def test_dout_glitch_before_the_rising_clock_edge_fails(header, tmp_path):
     glitch = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.1, VDD), (FALL_1 + 1.5, VDD), (FALL_1 + 1.6, 0.0),
               (FALL_1 + 2.0, 0.0), (FALL_1 + 2.1, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0), (STOP, 0.0)]
     path = read_raw_file(tmp_path / "read.raw", glitch)
-    with pytest.raises(CharacterisationError, match="before the rising clock edge"):
+    with pytest.raises(CharacterisationError, match="before the rising clock edge") as caught:
         measured(path, header)
+    assert not isinstance(caught.value, FunctionError)
 
 
 def test_dip_above_the_delay_threshold_does_not_start_the_fall_transition(header, tmp_path):
@@ -415,6 +390,122 @@ def test_dip_above_the_delay_threshold_does_not_start_the_fall_transition(header
            (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
     figures = measured(read_raw_file(tmp_path / "read.raw", dip), header)
     assert figures["fall_transition"] == pytest.approx(0.8 * DOUT_FALL_SPAN, abs=1e-6)
+
+
+# the function check's limits
+
+def test_wrong_data_is_a_function_failure(header, tmp_path):
+    path = read_raw_file(tmp_path / "read.raw", level(0.0))
+    with pytest.raises(FunctionError):
+        measured(path, header)
+
+
+@pytest.mark.parametrize("fraction, works", [(0.89, False), (0.91, True)])
+def test_dout_after_the_read_of_one_within_a_tenth_of_the_supply(header, tmp_path, fraction, works):
+    fall_start = RISE_2 + 0.2
+    high = fraction * VDD
+    wave = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + DOUT_RISE_SPAN, high), (fall_start, high),
+            (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", wave)
+    if works:
+        assert measured(path, header)["fall_edge"] == "rising_edge"
+    else:
+        with pytest.raises(FunctionError, match=rf"dout after the read of 1 is {high:.3f} V"):
+            measured(path, header)
+
+
+@pytest.mark.parametrize("fraction, works", [(0.09, True), (0.11, False)])
+def test_dout_after_the_last_read_of_zero_within_a_tenth_of_the_supply(header, tmp_path, fraction, works):
+    fall_start = RISE_2 + 0.2
+    low = fraction * VDD
+    wave = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + DOUT_RISE_SPAN, VDD), (fall_start, VDD),
+            (fall_start + DOUT_FALL_SPAN, low), (STOP, low)]
+    path = read_raw_file(tmp_path / "read.raw", wave)
+    if works:
+        assert measured(path, header)["fall_edge"] == "rising_edge"
+    else:
+        with pytest.raises(FunctionError, match=rf"dout after the read of 0 is {low:.3f} V"):
+            measured(path, header)
+
+
+@pytest.mark.parametrize("fraction, works", [(0.09, True), (0.11, False)])
+def test_dout_after_the_first_read_of_zero_within_a_tenth_of_the_supply(header, tmp_path, fraction, works):
+    fall_start = RISE_2 + 0.2
+    low = fraction * VDD
+    wave = [(0.0, low), (DOUT_RISE, low), (DOUT_RISE + DOUT_RISE_SPAN, VDD), (fall_start, VDD),
+            (fall_start + DOUT_FALL_SPAN, 0.0), (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", wave)
+    if works:
+        assert measured(path, header)["fall_edge"] == "rising_edge"
+    else:
+        with pytest.raises(FunctionError, match=rf"dout after the first read of 0 is {low:.3f} V"):
+            measured(path, header)
+
+
+@pytest.mark.parametrize("one, zero, works", [(0.91, 0.09, True), (0.89, 0.0, False), (1.0, 0.11, False)])
+def test_cells_within_a_tenth_of_the_supply(header, tmp_path, one, zero, works):
+    path = read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2), one=level(one * VDD),
+                         zero=level(zero * VDD))
+    if works:
+        assert measured(path, header)["fall_edge"] == "rising_edge"
+    else:
+        with pytest.raises(FunctionError, match="cell p0_r127_c6[23] is"):
+            measured(path, header)
+
+
+CLOCK_RISE = RISE_2 + RAMP / 2
+
+
+def late_rise(crossing_at):
+    """dout crossing half the supply at `crossing_at`, on a 2 ps edge."""
+    return [(0.0, 0.0), (crossing_at - 0.001, 0.0), (crossing_at + 0.001, VDD), (STOP - 2.0, VDD),
+            (STOP - 1.8, 0.0), (STOP, 0.0)]
+
+
+def test_dout_rising_just_after_the_next_rising_clock_edge_is_late(header, tmp_path):
+    path = read_raw_file(tmp_path / "read.raw", late_rise(CLOCK_RISE + 0.001))
+    with pytest.raises(FunctionError, match=rf"dout rose at {CLOCK_RISE + 0.001:.3f} ns, after the next rising "
+                                            rf"clock edge at {CLOCK_RISE:.3f} ns"):
+        measured(path, header)
+
+
+def test_dout_rising_just_before_the_next_rising_clock_edge_fails_the_level_there(header, tmp_path):
+    # the level is sampled where the clock's ramp starts, so a 1 this late fails the level check instead
+    path = read_raw_file(tmp_path / "read.raw", late_rise(CLOCK_RISE - 0.001))
+    with pytest.raises(FunctionError, match="dout after the read of 1 is 0.000 V") as caught:
+        measured(path, header)
+    assert "after the next rising clock edge" not in str(caught.value)
+
+
+def test_dout_high_before_the_falling_clock_edge_cannot_be_measured(header, tmp_path):
+    early = [(0.0, 0.0), (FALL_1 - 1.0, 0.0), (FALL_1 - 0.9, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0),
+             (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", early)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        measured(path, header)
+
+
+def test_nan_in_dout_is_a_garbled_raw_not_wrong_data(header, tmp_path):
+    wave = dout_wave(RISE_2 + 0.2)
+    wave.insert(3, (RISE_2 - 0.0005, float("nan")))
+    wave.insert(4, (RISE_2 + 0.0005, float("nan")))
+    path = read_raw_file(tmp_path / "read.raw", wave)
+    with pytest.raises(CharacterisationError, match="garbled") as caught:
+        measured(path, header)
+    assert not isinstance(caught.value, FunctionError)
+
+
+def test_raw_without_dout_is_no_function_failure(header, tmp_path):
+    path = synthetic.write_raw(tmp_path / "read.raw", {"time": np.linspace(0, 40e-9, 50),
+                                                       "v(clk0)": np.zeros(50)})
+    with pytest.raises(RawError, match="no variable"):
+        measured(path, header)
+
+
+def test_out_of_range_sample_point_fails(header):
+    with pytest.raises(CharacterisationError, match=r"grid point \(3, 0\) is outside the 3 by 3 grid"):
+        chz.grid(header, [(3, 0)])
+    assert chz.grid(header, [(2, 2)])[2] == [(SLEWS[2], pytest.approx(LOADS[2]))]
 
 
 def test_each_port_gets_its_own_arcs_from_its_own_bits():

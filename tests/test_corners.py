@@ -1,7 +1,9 @@
 import math
+import re
 
 import pytest
 
+from ixcor.cli import CORNERS, UsageError, corner_plan
 from ixcor.corners import Corner, parse_corner
 
 
@@ -63,3 +65,101 @@ def test_bad_corner_raises(process, vdd, temp):
 @pytest.mark.parametrize("temp, outside", [(-40, False), (-40.5, True), (125, False), (125.5, True), (25, False)])
 def test_model_range(temp, outside):
     assert Corner("TT", 1.8, temp).extrapolated is outside
+
+
+# corner plan
+
+GOOD = 'name = "TT_1p8V_100C"\nsample = [[2, 2]]\nports = [0]\nfar_only = true\nleave_out_reset = ["dout0"]\n'
+
+
+def plan_file(tmp_path, text):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    return path
+
+
+def test_project_plan_reads():
+    plan = corner_plan(CORNERS)
+    assert set(plan) == {"TT_1p8V_25C", "TT_1p8V_100C", "TT_1p2V_n40C"}
+    assert plan["TT_1p2V_n40C"] == {"sample": [[2, 2]], "ports": [0], "far_only": True, "leave_out_reset": []}
+    assert plan["TT_1p8V_100C"]["far_only"] is False and plan["TT_1p8V_100C"]["ports"] == [0, 1]
+
+
+def test_full_entry_reads(tmp_path):
+    plan = corner_plan(plan_file(tmp_path, "[[corner]]\n" + GOOD))
+    assert plan == {"TT_1p8V_100C": {"sample": [[2, 2]], "ports": [0], "far_only": True,
+                                     "leave_out_reset": ["dout0"]}}
+
+
+def test_defaults(tmp_path):
+    plan = corner_plan(plan_file(tmp_path, '[[corner]]\nname = "TT_1p8V_25C"\n'))
+    assert plan == {"TT_1p8V_25C": {"sample": "all", "ports": [0, 1], "far_only": False, "leave_out_reset": []}}
+
+
+@pytest.mark.parametrize("key, value", [
+    ("name", "5"), ("name", '"TT_1.8V_25C"'), ("name", '"TT_1p80V_25C"'),
+    ("sample", '"some"'), ("sample", "[]"), ("sample", "[[1]]"), ("sample", "[[1, 2, 0]]"), ("sample", "[[-1, 0]]"),
+    ("sample", "[[1.0, 2]]"), ("sample", "[[true, 0]]"), ("sample", '[["1", "2"]]'), ("sample", "[[1, 2], [1, 2]]"),
+    ("sample", "2"),
+    ("ports", "[2]"), ("ports", "[]"), ("ports", "[true]"), ("ports", '"0"'), ("ports", "0"), ("ports", "[0, 0]"),
+    ("ports", "[0.0]"),
+    ("far_only", '"false"'), ("far_only", '"true"'), ("far_only", "0"), ("far_only", "1"), ("far_only", "[true]"),
+    ("leave_out_reset", '"dout0"'), ("leave_out_reset", '["dout2"]'), ("leave_out_reset", "[0]"),
+    ("leave_out_reset", '["dout0", "dout0"]'), ("leave_out_reset", "true"),
+])
+def test_garbled_value_names_the_file_and_the_key(tmp_path, key, value):
+    lines = [line for line in GOOD.splitlines() if not line.startswith(key + " ")]
+    path = plan_file(tmp_path, "[[corner]]\n" + "\n".join(lines + [f"{key} = {value}"]) + "\n")
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: .*key '{key}'"):
+        corner_plan(path)
+
+
+@pytest.mark.parametrize("key", ["far_onyl", "port", "samples", "leave_out_resets", "Name"])
+def test_misspelt_key_names_the_file_and_the_key(tmp_path, key):
+    path = plan_file(tmp_path, "[[corner]]\n" + GOOD + f"{key} = true\n")
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: \[\[corner\]\] TT_1p8V_100C: unknown key '{key}'"):
+        corner_plan(path)
+
+
+def test_entry_without_name_fails(tmp_path):
+    path = plan_file(tmp_path, "[[corner]]\nports = [0]\n")
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: \[\[corner\]\] number 1: key 'name'"):
+        corner_plan(path)
+
+
+def test_second_corner_of_the_same_name_fails(tmp_path):
+    path = plan_file(tmp_path, "[[corner]]\n" + GOOD + '[[corner]]\nname = "TT_1p8V_100C"\nports = [1]\n')
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: \[\[corner\]\] TT_1p8V_100C: key 'name' repeats"):
+        corner_plan(path)
+
+
+@pytest.mark.parametrize("text, key", [
+    ("[[corners]]\n" + GOOD, "corners"),
+    ("[[corner]]\n" + GOOD + "[defaults]\nfar_only = true\n", "defaults"),
+    ("note = 1\n[[corner]]\n" + GOOD, "note"),
+])
+def test_unknown_top_level_key_fails(tmp_path, text, key):
+    path = plan_file(tmp_path, text)
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: unknown key '{key}'"):
+        corner_plan(path)
+
+
+def test_corner_that_is_not_a_table_fails(tmp_path):
+    path = plan_file(tmp_path, 'corner = ["TT_1p8V_25C"]\n')
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: key 'corner' must be an array of tables"):
+        corner_plan(path)
+
+
+@pytest.mark.parametrize("text", ["", "# nothing\n"])
+def test_plan_without_corner_fails(tmp_path, text):
+    path = plan_file(tmp_path, text)
+    with pytest.raises(UsageError, match=rf"{re.escape(str(path))}: no corner"):
+        corner_plan(path)
+
+
+def test_garbled_and_missing_plan_fail(tmp_path):
+    path = plan_file(tmp_path, "[[corner]\nname = \n")
+    with pytest.raises(UsageError, match=re.escape(str(path))):
+        corner_plan(path)
+    with pytest.raises(UsageError, match="absent.toml"):
+        corner_plan(tmp_path / "absent.toml")

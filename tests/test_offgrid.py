@@ -1,6 +1,14 @@
+import json
+
+import numpy as np
 import pytest
 
-from ixcor.offgrid import OffGridError, error, midpoints
+from ixcor import characterise as chz
+from ixcor import cli
+from ixcor.corners import Corner
+from ixcor.header import read_header
+from ixcor.liberty import Arc, CellFigures, write_library
+from ixcor.offgrid import OffGridError, error, midpoints, report, table_rows
 
 
 def test_midpoint_of_the_last_interval():
@@ -32,3 +40,91 @@ def test_error_figures():
 def test_non_positive_measurement_fails():
     with pytest.raises(OffGridError):
         error(1.0, 0.0, 5, 2)
+
+
+# tables missing from the Liberty
+
+def constant(value):
+    return np.full((3, 3), value)
+
+
+RISE = dict(cell_rise=constant(2.0), rise_transition=constant(0.5))
+RESET = dict(cell_fall=constant(1.0), fall_transition=constant(0.3))
+READ = dict(access=2.0, rise_transition=0.5, fall_delay=1.0, fall_transition=0.3)
+
+
+def liberty(tmp_path, without_reset=(), without_rise=()):
+    header = read_header(chz.shipped_liberty())
+    capacitance = {port.name: 0.005 for port in header.cell.ports if port.direction == "input"}
+    arcs = []
+    for port in "01":
+        pin, clock = "dout" + port, "clk" + port
+        if pin not in without_rise:
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", timing_sense="non_unate",
+                            template="CELL_TABLE", **RISE))
+        if pin not in without_reset:
+            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="rising_edge", timing_sense="non_unate",
+                            template="CELL_TABLE", **RESET))
+    path = tmp_path / f"{chz.decks.MACRO}_TT_1p8V_100C.lib"
+    return write_library(path, header, Corner("TT", 1.8, 100), CellFigures(run_id="made-up", capacitance=capacitance, arcs=arcs))
+
+
+def rows(path, leave_out):
+    reads = {0: [dict(READ)], 1: [dict(READ)]}
+    return table_rows(read_header(path), path, reads, 0.0225, 0.017225, leave_out, 5, 2)
+
+
+def failing(rows):
+    return [(row["pin"], row["kind"]) for row in rows if not row["ok"]]
+
+
+def test_complete_liberty_passes(tmp_path):
+    result = rows(liberty(tmp_path), [])
+    assert len(result) == 8 and failing(result) == []
+    assert all(row["error_ps"] == pytest.approx(0.0) for row in result)
+
+
+def test_reset_left_out_by_the_plan_passes(tmp_path):
+    result = rows(liberty(tmp_path, without_reset=["dout0"]), ["dout0"])
+    assert failing(result) == []
+    left = [(row["pin"], row["kind"]) for row in result if row["timing_type"] == "left out"]
+    assert left == [("dout0", "cell_fall"), ("dout0", "fall_transition")]
+    assert "dout0  cell_fall        left out of the Liberty by corners.toml, not compared" in report(result, "c", "r")
+
+
+def test_reset_missing_without_the_plan_fails(tmp_path):
+    result = rows(liberty(tmp_path, without_reset=["dout0"]), [])
+    assert failing(result) == [("dout0", "cell_fall"), ("dout0", "fall_transition")]
+    assert "dout0  cell_fall        missing from the Liberty  MISS" in report(result, "c", "r")
+
+
+def test_plan_leaving_out_the_other_pin_does_not_cover_a_missing_reset(tmp_path):
+    result = rows(liberty(tmp_path, without_reset=["dout0"]), ["dout1"])
+    assert failing(result) == [("dout0", "cell_fall"), ("dout0", "fall_transition")]
+
+
+def test_plan_never_covers_a_missing_access_table(tmp_path):
+    result = rows(liberty(tmp_path, without_rise=["dout1"]), ["dout1"])
+    assert failing(result) == [("dout1", "cell_rise"), ("dout1", "rise_transition")]
+
+
+def corners_file(tmp_path, leave_out):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(leave_out)}\n')
+    return path
+
+
+@pytest.mark.parametrize("leave_out, status", [(["dout0", "dout1"], 0), (["dout1"], 1), ([], 1)])
+def test_offgrid_command_takes_the_left_out_resets_from_the_plan(tmp_path, monkeypatch, capsys, leave_out, status):
+    liberty(tmp_path, without_reset=["dout0", "dout1"])
+    monkeypatch.setattr(chz, "run_read", lambda *args, **kwargs: (dict(READ), None, None))
+    argv = ["offgrid", "TT_1p8V_100C", "--libs", str(tmp_path), "--build", str(tmp_path / "build"),
+            "--reports", str(tmp_path / "reports"), "--corners", str(corners_file(tmp_path, leave_out)),
+            "--workers", "1"]
+    assert cli.main(argv) == status
+    out = capsys.readouterr().out
+    for pin in ("dout0", "dout1"):
+        for kind in ("cell_fall", "fall_transition"):
+            missing = f"ixcor offgrid: TT_1p8V_100C {pin} {kind} is missing from the Liberty"
+            assert (missing in out) == (pin not in leave_out)
+    assert "cell_rise is missing" not in out
