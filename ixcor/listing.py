@@ -51,7 +51,8 @@ def left_out_key(corner):
 def check(statuses, pending, configured):
     """Problems where a corner's outcome disagrees with the configuration or the pending list.
 
-    `statuses` maps each characterised corner to True when its Liberty is written."""
+    `statuses` maps each characterised corner to True when its Liberty is written. A corner that is left out
+    keeps its [[corner]] without lib, so that signoff notes it."""
     problems = []
     for corner, written in sorted(statuses.items()):
         listed = left_out_key(corner) in pending
@@ -60,8 +61,10 @@ def check(statuses, pending, configured):
             problems.append(f"{corner} is written but {left_out_key(corner)} is still listed")
         if written and not configured.get(corner):
             problems.append(f"{corner} is written but signoff/ixcor.toml has no [[corner]] with its lib")
-        if not written and named:
-            problems.append(f"{corner} is left out but signoff/ixcor.toml still names it")
+        if not written and configured.get(corner):
+            problems.append(f"{corner} is left out but signoff/ixcor.toml still gives it a lib")
+        if not written and not named:
+            problems.append(f"{corner} is left out but signoff/ixcor.toml has no [[corner]] for it without lib")
         if not written and not listed:
             problems.append(f"{corner} is left out but {left_out_key(corner)} is not listed")
     for key in pending:

@@ -75,7 +75,7 @@ def check_argv(tmp_path, listed=True):
     pending = tmp_path / "pending"
     pending.write_text(f"corner:{COLD}/present  void at every grid point\n" if listed else "# none\n")
     config = tmp_path / "ixcor.toml"
-    config.write_text("[library]\ncells = []\n")
+    config.write_text(f'[[corner]]\nname = "{COLD}"\nvdd = 1.2\ntemp = -40\n\n[library]\ncells = []\n')
     return ["check", "--build", str(tmp_path / "build"), "--corners", str(plan(tmp_path)),
             "--pending", str(pending), "--config", str(config)]
 

@@ -94,7 +94,7 @@ def test_missing_configuration_fails(tmp_path):
 def test_consistent_set_has_no_problem():
     statuses = {TT: True, COLD: False}
     pending = {left_out_key(COLD): "kit median over the limit", "plan:other": "open"}
-    configured = {TT: [f"libs/a_{TT}.lib"]}
+    configured = {TT: [f"libs/a_{TT}.lib"], COLD: []}
     assert check(statuses, pending, configured) == []
 
 
@@ -108,14 +108,18 @@ def test_written_corner_without_its_lib():
     assert check({TT: True}, {}, {}) == [f"{TT} is written but signoff/ixcor.toml has no [[corner]] with its lib"]
 
 
-def test_left_out_corner_still_configured():
-    for libs in ([], ["a.lib"]):
-        problems = check({COLD: False}, {left_out_key(COLD): "reason"}, {COLD: libs})
-        assert problems == [f"{COLD} is left out but signoff/ixcor.toml still names it"]
+def test_left_out_corner_with_a_lib():
+    problems = check({COLD: False}, {left_out_key(COLD): "reason"}, {COLD: ["a.lib"]})
+    assert problems == [f"{COLD} is left out but signoff/ixcor.toml still gives it a lib"]
+
+
+def test_left_out_corner_without_its_entry():
+    problems = check({COLD: False}, {left_out_key(COLD): "reason"}, {})
+    assert problems == [f"{COLD} is left out but signoff/ixcor.toml has no [[corner]] for it without lib"]
 
 
 def test_left_out_corner_not_listed():
-    problems = check({COLD: False}, {}, {})
+    problems = check({COLD: False}, {}, {COLD: []})
     assert problems == [f"{COLD} is left out but corner:{COLD}/present is not listed"]
 
 
@@ -136,7 +140,7 @@ def test_every_problem_is_reported():
     assert sorted(check(statuses, pending, configured)) == sorted([
         f"{TT} is written but corner:{TT}/present is still listed",
         f"{TT} is written but signoff/ixcor.toml has no [[corner]] with its lib",
-        f"{COLD} is left out but signoff/ixcor.toml still names it",
+        f"{COLD} is left out but signoff/ixcor.toml still gives it a lib",
         f"{COLD} is left out but corner:{COLD}/present is not listed",
         f"corner:{LOW}/present is listed but {LOW} was not characterised",
         f"signoff/ixcor.toml names {LOW}, which was not characterised",
