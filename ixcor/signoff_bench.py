@@ -171,8 +171,28 @@ def figures(raw_path, corner, timing, liberty, results=None):
                 # a table left out of the Liberty is compared with the read decks that CI ran
                 table = deck_value(results, port, kind)
             result[f"p{port}_{kind}_ns"] = measured[kind]
+            result[f"p{port}_{kind}_table_ns"] = table
             result[f"p{port}_{kind}_error_pct"] = abs(table - measured[kind]) / measured[kind] * 100
     return result
+
+
+def report_text(values, corner, run_id, liberty, core_seconds, peak_mb):
+    """The bench's figures as a short report."""
+    lines = [f"Read bench of the macro model at {corner.name}, run {run_id}",
+             f"Written by python3 -m ixcor.signoff_bench under signoff; {core_seconds:.0f} core-seconds, "
+             f"peak {peak_mb:.0f} MB.",
+             f"Far bits at slew {SLEW:g} ns and load {LOAD:g} pF against {Path(liberty).name}, or against the "
+             "read decks where the Liberty leaves a table out.", "",
+             "port  table            table ns  bench ns  error"]
+    for port in (0, 1):
+        for kind in KINDS:
+            lines.append(f"{port:<5} {kind:16} {values[f'p{port}_{kind}_table_ns']:<9.4f} "
+                         f"{values[f'p{port}_{kind}_ns']:<9.4f} {values[f'p{port}_{kind}_error_pct']:.1f} %")
+    lines.append("")
+    for port in (0, 1):
+        lines.append(f"port {port}: lowest 1 {values[f'p{port}_ones_min_pct']:.1f} %, highest 0 "
+                     f"{values[f'p{port}_zeros_max_pct']:.1f} % of the supply")
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -195,6 +215,9 @@ def main():
         print(f"ixcor bench: {error}", file=sys.stderr)
         return 1
     print(f"ixcor bench: {outcome.core_seconds:.0f} core-seconds, peak {outcome.peak_mb:.0f} MB", file=sys.stderr)
+    run_id = os.environ.get("IXCOR_RUN_ID", "unnamed")
+    (folder / "read_bench.txt").write_text(report_text(values, corner, run_id, liberty, outcome.core_seconds,
+                                                       outcome.peak_mb))
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -296,3 +296,21 @@ def test_raw_without_a_bit_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(RawError, match="raw file not found"):
         bench_figures(tmp_path / "bench.raw")
+
+
+# the bench's report
+
+def test_report_gives_table_bench_and_error_of_each_far_bit_table(tmp_path):
+    values = bench_figures(bench_raw(tmp_path / "bench.raw"))
+    text = signoff_bench.report_text(values, CORNER, "bench-x", BENCH_LIBERTY, 812.4, 2790.0)
+    assert text.splitlines()[0] == f"Read bench of the macro model at {CORNER.name}, run bench-x"
+    assert "812 core-seconds, peak 2790 MB" in text
+    for port in (0, 1):
+        for kind in KINDS:
+            row = next(line for line in text.splitlines() if re.match(rf"{port}\s+{kind}\s", line))
+            table, bench, error = (float(word) for word in row.split()[2:5])
+            assert table == pytest.approx(TABLE[port][kind], abs=1e-4)
+            assert bench == pytest.approx(MEASURED[port][kind], abs=1e-4)
+            assert error == pytest.approx(abs(TABLE[port][kind] - MEASURED[port][kind]) / MEASURED[port][kind] * 100,
+                                          abs=0.05)
+    assert "port 1: lowest 1 100.0 %, highest 0 0.0 % of the supply" in text
