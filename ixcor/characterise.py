@@ -198,6 +198,17 @@ class CornerResult:
             raise CharacterisationError(f"{path}: cannot read corner results ({error})") from error
 
 
+def function_report(result, timing):
+    """The reads of a corner that measured wrong data, with the clock they ran on."""
+    runs = len(result.reads) + len(result.errors)
+    lines = [f"Function check of {result.corner}, run {result.run_id}",
+             f"Written by 'ixcor corner {result.corner}'. {len(result.errors)} of {runs} reads measured wrong data, "
+             f"on a clock of {timing.high:g} ns high and {timing.low:g} ns low with a {timing.max_step * 1000:g} ps "
+             "maximum step; the verdicts hold for that clock only.", ""]
+    lines += [f"  {error}" for error in result.errors]
+    return "\n".join(lines) + "\n"
+
+
 def grid(header, points=None):
     template = header.templates["CELL_TABLE"]
     slews, loads = list(template.index_1), list(template.index_2)

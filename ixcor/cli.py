@@ -169,6 +169,10 @@ def report(result, header, args, leave_out=()):
           f"{result.core_seconds:.0f} core-seconds, peak {result.peak_mb:.0f} MB")
     for error in result.errors:
         print(f"  {error}")
+    if result.errors:
+        Path(args.reports).mkdir(parents=True, exist_ok=True)
+        text = chz.function_report(result, chz.read_timing(parse_corner(result.corner)))
+        (Path(args.reports) / f"function_{result.corner}.txt").write_text(text)
     if comparison is not None:
         text = median.report_text(comparison, result.run_id, result.corner)
         Path(args.reports).mkdir(parents=True, exist_ok=True)

@@ -529,3 +529,14 @@ def test_left_out_reset_keeps_only_the_rise_group():
     assert groups == [("dout0", "falling_edge"), ("dout1", "falling_edge"), ("dout1", "rising_edge")]
     dout0 = next(arc for arc in arcs if arc.pin == "dout0")
     assert dout0.cell_fall is None and dout0.fall_transition is None and dout0.cell_rise is not None
+
+
+def test_function_report_lists_every_wrong_read_with_its_clock():
+    errors = ["p0_r127_c63 slew 0.04 ns load 0.02756 pF: dout after the read of 1 is 0.000 V",
+              "p1_r0_c0 slew 0.005 ns load 0.00689 pF: dout after the read of 0 is 1.200 V"]
+    result = CornerResult("TT_1p2V_n40C", 1.2, -40.0, "cold-3", list(SLEWS), list(LOADS), list(BITS), errors=errors)
+    result.reads.append(dict(bit=BITS[0]))
+    text = chz.function_report(result, Timing(1.5, 6.0, 8.0, 0.02))
+    assert text.splitlines()[0] == "Function check of TT_1p2V_n40C, run cold-3"
+    assert "2 of 3 reads measured wrong data, on a clock of 6 ns high and 8 ns low with a 20 ps maximum step" in text
+    assert all(f"  {error}" in text.splitlines() for error in errors)

@@ -191,6 +191,8 @@ def test_wrong_read_voids_the_corner_and_is_listed(tmp_path, monkeypatch, no_pin
                         r"dout after the read of 1 is 0\.000 V at [\d.]+ ns, expected 1\.2 V\)", last_line(output))
     status = json.loads((tmp_path / "build" / COLD / "status.json").read_text())
     assert (status["miss"], status["written"], status["errors"]) == (True, False, 1)
+    function = (paths(tmp_path)["reports"] / f"function_{COLD}.txt").read_text()
+    assert "1 of 1 reads measured wrong data" in function and "dout after the read of 1 is 0.000 V" in function
     assert cli.main(check_argv(tmp_path)) == 0
     assert cli.main(check_argv(tmp_path, listed=False)) == 1
 
