@@ -36,7 +36,7 @@ key is removed.
      - high
      - Time1 to Time3 start at ``clk0`` falling through 90 percent of the
        supply.
-     - pending ``ixcor:period``
+     - pending ``plan:period``
    * - R3
      - A netlist with one sense amplifier leaves 31 of 32 ``dout`` bits
        floating in signoff's simulation.
@@ -54,7 +54,7 @@ key is removed.
      - high
      - A register deck for constraints, complete corners built outside CI, a
        CI sample chosen by run count.
-     - ``ixcor bench`` (figures in the README), pending ``ixcor:constraints``
+     - ``ixcor bench`` (figures in the README), pending ``plan:constraints``
    * - R5
      - The read deck with the far column and replica column in full cannot
        run in 20 s.
@@ -66,20 +66,20 @@ key is removed.
        ``TT_1p8V_25C-session3``). The reset arcs of this reduction miss the
        macro model (F5).
      - ``ixcor bench``; the stubs' effect on delay waits for the reference,
-       pending ``ixcor:reference``
+       pending ``plan:reference``
    * - R6
      - A full-netlist transient takes hours and gives one point a port.
      - high
      - The gates compare the far bit only, read several slews in one
        transient, and are held to 30 transients outside CI.
-     - pending ``ixcor:reference``
+     - pending ``plan:reference``
    * - R7
      - A cache key that holds the product's written values misses on every
        change.
      - high
      - The key holds the full deck and its stimulus parameters only; the
        planted fault patches the reduced-deck writer.
-     - pending ``ixcor:reference``, ``ixcor:fault:dout_pulldown``
+     - pending ``plan:reference``, ``plan:fault:dout_pulldown``
    * - R8
      - A failed search drops a Liberty entry silently.
      - high
@@ -87,13 +87,13 @@ key is removed.
        the corner. No search is built yet; a read deck whose function check
        fails already voids its corner.
      - ``test_dout_low_after_the_read_of_one_fails``, pending
-       ``ixcor:max_capacitance``, ``ixcor:constraints``
+       ``plan:max_capacitance``, ``plan:constraints``
    * - R9
      - A single full-netlist trial at the written setup records a 250 ps
        disagreement as within 20 ps.
      - medium
      - The written value is compared with the full netlist's own bisection.
-     - pending ``ixcor:reference``
+     - pending ``plan:reference``
    * - R10
      - A corner that moves across a bound fails CI both when listed and when
        written.
@@ -113,26 +113,26 @@ key is removed.
      - medium
      - Run C of ``doc/review_cases.txt`` showed the access 99.8 ps (5.8 %)
        slower at TT 1.8 V 25 C with the data kept. Not fixed yet.
-     - pending ``ixcor:review:both_ports_row``
+     - pending ``review:both_ports_row``
    * - S2
      - The slew axes stop at the shipped 0.04 ns, so OpenSTA extrapolates for
        slow clock and data edges.
      - medium
      - At 0.3 ns extrapolation overstated access by 23.5 ps and the reset fall
        by 17.7 ps at TT 1.8 V 25 C. The axes are not extended yet.
-     - pending ``ixcor:review:slew_axes``
+     - pending ``review:slew_axes``
    * - S3
      - Routes other than word and bit lines carry no R and C in the decks.
      - medium
      - 20 fF on ``dout0`` added 525 ps of access at TT 1.8 V 25 C. No
        extraction of the routes yet.
-     - pending ``ixcor:review:route_rc``
+     - pending ``review:route_rc``
    * - S4
      - The full-netlist setup and hold searches need about 120 transients
        against 30.
      - medium
      - To be redesigned with the reference (several trials a transient).
-     - pending ``ixcor:review:reference_budget``
+     - pending ``review:reference_budget``
    * - F1
      - A stub whose gate is on a driven net and whose other side is tied by
        the default rule conducts into a rail: the dummy row's access devices
