@@ -48,10 +48,16 @@ def address_source(name, zero, one, switches, vdd):
             f"{second:.6g}n {vdd * one:g} {second + 0.05:.6g}n {vdd * zero:g})")
 
 
+# the bench keeps the read decks' earlier 10 ps step: their step rule would double its 14 minutes in
+# CI, and a crossing moves by about 6 ps at this step, against the bench's 5 percent bound
+BENCH_STEP = 0.01
+
+
 def bench_timing(corner):
     """The read decks' clock plan with a longer first low phase, in which the logic settles from 0 V."""
     timing = chz.read_timing(corner)
-    return decks.Timing(timing.warm * 3, timing.high, timing.low, timing.max_step)
+    scale = timing.max_step / decks.Timing().max_step
+    return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP * scale)
 
 
 def deck_text(corner, header, netlist, ports, timing):

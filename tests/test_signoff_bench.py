@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ixcor import signoff_bench
+from ixcor import characterise as chz
 from ixcor.characterise import CornerResult
 from ixcor.corners import Corner
 from ixcor.decks import Timing
@@ -314,3 +315,10 @@ def test_report_gives_table_bench_and_error_of_each_far_bit_table(tmp_path):
             assert error == pytest.approx(abs(TABLE[port][kind] - MEASURED[port][kind]) / MEASURED[port][kind] * 100,
                                           abs=0.05)
     assert "port 1: lowest 1 100.0 %, highest 0 0.0 % of the supply" in text
+
+
+def test_bench_clock_is_the_read_decks_with_a_longer_first_low_phase_and_its_own_step():
+    for corner in (Corner("TT", 1.8, 100), Corner("TT", 1.2, -40)):
+        decks_timing, timing = chz.read_timing(corner), bench_timing(corner)
+        assert (timing.high, timing.low, timing.warm) == (decks_timing.high, decks_timing.low, 3 * decks_timing.warm)
+    assert bench_timing(Corner("TT", 1.8, 100)).max_step == pytest.approx(0.01)
