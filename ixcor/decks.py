@@ -154,7 +154,7 @@ class Timing:
     warm: float = 1.0
     high: float = 3.0
     low: float = 4.0
-    max_step: float = 0.01
+    max_step: float = 0.005
 
     def edges(self, slew):
         """Each 10 to 90 percent ramp starts at the returned time; the clock stops at `stop`."""
@@ -189,7 +189,13 @@ def pin_name(name):
     return spice_name(name)
 
 
-def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options="method=gear"):
+# the charge tolerance is near one small gate's charge, so that the step follows each logic edge.
+# reltol is a twentieth of the default because dout can peak only a few mV above its 90 percent
+# level before the latch fires, and that crossing moves by about 5 ps for each mV.
+READ_OPTIONS = "method=trap reltol=5e-5 chgtol=1e-16"
+
+
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS):
     """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF)."""
     vdd = corner.vdd
     port = bit.port

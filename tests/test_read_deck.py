@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import pytest
 
 from ixcor import characterise, decks
@@ -5,19 +8,25 @@ from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.run import run_all, run_deck
 
+SCRIPT = Path(__file__).parent / "cases" / "step_rule.py"
+spec = importlib.util.spec_from_file_location("step_rule", SCRIPT)
+step_rule = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(step_rule)
+
 CORNER = Corner("TT", 1.8, 25)
 BIT = decks.Bit(127, 63)
 SLEW = 0.005
 LOAD = 0.00689
+READ = dict(access=1.8805, rise_transition=1.0483, fall_delay=2.1693, fall_transition=0.3801)
 
 
 @pytest.fixture(scope="module")
 def two_steps(tmp_path_factory):
-    """The far cell's read at the deck's own time step and at a four times smaller one."""
+    """The far cell's read at the deck's own step limit and at a four times smaller one."""
     header = read_header(characterise.shipped_liberty())
     lines, _, _ = decks.reduced_lines(BIT)
-    coarse = characterise.read_timing(CORNER)
-    fine = decks.Timing(coarse.warm, coarse.high, coarse.low, coarse.max_step / 4)
+    own = characterise.read_timing(CORNER)
+    quarter = decks.Timing(own.warm, own.high, own.low, own.max_step / 4)
     folder = tmp_path_factory.mktemp("steps")
 
     def job(timing, name):
@@ -26,25 +35,61 @@ def two_steps(tmp_path_factory):
             return characterise.measure_read(outcome.raw, BIT, CORNER, SLEW, LOAD, timing, header)
         return run
 
-    return run_all([job(coarse, "coarse"), job(fine, "fine")], characterise.PER_RUN_MB, label="step check")
+    return run_all([job(own, "own"), job(quarter, "quarter")], characterise.PER_RUN_MB, label="step rule")
 
 
-def test_delay_agrees_with_a_four_times_smaller_step(two_steps):
-    coarse, fine = two_steps
-    assert coarse["access"] == pytest.approx(fine["access"], rel=0.02)
-    assert coarse["fall_delay"] == pytest.approx(fine["fall_delay"], rel=0.02)
-
-
-def test_transition_agrees_with_a_four_times_smaller_step(two_steps):
-    coarse, fine = two_steps
-    assert coarse["rise_transition"] == pytest.approx(fine["rise_transition"], rel=0.02)
-    assert coarse["fall_transition"] == pytest.approx(fine["fall_transition"], rel=0.02)
+@pytest.mark.parametrize("figure", step_rule.FIGURES)
+def test_a_four_times_smaller_step_moves_no_figure_by_more_than_the_bound(two_steps, figure):
+    own, quarter = two_steps
+    assert abs(step_rule.moves(own, quarter)[figure]) <= step_rule.BOUND_PS
 
 
 def test_edges_agree(two_steps):
-    coarse, fine = two_steps
-    assert coarse["fall_edge"] == fine["fall_edge"] == "rising_edge"
-    assert coarse["access"] > 0 and coarse["fall_delay"] > 0
+    own, quarter = two_steps
+    assert own["fall_edge"] == quarter["fall_edge"] == "rising_edge"
+    assert own["access"] > 0 and own["fall_delay"] > 0
+
+
+def test_moves_are_in_ps_and_signed_in_both_orders():
+    later = dict(READ, access=READ["access"] + 0.00015)
+    assert step_rule.moves(READ, later)["access"] == pytest.approx(0.15)
+    assert step_rule.moves(later, READ)["access"] == pytest.approx(-0.15)
+    assert step_rule.moves(READ, later)["fall_delay"] == 0.0
+
+
+@pytest.mark.parametrize("figure", step_rule.FIGURES)
+@pytest.mark.parametrize("shift, kept", [(0.00019, True), (0.00021, False), (-0.00019, True), (-0.00021, False)])
+def test_the_rule_fails_just_past_the_bound(figure, shift, kept):
+    moved = dict(READ, **{figure: READ[figure] + shift})
+    assert step_rule.holds(step_rule.moves(READ, moved)) is kept
+
+
+def test_the_rule_takes_the_largest_move_in_either_order():
+    small = dict(READ, access=READ["access"] + 0.00005)
+    large = dict(READ, fall_transition=READ["fall_transition"] - 0.00025)
+    both = dict(small, fall_transition=large["fall_transition"])
+    assert not step_rule.holds(step_rule.moves(READ, both))
+    assert not step_rule.holds(step_rule.moves(both, READ))
+    assert step_rule.holds(step_rule.moves(READ, small))
+
+
+@pytest.mark.parametrize("garbled", [{"access": None}, {"access": "fast"}, {"access": float("nan")},
+                                     {"fall_delay": float("inf")}])
+def test_a_garbled_figure_fails(garbled):
+    with pytest.raises(step_rule.StepRuleError):
+        step_rule.moves(READ, dict(READ, **garbled))
+
+
+def test_a_missing_figure_fails():
+    partial = {figure: value for figure, value in READ.items() if figure != "rise_transition"}
+    with pytest.raises(step_rule.StepRuleError, match="rise_transition"):
+        step_rule.moves(partial, READ)
+
+
+def test_read_deck_uses_the_committed_integration():
+    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, lines=[])
+    assert f".options {decks.READ_OPTIONS}\n" in text
+    assert step_rule.committed(CORNER) in step_rule.SETTINGS
 
 
 def test_read_deck_holds_the_two_cells_and_the_sense_amplifier():
