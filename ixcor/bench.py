@@ -29,8 +29,10 @@ def main(args):
         row = summary(CornerResult.load(path))
         total += row["total_core_seconds"]
         sizes = ", ".join(f"{bit} {d['full']} + {d['stubs']}" for bit, d in row["deck_devices"].items())
+        largest = row["largest_read_core_seconds"]
+        largest = "none passed" if largest != largest else f"{largest:.0f}"
         print(f"| {row['corner']} | {row['run_id']} | {sizes} | {row['read_runs']} | {row['failed_runs']} "
-              f"| {row['mean_read_core_seconds']:.0f}, {row['largest_read_core_seconds']:.0f} "
+              f"| {row['mean_read_core_seconds']:.0f}, {largest} "
               f"| {row['total_core_seconds']:.0f} | {row['peak_mb']:.0f} |")
     print(f"\nall corners: {total:.0f} core-seconds, {total / 2 / 60:.1f} minutes on 2 cores")
     return 0

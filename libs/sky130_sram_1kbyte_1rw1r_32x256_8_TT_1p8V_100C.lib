@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session3";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session4";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -120,14 +120,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.5578, 1.66707, 1.98707", \
-                    "1.55831, 1.6676, 1.98759", \
-                    "1.56582, 1.67512, 1.9951");
+            values ("1.55132, 1.66064, 1.98064", \
+                    "1.55196, 1.66127, 1.98128", \
+                    "1.56004, 1.66936, 1.98937");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.250326, 0.401422, 0.886701", \
-                    "0.250448, 0.401484, 0.886718", \
-                    "0.250274, 0.401327, 0.886731");
+            values ("0.250587, 0.401063, 0.886669", \
+                    "0.250597, 0.401061, 0.886667", \
+                    "0.250602, 0.401035, 0.88666");
           }
         }
       }
@@ -187,14 +187,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.80095, 1.92025, 2.25474", \
-                    "1.8015, 1.9208, 2.25529", \
-                    "1.80888, 1.92822, 2.2627");
+            values ("1.79399, 1.91339, 2.2478", \
+                    "1.79462, 1.91402, 2.24844", \
+                    "1.80268, 1.92211, 2.25652");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.302608, 0.447181, 0.942275", \
-                    "0.302618, 0.447151, 0.942316", \
-                    "0.302495, 0.447112, 0.942282");
+            values ("0.302397, 0.446796, 0.942316", \
+                    "0.302398, 0.446809, 0.942319", \
+                    "0.302412, 0.446812, 0.942304");
           }
         }
       }

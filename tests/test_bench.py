@@ -1,0 +1,47 @@
+from types import SimpleNamespace
+
+import pytest
+
+from ixcor import bench
+from ixcor.characterise import CharacterisationError, CornerResult
+
+SLEWS = [0.005, 0.04]
+LOADS = [0.00689]
+
+
+def saved(tmp_path, name, core_seconds, errors=()):
+    result = CornerResult(name, 1.8, 25.0, f"{name}-run", SLEWS, LOADS, ["p0_r127_c63"], errors=list(errors))
+    for slew, seconds in zip(SLEWS, core_seconds):
+        result.reads.append(dict(bit="p0_r127_c63", slew=slew, load=LOADS[0], core_seconds=seconds, points=100))
+    result.deck_devices = {"p0_r127_c63": {"full": 674, "stubs": 58}}
+    result.read_core_seconds = sum(core_seconds) + 90.0 * len(errors)
+    result.core_seconds = result.read_core_seconds + 10.0
+    result.peak_mb = 448.0
+    path = tmp_path / f"{name}.json"
+    result.save(path)
+    return path
+
+
+@pytest.mark.parametrize("seconds", [[70.0, 92.0], [92.0, 70.0]])
+def test_mean_and_largest_read_in_either_order(tmp_path, seconds):
+    row = bench.summary(CornerResult.load(saved(tmp_path, "TT_1p8V_25C", seconds)))
+    assert row["mean_read_core_seconds"] == pytest.approx(81.0)
+    assert row["largest_read_core_seconds"] == pytest.approx(92.0)
+    assert row["total_core_seconds"] == pytest.approx(172.0)
+
+
+def test_void_corner_prints_that_no_read_passed(tmp_path, capsys):
+    void = saved(tmp_path, "TT_1p2V_n40C", [], errors=["a", "b"])
+    written = saved(tmp_path, "TT_1p8V_100C", [60.0, 80.0])
+    assert bench.main(SimpleNamespace(results=[void, written])) == 0
+    text = capsys.readouterr().out
+    assert "| TT_1p2V_n40C | TT_1p2V_n40C-run | p0_r127_c63 674 + 58 | 2 | 2 | 90, none passed | 190 | 448 |" in text
+    assert "| TT_1p8V_100C | TT_1p8V_100C-run | p0_r127_c63 674 + 58 | 2 | 0 | 70, 80 | 150 | 448 |" in text
+    assert "all corners: 340 core-seconds, 2.8 minutes on 2 cores" in text
+
+
+def test_garbled_results_fail(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text("{")
+    with pytest.raises(CharacterisationError, match="cannot read corner results"):
+        bench.main(SimpleNamespace(results=[path]))
