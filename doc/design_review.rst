@@ -4,7 +4,8 @@ Design review findings
 Findings R1 to R11 are those of the design review of the architecture, made
 before design work began. Cases S1 to S4 come from a second pass over the
 architecture and the specification.
-The runs of the first corners added the findings F1 to F6. Each row gives
+The runs of the first corners added the findings F1 to F6, and the repairs
+after the first landing F7 to F9. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -25,8 +26,11 @@ key is removed.
      - high
      - No bound is eased. The shipped corner is characterised and compared on
        every CI run, left out of the library while it misses, and listed with
-       its measured median. Run ``TT_1p8V_25C-session3`` gave 3948.5 %.
-     - ``reports/kit_median_TT_1p8V_25C.txt`` (rewritten by CI),
+       its measured median. Run ``TT_1p8V_25C-session4`` gave 3941.7 %. CI
+       recomputes the median on port 0's far cell into ``build/reports`` and
+       ``ixcor check`` fails unless it misses; the committed report is that of
+       the whole corner.
+     - ``reports/kit_median_TT_1p8V_25C.txt``,
        ``test_shipped_corner_just_over_the_limit_is_not_written`` in
        ``tests/test_characterise.py``, pending
        ``corner:TT_1p8V_25C/present``
@@ -42,12 +46,13 @@ key is removed.
        floating in signoff's simulation.
      - high
      - signoff simulates a separate macro model with every column's data path
-       and the whole of rows 0 and 127 (``ixcor/macro.py``). Its own logic run
-       did not finish in 30 minutes, so a read bench of the same netlist, in
-       which both ports read 0, 1 and 0 on every bit, stands in for logic and
-       arcs.
-     - ``tests/test_macro.py``, the read bench's binding rows in
-       ``signoff/ixcor.toml``, pending ``tool:macro_simulation``
+       and the whole of rows 0 and 127 (``ixcor/macro.py``). signoff's own
+       logic run of it passes but takes 4,381 s (F7), so in CI a read bench of
+       the same netlist, in which both ports read 0, 1 and 0 on every bit,
+       stands in for logic and arcs.
+     - ``tests/test_macro.py``, ``reports/signoff_logic_TT_1p8V_100C.txt``,
+       the read bench's binding rows in ``signoff/ixcor.toml``, pending
+       ``tool:macro_simulation``
    * - R4
      - Setup and hold on the read deck need about 35 times one corner's
        budget.
@@ -61,12 +66,13 @@ key is removed.
      - high
      - Only the two read cells are kept in full, the other cells of their
        columns are merged stubs, and the replica column keeps its active
-       cells. A port 0 read deck holds 674 devices and 58 merged stubs and
-       costs 57 to 64 core-seconds at TT 1.8 V 25 C (run
-       ``TT_1p8V_25C-session3``). The reset arcs of this reduction miss the
-       macro model (F5).
-     - ``ixcor bench``; the stubs' effect on delay waits for the reference,
-       pending ``plan:reference``
+       cells. A port 0 read deck holds 674 devices and 58 merged stubs. With
+       the step rule (F9) a read costs 70 core-seconds on average and 92 at
+       most at TT 1.8 V 25 C (run ``TT_1p8V_25C-session4``), over the budget
+       of 60. The reset arcs of this reduction miss the macro model (F5).
+     - ``ixcor bench`` (``reports/benchmark.txt``); the stubs' effect on delay
+       waits for the reference, pending ``plan:reference``,
+       ``plan:step_rule``
    * - R6
      - A full-netlist transient takes hours and gives one point a port.
      - high
@@ -83,9 +89,10 @@ key is removed.
    * - R8
      - A failed search drops a Liberty entry silently.
      - high
-     - Brackets widen by doubling at most 6 times, and any search error voids
-       the corner. No search is built yet; a read deck whose function check
-       fails already voids its corner.
+     - Brackets widen by doubling at most 6 times. A search that measures a
+       wrong read voids the corner, and a run that fails stops the command. No
+       search is built yet; a read deck whose function check fails already
+       voids its corner.
      - ``test_dout_low_after_the_read_of_one_fails``, pending
        ``plan:max_capacitance``, ``plan:constraints``
    * - R9
@@ -111,21 +118,24 @@ key is removed.
      - A port 1 read of the other word of the row runs during a port 0 access
        and loads the cells; every deck holds port 1 idle.
      - medium
-     - Run C of ``doc/review_cases.txt`` showed the access 99.8 ps (5.8 %)
-       slower at TT 1.8 V 25 C with the data kept. Not fixed yet.
+     - Run C of ``doc/review_cases.txt`` (run ``review-session4``) showed the
+       access 140.8 ps (7.49 %) slower at TT 1.8 V 25 C with the data kept. In
+       the macro model a port 1 read left open with ``clk1`` held low blocked
+       port 0's writes to that row (F7). Not fixed yet.
      - pending ``review:both_ports_row``
    * - S2
      - The slew axes stop at the shipped 0.04 ns, so OpenSTA extrapolates for
        slow clock and data edges.
      - medium
-     - At 0.3 ns extrapolation overstated access by 23.5 ps and the reset fall
-       by 17.7 ps at TT 1.8 V 25 C. The axes are not extended yet.
+     - At 0.3 ns extrapolation overstated access by 26.1 ps and the reset fall
+       by 22.2 ps at TT 1.8 V 25 C (run ``review-session4``). The axes are not
+       extended yet.
      - pending ``review:slew_axes``
    * - S3
      - Routes other than word and bit lines carry no R and C in the decks.
      - medium
-     - 20 fF on ``dout0`` added 525 ps of access at TT 1.8 V 25 C. No
-       extraction of the routes yet.
+     - 20 fF on ``dout0`` added 611.8 ps of access at TT 1.8 V 25 C (run
+       ``review-session4``). No extraction of the routes yet.
      - pending ``review:route_rc``
    * - S4
      - The full-netlist setup and hold searches need about 120 transients
@@ -155,9 +165,11 @@ key is removed.
        through the NMOS column mux; at TT 1.2 V -40 C the latch keeps its
        state, so reads fail.
      - high
-     - None in ixcor: it is the macro's circuit. The corner is void and
-       listed.
-     - pending ``corner:TT_1p2V_n40C/present``, ``reports/function_TT.txt``
+     - None in ixcor: it is the macro's circuit on the decks' clock (15 ns
+       high at TT 1.2 V -40 C). The corner is void and listed; the cycle
+       timing that measures the phases is not built.
+     - pending ``corner:TT_1p2V_n40C/present``, ``plan:period``,
+       ``reports/function_TT_1p2V_n40C.txt``, ``reports/function_TT.txt``
    * - F4
      - The fall transition search started at the ``dout`` rise and took the
        dip at the sense enable for the start of the fall (3.6 ns instead of
@@ -187,3 +199,36 @@ key is removed.
      - The read decks and the bench read 0, 1 and 0, and measure the second
        read, after a whole read and precharge.
      - the read bench's access rows, within 1.8 % of the read decks
+   * - F7
+     - signoff's own logic run of the macro model failed every ``dout`` bit
+       at 2 compared steps. Port 1's last read of row 0 was left open with
+       ``clk1`` held low, which kept port 1's word line up, and port 0's
+       writes to that row did not flip its cells.
+     - high
+     - The vectors raise ``clk1`` with the first write of each round, so port
+       1 takes its deselect before port 0 writes. The logic run then passes
+       64 of 64 items in 4,381 s; its arcs run ends in an error after
+       6,379 s.
+     - ``reports/signoff_logic_TT_1p8V_100C.txt`` (run
+       ``signoff-logic-session4``), pending ``tool:macro_simulation``,
+       ``review:both_ports_row``
+   * - F8
+     - A read that ngspice could not run, or whose raw file could not be
+       measured, voided its corner like a wrong read, and ``ixcor check``
+       accepted the void as the listed miss.
+     - high
+     - Only a read that measured wrong data voids a corner. Any other failure
+       of a deck stops ``ixcor corner``, ``span``, ``offgrid`` and ``check``
+       with the deck's run folder.
+     - ``tests/test_commands.py``
+   * - F9
+     - With gear integration and a 10 ps step a four times smaller step moved
+       the far cell's access by 6.1 ps and its reset by 3.7 ps at TT 1.8 V
+       25 C, against the rule of 0.2 ps. ngspice's default charge tolerance
+       never shortened a step, so the error built up stage by stage.
+     - high
+     - The read decks integrate with the trapezoidal method, reltol 5e-5,
+       chgtol 1e-16 and a 5 ps step, and move by 0.121 ps at most. A read
+       then costs 84.4 core-seconds against 30.4 before, over the budget.
+     - ``tests/test_read_deck.py``, ``reports/step_rule.txt`` (run
+       ``step-rule-session4``), pending ``plan:step_rule``

@@ -25,14 +25,16 @@ What the runs showed
    * - corner and run
      - rise of dout
      - fall of dout
-   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session3``, 36 reads of both ports
+   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session4``, 36 reads of both ports
      - after the falling edge, in every read
-     - after the rising edge (reset), in every read, 1.97 to 2.51 ns after it
-   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session3``, 36 reads of both ports
+     - after the rising edge (reset), in every read; the bus tables run from
+       1.968 to 2.459 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)
+   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session4``, 36 reads of both ports
      - after the falling edge, in every read
-     - after the rising edge (reset), in every read, 1.58 to 2.06 ns after it
-   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session3``, 36 reads of both ports
+     - after the rising edge (reset), in every read
+   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session4``, 36 reads of both ports
      - none: dout stays at 0 V through the read of 1
+       (``reports/function_TT_1p2V_n40C.txt``)
      - none
 
 The Liberty therefore carries ``cell_rise`` and ``rise_transition`` of
@@ -43,21 +45,25 @@ shipped file puts both on the falling edge, so the kit median reports its
 ``cell_fall`` and ``fall_transition`` apart.
 
 The access depends on the precharge before it. The decks give each high phase
-3 ns at 1.8 V (scaled as the supply drops and with cold); at 25 C the reset
-before the read of 1 is not complete by then, and the access reaches 2.90 ns
-where it is 2.56 ns after a full precharge. The tables hold for a clock high
-phase of at least that length, which the minimum pulse width, not built yet,
-will state.
+3 ns at 1.8 V (scaled as the supply drops and with cold). At 25 C the reset
+before the read of 1 is not complete by then, which makes the access slower
+than after a full precharge. The tables hold for the decks' clock only, which
+the minimum pulse width, not built yet, will state.
 
 The rise starts before the sense enable. While the enable is low the
 isolation devices pass the falling bit line to ``dint_bar``, and the output
 inverter follows it, so ``dout`` drifts up and crosses 50 percent before the
 latch fires. The latch then completes the edge, which makes the 10 to 90
-percent rise transition long (0.58 to 1.39 ns at TT 1.8 V 25 C). At small loads
-``dout`` dips to about 90 percent of the supply when the latch fires.
+percent rise transition long (0.784 to 1.293 ns in the bus tables at TT 1.8 V
+25 C, ``reports/kit_median_TT_1p8V_25C.txt``). At small loads ``dout`` tops the
+90 percent level by a few mV in the drift and then dips below it when the latch
+fires, so the rise transition ends at the first crossing, in the drift. Taken
+to the last crossing it would be about 230 ps longer at TT 1.8 V 25 C
+(``doc/review_cases.txt``), which stands open as ``review:rise_transition_end``
+in ``signoff/pending``.
 
 The reset is slow because ``dint_bar`` is charged through the NMOS column mux,
 which passes at most the supply less a threshold, and through the PMOS
-isolation device with its gate at 0 V. Below 1.8 V at -40 C this path no
-longer lifts the latch out of its state, which is why the read of 1 fails at
-TT 1.2 V -40 C (see the corner table in the README).
+isolation device with its gate at 0 V. At TT 1.2 V -40 C this path does not
+lift the latch out of its state within the decks' high phase, which is why the
+read of 1 fails there (see the corner table in the README).
