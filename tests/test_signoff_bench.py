@@ -84,7 +84,7 @@ FAR = {0: 31, 1: 0}
 FAR_RISE = {0: (12.6, 0.5), 1: (12.9, 0.6)}
 FAR_RESET = {0: (0.92, 0.4), 1: (1.17, 0.5)}
 
-# far bits by hand, output thresholds 45 % and 55 %, slew thresholds 20 to 80 % and 75 to 25 %, derate 0.6
+# far bits worked out from the wave corners, output thresholds 45 % and 55 %, slew thresholds 20 to 80 % and 75 to 25 %, derate 0.6
 MEASURED = {
     0: {"cell_rise": 12.825 - 11.08, "rise_transition": 0.18, "cell_fall": 16.18 - 15.08, "fall_transition": 0.12},
     1: {"cell_rise": 13.17 - 11.13, "rise_transition": 0.216, "cell_fall": 16.525 - 15.13, "fall_transition": 0.15},
