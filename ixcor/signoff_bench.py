@@ -121,7 +121,7 @@ def deck_value(results, port, kind):
     return float(chz.worst([results.table(bit, key) for bit in bits], kind)[row, column])
 
 
-def figures(raw_path, corner, timing, liberty, results=None):
+def figures(raw_path, corner, liberty, results=None):
     """Function of every bit and the far bits' delays and transitions against the Liberty."""
     raw = read_raw(raw_path)
     t = raw.time * 1e9
@@ -215,7 +215,7 @@ def main():
     try:
         outcome = run_deck(deck_text(corner, header, netlist, port_list(netlist), timing), folder, "read")
         results = chz.CornerResult.load(Path("build/corners") / corner.name / "results.json")
-        values = figures(outcome.raw, corner, timing, liberty, results)
+        values = figures(outcome.raw, corner, liberty, results)
     except (SimulationError, MeasureError, RawError, BenchError, OSError, KeyError, ValueError,
             chz.CharacterisationError) as error:
         print(f"ixcor bench: {error}", file=sys.stderr)

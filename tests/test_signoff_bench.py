@@ -134,7 +134,7 @@ def spec_passes(figure, value):
 
 
 def bench_figures(path, liberty=BENCH_LIBERTY, results=None):
-    return figures(path, CORNER, bench_timing(CORNER), liberty, results)
+    return figures(path, CORNER, liberty, results)
 
 
 def without_reset(tmp_path):
