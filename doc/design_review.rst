@@ -181,24 +181,24 @@ key is removed.
      - The read deck keeps only the read column's precharge, mux and sense
        amplifier, and ties the other columns' bit lines at the supply. The read
        bench of the macro model, where every column reads, gives a reset
-       (``cell_fall``) 8.5 % (port 0) and 13.7 % (port 1) faster at
-       TT 1.8 V 100 C, with fall transitions 10.9 % and 16.2 % faster. The
-       access arcs agree within 1.8 %.
+       (``cell_fall``) 8.3 % (port 0) and 13.4 % (port 1) faster at
+       TT 1.8 V 100 C, with fall transitions 10.8 % and 16.1 % faster. The
+       access arcs agree within 1.7 % (``reports/read_bench_TT_1p8V_100C.txt``,
+       run ``bench-session4``).
      - high
-     - The reset tables of TT 1.8 V 100 C are left out of its Liberty. A read
-       deck with port 0's whole data block and the dummy access devices in full
-       gave 1.599 ns against the bench's 1.596 ns, at five times the cost of a
-       run.
+     - The reset tables of TT 1.8 V 100 C are left out of its Liberty until a
+       read deck holds the data block of its port in full.
      - the read bench's rows in ``signoff/ixcor.toml`` (rebuilt on every CI
        run), pending ``arc:TT_1p8V_100C/dout0/reset``,
        ``arc:TT_1p8V_100C/dout1/reset``
    * - F6
      - A bench that starts from 0 V on every node and measures the first read
-       finds the replica bit line not yet precharged, and reads 10 % fast.
+       finds the replica bit line not yet precharged, and reads fast.
      - medium
      - The read decks and the bench read 0, 1 and 0, and measure the second
        read, after a whole read and precharge.
-     - the read bench's access rows, within 1.8 % of the read decks
+     - the read bench's access rows, within 1.7 % of the Liberty (run
+       ``bench-session4``)
    * - F7
      - signoff's own logic run of the macro model failed every ``dout`` bit
        at 2 compared steps. Port 1's last read of row 0 was left open with
