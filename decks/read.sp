@@ -11,6 +11,6 @@ cload ${dout} 0 ${load}
 ${devices}
 
 .ic ${initial}
-.save v(clk${port}) v(${dout}) v(s_en${port}) v(${one}) v(${zero}) i(vvdd)
+.save v(clk${port}) v(${dout}) v(s_en${port}) v(${one}) v(${zero}) ${bitlines} i(vvdd)
 .tran ${step} ${stop} 0 ${max_step}
 .end

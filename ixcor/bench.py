@@ -1,4 +1,7 @@
-from .characterise import CornerResult
+import json
+from pathlib import Path
+
+from .characterise import CharacterisationError, CornerResult
 
 
 def summary(result):
@@ -34,5 +37,21 @@ def main(args):
         print(f"| {row['corner']} | {row['run_id']} | {sizes} | {row['read_runs']} | {row['failed_runs']} "
               f"| {row['mean_read_core_seconds']:.0f}, {largest} "
               f"| {row['total_core_seconds']:.0f} | {row['peak_mb']:.0f} |")
+    clocks = []
+    for path in getattr(args, "clocks", None) or []:
+        try:
+            data = json.loads(Path(path).read_text())
+            kind = "check of the committed clock" if "problems" in data else "clock scan and bisection"
+            clocks.append((data["corner"], kind, data["runs"], data["core_seconds"], data.get("scan_runs"),
+                           data.get("scan_core_seconds")))
+        except (OSError, ValueError, KeyError) as error:
+            raise CharacterisationError(f"{path}: cannot read clock figures ({error})") from error
+    if clocks:
+        print("\n| corner | clock | runs | core-s | of which the Time4 scan and bisection |")
+        print("| --- | --- | --- | --- | --- |")
+        for corner, kind, runs, seconds, scan_runs, scan_seconds in clocks:
+            scan = "" if scan_runs is None else f"{scan_runs} runs, {scan_seconds:.0f} core-s"
+            print(f"| {corner} | {kind} | {runs} | {seconds:.0f} | {scan} |")
+            total += seconds
     print(f"\nall corners: {total:.0f} core-seconds, {total / 2 / 60:.1f} minutes on 2 cores")
     return 0

@@ -70,6 +70,31 @@ def _check_level(time_ns, values, at, expect, vdd, what, deck):
         raise FunctionError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
 
 
+def check_run_down(t, raw, bit, vdd, at, deck):
+    """The long first low phase must run a bit line of the partner's column down to 10% of vdd, so that
+    the measured read starts after a full discharge and a precharge of one high phase."""
+    lowest = min(float(np.interp(at, t, raw[decks.bitline(bit.partner, line)])) for line in ("bl", "br"))
+    if not math.isfinite(lowest):
+        raise CharacterisationError(f"{deck}: the bit lines are {lowest} at {at:.3f} ns, the raw file is garbled")
+    if lowest > 0.1 * vdd:
+        raise CharacterisationError(f"{deck}: the long low phase left the partner's bit lines at {lowest:.3f} V "
+                                    f"or more at {at:.3f} ns, above 10% of vdd; the clock plan needs a longer "
+                                    "first low phase")
+
+
+def check_read_levels(raw, bit, corner, slew, timing, deck):
+    """dout just before the edge that ends each read's phase (0, 1, 0) and both cells at the end of the deck."""
+    t = raw.time * 1e9
+    vdd = corner.vdd
+    dout = raw[decks.pin_name(f"dout{bit.port}[{bit.bit}]")]
+    _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
+    _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
+    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
+    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
+    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
+    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
+
+
 def measure_read(raw_path, bit, corner, slew, load, timing, header):
     """Figures of one read deck, after checking that both reads gave the right data."""
     raw = read_raw(raw_path)
@@ -84,6 +109,8 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
 
     # function: 0, 1 and 0 after the three reads, both cells kept
     _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
+    if timing.first_low is not None:
+        check_run_down(t, raw, bit, vdd, rise_1, deck)
 
     clock_fall = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", rise_1)
     clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
@@ -110,12 +137,20 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     high = vdd * thresholds["slew_upper_threshold_pct_rise"] / 100
     rise_slew = transition(t, dout, low, high, "rise", clock_fall) * derate
 
+    # Time3 of the cycle timing runs between the 90 percent levels of clock and dout
+    time3 = (crossing(t, dout, 0.9 * vdd, "rise", clock_fall)
+             - crossing(t, clock, 0.9 * vdd, "fall", rise_1))
+
     fall_level = vdd * thresholds["output_threshold_pct_fall"] / 100
     fall_at = crossing(t, dout, fall_level, "fall", rise_at)
     if fall_at < clock_rise:
         raise CharacterisationError(f"{deck}: dout fell at {fall_at:.3f} ns, before the rising clock edge")
     # a fall before the second sense enable is the precharge's reset, launched by the rising edge
-    sense = crossing(t, raw[f"s_en{bit.port}"], vdd / 2, "rise", clock_fall_2)
+    # a sense enable that fires only after the deck's end comes after the fall too
+    try:
+        sense = crossing(t, raw[f"s_en{bit.port}"], vdd / 2, "rise", clock_fall_2)
+    except MeasureError:
+        sense = math.inf
     if fall_at < sense:
         edge, start = "rising_edge", clock_rise
     else:
@@ -124,7 +159,7 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     high = vdd * thresholds["slew_upper_threshold_pct_fall"] / 100
     fall_slew = transition(t, dout, low, high, "fall", start) * derate
     return dict(access=rise_at - clock_fall, rise_transition=rise_slew, fall_edge=edge,
-                fall_delay=fall_at - start, fall_transition=fall_slew, points=raw.points)
+                fall_delay=fall_at - start, fall_transition=fall_slew, time3=time3, points=raw.points)
 
 
 def worst(values, kind):
@@ -140,14 +175,14 @@ def worst(values, kind):
     raise CharacterisationError(f"no worst-bit rule for {kind}")
 
 
-def read_timing(corner):
-    """Clock plan scaled to the corner: phases grow as the supply drops and with cold."""
-    scale = 1.0
-    if corner.vdd < 1.8:
-        scale *= (1.8 / corner.vdd) ** 3
-    if corner.temp < 25:
-        scale *= 1.0 + (25 - corner.temp) / 130
-    return decks.Timing().scaled(round(scale * 2) / 2)
+def read_timing(corner, corners=None):
+    """The tables' clock plan: the corner's committed clock in corners.toml, with the hardest legal start."""
+    from .cli import CORNERS, corner_plan
+    from .clock import committed_clock
+    from .cycle import table_timing
+
+    clock = committed_clock(corner_plan(corners or CORNERS), corner.name)
+    return table_timing(clock["high"], clock["low"])
 
 
 @dataclass
@@ -255,7 +290,7 @@ def stopping(jobs):
     return [guarded(job) for job in jobs]
 
 
-def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None):
+def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None, timing=None):
     """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult.
 
     A read that measured wrong data voids the corner and is kept in `errors`; any other failure of a deck
@@ -269,7 +304,7 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     folder = Path(folder)
     run_id = run_id or f"{corner.name}-{time.strftime('%Y%m%d-%H%M%S')}"
     result = CornerResult(corner.name, corner.vdd, corner.temp, run_id, slews, loads, [b.label for b in bits])
-    timing = read_timing(corner)
+    timing = timing or read_timing(corner)
 
     lines = {}
     for bit in bits:
@@ -309,10 +344,12 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     return result
 
 
-def cell_figures(result, leave_out=()):
+def cell_figures(result, leave_out=(), clock=None):
     """Liberty figures of a complete corner: each port's dout arcs on the edges the runs showed.
 
-    `leave_out` names outputs whose reset tables (cell_fall, fall_transition) miss a gate and stay out."""
+    `leave_out` names outputs whose reset tables (cell_fall, fall_transition) miss a gate and stay out.
+    `clock`, the corner's committed clock (high and low in ns), gives both clocks their min_pulse_width
+    and minimum_period."""
     from .liberty import Arc, CellFigures
 
     if result.errors:
@@ -320,21 +357,30 @@ def cell_figures(result, leave_out=()):
     arcs = []
     for port in sorted({label.split("_")[0] for label in result.bits}):
         bits = [label for label in result.bits if label.startswith(port + "_")]
-        pin, clock = f"dout{port[1:]}", f"clk{port[1:]}"
+        pin, clock_pin = f"dout{port[1:]}", f"clk{port[1:]}"
         rise = {kind: worst([result.table(b, key) for b in bits], kind)
                 for kind, key in (("cell_rise", "access"), ("rise_transition", "rise_transition"))}
         fall = {kind: worst([result.table(b, key) for b in bits], kind)
                 for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
         edge = result.fall_edge(bits)
         if pin in leave_out:
-            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+            arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type="falling_edge", template="CELL_TABLE",
                             timing_sense="non_unate", **rise))
         elif edge == "falling_edge":
-            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+            arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type="falling_edge", template="CELL_TABLE",
                             timing_sense="non_unate", **rise, **fall))
         else:
-            arcs.append(Arc(pin=pin, related_pin=clock, timing_type="falling_edge", template="CELL_TABLE",
+            arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type="falling_edge", template="CELL_TABLE",
                             timing_sense="non_unate", **rise))
-            arcs.append(Arc(pin=pin, related_pin=clock, timing_type=edge, template="CELL_TABLE",
+            arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type=edge, template="CELL_TABLE",
                             timing_sense="non_unate", **fall))
+
+    # the committed clock, on which the decks and the function check ran
+    if clock is not None:
+        high, low = float(clock["high"]), float(clock["low"])
+        for pin in ("clk0", "clk1"):
+            arcs.append(Arc(pin=pin, related_pin=pin, timing_type="min_pulse_width", template="scalar",
+                            rise_constraint=np.array([[high]]), fall_constraint=np.array([[low]])))
+            arcs.append(Arc(pin=pin, related_pin=pin, timing_type="minimum_period", template="scalar",
+                            rise_constraint=np.array([[high + low]]), fall_constraint=np.array([[high + low]])))
     return CellFigures(run_id=result.run_id, capacitance=dict(result.capacitance), arcs=arcs)

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -29,7 +30,9 @@ def limits(key):
         raise UsageError(f"{LIMITS}: cannot read the specification's limits ({error})") from error
 
 
-PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset")
+PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "clock")
+CLOCK_KEYS = ("high", "low", "time4", "time4_port", "run")
+CLOCK_GRAIN = 0.1
 
 
 def _index_pair(point):
@@ -37,10 +40,48 @@ def _index_pair(point):
             and all(isinstance(index, int) and not isinstance(index, bool) and index >= 0 for index in point))
 
 
-def corner_plan(path=CORNERS):
-    """The characterised corners and the grid points that CI recomputes for each."""
+def _positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value) and value > 0)
+
+
+def _clock(clock, where):
+    """The committed clock of a corner in ns, each value checked against the others."""
+    if not isinstance(clock, dict):
+        raise UsageError(f"{where}: key 'clock' must be a table {{high, low, time4, time4_port, run}}, not {clock!r}")
+    unknown = sorted(set(clock) - set(CLOCK_KEYS))
+    if unknown:
+        raise UsageError(f"{where}: unknown key 'clock.{unknown[0]}', expected one of {', '.join(CLOCK_KEYS)}")
+    missing = [key for key in CLOCK_KEYS if key not in clock]
+    if missing:
+        raise UsageError(f"{where}: key 'clock.{missing[0]}' is missing")
+    for key in ("high", "low"):
+        value = clock[key]
+        if not (_positive(value) and abs(value - round(value / CLOCK_GRAIN) * CLOCK_GRAIN) <= 1e-9):
+            raise UsageError(f"{where}: key 'clock.{key}' must be a positive whole multiple of "
+                             f"{CLOCK_GRAIN:g} ns, not {value!r}")
+    time4 = clock["time4"]
+    if not _positive(time4):
+        raise UsageError(f"{where}: key 'clock.time4' must be a positive number of ns, not {time4!r}")
+    if time4 > clock["high"]:
+        raise UsageError(f"{where}: key 'clock.time4' is {time4!r} ns, above the high phase of "
+                         f"{clock['high']!r} ns")
+    port = clock["time4_port"]
+    if not (isinstance(port, int) and not isinstance(port, bool) and port in (0, 1)):
+        raise UsageError(f"{where}: key 'clock.time4_port' must be port 0 or 1, not {port!r}")
+    run = clock["run"]
+    if not (isinstance(run, str) and run.strip()):
+        raise UsageError(f"{where}: key 'clock.run' must name the run that measured Time4, not {run!r}")
+    return {"high": float(clock["high"]), "low": float(clock["low"]), "time4": float(time4), "time4_port": port,
+            "run": run}
+
+
+def corner_plan(path=CORNERS, text=None):
+    """The characterised corners, the grid points that CI recomputes for each and its committed clock.
+
+    `text`, when given, is read in place of the file's contents and named as `path`."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text() if text is None else text)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UsageError(f"{path}: {error}") from error
     unknown = sorted(set(data) - {"corner"})
@@ -66,9 +107,10 @@ def corner_plan(path=CORNERS):
             raise UsageError(f"{where}: key 'name' repeats a corner already planned")
 
         sample = entry.get("sample", "all")
-        if sample != "all" and not (isinstance(sample, list) and sample and all(map(_index_pair, sample))):
-            raise UsageError(f"{where}: key 'sample' must be \"all\" or a list of [slew, load] index pairs, "
-                             f"not {sample!r}")
+        if sample not in ("all", "none") and not (isinstance(sample, list) and sample
+                                                   and all(map(_index_pair, sample))):
+            raise UsageError(f"{where}: key 'sample' must be \"all\", \"none\" or a list of [slew, load] index "
+                             f"pairs, not {sample!r}")
         if isinstance(sample, list) and len({tuple(point) for point in sample}) != len(sample):
             raise UsageError(f"{where}: key 'sample' repeats a grid point: {sample!r}")
 
@@ -88,7 +130,10 @@ def corner_plan(path=CORNERS):
             raise UsageError(f"{where}: key 'leave_out_reset' must be a list of distinct pins dout0 and dout1, "
                              f"not {leave_out!r}")
 
-        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, "leave_out_reset": list(leave_out)}
+        clock = _clock(entry["clock"], where) if "clock" in entry else None
+
+        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, "leave_out_reset": list(leave_out),
+                      "clock": clock}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan
@@ -126,30 +171,104 @@ def stopped(name, failure):
     return 1
 
 
+def _status(path, name, **fields):
+    status = {"corner": name, "complete": False, "miss": False, "written": False, "reasons": [], "errors": 0,
+              "median_pct": None}
+    status.update(fields)
+    Path(path).write_text(json.dumps(status, indent=1) + "\n")
+
+
+def _void(args, name, reason, status_path):
+    _status(status_path, name, miss=True, reasons=[f"void: {reason}"], errors=1)
+    print(f"{name}: not written (void: {reason})", flush=True)
+    return 0
+
+
 def command_corner(args):
+    import time
+    from . import cycle
+    from .clock import write_clock
+
     corner = parse_corner(args.name)
-    leave_out = corner_plan(args.corners).get(corner.name, {}).get("leave_out_reset", [])
+    plan = corner_plan(args.corners)
+    if corner.name not in plan:
+        raise UsageError(f"{args.corners}: no [[corner]] {corner.name}; add one before characterising the corner")
+    leave_out = plan[corner.name]["leave_out_reset"]
     points = None
     if args.points:
         points = [tuple(int(v) for v in p.split(",")) for p in args.points]
     bits = [cell for port in args.ports for cell in far_and_near(port)[:1 if args.far_only else 2]]
     folder = Path(args.build) / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
     status_path = folder / "status.json"
     status_path.unlink(missing_ok=True)
-    try:
-        result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers,
-                                  run_id=args.run_id)
-    except chz.DeckFailure as failure:
-        status = {"corner": corner.name, "stopped": failure.summary, "complete": False, "miss": False,
-                  "written": False, "reasons": [], "errors": 0, "median_pct": None}
-        status_path.write_text(json.dumps(status, indent=1) + "\n")
-        return stopped(corner.name, failure)
+    run_id = args.run_id or f"{corner.name}-{time.strftime('%Y%m%d-%H%M%S')}"
     header = read_header(chz.shipped_liberty())
-    report(result, header, args, leave_out)
+    template = header.templates["CELL_TABLE"]
+    slew, load = template.index_1[-1], template.index_2[-1]
+    try:
+        if not args.committed_clock:
+            clock = cycle.measure_clock(corner, folder / "clock", header, args.workers)
+            text = cycle.clock_report(clock, run_id, slew, load)
+            Path(args.reports).mkdir(parents=True, exist_ok=True)
+            (Path(args.reports) / f"clock_{corner.name}.txt").write_text(text)
+            cycle.save_clock(clock, folder / "clock.json")
+            print(text, flush=True)
+            if clock.void:
+                return _void(args, corner.name, clock.void, status_path)
+            fourth, port = clock.time4
+            write_clock(args.corners, corner.name, {"high": clock.phase, "low": clock.phase, "time4": fourth,
+                                                    "time4_port": port, "run": run_id})
+            plan = corner_plan(args.corners)
+        committed = plan[corner.name]["clock"]
+        if committed is None:
+            # a corner without a committed clock is one whose scan was void; its miss is recomputed at the
+            # longest phase, and a pass there means the clock was never measured
+            bit = far_and_near(0)[0]
+            longest = cycle.PHASES[-1]
+            passed, failure, _ = cycle.read_verdict(bit, corner, slew, load, cycle.scan_timing(longest),
+                                                    folder / f"void_h{longest:g}")
+            if passed:
+                raise UsageError(f"{args.corners}: [[corner]] {corner.name} has no clock, yet its read passes at "
+                                 f"{longest:g} ns; run 'ixcor corner {corner.name}' outside CI to measure it")
+            return _void(args, corner.name, f"{bit.label} fails at the longest high phase, {longest:g} ns: {failure}",
+                         status_path)
+        timing = cycle.table_timing(committed["high"], committed["low"])
+        result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers, run_id=run_id,
+                                  timing=timing)
+    except chz.DeckFailure as failure:
+        _status(status_path, corner.name, stopped=failure.summary)
+        return stopped(corner.name, failure)
+    report(result, header, args, leave_out, committed, timing)
     return 0
 
 
-def report(result, header, args, leave_out=()):
+def command_clock(args):
+    from . import cycle
+    from .clock import committed_clock
+
+    corner = parse_corner(args.name)
+    committed = committed_clock(corner_plan(args.corners), corner.name)
+    header = read_header(chz.shipped_liberty())
+    folder = Path(args.build) / corner.name
+    try:
+        result = cycle.check_clock(corner, committed, folder / "clock_check", header, args.workers)
+    except chz.DeckFailure as failure:
+        return stopped(f"{corner.name} clock check", failure)
+    text = cycle.check_report(result, args.run_id or "unnamed")
+    Path(args.reports).mkdir(parents=True, exist_ok=True)
+    (Path(args.reports) / f"clock_check_{corner.name}.txt").write_text(text)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "clock_check.json").write_text(json.dumps({"corner": corner.name, "runs": result.runs,
+                                                         "core_seconds": result.core_seconds,
+                                                         "problems": result.problems}, indent=1) + "\n")
+    print(text, flush=True)
+    for problem in result.problems:
+        print(f"ixcor clock: {corner.name}: {problem}")
+    return 1 if result.problems else 0
+
+
+def report(result, header, args, leave_out=(), clock=None, timing=None):
     from . import median
     from .liberty import write_library
 
@@ -171,7 +290,7 @@ def report(result, header, args, leave_out=()):
         print(f"  {error}")
     if result.errors:
         Path(args.reports).mkdir(parents=True, exist_ok=True)
-        text = chz.function_report(result, chz.read_timing(parse_corner(result.corner)))
+        text = chz.function_report(result, timing or chz.read_timing(parse_corner(result.corner)))
         (Path(args.reports) / f"function_{result.corner}.txt").write_text(text)
     if comparison is not None:
         text = median.report_text(comparison, result.run_id, result.corner)
@@ -181,7 +300,7 @@ def report(result, header, args, leave_out=()):
     path = None
     if written:
         path = write_library(liberty_path(args.libs, result.corner), header, parse_corner(result.corner),
-                             chz.cell_figures(result, leave_out))
+                             chz.cell_figures(result, leave_out, clock))
         for pin in leave_out:
             print(f"{result.corner}: the reset tables of {pin} are left out (corners.toml)")
     status = {"corner": result.corner, "complete": whole_grid and both_ports, "miss": miss, "written": bool(written),
@@ -197,8 +316,12 @@ def report(result, header, args, leave_out=()):
 def command_sample(args):
     """The fixed CI sample of corners.toml, each corner from scratch."""
     for name, entry in corner_plan(args.corners).items():
+        # a corner whose decks run too long for CI is characterised outside it only
+        if entry["sample"] == "none":
+            continue
         argv = ["corner", name, "--corners", args.corners, "--build", args.build, "--libs", args.libs,
-                "--reports", args.reports, "--run-id", f"{name}-{args.run_id}", "--ports", *map(str, entry["ports"])]
+                "--reports", args.reports, "--run-id", f"{name}-{args.run_id}", "--ports", *map(str, entry["ports"]),
+                "--committed-clock"]
         if entry["sample"] != "all":
             argv += ["--points", *(f"{a},{b}" for a, b in entry["sample"])]
         if entry["far_only"]:
@@ -215,7 +338,12 @@ def command_check(args):
     plan = corner_plan(args.corners)
     statuses = {}
     problems = []
-    for name in plan:
+    for name, entry in plan.items():
+        if entry["sample"] == "none":
+            written = liberty_path(args.libs, name).exists()
+            statuses[name] = written
+            print(f"{name}: {'written' if written else 'left out'}, outside CI")
+            continue
         path = Path(args.build) / name / "status.json"
         try:
             status = json.loads(path.read_text())
@@ -248,7 +376,8 @@ def command_offgrid(args):
     liberty = Path(args.libs) / f"{chz.decks.MACRO}_{corner.name}.lib"
     try:
         rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
-                               limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers)
+                               limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers,
+                               args.corners)
     except chz.DeckFailure as failure:
         return stopped(f"{corner.name} off-grid", failure)
     text = offgrid.report(rows, corner.name, args.run_id or "unnamed")
@@ -272,14 +401,19 @@ def command_span(args):
 
     folder = Path(args.build) / "span"
     try:
-        outcomes, slew, load = span.function_grid(args.supplies, args.temps, folder, args.workers)
+        result = span.span(args.supplies, args.temps, args.phases, folder, args.workers)
     except chz.DeckFailure as failure:
         return stopped("span", failure)
-    text = span.report(outcomes, args.supplies, args.temps, slew, load, args.run_id or "unnamed")
-    span.save(outcomes, folder / "function.json")
+    text = span.report(result, args.run_id or "unnamed")
+    span.save(result, folder / span.OUTCOMES, args.run_id)
     Path(args.reports).mkdir(parents=True, exist_ok=True)
-    (Path(args.reports) / "function_TT.txt").write_text(text)
+    (Path(args.reports) / "span_TT.txt").write_text(text)
     print(text)
+    if result.moved:
+        count = len(result.moved)
+        print(f"span: a four times smaller step limit moves {count} verdict{'' if count == 1 else 's'} of the map",
+              file=sys.stderr, flush=True)
+        return 1
     return 0
 
 
@@ -303,10 +437,22 @@ def main(argv=None):
     corner.add_argument("--libs", default="libs")
     corner.add_argument("--reports", default="reports")
     corner.add_argument("--run-id", default=None)
+    corner.add_argument("--committed-clock", action="store_true",
+                        help="take the clock that corners.toml commits instead of measuring it (CI)")
     corner.set_defaults(func=command_corner)
+
+    clock = sub.add_parser("clock", help="check a corner's committed clock without the scan (CI)")
+    clock.add_argument("name", help="corner name")
+    clock.add_argument("--corners", default=str(CORNERS))
+    clock.add_argument("--build", default="build/corners")
+    clock.add_argument("--reports", default="reports")
+    clock.add_argument("--workers", type=int, default=None)
+    clock.add_argument("--run-id", default=None)
+    clock.set_defaults(func=command_clock)
 
     bench = sub.add_parser("bench", help="deck sizes, run counts, core-seconds and peak memory of corners")
     bench.add_argument("results", nargs="+", help="results.json files of characterised corners")
+    bench.add_argument("--clocks", nargs="*", help="clock.json and clock_check.json files of the same runs")
     bench.set_defaults(func=command_bench)
 
     between = sub.add_parser("offgrid", help="compare a written Liberty with read decks between its grid points")
@@ -319,9 +465,12 @@ def main(argv=None):
     between.add_argument("--run-id", default=None)
     between.set_defaults(func=command_offgrid)
 
-    spread = sub.add_parser("span", help="read function and access of the far cells over supply and temperature")
+    spread = sub.add_parser("span", help="pass and fail map and cycle time of the far cell over supply and "
+                                         "temperature")
     spread.add_argument("--supplies", type=float, nargs="+", default=[1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8])
-    spread.add_argument("--temps", type=float, nargs="+", default=[-40, 25, 100, 125])
+    spread.add_argument("--temps", type=float, nargs="+", default=[-40, 25, 125])
+    spread.add_argument("--phases", type=float, nargs="+", default=None,
+                        help="high phases of the map in ns (default: 1 to 256 doubling)")
     spread.add_argument("--build", default="build")
     spread.add_argument("--reports", default="reports")
     spread.add_argument("--workers", type=int, default=None)
@@ -339,6 +488,7 @@ def main(argv=None):
     check = sub.add_parser("check", help="compare the corners' outcomes with the configuration and the pending list")
     check.add_argument("--build", default="build/corners")
     check.add_argument("--corners", default=str(CORNERS))
+    check.add_argument("--libs", default=str(ROOT / "libs"))
     check.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     check.add_argument("--config", default=str(ROOT / "signoff" / "ixcor.toml"))
     check.set_defaults(func=command_check)

@@ -135,6 +135,11 @@ def read_reduction(bit):
     return Reduction(keep=keep, levels=levels, ties=ties)
 
 
+def bitline(bit, line):
+    """The `bl` or `br` line of the bit's column on its port."""
+    return f"xbank0.{line}_{bit.port}_{bit.column}"
+
+
 def storage_node(bit):
     return spice_name(f"xbank0.xbitcell_array.xbitcell_array.xbit_r{bit.row}_c{bit.column}.q")
 
@@ -150,18 +155,25 @@ def read_reduction_devices(bit):
 
 @dataclass(frozen=True)
 class Timing:
-    """Clock plan of a read deck in ns: the clock starts low, and three reads follow (0, 1, 0)."""
+    """Clock plan of a deck in ns: the clock starts low, and three cycles follow (reads of 0, 1 and 0,
+    or writes). `first_low`, when given, is the first cycle's low phase: a long one gives the hardest
+    legal start, in which the first read runs its bit line down before a high phase of `high`."""
     warm: float = 1.0
     high: float = 3.0
     low: float = 4.0
     max_step: float = 0.005
+    first_low: float | None = None
+
+    @property
+    def low_0(self):
+        return self.low if self.first_low is None else self.first_low
 
     def edges(self, slew):
         """Each 10 to 90 percent ramp starts at the returned time; the clock stops at `stop`."""
         ramp = slew / 0.8
         rise_0 = self.warm
         fall_0 = rise_0 + ramp + self.high
-        rise_1 = fall_0 + ramp + self.low
+        rise_1 = fall_0 + ramp + self.low_0
         fall_1 = rise_1 + ramp + self.high
         rise_2 = fall_1 + ramp + self.low
         fall_2 = rise_2 + ramp + self.high
@@ -169,7 +181,8 @@ class Timing:
         return rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop
 
     def scaled(self, factor):
-        return Timing(self.warm * factor, self.high * factor, self.low * factor, self.max_step * factor)
+        first = None if self.first_low is None else self.first_low * factor
+        return Timing(self.warm * factor, self.high * factor, self.low * factor, self.max_step * factor, first)
 
 
 def clock_points(timing, slew, vdd):
@@ -204,7 +217,7 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
     # the partner is read first, so that the sense amplifier has gone through a read and a
     # precharge as in use, then the bit, then the partner again
-    switches = (fall_0 + timing.low / 2, fall_1 + timing.low / 2)
+    switches = (fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2)
     controls = [f"vcsb csb{port} 0 0"]
     if port == 0:
         controls.append(f"vweb web0 0 {vdd:g}")
@@ -225,14 +238,15 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
                f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
                f"rbl_bl{port}": vdd, f"xbank0.rbl_br_{port}_{port}": vdd}
-    for column in (bit.column, bit.partner.column):
-        initial[f"xbank0.bl_{port}_{column}"] = vdd
-        initial[f"xbank0.br_{port}_{column}"] = vdd
+    for cell in (bit, bit.partner):
+        initial[bitline(cell, "bl")] = vdd
+        initial[bitline(cell, "br")] = vdd
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
         port=port, cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(),
         section=model_section(corner), temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options, clock=clock,
         controls="\n".join(controls), dout=pin_name(f"dout{port}[{bit.bit}]"), load=f"{load:g}p",
         devices="\n".join(lines), one=one, zero=zero,
+        bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)),
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

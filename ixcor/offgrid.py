@@ -34,7 +34,7 @@ def error(table_value, measured, limit_pct, limit_ps):
     return percent, difference_ps, percent <= limit_pct or difference_ps <= limit_ps
 
 
-def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None):
+def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None, corners=None):
     """Read decks at one point between the grid points, against the Liberty's interpolated tables.
 
     `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
@@ -42,7 +42,7 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
     header = read_header(chz.shipped_liberty())
     template = library.templates["CELL_TABLE"]
     slew, load = midpoints(template.index_1), midpoints(template.index_2)
-    timing = chz.read_timing(corner)
+    timing = chz.read_timing(corner, corners)
     bits = [cell for port in (0, 1) for cell in far_and_near(port)]
 
     def job(bit):

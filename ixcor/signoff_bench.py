@@ -54,17 +54,17 @@ BENCH_STEP = 0.01
 
 
 def bench_timing(corner):
-    """The read decks' clock plan with a longer first low phase, in which the logic settles from 0 V."""
+    """The read decks' clock plan on the corner's committed clock, with a longer warm-up in which the
+    logic settles from 0 V."""
     timing = chz.read_timing(corner)
-    scale = timing.max_step / decks.Timing().max_step
-    return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP * scale)
+    return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP, first_low=timing.first_low)
 
 
 def deck_text(corner, header, netlist, ports, timing):
     """Port 0 reads addresses 254, 255 and 254, and port 1 reads 1, 0 and 1, from data set by .ic."""
     vdd = corner.vdd
     rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(SLEW)
-    switches = (fall_0 + timing.low / 2, fall_1 + timing.low / 2)
+    switches = (fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2)
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in decks.clock_points(timing, SLEW, vdd))
     lines = [f"* ixcor read bench of the macro model, {corner.name}", f".include {header}", f".include {netlist}",
              f"vvccd1 vccd1 0 {vdd:g}", "vvssd1 vssd1 0 0",

@@ -56,4 +56,21 @@ def write_read_raw(path, bit, timing, slew, vdd, dout, one=None, zero=None):
         f"v({decks.storage_node(bit)})": one or level(vdd, stop),
         f"v({decks.storage_node(bit.partner)})": zero or level(0.0, stop),
     }
+    # the partner's bl runs down in the first read and is precharged again
+    _, fall_0, rise_1, *_ = timing.edges(slew)
+    for cell in (bit, bit.partner):
+        for line in ("bl", "br"):
+            wave = level(vdd, stop)
+            if cell == bit.partner and line == "bl":
+                wave = [(0.0, vdd), (fall_0 + 0.2, vdd), (fall_0 + 0.7, 0.0), (rise_1 + 0.1, 0.0),
+                        (rise_1 + 0.6, vdd), (stop, vdd)]
+            waves[f"v({decks.bitline(cell, line)})"] = wave
+    return write_waves(path, waves, stop)
+
+
+def write_write_raw(path, bit, timing, slew, vdd, cells):
+    """A raw file of one write deck; `cells` maps storage nodes to (ns, V) corner points, the clock is the deck's."""
+    stop = timing.edges(slew)[-1]
+    waves = {f"v(clk{bit.port})": clock_wave(timing, slew, vdd)}
+    waves.update({f"v({node})": wave for node, wave in cells.items()})
     return write_waves(path, waves, stop)

@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -45,3 +46,29 @@ def test_garbled_results_fail(tmp_path):
     path.write_text("{")
     with pytest.raises(CharacterisationError, match="cannot read corner results"):
         bench.main(SimpleNamespace(results=[path]))
+
+
+def test_clock_costs_are_printed_and_added(tmp_path, capsys):
+    scan = tmp_path / "clock.json"
+    scan.write_text(json.dumps({"corner": "TT_1p8V_100C", "runs": 30, "core_seconds": 2000.0, "scan_runs": 20,
+                                "scan_core_seconds": 1500.0}))
+    check = tmp_path / "clock_check.json"
+    check.write_text(json.dumps({"corner": "TT_1p8V_100C", "runs": 9, "core_seconds": 700.0, "problems": []}))
+    results = tmp_path / "results.json"
+    CornerResult("TT_1p8V_100C", 1.8, 100.0, "r", [0.005], [0.0017], ["p0_r127_c63"],
+                 reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
+    assert bench.main(SimpleNamespace(results=[results], clocks=[scan, check])) == 0
+    text = capsys.readouterr().out
+    assert "| TT_1p8V_100C | clock scan and bisection | 30 | 2000 | 20 runs, 1500 core-s |" in text
+    assert "| TT_1p8V_100C | check of the committed clock | 9 | 700 |  |" in text
+    assert "all corners: 2800 core-seconds" in text
+
+
+def test_garbled_clock_figures_fail(tmp_path):
+    results = tmp_path / "results.json"
+    CornerResult("TT_1p8V_100C", 1.8, 100.0, "r", [0.005], [0.0017], ["p0_r127_c63"],
+                 reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
+    garbled = tmp_path / "clock.json"
+    garbled.write_text('{"corner": "TT_1p8V_100C", "runs": 3')
+    with pytest.raises(CharacterisationError):
+        bench.main(SimpleNamespace(results=[results], clocks=[garbled]))

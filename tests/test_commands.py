@@ -9,7 +9,7 @@ import pytest
 
 import synthetic
 from ixcor import characterise as chz
-from ixcor import cli, decks, pins
+from ixcor import cli, cycle, decks, pins
 from ixcor.characterise import CornerResult
 from ixcor.corners import parse_corner
 from ixcor.decks import Bit
@@ -60,15 +60,18 @@ def paths(tmp_path):
 
 def plan(tmp_path):
     path = tmp_path / "corners.toml"
-    path.write_text(f'[[corner]]\nname = "{COLD}"\nsample = [[2, 2]]\nports = [0]\nfar_only = true\n')
+    path.write_text(f'[[corner]]\nname = "{COLD}"\nsample = [[2, 2]]\nports = [0]\nfar_only = true\n'
+                    'clock = { high = 15.0, low = 15.0, time4 = 9.5, time4_port = 0, run = "r" }\n\n'
+                    '[[corner]]\nname = "TT_1p8V_100C"\n'
+                    'clock = { high = 3.4, low = 3.5, time4 = 0.43, time4_port = 0, run = "r" }\n')
     return path
 
 
-def corner_argv(tmp_path, name=COLD):
+def corner_argv(tmp_path, name=COLD, measure=False):
     folders = paths(tmp_path)
     return ["corner", name, "--points", "2,2", "--ports", "0", "--far-only", "--workers", "1",
             "--corners", str(plan(tmp_path)), "--build", str(folders["build"]), "--libs", str(folders["libs"]),
-            "--reports", str(folders["reports"])]
+            "--reports", str(folders["reports"])] + ([] if measure else ["--committed-clock"])
 
 
 def check_argv(tmp_path, listed=True):
@@ -76,7 +79,9 @@ def check_argv(tmp_path, listed=True):
     pending.write_text(f"corner:{COLD}/present  void at every grid point\n" if listed else "# none\n")
     config = tmp_path / "ixcor.toml"
     config.write_text(f'[[corner]]\nname = "{COLD}"\nvdd = 1.2\ntemp = -40\n\n[library]\ncells = []\n')
-    return ["check", "--build", str(tmp_path / "build"), "--corners", str(plan(tmp_path)),
+    cold = tmp_path / "cold.toml"
+    cold.write_text(plan(tmp_path).read_text().split("\n\n")[0] + "\n")
+    return ["check", "--build", str(tmp_path / "build"), "--corners", str(cold),
             "--pending", str(pending), "--config", str(config)]
 
 
@@ -125,7 +130,7 @@ def test_failed_deck_stops_the_span(tmp_path, standin, monkeypatch):
     assert cli.main(argv) == 1
     assert re.match(rf"span: stopped, deck {re.escape(str(tmp_path))}/build/span/TT_1p8V_25C/p[01]_\w+ failed: "
                     f"{re.escape(standin)}", last_line(output))
-    assert not (tmp_path / "reports" / "function_TT.txt").exists()
+    assert not (tmp_path / "reports" / "span_TT.txt").exists()
 
 
 def test_failed_deck_stops_the_offgrid_gate(tmp_path, standin, monkeypatch):
@@ -158,7 +163,7 @@ def test_failed_pin_deck_stops_the_corner(tmp_path, monkeypatch):
 def wrong_read(name, stuck=True):
     """A run_deck that writes a read of `name`'s clock plan, with dout left at 0 V when `stuck`."""
     corner = parse_corner(name)
-    timing = chz.read_timing(corner)
+    timing = cycle.table_timing(15.0, 15.0)
     vdd = corner.vdd
 
     def run(text, folder, name="deck"):
@@ -197,17 +202,6 @@ def test_wrong_read_voids_the_corner_and_is_listed(tmp_path, monkeypatch, no_pin
     assert cli.main(check_argv(tmp_path, listed=False)) == 1
 
 
-def test_wrong_read_fails_its_point_of_the_span(tmp_path, monkeypatch):
-    output = combined(monkeypatch)
-    monkeypatch.setattr(chz, "run_deck", wrong_read(COLD))
-    argv = ["span", "--supplies", "1.2", "--temps", "-40", "--workers", "1", "--build", str(tmp_path / "build"),
-            "--reports", str(tmp_path / "reports")]
-    assert cli.main(argv) == 0
-    text = (tmp_path / "reports" / "function_TT.txt").read_text()
-    assert "1.2 | fails" in text
-    assert "1.2 V -40 C: p0_r127_c63: dout after the read of 1 is 0.000 V" in text
-
-
 # the last line of the corner command
 
 def whole_corner(name):
@@ -233,13 +227,17 @@ def test_written_corner_ends_with_its_liberty(tmp_path, monkeypatch, leave_out):
     monkeypatch.setattr(chz, "characterise", lambda corner, folder, **options: whole_corner(corner.name))
     (tmp_path / "build" / "TT_1p8V_100C").mkdir(parents=True)
     corners = tmp_path / "plan.toml"
-    corners.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(leave_out)}\n')
+    corners.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(leave_out)}\n'
+                       'clock = { high = 3.4, low = 3.5, time4 = 0.43, time4_port = 0, run = "r" }\n')
     argv = corner_argv(tmp_path, "TT_1p8V_100C") + ["--corners", str(corners)]
     assert cli.main(argv) == 0
     liberty = tmp_path / "libs" / f"{decks.MACRO}_TT_1p8V_100C.lib"
     assert last_line(output) == f"TT_1p8V_100C: written to {liberty}"
     assert liberty.exists()
     assert ("reset tables of dout0 are left out" in output.getvalue()) == bool(leave_out)
+    text = liberty.read_text()
+    assert text.count("timing_type : min_pulse_width;") == text.count("timing_type : minimum_period;") == 2
+    assert 'rise_constraint (scalar)' in text and '"3.4"' in text and '"3.5"' in text and '"6.9"' in text
 
 
 def test_partial_corner_ends_with_its_reason(tmp_path, monkeypatch):

@@ -80,20 +80,24 @@ def plan_file(tmp_path, text):
 
 def test_project_plan_reads():
     plan = corner_plan(CORNERS)
-    assert set(plan) == {"TT_1p8V_25C", "TT_1p8V_100C", "TT_1p2V_n40C"}
-    assert plan["TT_1p2V_n40C"] == {"sample": [[2, 2]], "ports": [0], "far_only": True, "leave_out_reset": []}
+    assert set(plan) == {"TT_1p8V_25C", "TT_1p8V_100C", "TT_1p2V_n40C", "TT_1p5V_n40C"}
+    assert plan["TT_1p5V_n40C"]["sample"] == "none"
+    assert plan["TT_1p8V_100C"]["clock"]["high"] > plan["TT_1p8V_100C"]["clock"]["time4"]
+    assert plan["TT_1p2V_n40C"] == {"sample": [[2, 2]], "ports": [0], "far_only": True, "leave_out_reset": [],
+                                    "clock": None}
     assert plan["TT_1p8V_100C"]["far_only"] is False and plan["TT_1p8V_100C"]["ports"] == [0, 1]
 
 
 def test_full_entry_reads(tmp_path):
     plan = corner_plan(plan_file(tmp_path, "[[corner]]\n" + GOOD))
     assert plan == {"TT_1p8V_100C": {"sample": [[2, 2]], "ports": [0], "far_only": True,
-                                     "leave_out_reset": ["dout0"]}}
+                                     "leave_out_reset": ["dout0"], "clock": None}}
 
 
 def test_defaults(tmp_path):
     plan = corner_plan(plan_file(tmp_path, '[[corner]]\nname = "TT_1p8V_25C"\n'))
-    assert plan == {"TT_1p8V_25C": {"sample": "all", "ports": [0, 1], "far_only": False, "leave_out_reset": []}}
+    assert plan == {"TT_1p8V_25C": {"sample": "all", "ports": [0, 1], "far_only": False, "leave_out_reset": [],
+                                    "clock": None}}
 
 
 @pytest.mark.parametrize("key, value", [

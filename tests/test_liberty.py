@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ixcor.characterise import shipped_liberty
+from ixcor.characterise import CornerResult, cell_figures, shipped_liberty
 from ixcor.corners import Corner
 from ixcor.header import Template, read_header
 from ixcor.liberty import Arc, CellFigures, LibertyError, library_name, write_library
@@ -343,3 +343,72 @@ def test_units_other_than_ns_and_pf_raise(tmp_path, key, unit):
     header.units[key] = unit
     with pytest.raises(LibertyError, match=key):
         write_library(tmp_path / "units.lib", header, CORNER, tiny_figures())
+
+
+# committed clock
+
+CLOCK = {"high": 2.4, "low": 2.7, "time4": 0.873, "run": "TT_1p8V_100C-session5"}
+CLOCK_CHECKS = {"min_pulse_width": (2.4, 2.7), "minimum_period": (5.1, 5.1)}
+
+
+def complete_result(header):
+    """Both ports on the kit's grid, every read alike."""
+    grid = header.templates["CELL_TABLE"]
+    bits = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+    result = CornerResult("TT_1p8V_100C", 1.8, 100.0, "clock-made-up", list(grid.index_1), list(grid.index_2), bits)
+    for bit in bits:
+        for slew in grid.index_1:
+            for load in grid.index_2:
+                result.reads.append(dict(bit=bit, slew=slew, load=load, fall_edge="rising_edge", access=1.2,
+                                         rise_transition=0.1, fall_delay=0.4, fall_transition=0.05))
+    result.capacitance = {port.name: 0.005 for port in header.cell.ports if port.direction == "input"}
+    return result
+
+
+def test_committed_clock_gives_both_clocks_their_checks():
+    header = read_header(shipped_liberty())
+    arcs = cell_figures(complete_result(header), clock=CLOCK).arcs
+    checks = {(arc.pin, arc.related_pin, arc.timing_type): arc for arc in arcs if arc.pin.startswith("clk")}
+    assert sorted(checks) == sorted((pin, pin, kind) for pin in ("clk0", "clk1") for kind in CLOCK_CHECKS)
+    for (pin, _, kind), arc in checks.items():
+        assert arc.template == "scalar"
+        rise, fall = CLOCK_CHECKS[kind]
+        assert arc.rise_constraint.tolist() == [[pytest.approx(rise)]]
+        assert arc.fall_constraint.tolist() == [[pytest.approx(fall)]]
+        assert arc.cell_rise is None and arc.cell_fall is None
+
+
+def test_no_clock_gives_no_clock_checks():
+    header = read_header(shipped_liberty())
+    arcs = cell_figures(complete_result(header)).arcs
+    assert not [arc for arc in arcs if arc.pin.startswith("clk") or arc.timing_type in CLOCK_CHECKS]
+    assert {arc.pin for arc in arcs} == {"dout0", "dout1"}
+
+
+def test_clock_checks_are_written_in_the_shipped_form_and_read_back(tmp_path):
+    header = read_header(shipped_liberty())
+    corner = Corner("TT", 1.8, 100)
+    path = write_library(tmp_path / "clock.lib", header, corner, cell_figures(complete_result(header), clock=CLOCK))
+
+    cell = parse_liberty(path.read_text()).get_group("cell", header.cell.name)
+    for pin in ("clk0", "clk1"):
+        groups = {text(group["timing_type"]): group for group in timing_groups(port_groups(cell)[pin])}
+        assert set(groups) == set(CLOCK_CHECKS)
+        for kind, (rise, fall) in CLOCK_CHECKS.items():
+            group = groups[kind]
+            assert text(group["related_pin"]) == pin
+            assert [str(table.args[0]) for table in group.groups] == ["scalar", "scalar"]
+            assert float(group.get_group("rise_constraint").get_array("values")[0][0]) == pytest.approx(rise)
+            assert float(group.get_group("fall_constraint").get_array("values")[0][0]) == pytest.approx(fall)
+
+    written = read_header(path)
+    for pin in ("clk0", "clk1"):
+        timings = {timing.timing_type: timing for timing in written.cell.port(pin).timings}
+        assert set(timings) == set(CLOCK_CHECKS)
+        for kind, (rise, fall) in CLOCK_CHECKS.items():
+            assert timings[kind].related_pin == pin
+            assert timings[kind].table_templates == {"rise_constraint": "scalar", "fall_constraint": "scalar"}
+            assert timings[kind].tables["rise_constraint"].tolist() == [[pytest.approx(rise)]]
+            assert timings[kind].tables["fall_constraint"].tolist() == [[pytest.approx(fall)]]
+
+    run_sta(path, tmp_path)

@@ -110,7 +110,8 @@ def test_plan_never_covers_a_missing_access_table(tmp_path):
 
 def corners_file(tmp_path, leave_out):
     path = tmp_path / "corners.toml"
-    path.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(leave_out)}\n')
+    path.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(leave_out)}\n'
+                    'clock = { high = 3.4, low = 3.4, time4 = 0.43, time4_port = 0, run = "r" }\n')
     return path
 
 

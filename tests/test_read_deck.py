@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 from pathlib import Path
 
@@ -26,7 +27,7 @@ def two_steps(tmp_path_factory):
     header = read_header(characterise.shipped_liberty())
     lines, _, _ = decks.reduced_lines(BIT)
     own = characterise.read_timing(CORNER)
-    quarter = decks.Timing(own.warm, own.high, own.low, own.max_step / 4)
+    quarter = dataclasses.replace(own, max_step=own.max_step / 4)
     folder = tmp_path_factory.mktemp("steps")
 
     def job(timing, name):
@@ -42,6 +43,11 @@ def two_steps(tmp_path_factory):
 def test_a_four_times_smaller_step_moves_no_figure_by_more_than_the_bound(two_steps, figure):
     own, quarter = two_steps
     assert abs(step_rule.moves(own, quarter)[figure]) <= step_rule.BOUND_PS
+
+
+def test_a_four_times_smaller_step_moves_time3_by_less_than_the_bound(two_steps):
+    own, quarter = two_steps
+    assert abs(own["time3"] - quarter["time3"]) * 1000 <= step_rule.BOUND_PS
 
 
 def test_edges_agree(two_steps):

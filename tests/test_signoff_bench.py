@@ -317,8 +317,9 @@ def test_report_gives_table_bench_and_error_of_each_far_bit_table(tmp_path):
     assert "port 1: lowest 1 100.0 %, highest 0 0.0 % of the supply" in text
 
 
-def test_bench_clock_is_the_read_decks_with_a_longer_first_low_phase_and_its_own_step():
-    for corner in (Corner("TT", 1.8, 100), Corner("TT", 1.2, -40)):
+def test_bench_clock_is_the_read_decks_with_a_longer_warm_up_and_its_own_step():
+    for corner in (Corner("TT", 1.8, 100), Corner("TT", 1.8, 25)):
         decks_timing, timing = chz.read_timing(corner), bench_timing(corner)
         assert (timing.high, timing.low, timing.warm) == (decks_timing.high, decks_timing.low, 3 * decks_timing.warm)
+        assert timing.first_low == decks_timing.first_low
     assert bench_timing(Corner("TT", 1.8, 100)).max_step == pytest.approx(0.01)

@@ -1,0 +1,190 @@
+import math
+import re
+from functools import lru_cache
+from string import Template
+
+import numpy as np
+
+from . import decks
+from .characterise import CharacterisationError, DeckFailure, FunctionError
+from .measure import MeasureError, crossing
+from .netlist import Reduction, device_lines, matches, reduce, spice_name
+from .raw import RawError, read_raw
+from .run import SimulationError, run_deck
+
+ARRAY = "xbank0.xbitcell_array."
+
+
+def _instances(devices, pattern, net):
+    """Instances named by `pattern` that have a device with `net` on its drain, gate or source."""
+    regex = re.compile(pattern)
+    found = set()
+    for device in devices:
+        match = regex.match(device.path)
+        if match and net in device.nodes[:3]:
+            found.add(match.group(0) + ".*")
+    if not found:
+        raise decks.DeckError(f"no instance of {pattern} is on {net}")
+    return sorted(found)
+
+
+@lru_cache(maxsize=None)
+def write_reduction(bit):
+    """The read reduction of `bit` with the write path of its data bit in full: the data and write-mask
+    registers, the mask AND gate of its byte and the write driver of its column pair."""
+    if bit.port != 0:
+        raise decks.DeckError(f"{bit.label}: only port 0 writes")
+    devices = decks.macro_devices()
+    byte = bit.bit // 8
+    read = decks.read_reduction(bit)
+    keep = list(read.keep)
+    keep += _instances(devices, r"xdata_dff0\.xdff_r\d+_c\d+", f"din0[{bit.bit}]")
+    keep += _instances(devices, r"xwmask_dff0\.xdff_r\d+_c\d+", f"wmask0[{byte}]")
+    keep += _instances(devices, r"xbank0\.xport_data0\.xwrite_mask_and_array0\.xand2_\d+", f"bank_wmask0[{byte}]")
+    keep += _instances(devices, r"xbank0\.xport_data0\.xwrite_driver_array0\.xwrite_driver\d+",
+                       f"xbank0.xport_data0.bl_out_{bit.bit}")
+    return Reduction(keep=keep, levels=list(read.levels), ties=list(read.ties))
+
+
+def write_lines(bit):
+    full, stubs = reduce(decks.macro_devices(), write_reduction(bit))
+    return device_lines(full, "XF") + device_lines(stubs, "XS"), len(full), len(stubs)
+
+
+def _cell(bit):
+    return f"{ARRAY}xbitcell_array.xbit_r{bit.row}_c{bit.column}"
+
+
+@lru_cache(maxsize=None)
+def row_cells(bit):
+    """The other cells kept in full on the accessed row, as (cell, storage node, level): the partner
+    holds 1, and every other cell holds the level that the reduction states for its storage node."""
+    reduction = write_reduction(bit)
+    wordline = f"xbank0.wl_{bit.port}_{bit.row}"
+    cells = {device.path.rsplit(".", 1)[0] for device in decks.macro_devices()
+             if device.nodes[1] == wordline and device.path.startswith(ARRAY)
+             and matches(device.path, reduction.keep)}
+    cells.discard(_cell(bit))
+    if _cell(bit.partner) not in cells:
+        raise decks.DeckError(f"{bit.label}: partner {bit.partner.label} is not kept in full")
+    found = [(bit.partner.label, decks.storage_node(bit.partner), "vdd")]
+    for cell in sorted(cells - {_cell(bit.partner)}):
+        node = f"{cell}.q"
+        level = next((value for pattern, value in reduction.levels if re.fullmatch(pattern, node)), None)
+        if level is None:
+            raise decks.DeckError(f"{bit.label}: no stated level for {node}")
+        found.append((cell.removeprefix(ARRAY), spice_name(node), level))
+    return tuple(found)
+
+
+def switch_times(timing, slew):
+    """Inputs switch in the middle of a low phase: web0 and din for the write of 1, then din for the write of 0."""
+    _, fall_0, _, fall_1, _, _, _ = timing.edges(slew)
+    return fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2
+
+
+def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS):
+    """Deck text for a read of 0, a write of 1 and a write of 0 on one cell of port 0, at one clock slew (ns)."""
+    vdd = corner.vdd
+    if lines is None:
+        lines, _, _ = write_lines(bit)
+    *_, stop = timing.edges(slew)
+    first, second = switch_times(timing, slew)
+
+    def steps(*levels):
+        points = [f"0 {levels[0]:g}"]
+        for at, before, after in zip((first, second), levels, levels[1:]):
+            if after != before:
+                points.append(f"{at:.6g}n {before:g} {at + 0.05:.6g}n {after:g}")
+        return f"pwl({' '.join(points)})"
+
+    byte = bit.bit // 8
+    controls = [
+        "vcsb csb0 0 0",
+        f"vweb web0 0 {steps(vdd, 0.0, 0.0)}",
+        f"vdin {decks.pin_name(f'din0[{bit.bit}]')} 0 {steps(0.0, vdd, 0.0)}",
+        f"vwmask {decks.pin_name(f'wmask0[{byte}]')} 0 {vdd:g}",
+    ]
+    for index in range(8):
+        level = vdd if (bit.address >> index) & 1 else 0.0
+        controls.append(f"vaddr{index} {decks.pin_name(f'addr0[{index}]')} 0 {level:g}")
+    clock = " ".join(f"{t:.6g}n {v:g}" for t, v in decks.clock_points(timing, slew, vdd))
+
+    cell, partner = decks.storage_node(bit), decks.storage_node(bit.partner)
+    sense = spice_name(f"xbank0.xport_data0.xsense_amp_array0.xsa_d{bit.bit}")
+    control = spice_name("xcontrol0.xctrl_dffs.xdff_r1_c0")
+    # the web0 register powers up as a read, so that the low phase before the first rising edge
+    # cannot write the data register's power-up level into the cell
+    initial = {cell: 0.0, f"{cell}_bar": vdd, partner: vdd, f"{partner}_bar": 0.0,
+               f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
+               f"{control}.qint": vdd,
+               "rbl_bl0": vdd, "xbank0.rbl_br_0_0": vdd}
+    for column in (bit.column, bit.partner.column):
+        initial[f"xbank0.bl_0_{column}"] = vdd
+        initial[f"xbank0.br_0_{column}"] = vdd
+    saved = [cell] + [node for _, node, _ in row_cells(bit)]
+
+    template = Template((decks.DECK_DIR / "write.sp").read_text())
+    return template.substitute(
+        cell=bit.label, partner=bit.partner.label, bit=bit.bit, corner=corner.name, models=decks.model_library(),
+        section=decks.model_section(corner), temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options,
+        clock=clock, controls="\n".join(controls), devices="\n".join(lines),
+        initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
+        saved=" ".join(f"v({node})" for node in saved),
+        step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
+
+
+def _check_level(time_ns, values, at, expect, vdd, what, deck):
+    value = float(np.interp(at, time_ns, values))
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{deck}: {what} is {value} at {at:.3f} ns, the raw file is garbled")
+    if abs(value - expect) > 0.1 * vdd:
+        raise FunctionError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
+
+
+def measure_write(raw_path, bit, corner, slew, timing, header):
+    """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data."""
+    raw = read_raw(raw_path)
+    t = raw.time * 1e9
+    vdd = corner.vdd
+    deck = str(raw_path)
+    clock = raw[f"clk{bit.port}"]
+    cell = raw[decks.storage_node(bit)]
+    others = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in row_cells(bit)]
+    _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
+
+    # function: 0, 1 and 0 in the cell, the row's other cells kept
+    for at, expect, after in ((rise_1, 0.0, "the read of 0"), (rise_2, vdd, "the write of 1"),
+                              (stop, 0.0, "the write of 0")):
+        _check_level(t, cell, at, expect, vdd, f"cell {bit.label} after {after}", deck)
+        for label, values, level in others:
+            _check_level(t, values, at, level, vdd, f"cell {label} after {after}", deck)
+
+    high, low = 0.9 * vdd, 0.1 * vdd
+    clock_fall_1 = crossing(t, clock, high, "fall", rise_1)
+    rise_at = crossing(t, cell, high, "rise", rise_1)
+    if rise_at < clock_fall_1:
+        raise CharacterisationError(f"{deck}: cell {bit.label} rose at {rise_at:.3f} ns, before the falling "
+                                    f"clock edge at {clock_fall_1:.3f} ns")
+    clock_fall_2 = crossing(t, clock, high, "fall", rise_2)
+    fall_at = crossing(t, cell, low, "fall", rise_2)
+    if fall_at < clock_fall_2:
+        raise CharacterisationError(f"{deck}: cell {bit.label} fell at {fall_at:.3f} ns, before the falling "
+                                    f"clock edge at {clock_fall_2:.3f} ns")
+    return dict(time1=rise_at - clock_fall_1, time2=fall_at - clock_fall_2, points=raw.points)
+
+
+def run_write(bit, corner, slew, timing, header, folder, lines=None):
+    """One write deck run and measured: its figures, or the function failure that voids the point, and the run.
+
+    A deck that ngspice cannot run, or whose raw file cannot be measured, raises DeckFailure."""
+    text = write_deck(bit, corner, slew, timing, lines=lines)
+    try:
+        outcome = run_deck(text, folder)
+        figures = measure_write(outcome.raw, bit, corner, slew, timing, header)
+    except FunctionError as error:
+        return None, str(error), outcome
+    except (SimulationError, RawError, MeasureError, CharacterisationError) as error:
+        raise DeckFailure(folder, error) from error
+    outcome.raw.unlink()
+    return figures, None, outcome

@@ -1,0 +1,28 @@
+from pathlib import Path
+
+from ixcor.listing import read_pending
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def test_committed_time4_is_not_short_at_a_quarter_of_the_scan_step(deck_runs):
+    passed, failure, _ = deck_runs["time4_above"]
+    assert passed, failure
+
+
+def test_committed_time4_within_1_percent_at_a_quarter_of_the_scan_step_or_listed(deck_runs):
+    # at TT 1.8 V 100 C the coarse step gives a Time4 more than 1% long; the miss stays listed until mended
+    passed, _, _ = deck_runs["time4_below"]
+    listed = "review:time4_step" in read_pending(PENDING)
+    assert passed == listed
+
+
+def test_functional_read_at_the_committed_phase_passes(deck_runs):
+    passed, failure, _ = deck_runs["at_phase"]
+    assert passed, failure
+
+
+def test_functional_read_30_percent_short_of_min_pulse_width_fails(deck_runs):
+    passed, failure, _ = deck_runs["short"]
+    assert not passed
+    assert "dout after the read of" in failure

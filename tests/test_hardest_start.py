@@ -1,0 +1,81 @@
+import pytest
+
+import synthetic
+from ixcor import characterise as chz
+from ixcor import decks
+from ixcor.characterise import CharacterisationError, measure_read
+from ixcor.corners import Corner
+from ixcor.decks import Bit, Timing
+from ixcor.header import read_header
+
+BIT = Bit(127, 63)
+VDD = 1.8
+SLEW = 0.04
+RAMP = SLEW / 0.8
+TIMING = Timing(1.0, 3.0, 3.0, 0.005, first_low=10.0)
+RISE_0, FALL_0, RISE_1, FALL_1, RISE_2, FALL_2, STOP = TIMING.edges(SLEW)
+DOUT_RISE = FALL_1 + 1.2
+SPAN = 0.5
+
+
+def raw_file(path, partner_low=0.05, sense=True, dout=None):
+    """A read after a long first low phase; the partner's bl runs down to `partner_low` V within it."""
+    dout = dout or [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + SPAN, VDD), (RISE_2 + 0.3, VDD),
+                    (RISE_2 + 0.5, 0.0), (STOP, 0.0)]
+    sense_wave = [(0.0, 0.0), (FALL_1 + 0.8, 0.0), (FALL_1 + 0.85, VDD), (RISE_2 + 0.1, VDD), (RISE_2 + 0.15, 0.0)]
+    if sense:
+        sense_wave += [(FALL_2 + 0.8, 0.0), (FALL_2 + 0.85, VDD)]
+    sense_wave.append((STOP, sense_wave[-1][1]))
+    waves = {
+        "v(clk0)": synthetic.clock_wave(TIMING, SLEW, VDD),
+        f"v({decks.pin_name('dout0[31]')})": dout,
+        "v(s_en0)": sense_wave,
+        f"v({decks.storage_node(BIT)})": synthetic.level(VDD, STOP),
+        f"v({decks.storage_node(BIT.partner)})": synthetic.level(0.0, STOP),
+        f"v({decks.bitline(BIT.partner, 'bl')})": [(0.0, VDD), (FALL_0 + 0.5, VDD), (FALL_0 + 2.0, partner_low),
+                                                    (RISE_1 + 0.5, partner_low), (RISE_1 + 1.0, VDD), (STOP, VDD)],
+        f"v({decks.bitline(BIT.partner, 'br')})": synthetic.level(VDD, STOP),
+        f"v({decks.bitline(BIT, 'bl')})": synthetic.level(VDD, STOP),
+        f"v({decks.bitline(BIT, 'br')})": synthetic.level(VDD, STOP),
+    }
+    return synthetic.write_waves(path, waves, STOP)
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(chz.shipped_liberty())
+
+
+def measured(path, header):
+    return measure_read(path, BIT, Corner("TT", VDD, 25), SLEW, 0.00689, TIMING, header)
+
+
+def test_time3_runs_from_the_clock_fall_to_dout_at_ninety_percent(header, tmp_path):
+    figures = measured(raw_file(tmp_path / "read.raw"), header)
+    # clock through 90% a tenth into its falling ramp, dout through 90% nine tenths into its rise
+    expected = DOUT_RISE + 0.9 * SPAN - (FALL_1 + 0.1 * RAMP)
+    assert figures["time3"] == pytest.approx(expected, abs=1e-6)
+    assert figures["access"] == pytest.approx(DOUT_RISE + 0.5 * SPAN - (FALL_1 + 0.5 * RAMP), abs=1e-6)
+
+
+@pytest.mark.parametrize("low, runs_down", [(0.179, True), (0.181, False)])
+def test_long_low_phase_must_run_a_bit_line_down(header, tmp_path, low, runs_down):
+    path = raw_file(tmp_path / "read.raw", partner_low=low)
+    if runs_down:
+        measured(path, header)
+    else:
+        with pytest.raises(CharacterisationError, match="longer first low phase"):
+            measured(path, header)
+
+
+def test_missing_bit_line_fails(header, tmp_path):
+    path = raw_file(tmp_path / "read.raw")
+    text = path.read_bytes().replace(decks.bitline(BIT.partner, "bl").encode(), b"xbank0.bl_0_99")
+    path.write_bytes(text)
+    with pytest.raises(Exception, match="bl_0_62"):
+        measured(path, header)
+
+
+def test_reset_before_a_sense_enable_that_never_comes_is_on_the_rising_edge(header, tmp_path):
+    figures = measured(raw_file(tmp_path / "read.raw", sense=False), header)
+    assert figures["fall_edge"] == "rising_edge"
