@@ -252,7 +252,8 @@ def command_clock(args):
     header = read_header(chz.shipped_liberty())
     folder = Path(args.build) / corner.name
     try:
-        result = cycle.check_clock(corner, committed, folder / "clock_check", header, args.workers)
+        results = chz.CornerResult.load(args.results) if args.results else None
+        result = cycle.check_clock(corner, committed, folder / "clock_check", header, args.workers, results=results)
     except chz.DeckFailure as failure:
         return stopped(f"{corner.name} clock check", failure)
     text = cycle.check_report(result, args.run_id or "unnamed")
@@ -448,6 +449,8 @@ def main(argv=None):
     clock.add_argument("--reports", default="reports")
     clock.add_argument("--workers", type=int, default=None)
     clock.add_argument("--run-id", default=None)
+    clock.add_argument("--results", default=None,
+                       help="the corner's results.json, whose reads at the largest slew and load give Time3")
     clock.set_defaults(func=command_clock)
 
     bench = sub.add_parser("bench", help="deck sizes, run counts, core-seconds and peak memory of corners")

@@ -274,6 +274,16 @@ def _far_bits(ports):
     return {port: far_and_near(port)[0] for port in ports}
 
 
+def _short(failure, folder):
+    """A deck's failure named by its run folder under `folder` rather than by the raw file's whole path."""
+    path, _, what = failure.partition(": ")
+    deck = Path(path)
+    try:
+        return f"{deck.parent.relative_to(folder)}: {what}"
+    except ValueError:
+        return failure
+
+
 def cycle_times(corner, high, low, folder, header, slew, load, lines, workers=None, ports=(0, 1)):
     """Time1 and Time2 on port 0's write deck and Time3 on each port's read deck, with the hardest legal
     start. Returns the times and the function failures."""
@@ -302,7 +312,7 @@ def cycle_times(corner, high, low, folder, header, slew, load, lines, workers=No
     for found, wrong, _ in outcomes:
         times.update(found)
         if wrong:
-            failures.append(wrong)
+            failures.append(_short(wrong, folder))
     return times, failures, len(jobs), sum(o[2] for o in outcomes)
 
 
@@ -490,7 +500,20 @@ def long_high_timing(high, low, max_step=0.005):
     return decks.Timing(start.warm, max(LONG_LOW, 2 * high), low, max_step, first_low=start.first_low)
 
 
-def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1)):
+def _sample_reads(results, bits, slew, load):
+    """Each far bit's read at the largest slew and load from a corner's results, taken on the committed clock."""
+    found = {}
+    for port, bit in bits.items():
+        reads = [read for read in results.reads if read["bit"] == bit.label and math.isclose(read["slew"], slew)
+                 and math.isclose(read["load"], load)]
+        if len(reads) != 1 or "time3" not in reads[0]:
+            raise CycleError(f"{results.corner}: no read of {bit.label} with Time3 at slew {slew:g} ns, load {load:g} pF "
+                             "in the corner's results")
+        found[port] = reads[0]
+    return found
+
+
+def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1), results=None):
     """The read at the committed Time4 plus and minus 1% (pass above, fail below), Time1 to Time3 afresh at the
     committed phases, the functional run, and the read of one table entry after a long high phase, which must
     not be slower. A fresh (1 + FMAX_MARGIN) * max(Time1..Time4) above the committed phase is a problem."""
@@ -529,7 +552,13 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1)):
     jobs = [verdict(fourth * 1.01, scan_timing(fourth * 1.01), "time4_above", port4),
             verdict(fourth * 0.99, scan_timing(fourth * 0.99), "time4_below", port4)]
     hardest = table_timing(high, low)
-    jobs += [read(hardest, f"hardest_p{port}", port) for port in ports]
+    # the corner's own table reads at this point are the same decks, so they are taken when given
+    if results is None:
+        jobs += [read(hardest, f"hardest_p{port}", port) for port in ports]
+    else:
+        if results.corner != corner.name:
+            raise CycleError(f"results of {results.corner} cannot check the clock of {corner.name}")
+        sample = _sample_reads(results, bits, slew, load)
     jobs.append(read(long_high_timing(high, low), "long_high_p0", 0))
     jobs += [verdict(high, duty_timing(high), f"functional_p{port}", port, decks.READ_OPTIONS) for port in ports]
     if 0 in ports:
@@ -538,6 +567,8 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1)):
     found = {name: value for _, name, value in outcomes}
     result.runs = len(outcomes)
     result.core_seconds = sum(value[-1] for value in found.values())
+    if results is not None:
+        found.update({f"hardest_p{port}": (read, None, 0.0) for port, read in sample.items()})
 
     above, below = found["time4_above"], found["time4_below"]
     result.around = {"above": above[:2], "below": below[:2]}

@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session4";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session5";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -120,14 +120,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.55132, 1.66064, 1.98064", \
-                    "1.55196, 1.66127, 1.98128", \
-                    "1.56004, 1.66936, 1.98937");
+            values ("1.55027, 1.65973, 1.97972", \
+                    "1.55092, 1.66037, 1.98036", \
+                    "1.559, 1.66849, 1.98849");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.250587, 0.401063, 0.886669", \
-                    "0.250597, 0.401061, 0.886667", \
-                    "0.250602, 0.401035, 0.88666");
+            values ("0.250794, 0.400994, 0.886582", \
+                    "0.250763, 0.400987, 0.88656", \
+                    "0.250755, 0.400969, 0.886574");
           }
         }
       }
@@ -171,6 +171,26 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       related_power_pin : vccd1;
       related_ground_pin : vssd1;
       capacitance : 0.00190977;
+      timing () {
+        related_pin : "clk0";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("3.4");
+        }
+        fall_constraint (scalar) {
+          values ("3.4");
+        }
+      }
+      timing () {
+        related_pin : "clk0";
+        timing_type : minimum_period;
+        rise_constraint (scalar) {
+          values ("6.8");
+        }
+        fall_constraint (scalar) {
+          values ("6.8");
+        }
+      }
     }
 
     bus (dout1) {
@@ -187,14 +207,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.79399, 1.91339, 2.2478", \
-                    "1.79462, 1.91402, 2.24844", \
-                    "1.80268, 1.92211, 2.25652");
+            values ("1.79288, 1.91247, 2.24685", \
+                    "1.79354, 1.91312, 2.2475", \
+                    "1.80163, 1.92122, 2.25561");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.302397, 0.446796, 0.942316", \
-                    "0.302398, 0.446809, 0.942319", \
-                    "0.302412, 0.446812, 0.942304");
+            values ("0.302521, 0.446775, 0.942231", \
+                    "0.302518, 0.446764, 0.942228", \
+                    "0.302482, 0.446748, 0.942221");
           }
         }
       }
@@ -222,6 +242,26 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       related_power_pin : vccd1;
       related_ground_pin : vssd1;
       capacitance : 0.00190977;
+      timing () {
+        related_pin : "clk1";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("3.4");
+        }
+        fall_constraint (scalar) {
+          values ("3.4");
+        }
+      }
+      timing () {
+        related_pin : "clk1";
+        timing_type : minimum_period;
+        rise_constraint (scalar) {
+          values ("6.8");
+        }
+        fall_constraint (scalar) {
+          values ("6.8");
+        }
+      }
     }
   }
 }

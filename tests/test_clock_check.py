@@ -98,3 +98,28 @@ def test_deck_failure_stops_the_check(monkeypatch, tmp_path, header):
     monkeypatch.setattr(write, "run_write", broken)
     with pytest.raises(chz.DeckFailure):
         checked(tmp_path, header)
+
+
+def sample_results(reads):
+    return chz.CornerResult("TT_1p8V_100C", 1.8, 100.0, "r", [0.04], [0.02756], ["p0_r127_c63", "p1_r0_c0"],
+                            reads=reads)
+
+
+def test_time3_from_the_corner_results_is_taken_without_rerunning(monkeypatch, tmp_path, header):
+    fake_runs(monkeypatch, tmp_path)
+    slew, load = header.templates["CELL_TABLE"].index_1[-1], header.templates["CELL_TABLE"].index_2[-1]
+    reads = [dict(bit="p0_r127_c63", slew=slew, load=load, time3=2.5, access=2.0),
+             dict(bit="p1_r0_c0", slew=slew, load=load, time3=2.9, access=2.3)]
+    result = cycle.check_clock(CORNER, COMMITTED, tmp_path / "check", header, workers=1,
+                               results=sample_results(reads))
+    assert result.runs == 7
+    assert result.times["Time3 port 1"] == 2.9
+    assert any("exceeds the committed phase" in problem for problem in result.problems)
+
+
+def test_results_without_the_far_read_fail(monkeypatch, tmp_path, header):
+    fake_runs(monkeypatch, tmp_path)
+    slew, load = header.templates["CELL_TABLE"].index_1[-1], header.templates["CELL_TABLE"].index_2[-1]
+    reads = [dict(bit="p0_r127_c63", slew=slew, load=load, time3=2.5, access=2.0)]
+    with pytest.raises(cycle.CycleError, match="p1_r0_c0"):
+        cycle.check_clock(CORNER, COMMITTED, tmp_path / "check", header, workers=1, results=sample_results(reads))

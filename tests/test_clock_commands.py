@@ -96,7 +96,7 @@ def test_clock_check_fails_on_any_problem(tmp_path, monkeypatch, problems, code)
     plan(tmp_path)
     seen = {}
 
-    def check(corner, committed, folder, header, workers=None):
+    def check(corner, committed, folder, header, workers=None, results=None):
         seen.update(committed)
         return cycle.ClockCheck(NAME, committed, around={"above": (True, None), "below": (False, "wrong")},
                                 problems=list(problems), runs=9, core_seconds=90.0)

@@ -205,3 +205,9 @@ def test_settle_returns_a_verified_phase_when_a_shorter_one_fails():
 @pytest.mark.parametrize("time4, phase", [(0.43, 10.0), (8.3, 10.0), (8.4, 10.1), (20.0, 24.0)])
 def test_rounds_start_at_the_long_low_phase_or_what_time4_asks(time4, phase):
     assert cycle.first_phase(time4) == pytest.approx(phase)
+
+
+def test_failure_is_named_by_its_run_folder(tmp_path):
+    failure = f"{tmp_path}/round0/write_p0/deck.raw: cell p0_r127_c63 after the write of 1 is 0.000 V"
+    assert cycle._short(failure, tmp_path / "round0") == "write_p0: cell p0_r127_c63 after the write of 1 is 0.000 V"
+    assert cycle._short("no path here", tmp_path) == "no path here"

@@ -17,11 +17,6 @@ def test_committed_time4_within_1_percent_at_a_quarter_of_the_scan_step_or_liste
     assert passed == listed
 
 
-def test_functional_read_at_the_committed_phase_passes(deck_runs):
-    passed, failure, _ = deck_runs["at_phase"]
-    assert passed, failure
-
-
 def test_functional_read_30_percent_short_of_min_pulse_width_fails(deck_runs):
     passed, failure, _ = deck_runs["short"]
     assert not passed

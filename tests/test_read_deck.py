@@ -1,13 +1,10 @@
-import dataclasses
 import importlib.util
 from pathlib import Path
 
 import pytest
 
-from ixcor import characterise, decks
+from ixcor import decks
 from ixcor.corners import Corner
-from ixcor.header import read_header
-from ixcor.run import run_all, run_deck
 
 SCRIPT = Path(__file__).parent / "cases" / "step_rule.py"
 spec = importlib.util.spec_from_file_location("step_rule", SCRIPT)
@@ -22,21 +19,9 @@ READ = dict(access=1.8805, rise_transition=1.0483, fall_delay=2.1693, fall_trans
 
 
 @pytest.fixture(scope="module")
-def two_steps(tmp_path_factory):
-    """The far cell's read at the deck's own step limit and at a four times smaller one."""
-    header = read_header(characterise.shipped_liberty())
-    lines, _, _ = decks.reduced_lines(BIT)
-    own = characterise.read_timing(CORNER)
-    quarter = dataclasses.replace(own, max_step=own.max_step / 4)
-    folder = tmp_path_factory.mktemp("steps")
-
-    def job(timing, name):
-        def run():
-            outcome = run_deck(decks.read_deck(BIT, CORNER, SLEW, LOAD, timing, lines=lines), folder / name)
-            return characterise.measure_read(outcome.raw, BIT, CORNER, SLEW, LOAD, timing, header)
-        return run
-
-    return run_all([job(own, "own"), job(quarter, "quarter")], characterise.PER_RUN_MB, label="step rule")
+def two_steps(deck_runs):
+    """The far cell's read at the deck's own step limit and at a four times smaller one (tests/conftest.py)."""
+    return deck_runs["step_own"], deck_runs["step_quarter"]
 
 
 @pytest.mark.parametrize("figure", step_rule.FIGURES)

@@ -44,8 +44,8 @@ def test_specify_delays_are_the_liberty_middle_entries(text):
         entries = middle_entries(port)
         expected = [entries["cell_rise"]] + ([entries["cell_fall"]] if "cell_fall" in entries else [])
         assert found[port] == pytest.approx(expected, abs=5e-5)
-    assert found[0][0] == pytest.approx(1.66127, abs=5e-5)
-    assert found[1][0] == pytest.approx(1.91402, abs=5e-5)
+    assert found[0][0] == pytest.approx(1.6604, abs=5e-5)
+    assert found[1][0] == pytest.approx(1.9131, abs=5e-5)
 
 
 def test_left_out_reset_gives_the_rise_delay_alone(tmp_path):

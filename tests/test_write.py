@@ -11,7 +11,7 @@ from ixcor.decks import Bit, Timing
 from ixcor.header import read_header
 from ixcor.measure import MeasureError
 from ixcor.raw import RawError
-from ixcor.run import Run, SimulationError, run_all
+from ixcor.run import Run, SimulationError
 import synthetic
 
 BIT = Bit(127, 63)
@@ -261,21 +261,10 @@ def test_run_write_with_a_simulator_failure_is_a_deck_failure(header, tmp_path, 
         run(header, tmp_path / "run")
 
 
-# the far cell on the real deck, at its own step and at a four times smaller one
+# the far cell on the real deck; tests/cases/write_step.py compares it with a four times smaller step
 
-@pytest.fixture(scope="module")
-def two_steps(deck_runs):
-    return deck_runs["write_own"], deck_runs["write_quarter"]
-
-
-def test_the_far_cell_reads_0_and_takes_1_and_0(two_steps):
-    for figures, wrong, _ in two_steps:
-        assert wrong is None
-        assert 0 < figures["time1"] < TIMING.low
-        assert 0 < figures["time2"] < TIMING.low
-
-
-@pytest.mark.parametrize("figure", ["time1", "time2"])
-def test_a_four_times_smaller_step_moves_time1_and_time2_by_at_most_1_ps(two_steps, figure):
-    (own, _, _), (quarter, _, _) = two_steps
-    assert abs(own[figure] - quarter[figure]) <= 0.001
+def test_the_far_cell_reads_0_and_takes_1_and_0(deck_runs):
+    figures, wrong, _ = deck_runs["write_own"]
+    assert wrong is None
+    assert 0 < figures["time1"] < TIMING.low
+    assert 0 < figures["time2"] < TIMING.low
