@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 Findings R1 to R11 are those of the design review of the architecture, made
-before design work began. Cases S1 to S4 come from a second pass over the
+before design work began, and R12 to R16 those of its review of the cycle timing. Cases S1 to S4 come from a second pass over the
 architecture and the specification.
 The runs of the first corners added the findings F1 to F6, and the repairs
 after the first landing F7 to F9. Each row gives
@@ -39,8 +39,10 @@ key is removed.
        than the read needs, so the run at ``minimum_period`` fails.
      - high
      - Time1 to Time3 start at ``clk0`` falling through 90 percent of the
-       supply.
-     - pending ``plan:period``
+       supply, and the functional run at the committed period must give the
+       right data.
+     - ``tests/test_cycle_decks.py`` (a run 30 % short of
+       ``min_pulse_width`` fails), ``reports/clock_TT_1p8V_100C.txt``
    * - R3
      - A netlist with one sense amplifier leaves 31 of 32 ``dout`` bits
        floating in signoff's simulation.
@@ -114,6 +116,60 @@ key is removed.
      - Decks save only the measured nets, raw files are mapped by column and
        deleted after measurement, and workers are limited by free memory.
      - ``ixcor bench`` peak-memory column (448 MB a read deck)
+   * - R12
+     - The clock scan (nine phases to 256 ns and a bisection) and Time1 to
+       Time3 at both 1.8 V corners of the CI sample would add 68 to 108
+       core-minutes to CI.
+     - high
+     - The scan and the bisection run outside CI (``ixcor corner``) with a
+       coarse step limit of 0.05 ns, and every phase next to a change of
+       verdict is run again at a quarter of it. CI runs ``ixcor clock`` at
+       TT 1.8 V 100 C: the read at the committed Time4 plus and minus 1 %,
+       Time1 to Time3 afresh, the functional run and the read after a long
+       high phase, and fails when a fresh ``(1 + FMAX_MARGIN)`` times the
+       longest time exceeds the committed phase.
+     - ``ixcor clock`` in ``.ci/run``, ``ixcor bench --clocks`` (figures in
+       the README), ``tests/test_cycle.py``, ``tests/test_cycle_decks.py``
+   * - R13
+     - The load limit cannot bracket at 25 C and below, because the rise
+       transition of ``dout`` exceeds 0.5 ns at the smallest load.
+     - high
+     - ``max_capacitance`` is left out and listed for such a corner, and its
+       tables are still written. Not built yet.
+     - pending ``plan:max_capacitance``
+   * - R14
+     - A clock taken from the reduced deck at each run would put a product
+       result into the reference deck and its cache key.
+     - high
+     - Each corner's clock is committed in ``corners.toml`` (high and low
+       phase, Time4 and its port, and the run that measured it) and every
+       deck of the corner, the macro model's bench and, later, the reference
+       take it. A missing or garbled clock fails. CI fails when a fresh clock
+       exceeds the committed one.
+     - ``tests/test_clock.py``, ``ixcor clock`` in ``.ci/run``, pending
+       ``plan:reference`` for the cache key
+   * - R15
+     - At a supply where one temperature extreme is void, the constant clock
+       and the worst cycle time would be taken over the temperatures that
+       remain.
+     - medium
+     - A supply with any void temperature reports "none, void at T" for the
+       worst cycle time, the constant clock and the interior check.
+     - ``tests/test_span.py`` (a void at -40 C and at 125 C, each in both
+       orders of the temperature list), ``reports/span_TT.txt``
+   * - R16
+     - Tables taken at ``minimum_period`` with 50 % duty are not the slowest
+       that a legal clock gives, because a gated clock can hold ``clk0`` low
+       after a read and release it with a high phase of ``min_pulse_width``.
+     - medium
+     - The tables and Time3 are taken after a long low phase (10 ns or the
+       committed low phase, whichever is longer), in which a bit line of the
+       first read must run down to 10 % of the supply, then a high phase and
+       a measured low phase of the committed clock. CI compares one entry
+       with the same read after a long high phase, which must not be slower,
+       and runs the functional run at the committed period with 50 % duty.
+     - ``tests/test_hardest_start.py``, ``ixcor clock`` in ``.ci/run``
+       (``build/reports/clock_check_TT_1p8V_100C.txt``)
    * - S1
      - A port 1 read of the other word of the row runs during a port 0 access
        and loads the cells; every deck holds port 1 idle.
@@ -165,11 +221,12 @@ key is removed.
        through the NMOS column mux; at TT 1.2 V -40 C the latch keeps its
        state, so reads fail.
      - high
-     - None in ixcor: it is the macro's circuit on the decks' clock (15 ns
-       high at TT 1.2 V -40 C). The corner is void and listed; the cycle
-       timing that measures the phases is not built.
-     - pending ``corner:TT_1p2V_n40C/present``, ``plan:period``,
-       ``reports/function_TT_1p2V_n40C.txt``, ``reports/function_TT.txt``
+     - None in ixcor: it is the macro's circuit. The cycle timing measures
+       the high phase that the reset needs (Time4). At TT 1.2 V -40 C the
+       read fails at every high phase from 1 to 256 ns, so the corner is void
+       and listed.
+     - pending ``corner:TT_1p2V_n40C/present``,
+       ``reports/clock_TT_1p2V_n40C.txt``, ``reports/span_TT.txt``
    * - F4
      - The fall transition search started at the ``dout`` rise and took the
        dip at the sense enable for the start of the fall (3.6 ns instead of
