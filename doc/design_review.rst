@@ -4,8 +4,8 @@ Design review findings
 Findings R1 to R11 are those of the design review of the architecture, made
 before design work began, and R12 to R16 those of its review of the cycle timing. Cases S1 to S4 come from a second pass over the
 architecture and the specification.
-The runs of the first corners added the findings F1 to F6, and the repairs
-after the first landing F7 to F9. Each row gives
+The runs of the first corners added the findings F1 to F6, the repairs
+after the first landing F7 to F9, and the cycle timing F10 and F11. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -156,13 +156,14 @@ key is removed.
      - A supply with any void temperature reports "none, void at T" for the
        worst cycle time, the constant clock and the interior check.
      - ``tests/test_span.py`` (a void at -40 C and at 125 C, each in both
-       orders of the temperature list), ``reports/span_TT.txt``
+       orders of the temperature list); the run ``span-session5`` stopped
+       before its cycle times (pending ``plan:span``, ``review:scan_step``)
    * - R16
      - Tables taken at ``minimum_period`` with 50 % duty are not the slowest
        that a legal clock gives, because a gated clock can hold ``clk0`` low
        after a read and release it with a high phase of ``min_pulse_width``.
      - medium
-     - The tables and Time3 are taken after a long low phase (10 ns or the
+     - The tables and Time3 are taken after a long low phase (5 ns or the
        committed low phase, whichever is longer), in which a bit line of the
        first read must run down to 10 % of the supply, then a high phase and
        a measured low phase of the committed clock. CI compares one entry
@@ -289,3 +290,23 @@ key is removed.
        then costs 84.4 core-seconds against 30.4 before, over the budget.
      - ``tests/test_read_deck.py``, ``reports/step_rule.txt`` (run
        ``step-rule-session4``), pending ``plan:step_rule``
+   * - F10
+     - The clock scan's 0.05 ns step limit does not hold at short high
+       phases. At 1.8 V -40 C the read with a 2 ns high phase passed at
+       0.05 ns and failed at 0.0125 ns, and at TT 1.8 V 100 C the read at a
+       quarter step passed 1 % below the committed Time4 of 0.4258 ns.
+     - high
+     - Not fixed yet; a step limit scaled to the high phase would mend it.
+       The span stops before its cycle times when its check moves a verdict.
+       The committed clocks at 1.8 V are set by Time3, far above Time4.
+     - ``reports/span_TT.txt`` (run ``span-session5``),
+       ``tests/test_cycle_decks.py``, pending ``review:scan_step``
+   * - F11
+     - OpenSTA 3.1.0 reads the clocks' ``min_pulse_width`` and
+       ``minimum_period`` groups without a warning but applies them only to a
+       cell with a setup or hold arc on that clock.
+     - medium
+     - The groups are written in the shipped form; they take effect once the
+       constraints are built.
+     - ``tests/test_liberty.py`` (OpenSTA reads the groups), pending
+       ``plan:constraints``

@@ -41,7 +41,7 @@ def main(args):
     for path in getattr(args, "clocks", None) or []:
         try:
             data = json.loads(Path(path).read_text())
-            kind = "check of the committed clock" if "problems" in data else "clock scan and bisection"
+            kind = "check of the committed clock" if "problems" in data else "clock measurement"
             clocks.append((data["corner"], kind, data["runs"], data["core_seconds"], data.get("scan_runs"),
                            data.get("scan_core_seconds")))
         except (OSError, ValueError, KeyError) as error:

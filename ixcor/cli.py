@@ -401,12 +401,16 @@ def command_span(args):
     from . import span
 
     folder = Path(args.build) / "span"
-    try:
-        result = span.span(args.supplies, args.temps, args.phases, folder, args.workers)
-    except chz.DeckFailure as failure:
-        return stopped("span", failure)
+    if args.from_outcomes:
+        # a span stopped before its cycle times keeps its map, which is reported on its own
+        result = span.load(args.from_outcomes)
+    else:
+        try:
+            result = span.span(args.supplies, args.temps, args.phases, folder, args.workers)
+        except chz.DeckFailure as failure:
+            return stopped("span", failure)
+        span.save(result, folder / span.OUTCOMES, args.run_id)
     text = span.report(result, args.run_id or "unnamed")
-    span.save(result, folder / span.OUTCOMES, args.run_id)
     Path(args.reports).mkdir(parents=True, exist_ok=True)
     (Path(args.reports) / "span_TT.txt").write_text(text)
     print(text)
@@ -478,6 +482,8 @@ def main(argv=None):
     spread.add_argument("--reports", default="reports")
     spread.add_argument("--workers", type=int, default=None)
     spread.add_argument("--run-id", default=None)
+    spread.add_argument("--from-outcomes", default=None,
+                        help="report the map of a saved span_TT.json, whose cycle times were not measured")
     spread.set_defaults(func=command_span)
 
     sample = sub.add_parser("sample", help="characterise the fixed CI sample of corners.toml from scratch")

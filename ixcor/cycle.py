@@ -231,7 +231,8 @@ def time4(bit, corner, slew, load, folder, lines=None, workers=None):
     return result
 
 
-LONG_LOW = 10.0
+LONG_LOW = 5.0
+FIRST_ROUND = 10.0
 ROUNDS = 6
 
 
@@ -239,7 +240,7 @@ def table_timing(high, low, max_step=0.005):
     """The hardest legal start: a long low phase runs the first read's bit line down, then a high phase
     of `high` precharges, and the measured read has a low phase of `low`.
 
-    The long low phase is 10 ns or `low`, whichever is longer; each deck checks that a bit line of the
+    The long low phase is 5 ns or `low`, whichever is longer; each deck checks that a bit line of the
     first read ran down to 10% of vdd within it."""
     return decks.Timing(1.0, high, low, max_step, first_low=max(LONG_LOW, low))
 
@@ -353,9 +354,9 @@ def deck_lines(ports=(0, 1)):
 
 
 def first_phase(time4):
-    """Where the rounds of Time1 to Time3 start: the phase that Time4 alone asks for, and at least the long
-    low phase, so that the first round finishes its reads and writes and the rule then shortens it."""
-    return round_up(max((1 + FMAX_MARGIN) * time4, LONG_LOW))
+    """Where the rounds of Time1 to Time3 start: the phase that Time4 alone asks for, and at least 10 ns,
+    so that the first round finishes its reads and writes and the rule then shortens it."""
+    return round_up(max((1 + FMAX_MARGIN) * time4, FIRST_ROUND))
 
 
 def settle(measure, phase, name, rounds=ROUNDS):

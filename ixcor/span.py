@@ -287,10 +287,15 @@ def _named(temperatures):
 def columns(result, supply):
     """Worst cycle time, constant clock, interior check and limiting time of one supply, as text and figures.
 
-    A void temperature gives no figure over the temperatures that remain."""
+    A void temperature gives no figure over the temperatures that remain, and neither does a temperature
+    whose clock was not measured."""
     voids = result.void_temperatures(supply)
     if voids:
         text = f"none, void at {_named(voids)}"
+        return {"worst": text, "constant": text, "interior": text, "limiting": text, "figures": None}
+    missing = [t for t in result.temperatures if (supply, t) not in result.clocks]
+    if missing:
+        text = f"not measured at {_named(missing)}"
         return {"worst": text, "constant": text, "interior": text, "limiting": text, "figures": None}
     rules = {t: result.clocks[(supply, t)].rule for t in result.temperatures}
     longest = max(rule.minimum_period for rule in rules.values())
@@ -383,10 +388,15 @@ def report(result, run_id):
                   "back the phase they were taken at. The constant clock is the smaller f_max of the coldest and "
                   "the hottest temperature.",
                   "supply V | worst cycle time | constant clock | interior check | limiting time"]
+        unmeasured = False
         for supply in sorted(result.supplies, reverse=True):
             found = columns(result, supply)
+            unmeasured |= found["worst"].startswith("not measured")
             lines.append(" | ".join([f"{supply:g}", found["worst"], found["constant"], found["interior"],
                                      found["limiting"]]))
+        if unmeasured:
+            lines.append("The run stopped before it measured the clocks marked 'not measured', so those supplies "
+                         "have no cycle time from it.")
         for (supply, temperature), clock in sorted(result.clocks.items(), key=lambda item: (-item[0][0], item[0][1])):
             scan = clock.scans[0]
             failing, passing = scan.bracket
@@ -404,6 +414,31 @@ def report(result, run_id):
     lines.append("The quarter step counts both ports. The cycle-time measurements count the Time4 bisections "
                  "and the rounds of Time1 to Time3.")
     return "\n".join(lines) + "\n"
+
+
+def load(path):
+    """The map of a saved span, without its clocks: rows, quarter-step verdicts, lowest supplies and counts."""
+    try:
+        data = json.loads(Path(path).read_text())
+        result = Span(data["supplies"], data["temperatures"], data["phases"],
+                      {int(port): bit for port, bit in data["bits"].items()}, data["slew"], data["load"])
+        for row in data["rows"]:
+            scan = cycle.Scan(row["bit"], Corner(PROCESS, row["vdd"], row["temp"]).name,
+                              {float(p): v for p, v in row["verdicts"].items()},
+                              {float(p): v for p, v in row["failures"].items()},
+                              fine={float(p): v for p, v in row["quarter_step"].items()})
+            judge_row(scan)
+            if scan.void != row["void"]:
+                raise ValueError(f"row {row['vdd']} V {row['temp']} C: saved void {row['void']!r}, "
+                                 f"its verdicts give {scan.void!r}")
+            result.rows[(row["port"], row["vdd"], row["temp"])] = scan
+        result.lowest = {entry["temp"]: entry["vdd"] for entry in data["lowest"]}
+        result.moved = list(data["moved"])
+        for stage, counts in data["counts"].items():
+            result.counts[stage] = [counts["runs"], counts["core_seconds"]]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise chz.CharacterisationError(f"{path}: cannot read the span's outcomes ({error!r})") from error
+    return result
 
 
 def _phases(mapping):

@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session5";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session5b";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -120,14 +120,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.55027, 1.65973, 1.97972", \
-                    "1.55092, 1.66037, 1.98036", \
-                    "1.559, 1.66849, 1.98849");
+            values ("1.55028, 1.65973, 1.97972", \
+                    "1.55092, 1.66038, 1.98036", \
+                    "1.55902, 1.6685, 1.98848");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.250794, 0.400994, 0.886582", \
-                    "0.250763, 0.400987, 0.88656", \
-                    "0.250755, 0.400969, 0.886574");
+            values ("0.250753, 0.400979, 0.886558", \
+                    "0.250732, 0.400995, 0.886566", \
+                    "0.250765, 0.400986, 0.886526");
           }
         }
       }
@@ -207,14 +207,14 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
           timing_type : falling_edge;
           timing_sense : non_unate;
           cell_rise (CELL_TABLE) {
-            values ("1.79288, 1.91247, 2.24685", \
-                    "1.79354, 1.91312, 2.2475", \
-                    "1.80163, 1.92122, 2.25561");
+            values ("1.79289, 1.91247, 2.24687", \
+                    "1.79353, 1.91312, 2.24751", \
+                    "1.80164, 1.92123, 2.25562");
           }
           rise_transition (CELL_TABLE) {
-            values ("0.302521, 0.446775, 0.942231", \
-                    "0.302518, 0.446764, 0.942228", \
-                    "0.302482, 0.446748, 0.942221");
+            values ("0.302523, 0.446753, 0.942232", \
+                    "0.302529, 0.446781, 0.942228", \
+                    "0.302485, 0.446745, 0.942221");
           }
         }
       }

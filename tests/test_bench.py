@@ -59,7 +59,7 @@ def test_clock_costs_are_printed_and_added(tmp_path, capsys):
                  reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
     assert bench.main(SimpleNamespace(results=[results], clocks=[scan, check])) == 0
     text = capsys.readouterr().out
-    assert "| TT_1p8V_100C | clock scan and bisection | 30 | 2000 | 20 runs, 1500 core-s |" in text
+    assert "| TT_1p8V_100C | clock measurement | 30 | 2000 | 20 runs, 1500 core-s |" in text
     assert "| TT_1p8V_100C | check of the committed clock | 9 | 700 |  |" in text
     assert "all corners: 2800 core-seconds" in text
 

@@ -13,7 +13,7 @@ def test_committed_time4_is_not_short_at_a_quarter_of_the_scan_step(deck_runs):
 def test_committed_time4_within_1_percent_at_a_quarter_of_the_scan_step_or_listed(deck_runs):
     # at TT 1.8 V 100 C the coarse step gives a Time4 more than 1% long; the miss stays listed until mended
     passed, _, _ = deck_runs["time4_below"]
-    listed = "review:time4_step" in read_pending(PENDING)
+    listed = "review:scan_step" in read_pending(PENDING)
     assert passed == listed
 
 

@@ -365,3 +365,25 @@ def test_clock_point_bisects_from_zero_and_settles_from_the_long_low_phase(tmp_p
     # 10 ns gives 1.1 ns, whose reads do not finish; doubled, 2.2 ns allows itself and is kept
     assert measured == [cycle.first_phase(scan.time4), 1.1, 2.2] and measured[0] == 10.0
     assert clock.rounds[1]["failures"] and clock.rule.limiting == "Time3" and clock.phase == 2.2
+
+
+def test_saved_map_is_reported_without_its_cycle_times(tmp_path, monkeypatch, parts):
+    verdicts = Verdicts({(0, 1.2, -40.0): never})
+    status, text = run(tmp_path, monkeypatch, verdicts, Clocks(), [1.2, 1.8], [-40, 125])
+    assert status == 0
+    saved = tmp_path / "build" / "span" / span.OUTCOMES
+    argv = ["span", "--from-outcomes", str(saved), "--reports", str(tmp_path / "again"), "--run-id", "span-test"]
+    assert cli.main(argv) == 0
+    again = (tmp_path / "again" / "span_TT.txt").read_text()
+    assert table_row(again, 1.2) == table_row(text, 1.2)
+    assert "not measured at -40 C and 125 C" in table_row(again, 1.8)
+    map_part = text.split("Cycle time")[0]
+    assert again.split("Cycle time")[0] == map_part
+
+
+def test_garbled_saved_map_fails(tmp_path, capsys):
+    saved = tmp_path / "span_TT.json"
+    saved.write_text('{"supplies": [1.8], "temperatures": [25]')
+    argv = ["span", "--from-outcomes", str(saved), "--reports", str(tmp_path / "again")]
+    assert cli.main(argv) == 2
+    assert "cannot read the span's outcomes" in capsys.readouterr().err
