@@ -25,16 +25,17 @@ What the runs showed
    * - corner and run
      - rise of dout
      - fall of dout
-   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session4``, 36 reads of both ports
+   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session5``, 36 reads of both ports
      - after the falling edge, in every read
      - after the rising edge (reset), in every read; the bus tables run from
-       1.968 to 2.459 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)
-   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session4``, 36 reads of both ports
+       1.967 to 2.459 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)
+   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session5b``, 36 reads of both ports
      - after the falling edge, in every read
      - after the rising edge (reset), in every read
-   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session4``, 36 reads of both ports
-     - none: dout stays at 0 V through the read of 1
-       (``reports/function_TT_1p2V_n40C.txt``)
+   * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session5``, the far cell of each
+       port at high phases of 1 to 256 ns
+     - none: the read of the opposite level fails at every high phase
+       (``reports/clock_TT_1p2V_n40C.txt``)
      - none
 
 The Liberty therefore carries ``cell_rise`` and ``rise_transition`` of
