@@ -62,7 +62,7 @@ class ReadFigures:
     points: int
 
 
-def _check_level(time_ns, values, at, expect, vdd, what, deck):
+def check_level(time_ns, values, at, expect, vdd, what, deck):
     value = float(np.interp(at, time_ns, values))
     if not math.isfinite(value):
         raise CharacterisationError(f"{deck}: {what} is {value} at {at:.3f} ns, the raw file is garbled")
@@ -88,11 +88,11 @@ def check_read_levels(raw, bit, corner, slew, timing, deck):
     vdd = corner.vdd
     dout = raw[decks.pin_name(f"dout{bit.port}[{bit.bit}]")]
     _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
-    _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
-    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
-    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
-    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
-    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
+    check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
+    check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
+    check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
+    check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
+    check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
 
 
 def measure_read(raw_path, bit, corner, slew, load, timing, header):
@@ -108,7 +108,7 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     deck = str(raw_path)
 
     # function: 0, 1 and 0 after the three reads, both cells kept
-    _check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
+    check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
     if timing.first_low is not None:
         check_run_down(t, raw, bit, vdd, rise_1, deck)
 
@@ -126,10 +126,10 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
         raise FunctionError(f"{deck}: dout rose at {rise_at:.3f} ns, after the next rising clock edge "
                             f"at {clock_rise:.3f} ns")
 
-    _check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
-    _check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
-    _check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
-    _check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
+    check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
+    check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
+    check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
+    check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
     if rise_at is None:
         rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
 

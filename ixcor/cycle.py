@@ -371,16 +371,35 @@ def settle(measure, phase, name, rounds=ROUNDS):
         tried[phase] = rule
         if rule is not None and rule.phase == phase:
             return phase, rule
-        verified = sorted(p for p, r in tried.items() if r is not None and r.phase <= p)
+        allowed = sorted(p for p, r in tried.items() if r is not None and r.phase <= p)
         following = rule.phase if rule is not None else round_up(2 * phase)
-        if verified and (following in tried or following > verified[0]):
-            return verified[0], tried[verified[0]]
+        if allowed and (following in tried or following > allowed[0]):
+            return allowed[0], tried[allowed[0]]
         if following in tried:
             break
         phase = following
     raise CycleError(f"{name}: the clock phase did not settle in {len(tried)} rounds: "
                      + ", ".join(f"{p:g} ns {'fails' if r is None else f'gives {r.phase:g} ns'}"
                                  for p, r in tried.items()))
+
+
+def rounds(clock, corner, folder, header, slew, load, lines, workers, ports, fourth, prefix=""):
+    """A measure function for settle: Time1 to Time3 at a phase with the given Time4s into a Rule, each
+    round kept in `clock` with its cost, and None when a read or write does not finish within the phase."""
+    def measure(phase):
+        number = len(clock.rounds)
+        times, failures, runs, cost = cycle_times(corner, phase, phase, Path(folder) / f"{prefix}round{number}_h{phase:g}",
+                                                  header, slew, load, lines, workers, ports)
+        clock.runs += runs
+        clock.core_seconds += cost
+        if failures:
+            clock.rounds.append({"phase": phase, "failures": failures})
+            return None
+        times.update(fourth)
+        rule = Rule(times)
+        clock.rounds.append({"phase": phase, "times": times, "rule_phase": rule.phase})
+        return rule
+    return measure
 
 
 def measure_clock(corner, folder, header, workers=None, ports=(0, 1)):
@@ -408,20 +427,7 @@ def measure_clock(corner, folder, header, workers=None, ports=(0, 1)):
         return clock
 
     fourth = {f"Time4 port {port}": s.time4 for port, s in scans.items()}
-    def measure(phase):
-        number = len(clock.rounds)
-        times, failures, runs, cost = cycle_times(corner, phase, phase, folder / f"round{number}_h{phase:g}", header,
-                                                  slew, load, lines, workers, ports)
-        clock.runs += runs
-        clock.core_seconds += cost
-        if failures:
-            clock.rounds.append({"phase": phase, "failures": failures})
-            return None
-        times.update(fourth)
-        rule = Rule(times)
-        clock.rounds.append({"phase": phase, "times": times, "rule_phase": rule.phase})
-        return rule
-
+    measure = rounds(clock, corner, folder, header, slew, load, lines, workers, ports, fourth)
     clock.phase, clock.rule = settle(measure, first_phase(max(fourth.values())), corner.name)
 
     failures, runs, cost = functional_run(corner, clock.phase, folder / f"functional_h{clock.phase:g}", header,

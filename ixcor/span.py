@@ -170,22 +170,12 @@ def clock_point(corner, scan, setup, folder, workers=None, stop=None):
     scan.time4, scan.trials = cycle.bisect(judge, failing or 0.0, passing)
     fourth = {"Time4 port 0": scan.time4}
 
+    rounds = cycle.rounds(clock, corner, folder, setup.header, setup.slew, setup.load, setup.lines, workers, (0,),
+                          fourth, prefix=f"{bit.label}_")
+
     def measure(phase):
         check()
-        number = len(clock.rounds)
-        times, failures, runs, cost = cycle.cycle_times(corner, phase, phase,
-                                                        folder / f"{bit.label}_round{number}_h{phase:g}",
-                                                        setup.header, setup.slew, setup.load, setup.lines,
-                                                        workers, ports=(0,))
-        clock.runs += runs
-        clock.core_seconds += cost
-        if failures:
-            clock.rounds.append({"phase": phase, "failures": failures})
-            return None
-        times.update(fourth)
-        rule = cycle.Rule(times)
-        clock.rounds.append({"phase": phase, "times": times, "rule_phase": rule.phase})
-        return rule
+        return rounds(phase)
 
     start = cycle.first_phase(scan.time4)
     clock.phase, clock.rule = cycle.settle(measure, start, corner.name)

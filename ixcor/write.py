@@ -1,12 +1,9 @@
-import math
 import re
 from functools import lru_cache
 from string import Template
 
-import numpy as np
-
 from . import decks
-from .characterise import CharacterisationError, DeckFailure, FunctionError
+from .characterise import CharacterisationError, DeckFailure, FunctionError, check_level
 from .measure import MeasureError, crossing
 from .netlist import Reduction, device_lines, matches, reduce, spice_name
 from .raw import RawError, read_raw
@@ -134,14 +131,6 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
 
 
-def _check_level(time_ns, values, at, expect, vdd, what, deck):
-    value = float(np.interp(at, time_ns, values))
-    if not math.isfinite(value):
-        raise CharacterisationError(f"{deck}: {what} is {value} at {at:.3f} ns, the raw file is garbled")
-    if abs(value - expect) > 0.1 * vdd:
-        raise FunctionError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
-
-
 def measure_write(raw_path, bit, corner, slew, timing, header):
     """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data."""
     raw = read_raw(raw_path)
@@ -156,9 +145,9 @@ def measure_write(raw_path, bit, corner, slew, timing, header):
     # function: 0, 1 and 0 in the cell, the row's other cells kept
     for at, expect, after in ((rise_1, 0.0, "the read of 0"), (rise_2, vdd, "the write of 1"),
                               (stop, 0.0, "the write of 0")):
-        _check_level(t, cell, at, expect, vdd, f"cell {bit.label} after {after}", deck)
+        check_level(t, cell, at, expect, vdd, f"cell {bit.label} after {after}", deck)
         for label, values, level in others:
-            _check_level(t, values, at, level, vdd, f"cell {label} after {after}", deck)
+            check_level(t, values, at, level, vdd, f"cell {label} after {after}", deck)
 
     high, low = 0.9 * vdd, 0.1 * vdd
     clock_fall_1 = crossing(t, clock, high, "fall", rise_1)
