@@ -239,10 +239,10 @@ key is removed.
      - The read deck keeps only the read column's precharge, mux and sense
        amplifier, and ties the other columns' bit lines at the supply. The read
        bench of the macro model, where every column reads, gives a reset
-       (``cell_fall``) 8.3 % (port 0) and 13.4 % (port 1) faster at
-       TT 1.8 V 100 C, with fall transitions 10.8 % and 16.1 % faster. The
-       access arcs agree within 1.7 % (``reports/read_bench_TT_1p8V_100C.txt``,
-       run ``bench-session4``).
+       (``cell_fall``) 9.6 % (port 0) and 16.1 % (port 1) faster at
+       TT 1.8 V 100 C on its measured clock of 3.4 ns, with fall transitions
+       11.2 % and 18.0 % faster. The access arcs agree within 1.7 %
+       (``reports/read_bench_TT_1p8V_100C.txt``, run ``bench-session5b``).
      - high
      - The reset tables of TT 1.8 V 100 C are left out of its Liberty until a
        read deck holds the data block of its port in full.
@@ -256,7 +256,7 @@ key is removed.
      - The read decks and the bench read 0, 1 and 0, and measure the second
        read, after a whole read and precharge.
      - the read bench's access rows, within 1.7 % of the Liberty (run
-       ``bench-session4``)
+       ``bench-session5b``)
    * - F7
      - signoff's own logic run of the macro model failed every ``dout`` bit
        at 2 compared steps. Port 1's last read of row 0 was left open with

@@ -75,7 +75,7 @@ The tests:
 
 | corner | clock (high and low phase) and what limits it | outcome | run |
 | --- | --- | --- | --- |
-| TT 1.8 V 100 C | 3.4 ns; Time3 of port 1, 2.766 ns, gives `minimum_period` 6.638 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the access arcs of `dout0` and `dout1` and the clocks' `min_pulse_width` and `minimum_period`, within 1.51 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-session5b`); the reset arcs are left out while they miss the read bench of the macro model (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session5`) | `TT_1p8V_100C-session5` (clock), `TT_1p8V_100C-session5b` (tables) |
+| TT 1.8 V 100 C | 3.4 ns; Time3 of port 1, 2.766 ns, gives `minimum_period` 6.638 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the access arcs of `dout0` and `dout1` and the clocks' `min_pulse_width` and `minimum_period`, within 1.51 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-session5b`); the reset arcs are left out while they miss the read bench of the macro model (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session5b`) | `TT_1p8V_100C-session5` (clock), `TT_1p8V_100C-session5b` (tables) |
 | TT 1.8 V 25 C | 3.8 ns; Time3 of port 1, 3.104 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 3947.7 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-session5` |
 | TT 1.5 V -40 C | not committed: the scan fails from 1 to 128 ns and passes at 256 ns on both ports, and Time4 is 178 ns (port 0) and 141 ns (port 1), so the phase is at least 213.6 ns | not characterised, the clock's rounds did not finish (listed as `corner:TT_1p5V_n40C/present`) | `TT_1p5V_n40C-session5` |
 | TT 1.2 V -40 C | none: the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`) | void | `TT_1p2V_n40C-session5` |
@@ -121,6 +121,6 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 | TT_1p2V_n40C | measurement (void scan) | 18 | 1374 | 18 runs, 1374 |
 | TT_1p8V_100C | check of the committed clock | 9 | 940 | none |
 
-Corner core-seconds include the two pin-capacitance runs. The clock measurements at 1.8 V spent three rounds on phases of 0.6 to 2.4 ns, doubled from Time4 alone, before the rule settled; the rounds now start at 10 ns or the phase that Time4 asks for. CI's clock check takes Time3 from the sample's own reads, so it runs 7 decks. The step rule costs 84.4 core-seconds a read at TT 1.8 V 25 C against 30.4 with the earlier setting, over the architecture's budget of 60 (`reports/step_rule.txt`, listed as `plan:step_rule`). The read bench of the macro model took 687 core-seconds and 2,770 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session5`).
+Corner core-seconds include the two pin-capacitance runs. The clock measurements at 1.8 V spent three rounds on phases of 0.6 to 2.4 ns, doubled from Time4 alone, before the rule settled; the rounds now start at 10 ns or the phase that Time4 asks for. CI's clock check takes Time3 from the sample's own reads, so it runs 7 decks. The step rule costs 84.4 core-seconds a read at TT 1.8 V 25 C against 30.4 with the earlier setting, over the architecture's budget of 60 (`reports/step_rule.txt`, listed as `plan:step_rule`). The read bench of the macro model took 505 core-seconds and 2,771 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session5b`).
 
 The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C at the four corners of the grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C and the four runs of `ixcor offgrid`. In a rehearsal of `.ci/run` pinned to 2 cores, the tests took 434 s (rehearsal `ci-session5`); the whole run's time on 2 cores is given with each landing.
