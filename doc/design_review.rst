@@ -288,8 +288,9 @@ key is removed.
      - The read decks integrate with the trapezoidal method, reltol 5e-5,
        chgtol 1e-16 and a 5 ps step, and move by 0.121 ps at most. A read
        then costs 84.4 core-seconds against 30.4 before, over the budget.
-     - ``tests/test_read_deck.py``, ``reports/step_rule.txt`` (run
-       ``step-rule-session4``), pending ``plan:step_rule``
+     - ``reports/step_rule.txt`` (run ``step-rule-session4``),
+       ``reports/read_step.txt`` (run ``read-step-session5``, on the
+       committed clock), pending ``plan:step_rule``
    * - F10
      - The clock scan's 0.05 ns step limit does not hold at short high
        phases. At 1.8 V -40 C the read with a 2 ns high phase passed at

@@ -1,31 +1,24 @@
-import dataclasses
-
 import pytest
 
 from ixcor import characterise as chz
 from ixcor import cli, cycle, write
 from ixcor.clock import committed_clock
 from ixcor.corners import Corner
-from ixcor.decks import Bit, Timing, reduced_lines
+from ixcor.decks import Timing, reduced_lines
 from ixcor.header import read_header
 from ixcor.layout import far_and_near
-from ixcor.run import run_all, run_deck
+from ixcor.run import run_all
 
 TIMED = Corner("TT", 1.8, 100)
 WRITE_TIMING = Timing(1.0, 3.0, 4.0, 0.005, first_low=20.0)
 SHORT = 0.7
-STEP_CORNER = Corner("TT", 1.8, 25)
-STEP_BIT = Bit(127, 63)
-STEP_SLEW = 0.005
-STEP_LOAD = 0.00689
 
 
 @pytest.fixture(scope="session")
 def deck_runs(tmp_path_factory):
-    """The real decks of the suite, run once in one pool of two workers, longest first: the read of the
-    step rule at TT 1.8 V 25 C at its own and a four times smaller step, and at TT 1.8 V 100 C the write
-    deck, the read at the committed Time4 plus and minus 1% at a quarter of the scan's step, and the
-    functional read 30% short of the committed phase (CI's clock check runs it at the phase)."""
+    """The real decks of the suite at TT 1.8 V 100 C, run once in one pool of two workers: the write deck,
+    the read at the committed Time4 plus and minus 1% at a quarter of the scan's step, and the functional
+    read 30% short of the committed phase (CI's clock check runs it at the phase)."""
     header = read_header(chz.shipped_liberty())
     template = header.templates["CELL_TABLE"]
     slew, load = template.index_1[-1], template.index_2[-1]
@@ -45,19 +38,7 @@ def deck_runs(tmp_path_factory):
     quarter = cycle.SCAN_STEP / 4
     fourth, port = clock["time4"], clock["time4_port"]
     phase = clock["high"]
-    step_lines = reduced_lines(STEP_BIT)[0]
-    step_timing = chz.read_timing(STEP_CORNER)
-
-    def stepping(timing):
-        def run(name):
-            outcome = run_deck(chz.decks.read_deck(STEP_BIT, STEP_CORNER, STEP_SLEW, STEP_LOAD, timing,
-                                                   lines=step_lines), folder / name)
-            return chz.measure_read(outcome.raw, STEP_BIT, STEP_CORNER, STEP_SLEW, STEP_LOAD, timing, header)
-        return run
-
     jobs = {
-        "step_quarter": stepping(dataclasses.replace(step_timing, max_step=step_timing.max_step / 4)),
-        "step_own": stepping(step_timing),
         "write_own": writing(WRITE_TIMING),
         "time4_above": reading(port, cycle.scan_timing(1.01 * fourth, quarter)),
         "time4_below": reading(port, cycle.scan_timing(0.99 * fourth, quarter)),

@@ -18,28 +18,7 @@ LOAD = 0.00689
 READ = dict(access=1.8805, rise_transition=1.0483, fall_delay=2.1693, fall_transition=0.3801)
 
 
-@pytest.fixture(scope="module")
-def two_steps(deck_runs):
-    """The far cell's read at the deck's own step limit and at a four times smaller one (tests/conftest.py)."""
-    return deck_runs["step_own"], deck_runs["step_quarter"]
-
-
-@pytest.mark.parametrize("figure", step_rule.FIGURES)
-def test_a_four_times_smaller_step_moves_no_figure_by_more_than_the_bound(two_steps, figure):
-    own, quarter = two_steps
-    assert abs(step_rule.moves(own, quarter)[figure]) <= step_rule.BOUND_PS
-
-
-def test_a_four_times_smaller_step_moves_time3_by_less_than_the_bound(two_steps):
-    own, quarter = two_steps
-    assert abs(own["time3"] - quarter["time3"]) * 1000 <= step_rule.BOUND_PS
-
-
-def test_edges_agree(two_steps):
-    own, quarter = two_steps
-    assert own["fall_edge"] == quarter["fall_edge"] == "rising_edge"
-    assert own["access"] > 0 and own["fall_delay"] > 0
-
+# the step rule on the committed clock is run outside CI by tests/cases/read_step.py (reports/read_step.txt)
 
 def test_moves_are_in_ps_and_signed_in_both_orders():
     later = dict(READ, access=READ["access"] + 0.00015)

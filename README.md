@@ -30,7 +30,7 @@ and the reports also give the figure from Time1 to Time3 alone, as the thesis de
 
 `ixcor corner` measures the clock, writes it into `corners.toml` (high and low phase, each `min_pulse_width` rounded up to 0.1 ns, the longer Time4 and its port, and the run) and its report into `reports/clock_CORNER.txt`, then takes the tables on that clock with the hardest legal start. Every deck of the corner and the macro model's read bench use the committed clock. The Liberty carries `min_pulse_width` and `minimum_period` on `clk0` and `clk1` as scalar groups, as the shipped cell does. OpenSTA 3.1.0 reads them without a warning, but it applies them only to a cell that has a setup or hold arc on that clock, which the written cell does not have yet.
 
-Each read deck integrates with the trapezoidal method (`reltol` 5e-5, `chgtol` 1e-16) and a 5 ps maximum step, at which a run with a four times smaller step moves no crossing by more than 0.2 ps (0.121 ps at most, `reports/step_rule.txt`, run `step-rule-session4`).
+Each read deck integrates with the trapezoidal method (`reltol` 5e-5, `chgtol` 1e-16) and a 5 ps maximum step, at which a run with a four times smaller step moves no crossing by more than 0.2 ps (0.121 ps at most on the earlier clock plan, `reports/step_rule.txt`, run `step-rule-session4`; 0.120 ps at most, Time3 0.017 ps, on the committed clock, `reports/read_step.txt`, run `read-step-session5`). These comparisons run outside CI, which cannot hold the quarter-step decks within its 60 minutes.
 
 A read that returns wrong data voids its corner, and its reads are listed in `reports/function_CORNER.txt`. A deck that ngspice cannot run, or whose raw file cannot be measured, stops `ixcor corner`, `span`, `offgrid` and `check` with the deck's run folder and never voids a corner.
 
@@ -123,4 +123,4 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 
 Corner core-seconds include the two pin-capacitance runs. The clock measurements at 1.8 V spent three rounds on phases of 0.6 to 2.4 ns, doubled from Time4 alone, before the rule settled; the rounds now start at 10 ns or the phase that Time4 asks for. CI's clock check takes Time3 from the sample's own reads, so it runs 7 decks. The step rule costs 84.4 core-seconds a read at TT 1.8 V 25 C against 30.4 with the earlier setting, over the architecture's budget of 60 (`reports/step_rule.txt`, listed as `plan:step_rule`). The read bench of the macro model took 505 core-seconds and 2,771 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session5b`).
 
-The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C at the four corners of the grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C and the four runs of `ixcor offgrid`. In a rehearsal of `.ci/run` pinned to 2 cores, the tests took 434 s (rehearsal `ci-session5`); the whole run's time on 2 cores is given with each landing.
+The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C and the four runs of `ixcor offgrid`. In a rehearsal of `.ci/run` pinned to 2 cores, the tests took 434 s (rehearsal `ci-session5`); the whole run's time on 2 cores is given with each landing.
