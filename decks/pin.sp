@@ -1,5 +1,5 @@
 * ixcor input capacitance of ${pin}, ${corner}
-.lib ${models} ${section}
+${models}
 .temp ${temp}
 .options method=gear
 

@@ -1,5 +1,5 @@
 * ixcor port ${port} reads of bit cell ${cell} (1) and its partner (0), data bit ${bit}, ${corner}
-.lib ${models} ${section}
+${models}
 .temp ${temp}
 .options ${options}
 

@@ -1,5 +1,5 @@
 * ixcor port 0 writes of bit cell ${cell} (1 over 0, then 0 over 1) after a read of 0, partner ${partner} holding 1, data bit ${bit}, ${corner}
-.lib ${models} ${section}
+${models}
 .temp ${temp}
 .options ${options}
 

@@ -5,7 +5,8 @@ Findings R1 to R11 are those of the design review of the architecture, made
 before design work began, and R12 to R16 those of its review of the cycle timing. Cases S1 to S4 come from a second pass over the
 architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
-after the first landing F7 to F9, and the cycle timing F10 and F11. Each row gives
+after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
+device models, the array model and the full netlist F12 to F17. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -26,7 +27,7 @@ key is removed.
      - high
      - No bound is eased. The shipped corner is characterised and compared on
        every CI run, left out of the library while it misses, and listed with
-       its measured median. Run ``TT_1p8V_25C-session4`` gave 3941.7 %. CI
+       its measured median. Run ``TT_1p8V_25C-session6`` gave 1966.3 %. CI
        recomputes the median on port 0's far cell into ``build/reports`` and
        ``ixcor check`` fails unless it misses; the committed report is that of
        the whole corner.
@@ -68,10 +69,12 @@ key is removed.
      - high
      - Only the two read cells are kept in full, the other cells of their
        columns are merged stubs, and the replica column keeps its active
-       cells. A port 0 read deck holds 674 devices and 58 merged stubs. With
-       the step rule (F9) a read costs 70 core-seconds on average and 92 at
-       most at TT 1.8 V 25 C (run ``TT_1p8V_25C-session4``), over the budget
-       of 60. The reset arcs of this reduction miss the macro model (F5).
+       cells. A port 0 read deck holds 674 devices, 171 merged stubs and the
+       wire sections of its kept lines (F13). On bound cards (F12) a read
+       cost 80.2 core-seconds at TT 1.8 V 100 C, on a machine running more
+       simulations than cores (``reports/bound_read.txt``), over the budget
+       of 60. The reset arcs of
+       this reduction miss the macro model (F5).
      - ``ixcor bench`` (``reports/benchmark.txt``); the stubs' effect on delay
        waits for the reference, pending ``plan:reference``,
        ``plan:step_rule``
@@ -311,3 +314,92 @@ key is removed.
        constraints are built.
      - ``tests/test_liberty.py`` (OpenSTA reads the groups), pending
        ``plan:constraints``
+   * - F12
+     - The read deck on the kit's device wrappers evaluates every model card
+       again for each instance: 138.1 core-seconds and 448 MB a read at TT
+       1.8 V 100 C, on a machine running more simulations than cores.
+     - medium
+     - Every distinct device of the macro (5 kinds in 21 sizes) is bound to
+       one top-level card of the corner's process section, read from the
+       kit's library at run time with the bin that its size selects and every
+       expression evaluated, and the instance lines carry the wrapper's
+       ``nrd``, ``nrs`` and ``delvto``. The same read on bound cards took
+       80.2 core-seconds and 193 MB against 138.1 and 448 MB, run side by
+       side, with every figure within 0.02 ps of the wrappers'. The macro
+       model that signoff simulates keeps the kit's device names.
+     - ``reports/bound_read.txt`` (run ``bound-read-session6``),
+       ``tests/test_binding.py`` (drain current of every distinct device
+       within a relative 1e-6 at four bias points at -40 C and 125 C, the
+       bit cell's read, the sense amplifier's output inverter and a
+       flip-flop within 0.5 % or 0.2 ps)
+   * - F13
+     - The decks held no wire, so the far and near cells differed only by
+       leakage. With the array model's pi sections on the kept word and bit
+       lines, the far cell's access at TT 1.8 V 25 C grew by 43 % (3.605 ns
+       against 2.517 ns without wire).
+     - high
+     - Per-cell R and C of the six lines come from a Magic extraction of the
+       bit-cell array (``reports/array_model.txt``). The read and write decks
+       carry sections of 8 cells on the kept word and bit lines and on the
+       replica column's bit lines, whose timing sets the sense enable and the
+       end of the precharge. Sections of 8 cells moved the access by 0.029 % against
+       one section a cell; the macro model carries sections of 64 cells
+       (0.198 %) to stay under 8,000 devices. The clocks and tables of TT
+       1.8 V 25 C and 100 C were taken again on these decks; the -40 C scans
+       and the span's map were not. The wire's coupling to the opposite
+       bit line is grounded and its resistance has no temperature
+       coefficient.
+     - ``reports/ladder_read.txt`` (run ``ladder-read-session6``),
+       ``tests/test_ladder.py``, ``tests/test_array_model.py``, pending
+       ``review:array_wire``, ``review:precharge``
+   * - F14
+     - With the wire, the first read's bit line of port 1 needs 5.2 ns to run
+       down to 10 % of the supply at TT 1.8 V 25 C, so the 5 ns long low
+       phase of the hardest legal start stopped the corner's clock rounds.
+     - medium
+     - The long low phase is 8 ns; each deck still checks the run-down.
+     - ``tests/test_hardest_start.py``
+   * - F15
+     - ngspice did not find the operating point of the full netlist with its
+       50,176 wire sections within 5 minutes, where the macro without them
+       takes 27 s with KLU, and a start with ``uic`` from 0 V leaves the
+       periphery unsettled.
+     - medium
+     - The full netlist's operating point is taken without the wire
+       sections, which carry no current at that point; the transient then
+       starts with ``uic`` from those node voltages, every section node at
+       its line's voltage, every cell at its stated level, the bit lines at
+       the supply and the word lines at 0.
+     - ``tests/test_reference.py``
+   * - F16
+     - With the wire, dout's drift before the latch fires topped its 50 %
+       level by 39 mV and dipped back to 0.415 V at TT 1.8 V 100 C (port 1's
+       far cell, slew 1.25 ps, load 1.72 fF), so the first passage was not
+       the access and the measurement stopped the corner. The rise transition
+       had the same fault at the 90 % level (1277.9 ps to the last passage
+       against 1048.3 ps to the first at TT 1.8 V 25 C, run
+       ``review-session4``).
+     - high
+     - The access, the rise transition and Time3 are taken at dout's last
+       passage of each level before the next rising clock edge, in the read
+       decks and in the macro model's read bench; a rise that comes only
+       after that edge is a function failure.
+     - ``tests/test_measure.py``, ``tests/test_characterise.py``
+       (``test_dout_drift_past_half_the_supply_is_not_the_access``)
+   * - F17
+     - With the wire, an earlier bench run of this session, whose section
+       nodes started at 0 V and whose replica columns had no wire, missed the
+       access by far (its report was not kept). With the section nodes at
+       their lines' levels and the replica columns' wire, the access agrees within 4.5 % (port 0) and 4.9 % (port 1) at TT 1.8 V
+       100 C, but the rise transitions lie 39.8 % and 54.6 % apart and the
+       reset arcs 18.3 to 88.2 %.
+     - high
+     - The bench starts every section node at its line's level. The rise
+       tables join the reset tables outside the written Liberty
+       (``leave_out_rise`` in ``corners.toml``), because an access written
+       without its transition would give a timer no output slew, so the
+       written corner holds no ``dout`` table. They stand listed with their
+       errors; the full netlist is to tell which model is right.
+     - ``reports/read_bench_TT_1p8V_100C.txt`` (run ``bench-session6``),
+       pending ``arc:TT_1p8V_100C/dout0/rise``,
+       ``arc:TT_1p8V_100C/dout1/rise``, ``plan:reference``

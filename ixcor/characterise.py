@@ -10,7 +10,7 @@ import numpy as np
 from . import decks
 from .header import read_header
 from .layout import far_and_near
-from .measure import MeasureError, crossing, transition
+from .measure import MeasureError, crossing, final_transition, last_crossing, transition
 from .raw import RawError, read_raw
 from .run import SimulationError, run_all, run_deck
 
@@ -116,29 +116,35 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
     clock_fall_2 = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", clock_rise)
 
-    # a late 1 also fails the level check at the next edge; it is looked for first so the error names the edge
+    # dout can drift past a level before the latch fires and dip back, so each rise is taken at its
+    # last passage before the next rising edge; a late 1 also fails the level check at that edge, and
+    # it is looked for first so the error names the edge
     rise_level = vdd * thresholds["output_threshold_pct_rise"] / 100
     try:
-        rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
+        rise_at = last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
     except MeasureError:
         rise_at = None
-    if rise_at is not None and rise_at > clock_rise:
-        raise FunctionError(f"{deck}: dout rose at {rise_at:.3f} ns, after the next rising clock edge "
-                            f"at {clock_rise:.3f} ns")
+        try:
+            late = crossing(t, dout, rise_level, "rise", clock_fall)
+        except MeasureError:
+            late = None
+        if late is not None and late > clock_rise:
+            raise FunctionError(f"{deck}: dout rose at {late:.3f} ns, after the next rising clock edge "
+                                f"at {clock_rise:.3f} ns")
 
     check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
     check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
     check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
     check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
     if rise_at is None:
-        rise_at = crossing(t, dout, rise_level, "rise", clock_fall)
+        rise_at = last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
 
     low = vdd * thresholds["slew_lower_threshold_pct_rise"] / 100
     high = vdd * thresholds["slew_upper_threshold_pct_rise"] / 100
-    rise_slew = transition(t, dout, low, high, "rise", clock_fall) * derate
+    rise_slew = final_transition(t, dout, low, high, "rise", clock_fall, clock_rise) * derate
 
     # Time3 of the cycle timing runs between the 90 percent levels of clock and dout
-    time3 = (crossing(t, dout, 0.9 * vdd, "rise", clock_fall)
+    time3 = (last_crossing(t, dout, 0.9 * vdd, "rise", clock_fall, clock_rise)
              - crossing(t, clock, 0.9 * vdd, "fall", rise_1))
 
     fall_level = vdd * thresholds["output_threshold_pct_fall"] / 100
@@ -344,10 +350,12 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     return result
 
 
-def cell_figures(result, leave_out=(), clock=None):
+def cell_figures(result, leave_out=(), clock=None, leave_out_rise=()):
     """Liberty figures of a complete corner: each port's dout arcs on the edges the runs showed.
 
-    `leave_out` names outputs whose reset tables (cell_fall, fall_transition) miss a gate and stay out.
+    `leave_out` names outputs whose reset tables (cell_fall, fall_transition) miss a gate and stay out,
+    `leave_out_rise` those whose rise tables (cell_rise, rise_transition) do; an access without its
+    transition would give a timer no output slew, so both go together.
     `clock`, the corner's committed clock (high and low in ns), gives both clocks their min_pulse_width
     and minimum_period."""
     from .liberty import Arc, CellFigures
@@ -363,7 +371,11 @@ def cell_figures(result, leave_out=(), clock=None):
         fall = {kind: worst([result.table(b, key) for b in bits], kind)
                 for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
         edge = result.fall_edge(bits)
-        if pin in leave_out:
+        if pin in leave_out_rise:
+            if pin not in leave_out:
+                arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type=edge, template="CELL_TABLE",
+                                timing_sense="non_unate", **fall))
+        elif pin in leave_out:
             arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type="falling_edge", template="CELL_TABLE",
                             timing_sense="non_unate", **rise))
         elif edge == "falling_edge":

@@ -3,6 +3,7 @@ import json
 import math
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 from . import characterise as chz
@@ -30,7 +31,7 @@ def limits(key):
         raise UsageError(f"{LIMITS}: cannot read the specification's limits ({error})") from error
 
 
-PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "clock")
+PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "leave_out_rise", "clock")
 CLOCK_KEYS = ("high", "low", "time4", "time4_port", "run")
 CLOCK_GRAIN = 0.1
 
@@ -124,16 +125,18 @@ def corner_plan(path=CORNERS, text=None):
         if not isinstance(far_only, bool):
             raise UsageError(f"{where}: key 'far_only' must be true or false, not {far_only!r}")
 
-        leave_out = entry.get("leave_out_reset", [])
-        if not (isinstance(leave_out, list) and all(pin in ("dout0", "dout1") for pin in leave_out)
-                and len(set(leave_out)) == len(leave_out)):
-            raise UsageError(f"{where}: key 'leave_out_reset' must be a list of distinct pins dout0 and dout1, "
-                             f"not {leave_out!r}")
+        left = {}
+        for key in ("leave_out_reset", "leave_out_rise"):
+            pins = entry.get(key, [])
+            if not (isinstance(pins, list) and all(pin in ("dout0", "dout1") for pin in pins)
+                    and len(set(pins)) == len(pins)):
+                raise UsageError(f"{where}: key '{key}' must be a list of distinct pins dout0 and dout1, "
+                                 f"not {pins!r}")
+            left[key] = list(pins)
 
         clock = _clock(entry["clock"], where) if "clock" in entry else None
 
-        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, "leave_out_reset": list(leave_out),
-                      "clock": clock}
+        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, **left, "clock": clock}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan
@@ -194,6 +197,7 @@ def command_corner(args):
     if corner.name not in plan:
         raise UsageError(f"{args.corners}: no [[corner]] {corner.name}; add one before characterising the corner")
     leave_out = plan[corner.name]["leave_out_reset"]
+    leave_out_rise = plan[corner.name]["leave_out_rise"]
     points = None
     if args.points:
         points = [tuple(int(v) for v in p.split(",")) for p in args.points]
@@ -239,7 +243,7 @@ def command_corner(args):
     except chz.DeckFailure as failure:
         _status(status_path, corner.name, stopped=failure.summary)
         return stopped(corner.name, failure)
-    report(result, header, args, leave_out, committed, timing)
+    report(result, header, args, leave_out, committed, timing, leave_out_rise)
     return 0
 
 
@@ -269,7 +273,7 @@ def command_clock(args):
     return 1 if result.problems else 0
 
 
-def report(result, header, args, leave_out=(), clock=None, timing=None):
+def report(result, header, args, leave_out=(), clock=None, timing=None, leave_out_rise=()):
     from . import median
     from .liberty import write_library
 
@@ -301,9 +305,11 @@ def report(result, header, args, leave_out=(), clock=None, timing=None):
     path = None
     if written:
         path = write_library(liberty_path(args.libs, result.corner), header, parse_corner(result.corner),
-                             chz.cell_figures(result, leave_out, clock))
+                             chz.cell_figures(result, leave_out, clock, leave_out_rise))
         for pin in leave_out:
             print(f"{result.corner}: the reset tables of {pin} are left out (corners.toml)")
+        for pin in leave_out_rise:
+            print(f"{result.corner}: the rise tables of {pin} are left out (corners.toml)")
     status = {"corner": result.corner, "complete": whole_grid and both_ports, "miss": miss, "written": bool(written),
               "reasons": reasons, "errors": len(result.errors),
               "median_pct": None if comparison is None else comparison.median_pct}
@@ -362,7 +368,9 @@ def command_check(args):
     pending = listing.read_pending(args.pending)
     configured = listing.configured_corners(args.config)
     problems += listing.check(statuses, pending, configured)
-    left_out = {(name, pin) for name, entry in plan.items() for pin in entry["leave_out_reset"]}
+    left_out = {(name, pin, part) for name, entry in plan.items()
+                for part, key in (("reset", "leave_out_reset"), ("rise", "leave_out_rise"))
+                for pin in entry[key]}
     problems += listing.check_arcs(left_out, pending)
     for problem in problems:
         print(f"ixcor check: {problem}")
@@ -373,12 +381,13 @@ def command_offgrid(args):
     from . import offgrid
 
     corner = parse_corner(args.name)
-    leave_out = corner_plan(args.corners).get(corner.name, {}).get("leave_out_reset", [])
+    entry = corner_plan(args.corners).get(corner.name, {})
+    leave_out = entry.get("leave_out_reset", [])
     liberty = Path(args.libs) / f"{chz.decks.MACRO}_{corner.name}.lib"
     try:
         rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
                                limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers,
-                               args.corners)
+                               args.corners, entry.get("leave_out_rise", []))
     except chz.DeckFailure as failure:
         return stopped(f"{corner.name} off-grid", failure)
     text = offgrid.report(rows, corner.name, args.run_id or "unnamed")
@@ -419,6 +428,36 @@ def command_span(args):
         print(f"span: a four times smaller step limit moves {count} verdict{'' if count == 1 else 's'} of the map",
               file=sys.stderr, flush=True)
         return 1
+    return 0
+
+
+def command_reference(args):
+    from . import array_model, cycle, reference
+
+    corner = parse_corner(args.name)
+    bit = far_and_near(args.port)[0]
+    header = read_header(chz.shipped_liberty())
+    template = header.templates["CELL_TABLE"]
+    slew = template.index_1[-1] if args.slew is None else args.slew
+    load = template.index_2[-1] if args.load is None else args.load
+    if args.phase is None:
+        timing, options, kind = chz.read_timing(corner, args.corners), None, "table"
+        if args.max_step is not None:
+            timing = replace(timing, max_step=args.max_step)
+    else:
+        timing, options, kind = cycle.scan_timing(args.phase), None, "verdict"
+    if args.deck:
+        text, _ = reference.full_deck(bit, corner, slew, load, timing, array_model.current(), options)
+        Path(args.deck).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.deck).write_text(text)
+        print(f"ixcor reference: {args.deck}, {text.count(chr(10))} lines")
+        return 0
+    folder = Path(args.build) / (f"{corner.name}_{bit.label}_" + ("table" if args.phase is None else f"h{args.phase:g}"))
+    try:
+        result = reference.run_full(bit, corner, slew, load, timing, folder, kind, options)
+    except chz.DeckFailure as failure:
+        return stopped("reference", failure)
+    print(json.dumps(reference.asdict(result), indent=1, default=str))
     return 0
 
 
@@ -485,6 +524,21 @@ def main(argv=None):
     spread.add_argument("--from-outcomes", default=None,
                         help="report the map of a saved span_TT.json, whose cycle times were not measured")
     spread.set_defaults(func=command_span)
+
+    full = sub.add_parser("reference", help="the full netlist of the macro: write its deck, or run one read on it "
+                                            "(outside CI)")
+    full.add_argument("name", help="corner name")
+    full.add_argument("--deck", default=None, help="write the deck to this file and run nothing")
+    full.add_argument("--port", type=int, choices=(0, 1), default=0)
+    full.add_argument("--slew", type=float, default=None, help="clock slew in ns (default: the grid's largest)")
+    full.add_argument("--load", type=float, default=None, help="load in pF (default: the grid's largest)")
+    full.add_argument("--phase", type=float, default=None,
+                      help="a high phase of the span's map in ns, judged on its levels (default: the committed clock)")
+    full.add_argument("--max-step", type=float, default=None,
+                      help="step limit in ns of a read on the committed clock (default: the read decks')")
+    full.add_argument("--corners", default=str(CORNERS))
+    full.add_argument("--build", default="build/reference")
+    full.set_defaults(func=command_reference)
 
     sample = sub.add_parser("sample", help="characterise the fixed CI sample of corners.toml from scratch")
     sample.add_argument("--corners", default=str(CORNERS))

@@ -231,7 +231,8 @@ def time4(bit, corner, slew, load, folder, lines=None, workers=None):
     return result
 
 
-LONG_LOW = 5.0
+# the first read's bit line needs 5.2 ns to run down at TT 1.8 V 25 C with the array's wire
+LONG_LOW = 8.0
 FIRST_ROUND = 10.0
 ROUNDS = 6
 
@@ -240,7 +241,7 @@ def table_timing(high, low, max_step=0.005):
     """The hardest legal start: a long low phase runs the first read's bit line down, then a high phase
     of `high` precharges, and the measured read has a low phase of `low`.
 
-    The long low phase is 5 ns or `low`, whichever is longer; each deck checks that a bit line of the
+    The long low phase is LONG_LOW or `low`, whichever is longer; each deck checks that a bit line of the
     first read ran down to 10% of vdd within it."""
     return decks.Timing(1.0, high, low, max_step, first_low=max(LONG_LOW, low))
 

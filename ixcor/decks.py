@@ -1,10 +1,11 @@
 import os
 import re
 from string import Template
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from .netlist import Reduction, device_lines, read_netlist, reduce, spice_name
+from .binding import ModelLibrary, bound_lines, model_text
+from .netlist import Reduction, read_netlist, spice_name
 
 MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 COLUMNS = 64
@@ -17,22 +18,29 @@ class DeckError(Exception):
     pass
 
 
-def kit_root():
+KIT = "sky130A"
+
+
+def kit_root(kit=KIT):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DeckError("PDK_ROOT is not set")
-    return Path(root) / "sky130A"
+    folder = Path(root) / kit
+    if not folder.is_dir():
+        raise DeckError(f"no kit {kit} in $PDK_ROOT")
+    return folder
 
 
 def macro_netlist_path():
     return kit_root() / "libs.ref" / "sky130_sram_macros" / "spice" / f"{MACRO}.spice"
 
 
-def model_library():
-    return kit_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+def model_library(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 _devices = None
+_libraries = {}
 
 
 def model_section(corner):
@@ -41,6 +49,31 @@ def model_section(corner):
     if section not in ("tt", "ss", "ff", "sf", "fs"):
         raise DeckError(f"no model section for process {corner.process}")
     return section
+
+
+def library(corner):
+    """The kit's model library section of the corner's process, read once."""
+    section = model_section(corner)
+    if section not in _libraries:
+        _libraries[section] = ModelLibrary(model_library(), section)
+    return _libraries[section]
+
+
+@dataclass
+class Reduced:
+    """A deck's devices kept in full and its merged stubs, with the wire elements between them."""
+    full: list
+    stubs: list
+    elements: list = field(default_factory=list)
+
+
+def device_text(reduced, corner):
+    """The deck's top-level cards for the corner's process and its device lines on them."""
+    models = library(corner)
+    full, full_cards = bound_lines(reduced.full, models, "MF")
+    stubs, stub_cards = bound_lines(reduced.stubs, models, "MS")
+    cards = {card.size: card for card in full_cards + stub_cards}
+    return model_text(list(cards.values()), models), "\n".join(full + stubs + list(reduced.elements))
 
 
 def macro_devices():
@@ -144,13 +177,23 @@ def storage_node(bit):
     return spice_name(f"xbank0.xbitcell_array.xbitcell_array.xbit_r{bit.row}_c{bit.column}.q")
 
 
-def reduced_lines(bit):
-    full, stubs = read_reduction_devices(bit)
-    return device_lines(full, "XF") + device_lines(stubs, "XS"), len(full), len(stubs)
+# cells in one pi section of a kept word or bit line; a section a cell gave the same access
+# within the bound in reports/ladder_read.txt
+SECTION_CELLS = 8
 
 
-def read_reduction_devices(bit):
-    return reduce(macro_devices(), read_reduction(bit))
+def on_ladders(reduction, group=None):
+    """A reduction with the array model's pi sections on the kept word and bit lines."""
+    from . import array_model, ladder
+
+    full, stubs, elements = ladder.reduce_on_ladders(macro_devices(), reduction, array_model.current(),
+                                                     group or SECTION_CELLS)
+    return Reduced(full, stubs, elements)
+
+
+def reduced_lines(bit, group=None):
+    reduced = on_ladders(read_reduction(bit), group)
+    return reduced, len(reduced.full), len(reduced.stubs)
 
 
 @dataclass(frozen=True)
@@ -208,13 +251,11 @@ def pin_name(name):
 READ_OPTIONS = "method=trap reltol=5e-5 chgtol=1e-16"
 
 
-def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS):
-    """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF)."""
-    vdd = corner.vdd
+def read_controls(bit, vdd, slew, timing):
+    """Sources of the port's select, write enable and address for reads of the partner, the bit and
+    the partner again, the address switching in the middle of each low phase."""
     port = bit.port
-    if lines is None:
-        lines, _, _ = reduced_lines(bit)
-    rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
+    _, fall_0, _, fall_1, _, _, _ = timing.edges(slew)
     # the partner is read first, so that the sense amplifier has gone through a read and a
     # precharge as in use, then the bit, then the partner again
     switches = (fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2)
@@ -230,7 +271,12 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
             source = (f"pwl(0 {zero:g} {switches[0]:.6g}n {zero:g} {switches[0] + 0.05:.6g}n {one:g} "
                       f"{switches[1]:.6g}n {one:g} {switches[1] + 0.05:.6g}n {zero:g})")
         controls.append(f"vaddr{index} {pin_name(f'addr{port}[{index}]')} 0 {source}")
-    clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
+    return controls
+
+
+def read_initial(bit, vdd):
+    """Stated levels of the read: both cells, the sense amplifier's latch and the precharged lines."""
+    port = bit.port
     one, zero = storage_node(bit), storage_node(bit.partner)
     # start precharged: a word line that the registers' power-up state opens before the
     # first rising edge then gives a proper read
@@ -241,12 +287,33 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     for cell in (bit, bit.partner):
         initial[bitline(cell, "bl")] = vdd
         initial[bitline(cell, "br")] = vdd
+    return initial
+
+
+def read_saved(bit):
+    one, zero = storage_node(bit), storage_node(bit.partner)
+    nets = [f"clk{bit.port}", pin_name(f"dout{bit.port}[{bit.bit}]"), f"s_en{bit.port}", one, zero]
+    nets += [bitline(cell, line) for line in ("bl", "br") for cell in (bit, bit.partner)]
+    return nets
+
+
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS):
+    """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF)."""
+    vdd = corner.vdd
+    port = bit.port
+    if lines is None:
+        lines, _, _ = reduced_lines(bit)
+    stop = timing.edges(slew)[-1]
+    clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
+    one, zero = storage_node(bit), storage_node(bit.partner)
+    initial = read_initial(bit, vdd)
+    models, devices = device_text(lines, corner)
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
-        port=port, cell=bit.label, bit=bit.bit, corner=corner.name, models=model_library(),
-        section=model_section(corner), temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options, clock=clock,
-        controls="\n".join(controls), dout=pin_name(f"dout{port}[{bit.bit}]"), load=f"{load:g}p",
-        devices="\n".join(lines), one=one, zero=zero,
+        port=port, cell=bit.label, bit=bit.bit, corner=corner.name, models=models,
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options, clock=clock,
+        controls="\n".join(read_controls(bit, vdd, slew, timing)), dout=pin_name(f"dout{port}[{bit.bit}]"),
+        load=f"{load:g}p", devices=devices, one=one, zero=zero,
         bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)),
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

@@ -77,16 +77,18 @@ def check(statuses, pending, configured):
     return problems
 
 
-def arc_key(corner, pin):
-    return f"arc:{corner}/{pin}/reset"
+def arc_key(corner, pin, part="reset"):
+    return f"arc:{corner}/{pin}/{part}"
 
 
 def check_arcs(left_out, pending):
-    """Problems where the reset tables left out of a written corner and the pending list disagree."""
-    problems = [f"the reset of {pin} at {corner} is left out but {arc_key(corner, pin)} is not listed"
-                for corner, pin in sorted(left_out) if arc_key(corner, pin) not in pending]
+    """Problems where the tables left out of a written corner and the pending list disagree. `left_out`
+    holds (corner, pin) for a left-out reset, or (corner, pin, part) with part reset or rise."""
+    left_out = {entry if len(entry) == 3 else (*entry, "reset") for entry in left_out}
+    problems = [f"the {part} of {pin} at {corner} is left out but {arc_key(corner, pin, part)} is not listed"
+                for corner, pin, part in sorted(left_out) if arc_key(corner, pin, part) not in pending]
     for key in pending:
-        match = re.fullmatch(r"arc:(\w+)/(dout[01])/reset", key)
-        if match and (match.group(1), match.group(2)) not in left_out:
-            problems.append(f"{key} is listed but corners.toml does not leave that reset out")
+        match = re.fullmatch(r"arc:(\w+)/(dout[01])/(reset|rise)", key)
+        if match and (match.group(1), match.group(2), match.group(3)) not in left_out:
+            problems.append(f"{key} is listed but corners.toml does not leave that {match.group(3)} out")
     return problems

@@ -2,10 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
+from .array_model import ArrayError, current
 from .decks import MACRO, DeckError, macro_netlist_path
-from .netlist import NetlistError, Reduction, device_lines, read_netlist, reduce, spice_name
+from .ladder import LadderError, reduce_on_ladders
+from .netlist import NetlistError, Reduction, device_lines, read_netlist, spice_name
 
 ROWS_KEPT = (0, 127)
+# cells in one pi section of a word or bit line; 64 keep the model under 8,000 devices and moved the
+# read deck's access by 0.114 % against a section a cell (reports/ladder_read.txt)
+SECTION_CELLS = 64
 PORTS = (0, 1)
 BITCELLS = "xbank0.xbitcell_array.xbitcell_array"
 REPLICA = "xbank0.xbitcell_array.xreplica_col_"
@@ -75,7 +80,8 @@ def build(source=None, rows=ROWS_KEPT):
         if supply not in ports:
             raise NetlistError(f"{source}: {MACRO} has no port {supply}")
     devices = netlist.flatten(MACRO)
-    full, stubs = reduce(devices, macro_reduction(devices, rows))
+    full, stubs, wires = reduce_on_ladders(devices, macro_reduction(devices, rows), current(), SECTION_CELLS,
+                                           ground="vssd1")
 
     # a net named like a rail or a port would be joined to it by the renaming below
     names = _node_names(ports)
@@ -88,9 +94,11 @@ def build(source=None, rows=ROWS_KEPT):
 
     lines = [f"* {MACRO}, rows {' and '.join(str(r) for r in rows)} in full, other rows as merged stubs",
              f"* other rows' cells hold q at vssd1 and q_bar at vccd1",
+             f"* word and bit lines in pi sections of {SECTION_CELLS} cells from the array model",
              f".subckt {MACRO} {' '.join(ports)}"]
     lines += device_lines(full, "XF")
     lines += device_lines(stubs, "XS")
+    lines += wires
     lines.append(f".ends {MACRO}")
     return "\n".join(lines) + "\n", len(full), len(stubs)
 
@@ -103,7 +111,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text, full, stubs = build(args.source)
-    except (NetlistError, DeckError) as error:
+    except (NetlistError, DeckError, ArrayError, LadderError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.output.parent.mkdir(parents=True, exist_ok=True)

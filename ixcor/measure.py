@@ -36,6 +36,17 @@ def _check_direction(direction: str) -> None:
         raise MeasureError(f"direction must be 'rise' or 'fall', got {direction!r}")
 
 
+def _crossings(time, values, level, direction):
+    offset = values - level
+    before, after = offset[:-1], offset[1:]
+    if direction == "rise":
+        segments = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        segments = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = -before[segments] / (after[segments] - before[segments])
+    return time[segments] + fraction * (time[segments + 1] - time[segments])
+
+
 def crossing(time, values, level: float, direction: str, start: float = 0.0) -> float:
     """First time after start where values passes level in the given direction."""
     _check_direction(direction)
@@ -43,16 +54,8 @@ def crossing(time, values, level: float, direction: str, start: float = 0.0) -> 
     if not (math.isfinite(level) and math.isfinite(start)):
         raise MeasureError(f"level {level!r} and start {start!r} must be finite")
 
-    offset = values - level
-    before, after = offset[:-1], offset[1:]
-    if direction == "rise":
-        segments = np.nonzero((before < 0) & (after >= 0))[0]
-    else:
-        segments = np.nonzero((before > 0) & (after <= 0))[0]
-
     # a sample exactly on the level ends the segment that reached it, so each passage counts once
-    fraction = -before[segments] / (after[segments] - before[segments])
-    times = time[segments] + fraction * (time[segments + 1] - time[segments])
+    times = _crossings(time, values, level, direction)
     later = times[times > start]
     if later.size == 0:
         raise MeasureError(
@@ -60,6 +63,34 @@ def crossing(time, values, level: float, direction: str, start: float = 0.0) -> 
             f"(waveform spans {time[0]:g} to {time[-1]:g}, values {values.min():g} to {values.max():g})"
         )
     return float(later[0])
+
+
+def last_crossing(time, values, level: float, direction: str, start: float, end: float) -> float:
+    """Last time after start and up to end where values passes level in the given direction: the edge
+    after which the signal stays past the level until end."""
+    _check_direction(direction)
+    time, values = _waveform(time, values)
+    if not (math.isfinite(level) and math.isfinite(start) and math.isfinite(end)):
+        raise MeasureError(f"level {level!r}, start {start!r} and end {end!r} must be finite")
+    if not start < end:
+        raise MeasureError(f"start {start:g} must come before end {end:g}")
+    times = _crossings(time, values, level, direction)
+    inside = times[(times > start) & (times <= end)]
+    if inside.size == 0:
+        raise MeasureError(f"no {direction} crossing of level {level:g} between {start:g} and {end:g}")
+    return float(inside[-1])
+
+
+def final_transition(time, values, low: float, high: float, direction: str, start: float, end: float) -> float:
+    """Time between the last crossings of the low and high levels of the edge that settles before end,
+    in edge order; a signal that drifts past a level and back is taken on its last passage."""
+    _check_direction(direction)
+    if not low < high:
+        raise MeasureError(f"low level {low!r} must be below high level {high!r}")
+    first, second = (low, high) if direction == "rise" else (high, low)
+    finish = last_crossing(time, values, second, direction, start, end)
+    begin = last_crossing(time, values, first, direction, start, finish)
+    return finish - begin
 
 
 def transition(time, values, low: float, high: float, direction: str, start: float = 0.0) -> float:

@@ -21,6 +21,7 @@ class Subckt:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
 
 
 @dataclass
@@ -90,6 +91,11 @@ def parse_netlist(text, source="<text>"):
             if len(positional) < 2:
                 raise NetlistError(f"{source}:{number}: instance {tokens[0]} has no cell name")
             current.instances.append(Instance(tokens[0], positional[:-1], positional[-1], params))
+        elif head[0] in "rc" and len(tokens) == 4:
+            # wire resistors and capacitors of the array model in a written macro model
+            if current is None:
+                raise NetlistError(f"{source}:{number}: element {tokens[0]} outside a subcircuit")
+            current.wires.append((tokens[0], tokens[1:3], tokens[3]))
         else:
             raise NetlistError(f"{source}:{number}: unsupported element '{tokens[0]}'")
     if current is not None:
@@ -127,6 +133,8 @@ class Netlist:
 
     def _flatten(self, name, mapping, prefix, devices, stack):
         subckt = self.subckts[name]
+        if subckt.wires:
+            raise NetlistError(f"{self.source}: {name} holds wire elements, which flattening does not carry")
         for instance in subckt.instances:
             nodes = [mapping.get(n) or f"{prefix}{n}" for n in instance.nodes]
             path = f"{prefix}{instance.name}"
@@ -169,8 +177,9 @@ class Reduction:
     supplies: dict = field(default_factory=lambda: {"vccd1": "vdd", "vssd1": "0"})
 
 
-def reduce(devices, reduction):
-    """Kept devices and merged stubs, both with nodes renamed to deck names."""
+def reduce(devices, reduction, live_nets=()):
+    """Kept devices and merged stubs, both with nodes renamed to deck names. `live_nets` are simulated
+    nets besides those of the kept devices, such as the nodes of a line's wire sections."""
     tie_rules = [(re.compile(pattern), level) for pattern, level in reduction.ties]
     supplies = dict(reduction.supplies)
     for net in {n for d in devices for n in d.nodes}:
@@ -182,7 +191,7 @@ def reduce(devices, reduction):
     if not kept:
         raise NetlistError(f"no device matches the kept paths {reduction.keep}")
     kept_paths = {d.path for d in kept}
-    live = {n for d in kept for n in d.nodes} - set(supplies)
+    live = ({n for d in kept for n in d.nodes} | set(live_nets)) - set(supplies)
     level_rules = [(re.compile(pattern), level) for pattern, level in reduction.levels]
 
     def rename(net):

@@ -12,6 +12,7 @@ from .run import run_all
 KINDS = {"cell_rise": "access", "rise_transition": "rise_transition",
          "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
 RESET_KINDS = ("cell_fall", "fall_transition")
+RISE_KINDS = ("cell_rise", "rise_transition")
 
 
 class OffGridError(Exception):
@@ -34,7 +35,8 @@ def error(table_value, measured, limit_pct, limit_ps):
     return percent, difference_ps, percent <= limit_pct or difference_ps <= limit_ps
 
 
-def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None, corners=None):
+def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None, corners=None,
+            leave_out_rise=()):
     """Read decks at one point between the grid points, against the Liberty's interpolated tables.
 
     `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
@@ -56,13 +58,14 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
     measured = run_all(chz.stopping([job(bit) for bit in bits]), chz.PER_RUN_MB, workers,
                        label=f"{corner.name} off-grid")
     reads = {port: [figures for bit, figures in measured if bit.port == port] for port in (0, 1)}
-    return table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps)
+    return table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps, leave_out_rise)
 
 
-def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps):
+def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps, leave_out_rise=()):
     """One row a table of each port: the Liberty's value at the point against the worst bit's reads.
 
-    A missing table passes only when it is a reset table that `leave_out` names."""
+    A missing table passes only when it is a reset table that `leave_out` names, or a rise table that
+    `leave_out_rise` names."""
     rows = []
     for port in (0, 1):
         pin = f"dout{port}"
@@ -70,7 +73,8 @@ def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, l
         for kind, key in KINDS.items():
             groups = [t for t in timings if kind in t.tables]
             if not groups:
-                left_out = pin in leave_out and kind in RESET_KINDS
+                left_out = ((pin in leave_out and kind in RESET_KINDS)
+                            or (pin in leave_out_rise and kind in RISE_KINDS))
                 rows.append(dict(pin=pin, kind=kind, timing_type="left out" if left_out else "missing",
                                  slew=slew, load=load, liberty=None, ngspice=None, error_pct=None, error_ps=None,
                                  ok=left_out))

@@ -5,7 +5,7 @@ from string import Template
 import numpy as np
 
 from . import decks
-from .netlist import Reduction, device_lines, reduce
+from .netlist import Reduction, reduce
 from .raw import read_raw
 from .run import run_all, run_deck
 
@@ -54,11 +54,10 @@ def pin_deck(net, corner, devices):
     fall = start + RAMP_NS + SETTLE_NS
     stop = fall + RAMP_NS + SETTLE_NS
     ramp = f"0 0 {start}n 0 {start + RAMP_NS:.6g}n {vdd:g} {fall:.6g}n {vdd:g} {fall + RAMP_NS:.6g}n 0 {stop:.6g}n 0"
+    models, lines = decks.device_text(decks.Reduced(full, stubs), corner)
     template = Template((decks.DECK_DIR / "pin.sp").read_text())
-    text = template.substitute(pin=net, corner=corner.name, models=decks.model_library(),
-                               section=decks.model_section(corner), temp=f"{corner.temp:g}",
-                               vdd=f"{vdd:g}", node=decks.pin_name(net), ramp=ramp,
-                               devices="\n".join(device_lines(full, "XF") + device_lines(stubs, "XS")),
+    text = template.substitute(pin=net, corner=corner.name, models=models, temp=f"{corner.temp:g}",
+                               vdd=f"{vdd:g}", node=decks.pin_name(net), ramp=ramp, devices=lines,
                                step="0.1p", stop=f"{stop:.6g}n", max_step="2p")
     return text, (start, fall, stop)
 

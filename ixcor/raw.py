@@ -130,6 +130,33 @@ def read_raw(path) -> Raw:
     raise RawError(f"{path}: no transient plot in raw file (plots found: {found})")
 
 
+def read_operating_point(path) -> dict[str, float]:
+    """Node voltages of the operating point plot of an ngspice binary raw file, by node name."""
+    path = os.fspath(path)
+    try:
+        size = os.path.getsize(path)
+    except OSError as error:
+        raise RawError(f"{path}: cannot read raw file ({error.strerror})") from None
+    plotnames = []
+    with open(path, "rb") as stream:
+        while stream.tell() < size:
+            header = _read_header(stream, path)
+            block_bytes = header.point_count * header.variable_count * header.value_bytes
+            if size - header.data_offset < block_bytes:
+                raise RawError(f"{path}: short file, plot {header.plotname!r} needs {block_bytes} bytes")
+            if header.plotname.lower().startswith("operating point"):
+                if header.point_count != 1 or header.value_bytes != 8:
+                    raise RawError(f"{path}: operating point plot with {header.point_count} points "
+                                   f"of {header.value_bytes} bytes")
+                values = np.fromfile(path, dtype="<f8", count=header.variable_count, offset=header.data_offset)
+                return {name: float(value) for name, kind, value in zip(header.names, header.kinds, values)
+                        if kind == "voltage"}
+            plotnames.append(header.plotname)
+            stream.seek(header.data_offset + block_bytes)
+    found = ", ".join(repr(name) for name in plotnames) or "none"
+    raise RawError(f"{path}: no operating point plot in raw file (plots found: {found})")
+
+
 def _is_transient(header: _Header) -> bool:
     return header.plotname.lower().startswith("transient") and header.names[:1] == ["time"]
 

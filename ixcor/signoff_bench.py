@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ from . import characterise as chz
 from . import decks
 from .corners import Corner
 from .header import read_header
-from .measure import MeasureError, crossing, interpolate, transition
+from .measure import MeasureError, crossing, final_transition, interpolate, last_crossing, transition
 from .raw import RawError, read_raw
 from .run import SimulationError, run_deck
 
@@ -60,6 +61,18 @@ def bench_timing(corner):
     return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP, first_low=timing.first_low)
 
 
+SECTION_NODE = re.compile(r"(?:xbank0\.(?:bl|br|wl|rbl_bl|rbl_br)_\d+_\d+|rbl_bl\d)_s\d+")
+
+
+def section_nodes(netlist):
+    """Nodes of the wire sections in the macro model, from its resistor lines."""
+    nodes = set()
+    for line in Path(netlist).read_text().splitlines():
+        if line[:2].upper() == "RW":
+            nodes.update(word for word in line.split()[1:3] if SECTION_NODE.fullmatch(word))
+    return sorted(nodes)
+
+
 def deck_text(corner, header, netlist, ports, timing):
     """Port 0 reads addresses 254, 255 and 254, and port 1 reads 1, 0 and 1, from data set by .ic."""
     vdd = corner.vdd
@@ -89,6 +102,9 @@ def deck_text(corner, header, netlist, ports, timing):
             one = column % 2 == ones
             initial[f"{node}.q"] = vdd if one else 0.0
             initial[f"{node}.q_bar"] = 0.0 if one else vdd
+    # the wire sections' nodes start at their line's level, the bit lines precharged and the word lines low
+    for node in section_nodes(netlist):
+        initial[f"x0.{node}"] = 0.0 if re.match(r"xbank0\.wl_", node) else vdd
     for port in (0, 1):
         for bit in range(32):
             sense = f"x0.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
@@ -158,13 +174,15 @@ def figures(raw_path, corner, liberty, results=None):
         else:
             raise BenchError(f"{liberty}: dout{port} has no cell_fall and no read decks give its edge")
         fall_start = rise_2 if fall_edge == "rising_edge" else fall_2
-        rise_at = crossing(t, dout, vdd * thresholds["output_threshold_pct_rise"] / 100, "rise", fall_1)
+        # each rise is taken at its last passage before the next rising edge, as the read decks take it
+        rise_at = last_crossing(t, dout, vdd * thresholds["output_threshold_pct_rise"] / 100, "rise", fall_1, rise_2)
         fall_at = crossing(t, dout, vdd * thresholds["output_threshold_pct_fall"] / 100, "fall", fall_start)
         low_rise, high_rise = (vdd * thresholds[f"slew_{end}_threshold_pct_rise"] / 100 for end in ("lower", "upper"))
         low_fall, high_fall = (vdd * thresholds[f"slew_{end}_threshold_pct_fall"] / 100 for end in ("lower", "upper"))
         measured = {
             "cell_rise": rise_at - fall_1,
-            "rise_transition": transition(t, dout, low_rise, high_rise, "rise", fall_1) * library.slew_derate,
+            "rise_transition": final_transition(t, dout, low_rise, high_rise, "rise", fall_1, rise_2)
+            * library.slew_derate,
             "cell_fall": fall_at - fall_start,
             "fall_transition": transition(t, dout, low_fall, high_fall, "fall", fall_start) * library.slew_derate,
         }

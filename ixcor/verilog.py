@@ -37,8 +37,11 @@ def middle_delays(liberty_path, port):
     return delays["cell_rise"], delays.get("cell_fall")
 
 
-def model_text(kit_text, liberty_path, source="kit model"):
-    """The kit's behavioural model with its memory declared before use and a specify block from Liberty."""
+def model_text(kit_text, liberty_path, source="kit model", left_out=()):
+    """The kit's behavioural model with its memory declared before use and a specify block from Liberty.
+
+    A port whose rise tables `left_out` names (the corner plan leaves them out of the Liberty) gets no
+    specify path; any other port without a cell_rise fails."""
     found = MEMORY.search(kit_text)
     if not found:
         raise VerilogError(f"{source}: no declaration of mem")
@@ -51,6 +54,8 @@ def model_text(kit_text, liberty_path, source="kit model"):
 
     lines = ["  specify"]
     for port in (0, 1):
+        if f"dout{port}" in left_out:
+            continue
         rise, fall = middle_delays(liberty_path, port)
         # a reset left out of the Liberty gives the path its rise delay alone
         delays = f"{rise:.4f}" if fall is None else f"{rise:.4f}, {fall:.4f}"
@@ -69,11 +74,18 @@ def main(argv=None):
                                      description="the macro's Verilog model with specify delays from a Liberty")
     parser.add_argument("liberty")
     parser.add_argument("output")
+    parser.add_argument("--corners", default=None, help="corner plan whose left-out rise tables have no path")
     args = parser.parse_args(argv)
+    from .cli import CORNERS, UsageError, corner_plan
+
     try:
+        corner = Path(args.liberty).stem.removeprefix(f"{decks.MACRO}_")
+        plan = corner_plan(args.corners or CORNERS)
+        if corner not in plan:
+            raise VerilogError(f"{args.liberty}: corner {corner} is not in the corner plan")
         source = kit_model()
-        text = model_text(source.read_text(), args.liberty, str(source))
-    except (VerilogError, OSError, KeyError) as error:
+        text = model_text(source.read_text(), args.liberty, str(source), plan[corner]["leave_out_rise"])
+    except (VerilogError, UsageError, OSError, KeyError) as error:
         print(f"ixcor.verilog: {error}", file=sys.stderr)
         return 2
     output = Path(args.output)

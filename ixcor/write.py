@@ -5,7 +5,7 @@ from string import Template
 from . import decks
 from .characterise import CharacterisationError, DeckFailure, FunctionError, check_level
 from .measure import MeasureError, crossing
-from .netlist import Reduction, device_lines, matches, reduce, spice_name
+from .netlist import Reduction, matches, spice_name
 from .raw import RawError, read_raw
 from .run import SimulationError, run_deck
 
@@ -44,8 +44,8 @@ def write_reduction(bit):
 
 
 def write_lines(bit):
-    full, stubs = reduce(decks.macro_devices(), write_reduction(bit))
-    return device_lines(full, "XF") + device_lines(stubs, "XS"), len(full), len(stubs)
+    reduced = decks.on_ladders(write_reduction(bit))
+    return reduced, len(reduced.full), len(reduced.stubs)
 
 
 def _cell(bit):
@@ -121,11 +121,12 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         initial[f"xbank0.br_0_{column}"] = vdd
     saved = [cell] + [node for _, node, _ in row_cells(bit)]
 
+    models, devices = decks.device_text(lines, corner)
     template = Template((decks.DECK_DIR / "write.sp").read_text())
     return template.substitute(
-        cell=bit.label, partner=bit.partner.label, bit=bit.bit, corner=corner.name, models=decks.model_library(),
-        section=decks.model_section(corner), temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options,
-        clock=clock, controls="\n".join(controls), devices="\n".join(lines),
+        cell=bit.label, partner=bit.partner.label, bit=bit.bit, corner=corner.name, models=models,
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options,
+        clock=clock, controls="\n".join(controls), devices=devices,
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         saved=" ".join(f"v({node})" for node in saved),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session5b";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session6";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -114,23 +114,6 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       memory_read () {
         address : addr0;
       }
-      pin (dout0[31:0]) {
-        timing () {
-          related_pin : "clk0";
-          timing_type : falling_edge;
-          timing_sense : non_unate;
-          cell_rise (CELL_TABLE) {
-            values ("1.55028, 1.65973, 1.97972", \
-                    "1.55092, 1.66038, 1.98036", \
-                    "1.55902, 1.6685, 1.98848");
-          }
-          rise_transition (CELL_TABLE) {
-            values ("0.250753, 0.400979, 0.886558", \
-                    "0.250732, 0.400995, 0.886566", \
-                    "0.250765, 0.400986, 0.886526");
-          }
-        }
-      }
     }
 
     bus (addr0) {
@@ -175,20 +158,20 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
         related_pin : "clk0";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("3.4");
+          values ("5");
         }
         fall_constraint (scalar) {
-          values ("3.4");
+          values ("5");
         }
       }
       timing () {
         related_pin : "clk0";
         timing_type : minimum_period;
         rise_constraint (scalar) {
-          values ("6.8");
+          values ("10");
         }
         fall_constraint (scalar) {
-          values ("6.8");
+          values ("10");
         }
       }
     }
@@ -200,23 +183,6 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       related_ground_pin : vssd1;
       memory_read () {
         address : addr1;
-      }
-      pin (dout1[31:0]) {
-        timing () {
-          related_pin : "clk1";
-          timing_type : falling_edge;
-          timing_sense : non_unate;
-          cell_rise (CELL_TABLE) {
-            values ("1.79289, 1.91247, 2.24687", \
-                    "1.79353, 1.91312, 2.24751", \
-                    "1.80164, 1.92123, 2.25562");
-          }
-          rise_transition (CELL_TABLE) {
-            values ("0.302523, 0.446753, 0.942232", \
-                    "0.302529, 0.446781, 0.942228", \
-                    "0.302485, 0.446745, 0.942221");
-          }
-        }
       }
     }
 
@@ -246,20 +212,20 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
         related_pin : "clk1";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("3.4");
+          values ("5");
         }
         fall_constraint (scalar) {
-          values ("3.4");
+          values ("5");
         }
       }
       timing () {
         related_pin : "clk1";
         timing_type : minimum_period;
         rise_constraint (scalar) {
-          values ("6.8");
+          values ("10");
         }
         fall_constraint (scalar) {
-          values ("6.8");
+          values ("10");
         }
       }
     }

@@ -10,6 +10,8 @@ from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
 from ixcor.header import read_header
 from ixcor.measure import MeasureError
+from ixcor.binding import size_of
+from ixcor.netlist import Device
 from ixcor.raw import RawError
 import synthetic
 
@@ -292,8 +294,11 @@ def test_other_corner_without_errors_is_written_without_median(header):
 
 @pytest.mark.parametrize("process", ["TT", "SS", "FF", "SF", "FS"])
 def test_read_deck_uses_the_models_of_the_corner(process):
-    text = decks.read_deck(Bit(127, 63), Corner(process, VDD, 25), 0.04, 0.00689, lines=[])
-    assert f"sky130.lib.spice {process.lower()}\n" in text
+    device = Device("x1", ["a", "b", "0", "0"], "sky130_fd_pr__nfet_01v8", {"w": "0.74", "l": "0.15"})
+    text = decks.read_deck(Bit(127, 63), Corner(process, VDD, 25), 0.04, 0.00689, lines=decks.Reduced([device], []))
+    assert f"sky130.lib.spice section {process.lower()}\n" in text
+    card = decks.library(Corner(process, VDD, 25)).bind(size_of(device)).model_text()
+    assert card in text
 
 
 # read measurements on synthetic raw files
@@ -372,13 +377,24 @@ def test_disturbed_partner_fails(header, tmp_path):
         measured(path, header)
 
 
-def test_dout_glitch_before_the_rising_clock_edge_fails(header, tmp_path):
+def test_dout_glitch_before_the_rising_clock_edge_takes_the_last_rise(header, tmp_path):
     glitch = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.1, VDD), (FALL_1 + 1.5, VDD), (FALL_1 + 1.6, 0.0),
               (FALL_1 + 2.0, 0.0), (FALL_1 + 2.1, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0), (STOP, 0.0)]
     path = read_raw_file(tmp_path / "read.raw", glitch)
-    with pytest.raises(CharacterisationError, match="before the rising clock edge") as caught:
-        measured(path, header)
-    assert not isinstance(caught.value, FunctionError)
+    figures = measured(path, header)
+    # the clock's 50 % fall lies half its ramp after FALL_1
+    assert figures["access"] == pytest.approx(FALL_1 + 2.05 - (FALL_1 + SLEW / 0.8 / 2), abs=1e-6)
+    assert figures["rise_transition"] == pytest.approx(0.08, abs=1e-6)
+
+
+def test_dout_drift_past_half_the_supply_is_not_the_access(header, tmp_path):
+    # the drift before the latch fires tops the 50 % level by 39 mV and dips back, as at TT 1.8 V 100 C
+    drift = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.2, 0.939), (DOUT_RISE + 0.3, 0.415),
+             (DOUT_RISE + 0.4, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0), (STOP, 0.0)]
+    path = read_raw_file(tmp_path / "read.raw", drift)
+    figures = measured(path, header)
+    last = DOUT_RISE + 0.3 + (0.9 - 0.415) / (VDD - 0.415) * 0.1
+    assert figures["access"] == pytest.approx(last - (FALL_1 + SLEW / 0.8 / 2), abs=1e-6)
 
 
 def test_dip_above_the_delay_threshold_does_not_start_the_fall_transition(header, tmp_path):
@@ -540,3 +556,11 @@ def test_function_report_lists_every_wrong_read_with_its_clock():
     assert text.splitlines()[0] == "Function check of TT_1p2V_n40C, run cold-3"
     assert "2 of 3 reads measured wrong data, on a clock of 6 ns high and 8 ns low with a 20 ps maximum step" in text
     assert all(f"  {error}" in text.splitlines() for error in errors)
+
+
+def test_left_out_rise_drops_the_access_with_its_transition():
+    bits = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=bits)
+    arcs = cell_figures(result, leave_out=["dout0"], leave_out_rise=["dout0", "dout1"]).arcs
+    # dout0 loses both groups; dout1 keeps its reset on the edge the runs showed
+    assert [(arc.pin, arc.cell_rise is None, arc.cell_fall is None) for arc in arcs] == [("dout1", True, False)]

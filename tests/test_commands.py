@@ -39,7 +39,7 @@ def combined(monkeypatch):
 @pytest.fixture(autouse=True)
 def small_decks(monkeypatch):
     # the decks' devices do not matter to a stand-in simulator, and reading the netlist takes seconds
-    monkeypatch.setattr(decks, "reduced_lines", lambda bit: ([], 0, 0))
+    monkeypatch.setattr(decks, "reduced_lines", lambda bit: (decks.Reduced([], []), 0, 0))
 
 
 @pytest.fixture(params=sorted(STANDINS))

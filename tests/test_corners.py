@@ -69,7 +69,8 @@ def test_model_range(temp, outside):
 
 # corner plan
 
-GOOD = 'name = "TT_1p8V_100C"\nsample = [[2, 2]]\nports = [0]\nfar_only = true\nleave_out_reset = ["dout0"]\n'
+GOOD = ('name = "TT_1p8V_100C"\nsample = [[2, 2]]\nports = [0]\nfar_only = true\nleave_out_reset = ["dout0"]\n'
+        'leave_out_rise = ["dout1"]\n')
 
 
 def plan_file(tmp_path, text):
@@ -84,20 +85,21 @@ def test_project_plan_reads():
     assert plan["TT_1p5V_n40C"]["sample"] == "none"
     assert plan["TT_1p8V_100C"]["clock"]["high"] > plan["TT_1p8V_100C"]["clock"]["time4"]
     assert plan["TT_1p2V_n40C"] == {"sample": [[2, 2]], "ports": [0], "far_only": True, "leave_out_reset": [],
-                                    "clock": None}
+                                    "leave_out_rise": [], "clock": None}
     assert plan["TT_1p8V_100C"]["far_only"] is False and plan["TT_1p8V_100C"]["ports"] == [0, 1]
 
 
 def test_full_entry_reads(tmp_path):
     plan = corner_plan(plan_file(tmp_path, "[[corner]]\n" + GOOD))
     assert plan == {"TT_1p8V_100C": {"sample": [[2, 2]], "ports": [0], "far_only": True,
-                                     "leave_out_reset": ["dout0"], "clock": None}}
+                                     "leave_out_reset": ["dout0"], "leave_out_rise": ["dout1"],
+                                     "clock": None}}
 
 
 def test_defaults(tmp_path):
     plan = corner_plan(plan_file(tmp_path, '[[corner]]\nname = "TT_1p8V_25C"\n'))
     assert plan == {"TT_1p8V_25C": {"sample": "all", "ports": [0, 1], "far_only": False, "leave_out_reset": [],
-                                    "clock": None}}
+                                    "leave_out_rise": [], "clock": None}}
 
 
 @pytest.mark.parametrize("key, value", [
@@ -110,6 +112,8 @@ def test_defaults(tmp_path):
     ("far_only", '"false"'), ("far_only", '"true"'), ("far_only", "0"), ("far_only", "1"), ("far_only", "[true]"),
     ("leave_out_reset", '"dout0"'), ("leave_out_reset", '["dout2"]'), ("leave_out_reset", "[0]"),
     ("leave_out_reset", '["dout0", "dout0"]'), ("leave_out_reset", "true"),
+    ("leave_out_rise", '"dout1"'), ("leave_out_rise", '["dout2"]'),
+    ("leave_out_rise", '["dout1", "dout1"]'),
 ])
 def test_garbled_value_names_the_file_and_the_key(tmp_path, key, value):
     lines = [line for line in GOOD.splitlines() if not line.startswith(key + " ")]

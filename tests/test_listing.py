@@ -155,3 +155,14 @@ def test_left_out_reset_must_be_listed_and_the_other_way_round():
         "the reset of dout0 at TT_1p8V_100C is left out but arc:TT_1p8V_100C/dout0/reset is not listed"]
     assert check_arcs(set(), {"arc:TT_1p8V_100C/dout1/reset": "x"}) == [
         "arc:TT_1p8V_100C/dout1/reset is listed but corners.toml does not leave that reset out"]
+
+
+def test_left_out_rise_must_be_listed_and_the_other_way_round():
+    from ixcor.listing import check_arcs
+    left_out = {("TT_1p8V_100C", "dout1", "rise"), ("TT_1p8V_100C", "dout1", "reset")}
+    listed = {"arc:TT_1p8V_100C/dout1/rise": "39.8% off", "arc:TT_1p8V_100C/dout1/reset": "18% off"}
+    assert check_arcs(left_out, listed) == []
+    assert check_arcs({("TT_1p8V_100C", "dout1", "reset")}, listed) == [
+        "arc:TT_1p8V_100C/dout1/rise is listed but corners.toml does not leave that rise out"]
+    assert check_arcs(left_out, {"arc:TT_1p8V_100C/dout1/reset": "x"}) == [
+        "the rise of dout1 at TT_1p8V_100C is left out but arc:TT_1p8V_100C/dout1/rise is not listed"]

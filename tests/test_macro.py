@@ -85,13 +85,16 @@ def test_stub_count_on_one_bit_line(built):
     kept = {path for name, _, _, _, path in devices if name.startswith("XF")}
     merged = [device for device in macro_devices()
               if device.path not in kept and bitline in device.nodes[:3]]
-    stubs = [(nodes, params) for name, nodes, _, params, _ in devices if name.startswith("XS") and bitline in nodes]
+    on_line = re.compile(rf"{re.escape(bitline)}(_s\d+)?")
+    stubs = [(nodes, params) for name, nodes, _, params, _ in devices
+             if name.startswith("XS") and any(on_line.fullmatch(n) for n in nodes)]
     assert sum(float(params["m"]) for _, params in stubs) == len(merged)
 
-    # the port 0 access devices of the 126 other rows, their storage nodes at vssd1
+    # the port 0 access devices of the 126 other rows, their storage nodes at vssd1, merged within the
+    # two sections that hold rows 1 to 62 (after a dummy cell and row 0) and rows 63 to 126
     access = [params for nodes, params in stubs
-              if nodes == [bitline, "vssd1", "vssd1", "vssd1"] and params["l"] == "0.15"]
-    assert [float(params["m"]) for params in access] == [126]
+              if on_line.fullmatch(nodes[0]) and nodes[1:] == ["vssd1", "vssd1", "vssd1"] and params["l"] == "0.15"]
+    assert sorted(float(params["m"]) for params in access) == [62, 64]
 
 
 def test_wordline_drivers_only_for_kept_rows(built):
@@ -109,7 +112,10 @@ def test_missing_netlist(tmp_path):
 def test_garbled_netlist(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(f".subckt {MACRO} a vccd1 vssd1\nR1 a vccd1 1k\n.ends\n")
-    with pytest.raises(NetlistError, match="garbled.spice:2"):
+    with pytest.raises(NetlistError, match="garbled.spice: .* holds wire elements"):
+        macro.build(garbled)
+    garbled.write_text(f".subckt {MACRO} a vccd1 vssd1\nL1 a vccd1 1n\n.ends\n")
+    with pytest.raises(NetlistError, match="garbled.spice:2: unsupported element 'l1'"):
         macro.build(garbled)
 
 
@@ -168,3 +174,24 @@ def test_main_writes_and_fails(tmp_path, capsys):
     assert macro.main([str(tmp_path / "other.sp"), "--source", str(tmp_path / "absent.spice")]) == 1
     assert "absent.spice" in capsys.readouterr().err
     assert not (tmp_path / "other.sp").exists()
+
+
+def test_every_bit_line_and_the_kept_word_lines_carry_pi_sections(built):
+    text = built[0]
+    resistors = [line.split() for line in text.splitlines() if line.startswith("RW")]
+    lines = {words[1].rsplit("_s", 1)[0] for words in resistors}
+    bit_lines = {f"xbank0.{kind}_{port}_{column}" for kind in ("bl", "br") for port in (0, 1) for column in range(64)}
+    word_lines = {f"xbank0.wl_{port}_{row}" for port in (0, 1) for row in (0, 127)}
+    replica = {"rbl_bl0", "rbl_bl1"} | {f"xbank0.rbl_{kind}_{port}_{column}" for kind in ("bl", "br")
+                                        for port in (0, 1) for column in (0, 1)} - {"xbank0.rbl_bl_0_0",
+                                                                                     "xbank0.rbl_bl_1_1"}
+    assert lines == bit_lines | word_lines | replica
+    capacitors = [line.split() for line in text.splitlines() if line.startswith("CW")]
+    assert {words[2] for words in capacitors} == {"vssd1"}
+
+
+def test_wire_elements_are_read_and_not_flattened(built):
+    netlist = parse_netlist(built[0])
+    assert netlist.subckts[MACRO].wires
+    with pytest.raises(NetlistError, match="wire elements"):
+        netlist.flatten(MACRO)

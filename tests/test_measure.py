@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ixcor.measure import MeasureError, crossing, interpolate, transition
+from ixcor.measure import MeasureError, crossing, interpolate, transition, final_transition, last_crossing
 
 # 1 V pulse with 1 ns edges sampled every 0.1 ns
 TIME = np.linspace(0, 3e-9, 31)
@@ -179,3 +179,54 @@ def test_interpolate_rejects_bad_tables():
         interpolate([], INDEX_2, np.zeros((0, 3)), 1.0, 1.0)
     with pytest.raises(MeasureError, match="NaN"):
         interpolate(INDEX_1, INDEX_2, np.where(np.eye(3) > 0, np.nan, 1.0), 1.0, 1.0)
+
+
+# last passages: a signal that drifts past the level, dips back and then rises for good
+
+DRIFT_T = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+DRIFT_V = np.array([0.0, 0.4, 1.0, 0.7, 1.6, 1.8, 1.8, 0.0])
+
+
+def test_last_crossing_is_the_last_passage_before_the_end():
+    # 0.9 is passed rising at 1.833 and at 3.2, and falling at 2.333
+    assert last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 0.0, 6.0) == pytest.approx(3.0 + 0.2 / 0.9)
+    assert crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 0.0) == pytest.approx(1.0 + 0.5 / 0.6)
+
+
+def test_last_crossing_ignores_passages_after_the_end():
+    assert last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 0.0, 3.1) == pytest.approx(1.0 + 0.5 / 0.6)
+
+
+def test_last_crossing_just_past_the_end_is_not_counted():
+    end = 3.0 + 0.2 / 0.9
+    assert last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 0.0, end) == pytest.approx(end)
+    assert last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 0.0, end - 1e-9) == pytest.approx(1.0 + 0.5 / 0.6)
+
+
+def test_no_passage_in_the_window_fails():
+    with pytest.raises(MeasureError, match="no rise crossing of level 0.9 between 3.5 and 6"):
+        last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 3.5, 6.0)
+
+
+def test_a_window_that_ends_before_it_starts_fails():
+    with pytest.raises(MeasureError, match="must come before end"):
+        last_crossing(DRIFT_T, DRIFT_V, 0.9, "rise", 4.0, 2.0)
+
+
+def test_final_transition_runs_between_the_last_passages():
+    # the dip stays above 10 % (0.18), so that level's last passage is on the first slope at 0.45,
+    # and 90 % (1.62) is passed at 4.0 + 0.02 / 0.2
+    finish = 4.0 + 0.02 / 0.2
+    assert final_transition(DRIFT_T, DRIFT_V, 0.18, 1.62, "rise", 0.0, 6.0) == pytest.approx(finish - 0.45)
+
+
+def test_final_transition_takes_the_low_level_after_a_deep_dip():
+    values = np.array([0.0, 0.4, 1.0, 0.1, 1.6, 1.8, 1.8, 0.0])
+    begin = 3.0 + 0.08 / 1.5
+    finish = 4.0 + 0.02 / 0.2
+    assert final_transition(DRIFT_T, values, 0.18, 1.62, "rise", 0.0, 6.0) == pytest.approx(finish - begin)
+
+
+def test_final_transition_of_a_garbled_waveform_fails():
+    with pytest.raises(MeasureError):
+        final_transition(DRIFT_T, DRIFT_V[:-1], 0.18, 1.62, "rise", 0.0, 6.0)

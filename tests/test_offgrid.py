@@ -129,3 +129,12 @@ def test_offgrid_command_takes_the_left_out_resets_from_the_plan(tmp_path, monke
             missing = f"ixcor offgrid: TT_1p8V_100C {pin} {kind} is missing from the Liberty"
             assert (missing in out) == (pin not in leave_out)
     assert "cell_rise is missing" not in out
+
+
+def test_rise_left_out_by_the_plan_passes_for_that_pin_only(tmp_path):
+    path = liberty(tmp_path, without_rise=["dout0", "dout1"])
+    result = table_rows(read_header(path), path, {0: [dict(READ)], 1: [dict(READ)]}, 0.0225, 0.017225, [], 5, 2,
+                        ["dout1"])
+    assert failing(result) == [("dout0", "cell_rise"), ("dout0", "rise_transition")]
+    left = [(row["pin"], row["kind"]) for row in result if row["timing_type"] == "left out"]
+    assert left == [("dout1", "cell_rise"), ("dout1", "rise_transition")]

@@ -241,4 +241,4 @@ def test_clock_input_against_its_first_inverter(devices, measured):
 @pytest.mark.parametrize("process", ["TT", "SS", "FF", "SF", "FS"])
 def test_pin_deck_uses_the_models_of_the_corner(devices, process):
     text, _ = pins.pin_deck("clk0", Corner(process, VDD, 25), devices)
-    assert f"sky130.lib.spice {process.lower()}\n" in text
+    assert f"sky130.lib.spice section {process.lower()}\n" in text

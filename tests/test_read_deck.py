@@ -57,7 +57,7 @@ def test_a_missing_figure_fails():
 
 
 def test_read_deck_uses_the_committed_integration():
-    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, lines=[])
+    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, lines=decks.Reduced([], []))
     assert f".options {decks.READ_OPTIONS}\n" in text
     assert step_rule.committed(CORNER) in step_rule.SETTINGS
 

@@ -49,8 +49,9 @@ def test_port_1_decks_free_the_bit_lines_and_start_them_high(texts):
         initial = next(line for line in texts[key].splitlines() if line.startswith(".ic "))
         for net in review.port1_bitlines(review.FAR):
             assert f"v({net})=1.8" in initial, (key, net)
-    assert " vdd xbank0.bl_1_63 " in texts["port1_row"]
-    assert " wl1_row xbank0.bl_1_63 " in texts["port1_follow"]
+    # the row's cell sits on a wire section of the bit line
+    assert re.search(r" vdd xbank0\.bl_1_63(_s\d+)? ", texts["port1_row"])
+    assert re.search(r" wl1_row xbank0\.bl_1_63(_s\d+)? ", texts["port1_follow"])
 
 
 def test_follow_starts_between_the_first_reset_and_the_read_of_1(texts, timing):
@@ -124,9 +125,10 @@ def test_a_dip_after_the_rise_is_measured_to_its_last_crossing(timing, header, t
     result = review.measure("base", raw, timing, header)
     assert result["function"] == "pass"
     assert result["dout_dip_min"] == pytest.approx(1.5, abs=1e-3)
-    # 90 percent is first crossed at 0.5 + 1.62 / (1.7 / 1.5) ns and last at 2.3 + 0.12 / (0.3 / 0.3) ns
-    first, last = 0.5 + 1.62 / (1.7 / 1.5), 2.42
-    assert result["rise_transition_last_crossing"] - result["rise_transition"] == pytest.approx(last - first)
+    # 90 percent is first crossed at 0.5 + 1.62 / (1.7 / 1.5) ns and last at 2.3 + 0.12 / (0.3 / 0.3) ns;
+    # the read decks now take the last crossing too, so both figures agree
+    assert result["rise_transition_last_crossing"] == pytest.approx(result["rise_transition"])
+    assert result["rise_transition"] == pytest.approx(2.42 - (0.5 + 0.18 * 1.5 / 1.7), abs=1e-3)
 
 
 def test_a_rise_without_a_dip_ends_at_its_only_crossing(timing, header, tmp_path):

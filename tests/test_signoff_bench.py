@@ -323,3 +323,12 @@ def test_bench_clock_is_the_read_decks_with_a_longer_warm_up_and_its_own_step():
         assert (timing.high, timing.low, timing.warm) == (decks_timing.high, decks_timing.low, 3 * decks_timing.warm)
         assert timing.first_low == decks_timing.first_low
     assert bench_timing(Corner("TT", 1.8, 100)).max_step == pytest.approx(0.01)
+
+
+def test_section_nodes_come_from_the_wire_resistors(tmp_path):
+    netlist = tmp_path / "macro.sp"
+    netlist.write_text("RW0_0 xbank0.bl_0_5 xbank0.bl_0_5_s1 87.8\nRW0_1 xbank0.bl_0_5_s1 xbank0.bl_0_5_s2 87.8\n"
+                       "RW1_0 rbl_bl0 rbl_bl0_s1 87.8\nRW2_0 xbank0.wl_0_127 xbank0.wl_0_127_s1 100\n"
+                       "CW0_0 xbank0.bl_0_5 vssd1 1e-15\nXF0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert signoff_bench.section_nodes(netlist) == ["rbl_bl0_s1", "xbank0.bl_0_5_s1", "xbank0.bl_0_5_s2",
+                                                    "xbank0.wl_0_127_s1"]

@@ -4,7 +4,7 @@ import re
 import pytest
 
 import synthetic
-from ixcor import characterise as chz
+from ixcor import decks, characterise as chz
 from ixcor import cli, cycle, span
 from ixcor.decks import Bit
 from ixcor.run import Run, SimulationError
@@ -56,9 +56,10 @@ class Clocks:
 
 @pytest.fixture
 def parts(monkeypatch):
-    found = span.Setup(dict(FAR), {("read", 0): [], ("read", 1): []}, None, 0.04, 0.02756)
+    found = span.Setup(dict(FAR), {("read", 0): decks.Reduced([], []), ("read", 1): decks.Reduced([], [])}, None,
+                       0.04, 0.02756)
     monkeypatch.setattr(span, "setup", lambda: found)
-    monkeypatch.setattr(span, "write_lines", lambda bit: [])
+    monkeypatch.setattr(span, "write_lines", lambda bit: decks.Reduced([], []))
     return found
 
 

@@ -7,7 +7,8 @@ import pytest
 from ixcor.decks import DeckError
 from ixcor.verilog import VerilogError, kit_model, middle_delays, model_text
 
-LIBERTY = Path(__file__).parents[1] / "libs" / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+# a Liberty of this project with the access arcs of both ports and their resets left out
+LIBERTY = Path(__file__).parent / "cases" / "access_arcs_TT_1p8V_100C.lib"
 
 
 def middle_entries(port):
@@ -49,7 +50,7 @@ def test_specify_delays_are_the_liberty_middle_entries(text):
 
 
 def test_left_out_reset_gives_the_rise_delay_alone(tmp_path):
-    # the committed corner leaves its reset tables out, so its paths carry one delay each
+    # this corner leaves its reset tables out, so its paths carry one delay each
     assert middle_delays(LIBERTY, 0)[1] is None
 
 
@@ -89,3 +90,10 @@ def test_liberty_without_the_dout_bus_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(VerilogError, match="no pin or bus 'dout1'"):
         middle_delays(path, 1)
+
+
+def test_left_out_rise_gives_the_port_no_path(tmp_path):
+    from ixcor.verilog import model_text, kit_model
+    text = model_text(kit_model().read_text(), LIBERTY, left_out=["dout0"])
+    specify = text[text.index("  specify"):text.index("  endspecify")]
+    assert "(clk0 *> dout0)" not in specify and "(clk1 *> dout1)" in specify

@@ -68,16 +68,16 @@ def test_write_deck_adds_the_write_path_of_the_data_bit():
     _, read_full, _ = decks.reduced_lines(BIT)
     # a register is 22 devices, the mask AND gate 6 and the write driver 16
     assert full - read_full == 22 + 22 + 6 + 16
-    kept = " ".join(line for line in lines if line.startswith("XF"))
+    kept = " ".join(device.path for device in lines.full)
     for path in ("xdata_dff0.xdff_r0_c31.", "xwmask_dff0.xdff_r0_c3.", "xwrite_mask_and_array0.xand2_3.",
                  "xwrite_driver_array0.xwrite_driver62."):
         assert path in kept
     assert "xwrite_driver60." not in kept and "xand2_2." not in kept
-    assert len(lines) == full + stubs
+    assert len(lines.full) == full and len(lines.stubs) == stubs
 
 
 def test_write_deck_switches_inputs_in_the_middle_of_the_low_phases():
-    text = write.write_deck(BIT, CORNER, SLEW, TIMING, lines=[])
+    text = write.write_deck(BIT, CORNER, SLEW, TIMING, lines=decks.Reduced([], []))
     first = FALL_0 + TIMING.low_0 / 2
     second = FALL_1 + TIMING.low / 2
     assert f"vweb web0 0 pwl(0 1.8 {first:.6g}n 1.8 {first + 0.05:.6g}n 0)\n" in text
@@ -229,7 +229,7 @@ def fake_runs(monkeypatch, source=None, error=None):
 
 
 def run(header, folder):
-    return write.run_write(BIT, CORNER, SLEW, TIMING, header, folder, lines=[])
+    return write.run_write(BIT, CORNER, SLEW, TIMING, header, folder, lines=decks.Reduced([], []))
 
 
 def test_run_write_measures_and_deletes_the_raw(header, tmp_path, monkeypatch):

@@ -14,7 +14,7 @@ from ixcor import characterise, decks
 from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.measure import MeasureError, crossing
-from ixcor.netlist import device_lines, reduce, spice_name
+from ixcor.netlist import spice_name
 from ixcor.raw import RawError, read_raw
 from ixcor.run import SimulationError, run_all, run_deck
 
@@ -83,8 +83,7 @@ def port1_lines(bit, word_line):
         if pattern == idle:
             pattern = rf"xbank0\.(bl|br)_1_(?!(?:{columns})$)\d+"
         ties.append((pattern, level))
-    full, stubs = reduce(decks.macro_devices(), replace(reduction, ties=ties))
-    return device_lines(full, "XF") + device_lines(stubs, "XS")
+    return decks.on_ladders(replace(reduction, ties=ties))
 
 
 def follow_source(bit, start):

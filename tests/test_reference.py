@@ -1,0 +1,127 @@
+import re
+
+import pytest
+
+from ixcor import array_model, decks, reference
+from ixcor.characterise import read_timing
+from ixcor.corners import Corner
+from ixcor.raw import RawError, read_operating_point
+from ixcor.netlist import spice_name
+from ixcor.run import run_deck
+
+CORNER = Corner("TT", 1.8, 25)
+BIT = decks.Bit(127, 63)
+
+
+@pytest.fixture(scope="module")
+def operating_point_deck():
+    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current())
+    return text, timing
+
+
+def test_every_input_of_the_macro_is_driven_and_the_other_port_deselected(operating_point_deck):
+    text, _ = operating_point_deck
+    sources = {line.split()[1]: line for line in text.splitlines() if line.startswith("v")}
+    for port in reference.macro_ports():
+        name = decks.pin_name(port)
+        if port.startswith("dout") or port in ("vccd1", "vssd1"):
+            continue
+        assert name in sources, name
+    assert sources["csb1"].split()[3] == "1.8" and sources["csb0"].split()[3] == "0"
+    assert sources["clk0"].split(None, 3)[3] == sources["clk1"].split(None, 3)[3]
+
+
+def test_the_operating_point_is_found_without_the_wire_sections(operating_point_deck):
+    text, _ = operating_point_deck
+    assert not any(line.startswith(("RW", "CW")) for line in text.splitlines())
+    assert re.search(r"^\.op$", text, re.MULTILINE)
+    assert "uic" not in text and ".ic" not in text
+
+
+@pytest.fixture(scope="module")
+def transient_deck():
+    start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
+    start.update({"xbank0.bl_0_63": 0.7, "xcontrol0.some_inner_node": 1.234})
+    text, _ = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(),
+                                  start=start)
+    return text
+
+
+def test_every_word_and_bit_line_has_the_read_decks_sections(transient_deck):
+    resistors = [line for line in transient_deck.splitlines() if line.startswith("RW")]
+    # 130 cells on a bit line and 66 on a word line, in sections of 8
+    assert decks.SECTION_CELLS == 8
+    # and the 8 lines of the two replica columns, 130 cells each
+    assert len(resistors) == 64 * 4 * 17 + 128 * 2 * 9 + 8 * 17
+
+
+def test_the_deck_starts_late_enough_for_the_periphery(operating_point_deck):
+    _, timing = operating_point_deck
+    assert timing.warm == reference.WARM_NS
+
+
+def test_every_storage_node_of_the_array_has_a_stated_level():
+    levels = reference.cell_levels(BIT, 1.8, decks.macro_devices())
+    assert len(levels) >= 16642
+    one = decks.storage_node(BIT)
+    assert levels[one] == 1.8 and levels[f"{one}_bar"] == 0.0
+    assert levels[decks.storage_node(BIT.partner)] == 0.0
+    # the far column's other cells oppose the read, as the read deck's stubs do
+    assert levels[decks.storage_node(decks.Bit(5, 63))] == 0.0
+    assert levels[decks.storage_node(decks.Bit(5, 10))] == 1.8
+
+
+def test_a_storage_node_without_a_stated_level_fails():
+    from ixcor.netlist import Device
+    device = Device("xbank0.xnew.x1", ["xbank0.xnew.q", "g", "0", "0"], "sky130_fd_pr__nfet_01v8",
+                    {"w": "1", "l": "0.15"})
+    with pytest.raises(reference.ReferenceError, match="no stated level for the storage node xbank0.xnew.q"):
+        reference.cell_levels(BIT, 1.8, [device])
+
+
+def test_the_transient_starts_from_the_operating_point_with_the_stated_levels(transient_deck):
+    text = transient_deck
+    initial = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(xcontrol0.some_inner_node)=1.234" in initial
+    assert "v(xbank0.bl_0_63)=1.8" in initial and "v(xbank0.bl_0_63)=0.7" not in initial
+    assert "v(xbank0.bl_0_63_s17)=1.8" in initial and "v(xbank0.wl_0_127_s9)=0" in initial
+    assert re.search(r"^\.tran .* uic$", text, re.MULTILINE)
+
+
+def test_a_start_that_lacks_a_node_fails():
+    start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
+    del start["xcontrol0.xdelay_chain.dout_7"]
+    with pytest.raises(reference.ReferenceError, match="no voltage of 1 nodes"):
+        reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(), start=start)
+
+
+def test_the_operating_point_is_read_by_node(tmp_path):
+    deck = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.op\n.end\n"
+    run = run_deck(deck, tmp_path)
+    values = read_operating_point(run.raw)
+    assert values["v(b)"] == pytest.approx(1.2) and "i(v1)" not in values
+    assert reference.operating_point(run.raw)["b"] == pytest.approx(1.2)
+
+
+def test_a_raw_file_without_an_operating_point_fails(tmp_path):
+    deck = "* ramp\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.tran 0.1n 1n\n.end\n"
+    run = run_deck(deck, tmp_path)
+    with pytest.raises(RawError, match="no operating point plot"):
+        read_operating_point(run.raw)
+
+
+def test_the_command_writes_the_deck_and_runs_nothing(tmp_path, capsys):
+    from ixcor import cli
+
+    deck = tmp_path / "full.sp"
+    assert cli.main(["reference", "TT_1p8V_25C", "--deck", str(deck), "--build", str(tmp_path / "runs")]) == 0
+    text = deck.read_text()
+    assert text.startswith("* ixcor full netlist of the macro, port 0 reads of bit cell p0_r127_c63")
+    assert "\n.op\n" in text
+    assert not (tmp_path / "runs").exists()
+
+
+def test_the_command_refuses_a_garbled_corner(tmp_path):
+    from ixcor import cli
+
+    assert cli.main(["reference", "TT_1p8V_nokit", "--deck", str(tmp_path / "full.sp")]) == 2
