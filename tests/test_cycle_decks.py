@@ -11,10 +11,11 @@ def test_committed_time4_is_not_short_at_a_quarter_of_the_scan_step(deck_runs):
 
 
 def test_committed_time4_within_1_percent_at_a_quarter_of_the_scan_step_or_listed(deck_runs):
-    # at TT 1.8 V 100 C the coarse step gives a Time4 more than 1% long; the miss stays listed until mended
+    # a pass 1% below the committed Time4 at a quarter of the step shows the coarse step's miss, which
+    # must stay listed; the row also stands for the span's moved verdict, so it can outlive this one
     passed, _, _ = deck_runs["time4_below"]
     listed = "review:scan_step" in read_pending(PENDING)
-    assert passed == listed
+    assert listed or not passed
 
 
 def test_functional_read_30_percent_short_of_min_pulse_width_fails(deck_runs):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ixcor import characterise as chz
 from ixcor import decks
-from ixcor.corners import Corner
+from ixcor.corners import parse_corner
 from ixcor.header import read_header
 from ixcor.netlist import device_lines
 from ixcor.run import run_all, run_deck
@@ -39,8 +39,7 @@ def main():
     parser.add_argument("--run-id", required=True)
     args = parser.parse_args()
 
-    match = re.fullmatch(r"TT_(\d)p(\d+)V_(n?)(\d+)C", args.corner)
-    corner = Corner("TT", float(f"{match[1]}.{match[2]}"), (-1 if match[3] else 1) * float(match[4]))
+    corner = parse_corner(args.corner)
     header = read_header(chz.shipped_liberty())
     timing = chz.read_timing(corner)
     reduced = decks.reduced_lines(BIT)[0]

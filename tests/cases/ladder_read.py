@@ -1,12 +1,11 @@
 """The far cell's read deck with one pi section a cell on its kept word and bit lines, with the deck's
 merged sections, and with no wire, same clock, slew and load, run outside CI."""
 import argparse
-import re
 from pathlib import Path
 
 from ixcor import characterise as chz
 from ixcor import decks
-from ixcor.corners import Corner
+from ixcor.corners import parse_corner
 from ixcor.header import read_header
 from ixcor.netlist import reduce
 from ixcor.run import run_all, run_deck
@@ -16,13 +15,6 @@ REPORT = ROOT / "reports" / "ladder_read.txt"
 BIT = decks.Bit(127, 63)
 FIGURES = ("access", "rise_transition", "fall_delay", "fall_transition", "time3")
 BOUND = 0.005
-
-
-def corner_of(name):
-    match = re.fullmatch(r"TT_(\d)p(\d+)V_(n?)(\d+)C", name)
-    if not match:
-        raise SystemExit(f"{name} is not a TT corner name")
-    return Corner("TT", float(f"{match[1]}.{match[2]}"), (-1 if match[3] else 1) * float(match[4]))
 
 
 def main():
@@ -36,7 +28,7 @@ def main():
     parser.add_argument("--run-id", required=True)
     args = parser.parse_args()
 
-    corner = corner_of(args.corner)
+    corner = parse_corner(args.corner)
     header = read_header(chz.shipped_liberty())
     timing = chz.read_timing(corner)
     folder = Path(args.build)
