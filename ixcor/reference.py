@@ -80,9 +80,10 @@ def full_deck(bit, corner, slew, load, timing, model, options=None, start=None, 
     timing = replace(timing, warm=WARM_NS)
     vdd = corner.vdd
     flat = decks.macro_devices()
-    moved, found = ladders(flat, model, group=group or decks.SECTION_CELLS)
     if start is None:
         moved, found = flat, {}
+    else:
+        moved, found = ladders(flat, model, group=group or decks.SECTION_CELLS)
     supplies = {"vccd1": "vdd", "vssd1": "0"}
     renamed = [Device(d.path, [supplies.get(n, spice_name(n)) for n in d.nodes], d.model, d.params)
                for d in moved]
