@@ -11,5 +11,6 @@ ${devices}
 
 .ic ${initial}
 .save v(clk0) ${saved} i(vvdd)
+.save ${bitlines}
 .tran ${step} ${stop} 0 ${max_step}
 .end

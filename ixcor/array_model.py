@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .decks import MACRO, DeckError, kit_root
+from .kit import MACRO, DeckError, kit_root
 from .layout import BIT_LINE_LAYER, WORD_LINE_LAYER, LayoutError, mag_folder_of_kit, read_layout
 
 CELL = "sky130_fd_bd_sram__openram_dp_cell"

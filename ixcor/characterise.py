@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
+from .clock import committed_clock, table_timing
+from .corners import CORNERS, corner_plan
 from .header import read_header
 from .layout import far_and_near
 from .measure import MeasureError, crossing, final_transition, last_crossing, transition
@@ -70,25 +72,30 @@ def check_level(time_ns, values, at, expect, vdd, what, deck):
         raise FunctionError(f"{deck}: {what} is {value:.3f} V at {at:.3f} ns, expected {expect:g} V")
 
 
-def check_run_down(t, raw, bit, vdd, at, deck):
-    """The long first low phase must run a bit line of the partner's column down to 10% of vdd, so that
-    the measured read starts after a full discharge and a precharge of one high phase."""
-    lowest = min(float(np.interp(at, t, raw[decks.bitline(bit.partner, line)])) for line in ("bl", "br"))
+def check_run_down(t, raw, cell, vdd, at, deck):
+    """The long first low phase must run a bit line of the column that the first read opens (`cell`'s)
+    down to 10% of vdd, so that the measured cycles start after a full discharge and a precharge of one
+    high phase."""
+    lowest = min(float(np.interp(at, t, raw[decks.bitline(cell, line)])) for line in ("bl", "br"))
     if not math.isfinite(lowest):
         raise CharacterisationError(f"{deck}: the bit lines are {lowest} at {at:.3f} ns, the raw file is garbled")
     if lowest > 0.1 * vdd:
-        raise CharacterisationError(f"{deck}: the long low phase left the partner's bit lines at {lowest:.3f} V "
-                                    f"or more at {at:.3f} ns, above 10% of vdd; the clock plan needs a longer "
-                                    "first low phase")
+        raise CharacterisationError(f"{deck}: the long low phase left the bit lines of {cell.label}'s column at "
+                                    f"{lowest:.3f} V or more at {at:.3f} ns, above 10% of vdd; the clock plan "
+                                    "needs a longer first low phase")
 
 
-def check_read_levels(raw, bit, corner, slew, timing, deck):
-    """dout just before the edge that ends each read's phase (0, 1, 0) and both cells at the end of the deck."""
+def check_read_levels(raw, bit, corner, slew, timing, deck, after_first=None):
+    """dout just before the edge that ends each read's phase (0, 1, 0) and both cells at the end of the deck.
+
+    `after_first`, when given, is called between the first read's level and the others."""
     t = raw.time * 1e9
     vdd = corner.vdd
     dout = raw[decks.pin_name(f"dout{bit.port}[{bit.bit}]")]
     _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
     check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
+    if after_first is not None:
+        after_first()
     check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
     check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
     check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
@@ -107,37 +114,33 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(slew)
     deck = str(raw_path)
 
-    # function: 0, 1 and 0 after the three reads, both cells kept
-    check_level(t, dout, rise_1, 0.0, vdd, "dout after the first read of 0", deck)
-    if timing.first_low is not None:
-        check_run_down(t, raw, bit, vdd, rise_1, deck)
-
-    clock_fall = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", rise_1)
-    clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
-    clock_fall_2 = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", clock_rise)
-
     # dout can drift past a level before the latch fires and dip back, so each rise is taken at its
     # last passage before the next rising edge; a late 1 also fails the level check at that edge, and
-    # it is looked for first so the error names the edge
+    # it is looked for ahead of that check so the error names the edge
     rise_level = vdd * thresholds["output_threshold_pct_rise"] / 100
-    try:
-        rise_at = last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
-    except MeasureError:
-        rise_at = None
-        try:
-            late = crossing(t, dout, rise_level, "rise", clock_fall)
-        except MeasureError:
-            late = None
-        if late is not None and late > clock_rise:
-            raise FunctionError(f"{deck}: dout rose at {late:.3f} ns, after the next rising clock edge "
-                                f"at {clock_rise:.3f} ns")
+    clock_fall = clock_rise = clock_fall_2 = None
 
-    check_level(t, dout, rise_2, vdd, vdd, "dout after the read of 1", deck)
-    check_level(t, dout, stop, 0.0, vdd, "dout after the read of 0", deck)
-    check_level(t, raw[decks.storage_node(bit)], stop, vdd, vdd, f"cell {bit.label}", deck)
-    check_level(t, raw[decks.storage_node(bit.partner)], stop, 0.0, vdd, f"cell {bit.partner.label}", deck)
-    if rise_at is None:
-        rise_at = last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
+    def after_first_read():
+        nonlocal clock_fall, clock_rise, clock_fall_2
+        if timing.first_low is not None:
+            check_run_down(t, raw, bit.partner, vdd, rise_1, deck)
+        clock_fall = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", rise_1)
+        clock_rise = crossing(t, clock, vdd * thresholds["input_threshold_pct_rise"] / 100, "rise", clock_fall)
+        clock_fall_2 = crossing(t, clock, vdd * thresholds["input_threshold_pct_fall"] / 100, "fall", clock_rise)
+        try:
+            last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
+        except MeasureError:
+            try:
+                late = crossing(t, dout, rise_level, "rise", clock_fall)
+            except MeasureError:
+                late = None
+            if late is not None and late > clock_rise:
+                raise FunctionError(f"{deck}: dout rose at {late:.3f} ns, after the next rising clock edge "
+                                    f"at {clock_rise:.3f} ns")
+
+    # function: 0, 1 and 0 after the three reads, both cells kept
+    check_read_levels(raw, bit, corner, slew, timing, deck, after_first_read)
+    rise_at = last_crossing(t, dout, rise_level, "rise", clock_fall, clock_rise)
 
     low = vdd * thresholds["slew_lower_threshold_pct_rise"] / 100
     high = vdd * thresholds["slew_upper_threshold_pct_rise"] / 100
@@ -151,12 +154,15 @@ def measure_read(raw_path, bit, corner, slew, load, timing, header):
     fall_at = crossing(t, dout, fall_level, "fall", rise_at)
     if fall_at < clock_rise:
         raise CharacterisationError(f"{deck}: dout fell at {fall_at:.3f} ns, before the rising clock edge")
-    # a fall before the second sense enable is the precharge's reset, launched by the rising edge
-    # a sense enable that fires only after the deck's end comes after the fall too
+    # a fall before the second sense enable is the precharge's reset, launched by the rising edge.
+    # Without that sense enable the last read of 0 never latched, so the edge is unknown and the
+    # deck cannot be measured.
     try:
         sense = crossing(t, raw[f"s_en{bit.port}"], vdd / 2, "rise", clock_fall_2)
-    except MeasureError:
-        sense = math.inf
+    except MeasureError as error:
+        raise CharacterisationError(f"{deck}: s_en{bit.port} does not rise after the falling clock edge at "
+                                    f"{clock_fall_2:.3f} ns, so the edge of the reset fall is unknown "
+                                    f"({error})") from error
     if fall_at < sense:
         edge, start = "rising_edge", clock_rise
     else:
@@ -183,10 +189,6 @@ def worst(values, kind):
 
 def read_timing(corner, corners=None):
     """The tables' clock plan: the corner's committed clock in corners.toml, with the hardest legal start."""
-    from .cli import CORNERS, corner_plan
-    from .clock import committed_clock
-    from .cycle import table_timing
-
     clock = committed_clock(corner_plan(corners or CORNERS), corner.name)
     return table_timing(clock["high"], clock["low"])
 
@@ -262,20 +264,26 @@ def grid(header, points=None):
     return slews, loads, [(s, c) for s in slews for c in loads]
 
 
-def run_read(bit, corner, slew, load, timing, header, folder, lines=None):
-    """One read deck run and measured: its figures, or the function failure that voids the point, and the run.
+def run_measured(text, folder, measure):
+    """One deck run and measured by `measure(raw path)`: its figures, or the function failure that voids
+    the point, and the run.
 
     A deck that ngspice cannot run, or whose raw file cannot be measured, raises DeckFailure."""
-    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines)
     try:
         outcome = run_deck(text, folder)
-        figures = measure_read(outcome.raw, bit, corner, slew, load, timing, header)
+        figures = measure(outcome.raw)
     except FunctionError as error:
         return None, str(error), outcome
     except (SimulationError, RawError, MeasureError, CharacterisationError) as error:
         raise DeckFailure(folder, error) from error
     outcome.raw.unlink()
     return figures, None, outcome
+
+
+def run_read(bit, corner, slew, load, timing, header, folder, lines=None):
+    """One read deck run and measured, as run_measured gives it."""
+    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines)
+    return run_measured(text, folder, lambda raw: measure_read(raw, bit, corner, slew, load, timing, header))
 
 
 def stopping(jobs):

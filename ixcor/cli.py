@@ -1,13 +1,12 @@
 import argparse
 import json
-import math
 import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
 
 from . import characterise as chz
-from .corners import parse_corner
+from .corners import CORNERS, UsageError, corner_plan, parse_corner
 from .header import read_header
 from .layout import far_and_near
 from .listing import ListingError
@@ -15,11 +14,6 @@ from .offgrid import OffGridError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ixcor.limits.toml"
-CORNERS = ROOT / "corners.toml"
-
-
-class UsageError(Exception):
-    pass
 
 
 def limits(key):
@@ -29,117 +23,6 @@ def limits(key):
         raise UsageError(f"{LIMITS}: no limits.{key} in the specification's limits") from error
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise UsageError(f"{LIMITS}: cannot read the specification's limits ({error})") from error
-
-
-PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "leave_out_rise", "clock")
-CLOCK_KEYS = ("high", "low", "time4", "time4_port", "run")
-CLOCK_GRAIN = 0.1
-
-
-def _index_pair(point):
-    return (isinstance(point, list) and len(point) == 2
-            and all(isinstance(index, int) and not isinstance(index, bool) and index >= 0 for index in point))
-
-
-def _positive(value):
-    return (isinstance(value, (int, float)) and not isinstance(value, bool)
-            and math.isfinite(value) and value > 0)
-
-
-def _clock(clock, where):
-    """The committed clock of a corner in ns, each value checked against the others."""
-    if not isinstance(clock, dict):
-        raise UsageError(f"{where}: key 'clock' must be a table {{high, low, time4, time4_port, run}}, not {clock!r}")
-    unknown = sorted(set(clock) - set(CLOCK_KEYS))
-    if unknown:
-        raise UsageError(f"{where}: unknown key 'clock.{unknown[0]}', expected one of {', '.join(CLOCK_KEYS)}")
-    missing = [key for key in CLOCK_KEYS if key not in clock]
-    if missing:
-        raise UsageError(f"{where}: key 'clock.{missing[0]}' is missing")
-    for key in ("high", "low"):
-        value = clock[key]
-        if not (_positive(value) and abs(value - round(value / CLOCK_GRAIN) * CLOCK_GRAIN) <= 1e-9):
-            raise UsageError(f"{where}: key 'clock.{key}' must be a positive whole multiple of "
-                             f"{CLOCK_GRAIN:g} ns, not {value!r}")
-    time4 = clock["time4"]
-    if not _positive(time4):
-        raise UsageError(f"{where}: key 'clock.time4' must be a positive number of ns, not {time4!r}")
-    if time4 > clock["high"]:
-        raise UsageError(f"{where}: key 'clock.time4' is {time4!r} ns, above the high phase of "
-                         f"{clock['high']!r} ns")
-    port = clock["time4_port"]
-    if not (isinstance(port, int) and not isinstance(port, bool) and port in (0, 1)):
-        raise UsageError(f"{where}: key 'clock.time4_port' must be port 0 or 1, not {port!r}")
-    run = clock["run"]
-    if not (isinstance(run, str) and run.strip()):
-        raise UsageError(f"{where}: key 'clock.run' must name the run that measured Time4, not {run!r}")
-    return {"high": float(clock["high"]), "low": float(clock["low"]), "time4": float(time4), "time4_port": port,
-            "run": run}
-
-
-def corner_plan(path=CORNERS, text=None):
-    """The characterised corners, the grid points that CI recomputes for each and its committed clock.
-
-    `text`, when given, is read in place of the file's contents and named as `path`."""
-    try:
-        data = tomllib.loads(Path(path).read_text() if text is None else text)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise UsageError(f"{path}: {error}") from error
-    unknown = sorted(set(data) - {"corner"})
-    if unknown:
-        raise UsageError(f"{path}: unknown key {unknown[0]!r}; only [[corner]] tables are read")
-    entries = data.get("corner", [])
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise UsageError(f"{path}: key 'corner' must be an array of tables, written [[corner]]")
-    plan = {}
-    for number, entry in enumerate(entries, 1):
-        name = entry.get("name")
-        where = f"{path}: [[corner]] {name if isinstance(name, str) else f'number {number}'}"
-        unknown = sorted(set(entry) - set(PLAN_KEYS))
-        if unknown:
-            raise UsageError(f"{where}: unknown key {unknown[0]!r}, expected one of {', '.join(PLAN_KEYS)}")
-        if not isinstance(name, str):
-            raise UsageError(f"{where}: key 'name' must be a corner name string, not {name!r}")
-        try:
-            parse_corner(name)
-        except ValueError as error:
-            raise UsageError(f"{where}: key 'name': {error}") from error
-        if name in plan:
-            raise UsageError(f"{where}: key 'name' repeats a corner already planned")
-
-        sample = entry.get("sample", "all")
-        if sample not in ("all", "none") and not (isinstance(sample, list) and sample
-                                                   and all(map(_index_pair, sample))):
-            raise UsageError(f"{where}: key 'sample' must be \"all\", \"none\" or a list of [slew, load] index "
-                             f"pairs, not {sample!r}")
-        if isinstance(sample, list) and len({tuple(point) for point in sample}) != len(sample):
-            raise UsageError(f"{where}: key 'sample' repeats a grid point: {sample!r}")
-
-        ports = entry.get("ports", [0, 1])
-        if not (isinstance(ports, list) and ports
-                and all(isinstance(port, int) and not isinstance(port, bool) and port in (0, 1) for port in ports)
-                and len(set(ports)) == len(ports)):
-            raise UsageError(f"{where}: key 'ports' must be a list of distinct ports 0 and 1, not {ports!r}")
-
-        far_only = entry.get("far_only", False)
-        if not isinstance(far_only, bool):
-            raise UsageError(f"{where}: key 'far_only' must be true or false, not {far_only!r}")
-
-        left = {}
-        for key in ("leave_out_reset", "leave_out_rise"):
-            pins = entry.get(key, [])
-            if not (isinstance(pins, list) and all(pin in ("dout0", "dout1") for pin in pins)
-                    and len(set(pins)) == len(pins)):
-                raise UsageError(f"{where}: key '{key}' must be a list of distinct pins dout0 and dout1, "
-                                 f"not {pins!r}")
-            left[key] = list(pins)
-
-        clock = _clock(entry["clock"], where) if "clock" in entry else None
-
-        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, **left, "clock": clock}
-    if not plan:
-        raise UsageError(f"{path}: no corner")
-    return plan
 
 
 def judge(result, header):
@@ -181,7 +64,7 @@ def _status(path, name, **fields):
     Path(path).write_text(json.dumps(status, indent=1) + "\n")
 
 
-def _void(args, name, reason, status_path):
+def _void(name, reason, status_path):
     _status(status_path, name, miss=True, reasons=[f"void: {reason}"], errors=1)
     print(f"{name}: not written (void: {reason})", flush=True)
     return 0
@@ -219,7 +102,7 @@ def command_corner(args):
             cycle.save_clock(clock, folder / "clock.json")
             print(text, flush=True)
             if clock.void:
-                return _void(args, corner.name, clock.void, status_path)
+                return _void(corner.name, clock.void, status_path)
             fourth, port = clock.time4
             write_clock(args.corners, corner.name, {"high": clock.phase, "low": clock.phase, "time4": fourth,
                                                     "time4_port": port, "run": run_id})
@@ -235,7 +118,7 @@ def command_corner(args):
             if passed:
                 raise UsageError(f"{args.corners}: [[corner]] {corner.name} has no clock, yet its read passes at "
                                  f"{longest:g} ns; run 'ixcor corner {corner.name}' outside CI to measure it")
-            return _void(args, corner.name, f"{bit.label} fails at the longest high phase, {longest:g} ns: {failure}",
+            return _void(corner.name, f"{bit.label} fails at the longest high phase, {longest:g} ns: {failure}",
                          status_path)
         timing = cycle.table_timing(committed["high"], committed["low"])
         result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers, run_id=run_id,
@@ -345,11 +228,19 @@ def command_check(args):
     plan = corner_plan(args.corners)
     statuses = {}
     problems = []
+    shipped = None
     for name, entry in plan.items():
         if entry["sample"] == "none":
-            written = liberty_path(args.libs, name).exists()
+            liberty = liberty_path(args.libs, name)
+            written = liberty.exists()
             statuses[name] = written
-            print(f"{name}: {'written' if written else 'left out'}, outside CI")
+            faults = []
+            if written:
+                shipped = shipped or read_header(chz.shipped_liberty())
+                faults = listing.liberty_problems(liberty, parse_corner(name), shipped)
+            problems += faults
+            print(f"{name}: {'written' if written else 'left out'}, outside CI"
+                  + (", its committed Liberty refused" if faults else ""))
             continue
         path = Path(args.build) / name / "status.json"
         try:
@@ -381,20 +272,28 @@ def command_offgrid(args):
     from . import offgrid
 
     corner = parse_corner(args.name)
-    entry = corner_plan(args.corners).get(corner.name, {})
-    leave_out = entry.get("leave_out_reset", [])
-    liberty = Path(args.libs) / f"{chz.decks.MACRO}_{corner.name}.lib"
-    try:
-        rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
-                               limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers,
-                               args.corners, entry.get("leave_out_rise", []))
-    except chz.DeckFailure as failure:
-        return stopped(f"{corner.name} off-grid", failure)
-    text = offgrid.report(rows, corner.name, args.run_id or "unnamed")
+    plan = corner_plan(args.corners)
+    if corner.name not in plan:
+        raise UsageError(f"{args.corners}: no [[corner]] {corner.name}, so the tables it leaves out are unknown")
+    leave_out, leave_out_rise = plan[corner.name]["leave_out_reset"], plan[corner.name]["leave_out_rise"]
+    liberty = liberty_path(args.libs, corner.name)
+    reason = offgrid.not_applicable(liberty, leave_out, leave_out_rise)
+    rows = []
+    if reason is None:
+        try:
+            rows = offgrid.compare(liberty, corner, Path(args.build) / corner.name / "offgrid",
+                                   limits("arc_error_pct"), limits("arc_error_ps"), leave_out, args.workers,
+                                   args.corners, leave_out_rise)
+        except chz.DeckFailure as failure:
+            return stopped(f"{corner.name} off-grid", failure)
+    text = offgrid.report(rows, corner.name, args.run_id or "unnamed", reason)
     Path(args.reports).mkdir(parents=True, exist_ok=True)
     (Path(args.reports) / f"offgrid_{corner.name}.txt").write_text(text)
-    offgrid.save(rows, Path(args.build) / corner.name / "offgrid.json")
+    offgrid.save(rows, Path(args.build) / corner.name / "offgrid.json", reason)
     print(text)
+    if reason is not None:
+        print(f"{corner.name} off-grid: N/A, nothing compared", flush=True)
+        return 0
     misses = [row for row in rows if not row["ok"]]
     for row in misses:
         if row["liberty"] is None:
@@ -440,24 +339,45 @@ def command_reference(args):
     template = header.templates["CELL_TABLE"]
     slew = template.index_1[-1] if args.slew is None else args.slew
     load = template.index_2[-1] if args.load is None else args.load
-    if args.phase is None:
-        timing, options, kind = chz.read_timing(corner, args.corners), None, "table"
+    stop = None
+    if args.phase is not None:
+        timing, kind = cycle.scan_timing(args.phase), "verdict"
+    else:
+        if args.clock is not None:
+            high, low = args.clock
+            if not (high > 0 and low > 0):
+                raise UsageError(f"--clock needs two positive phases in ns, not {high:g} and {low:g}")
+            timing = cycle.table_timing(high, low)
+        else:
+            timing = chz.read_timing(corner, args.corners)
         if args.max_step is not None:
             timing = replace(timing, max_step=args.max_step)
-    else:
-        timing, options, kind = cycle.scan_timing(args.phase), None, "verdict"
+        kind = "table"
+        if args.through_reset:
+            # the deck ends with the high phase after the read of 1, which holds its reset
+            kind, stop = "reset", replace(timing, warm=reference.WARM_NS).edges(slew)[5]
+    if args.stop is not None:
+        kind, stop = "progress", args.stop
     if args.deck:
-        text, _ = reference.full_deck(bit, corner, slew, load, timing, array_model.current(), options)
+        text, _ = reference.full_deck(bit, corner, slew, load, timing, array_model.current())
         Path(args.deck).parent.mkdir(parents=True, exist_ok=True)
         Path(args.deck).write_text(text)
         print(f"ixcor reference: {args.deck}, {text.count(chr(10))} lines")
         return 0
-    folder = Path(args.build) / (f"{corner.name}_{bit.label}_" + ("table" if args.phase is None else f"h{args.phase:g}"))
+    label = args.run_id or ("table" if args.phase is None else f"h{args.phase:g}")
+    folder = Path(args.fill or Path(args.build) / f"{corner.name}_{bit.label}_{label}")
     try:
-        result = reference.run_full(bit, corner, slew, load, timing, folder, kind, options)
+        if args.fill:
+            result = reference.measure_full(folder, bit, corner, kind)
+        else:
+            result = reference.run_full(bit, corner, slew, load, timing, folder, kind, stop=stop,
+                                        start_kind=args.start)
     except chz.DeckFailure as failure:
         return stopped("reference", failure)
     print(json.dumps(reference.asdict(result), indent=1, default=str))
+    if kind in ("table", "reset") and result.figures:
+        path = reference.store_run(folder, result, bit, kind, args.run_id or folder.name)
+        print(f"ixcor reference: cached as {path}")
     return 0
 
 
@@ -536,6 +456,17 @@ def main(argv=None):
                       help="a high phase of the span's map in ns, judged on its levels (default: the committed clock)")
     full.add_argument("--max-step", type=float, default=None,
                       help="step limit in ns of a read on the committed clock (default: the read decks')")
+    full.add_argument("--clock", type=float, nargs=2, default=None, metavar=("HIGH", "LOW"),
+                      help="high and low phase in ns with the hardest legal start (default: the committed clock)")
+    full.add_argument("--through-reset", action="store_true",
+                      help="end the deck after the reset of the read of 1 and take the figures up to it")
+    full.add_argument("--stop", type=float, default=None,
+                      help="end the transient at this time in ns and measure nothing (a cost comparison)")
+    full.add_argument("--start", choices=("nodeset", "uic"), default="nodeset",
+                      help="operating point with .nodeset on the stated levels, or .ic with uic")
+    full.add_argument("--run-id", default=None, help="the run's name, also its folder's suffix")
+    full.add_argument("--fill", default=None, metavar="FOLDER",
+                      help="measure a finished run's folder again and file it in the cache, running nothing")
     full.add_argument("--corners", default=str(CORNERS))
     full.add_argument("--build", default="build/reference")
     full.set_defaults(func=command_reference)

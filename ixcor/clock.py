@@ -4,7 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from .cli import CLOCK_KEYS, CORNERS, UsageError, corner_plan
+from . import decks
+from .corners import CLOCK_KEYS, CORNERS, UsageError, corner_plan
 
 _CORNER_HEADER = re.compile(r"^\s*\[\[\s*corner\s*\]\]\s*(#.*)?$")
 _TABLE_HEADER = re.compile(r"""^\s*\[{1,2}\s*[\w."' -]+\s*\]{1,2}\s*(#.*)?$""")
@@ -20,6 +21,19 @@ def committed_clock(plan, name):
         raise UsageError(f"corners.toml: [[corner]] {name} has no clock; "
                          f"run 'ixcor corner {name}' outside CI to measure it")
     return clock
+
+
+# the first read's bit line needs 5.38 ns to run down at TT 1.8 V 25 C with the array's wire
+LONG_LOW = 8.0
+
+
+def table_timing(high, low, max_step=0.005):
+    """The hardest legal start: a long low phase runs the first read's bit line down, then a high phase
+    of `high` precharges, and the measured read has a low phase of `low`.
+
+    The long low phase is LONG_LOW or `low`, whichever is longer. The read and write decks check that a
+    bit line of the first read ran down to 10% of vdd within it; the macro model's read bench does not."""
+    return decks.Timing(1.0, high, low, max_step, first_low=max(LONG_LOW, low))
 
 
 def _number(value, key):

@@ -1,13 +1,16 @@
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise as chz
-from . import decks
-from .cli import CLOCK_GRAIN
-from .raw import RawError, read_raw
-from .run import SimulationError, run_all, run_deck
+from . import decks, write
+from .clock import LONG_LOW, table_timing
+from .corners import CLOCK_GRAIN
+from .layout import far_and_near
+from .raw import read_raw
+from .run import run_all
 
 FMAX_MARGIN = 0.2
 PHASES = tuple(float(2 ** k) for k in range(9))
@@ -137,16 +140,24 @@ def read_verdict(bit, corner, slew, load, timing, folder, lines=None, options=SC
 
     Only wrong data is a fail; a deck that does not run or measure raises DeckFailure."""
     text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, options=options)
-    try:
-        outcome = run_deck(text, folder)
-        raw = read_raw(outcome.raw)
-        chz.check_read_levels(raw, bit, corner, slew, timing, str(outcome.raw))
-    except chz.FunctionError as error:
-        return False, str(error).split(": ", 1)[-1], outcome.core_seconds
-    except (SimulationError, RawError, chz.CharacterisationError) as error:
-        raise chz.DeckFailure(folder, error) from error
-    outcome.raw.unlink()
+
+    def levels(raw_path):
+        chz.check_read_levels(read_raw(raw_path), bit, corner, slew, timing, str(raw_path))
+
+    _, wrong, outcome = chz.run_measured(text, folder, levels)
+    if wrong:
+        return False, wrong.split(": ", 1)[-1], outcome.core_seconds
     return True, None, outcome.core_seconds
+
+
+def verdict_jobs(bit, corner, slew, load, phases, folder, lines=None, step=SCAN_STEP, prefix=""):
+    """A read_verdict job for each high phase, each run in its own folder under `folder`."""
+    def job(phase):
+        def run():
+            name = f"{prefix}h{phase:g}" + ("" if step == SCAN_STEP else f"_step{step:g}")
+            return read_verdict(bit, corner, slew, load, scan_timing(phase, step), Path(folder) / name, lines)
+        return run
+    return [job(phase) for phase in phases]
 
 
 @dataclass
@@ -173,77 +184,95 @@ class Scan:
                 near |= {low, high}
         return sorted(near)
 
+    def record(self, phases, outcomes):
+        """The read_verdict outcomes of `phases` at the scan's step limit."""
+        for phase, (passed, failure, cost) in zip(phases, outcomes):
+            self.verdicts[phase] = passed
+            if failure:
+                self.failures[phase] = failure
+            self.runs += 1
+            self.core_seconds += cost
+
+    def record_fine(self, phases, outcomes):
+        """The read_verdict outcomes of `phases` at a quarter of the step limit; returns the phases whose
+        verdict they change."""
+        for phase, (passed, _, cost) in zip(phases, outcomes):
+            self.fine[phase] = passed
+            self.runs += 1
+            self.core_seconds += cost
+        return [phase for phase in phases if self.fine[phase] != self.verdicts[phase]]
+
+    def judge(self):
+        """The bracket of the verdicts, or why they give no clock."""
+        try:
+            self.bracket = judge_scan(self.verdicts)
+        except VoidClock as error:
+            self.void = str(error)
+
+
+def quarter_step_jobs(result, bit, corner, slew, load, folder, lines=None, prefix=""):
+    """The phases of a scan next to a change of verdict and their read_verdict jobs at a quarter of the
+    step limit."""
+    near = result.boundary()
+    return near, verdict_jobs(bit, corner, slew, load, near, folder, lines, SCAN_STEP / 4, prefix)
+
 
 def scan(bit, corner, slew, load, folder, lines=None, workers=None, phases=PHASES, label=None):
     """Read verdicts at each high phase with a long low phase, then the same at a four times smaller step
     limit at every phase next to a change of verdict, which must agree."""
     folder = Path(folder)
     label = label or f"{corner.name} {bit.label} scan"
+    result = Scan(bit.label, corner.name, {}, {})
+    outcomes = run_all(chz.stopping(verdict_jobs(bit, corner, slew, load, phases, folder, lines)), chz.PER_RUN_MB,
+                       workers, label)
+    result.record(phases, outcomes)
 
-    def job(phase, step):
-        def run():
-            name = f"h{phase:g}" + ("" if step == SCAN_STEP else f"_step{step:g}")
-            return read_verdict(bit, corner, slew, load, scan_timing(phase, step), folder / name, lines)
-        return run
-
-    outcomes = run_all(chz.stopping([job(phase, SCAN_STEP) for phase in phases]), chz.PER_RUN_MB, workers, label)
-    result = Scan(bit.label, corner.name, {p: o[0] for p, o in zip(phases, outcomes)},
-                  {p: o[1] for p, o in zip(phases, outcomes) if o[1]})
-    result.runs = len(phases)
-    result.core_seconds = sum(o[2] for o in outcomes)
-
-    near = result.boundary()
-    fine = run_all(chz.stopping([job(phase, SCAN_STEP / 4) for phase in near]), chz.PER_RUN_MB, workers,
-                   f"{label} at a quarter step")
-    result.fine = {p: o[0] for p, o in zip(near, fine)}
-    result.runs += len(near)
-    result.core_seconds += sum(o[2] for o in fine)
-    moved = [p for p in near if result.fine[p] != result.verdicts[p]]
+    near, jobs = quarter_step_jobs(result, bit, corner, slew, load, folder, lines)
+    fine = run_all(chz.stopping(jobs), chz.PER_RUN_MB, workers, f"{label} at a quarter step")
+    moved = result.record_fine(near, fine)
     if moved:
         raise CycleError(f"{corner.name} {bit.label}: a four times smaller step limit changes the verdict at "
                          + ", ".join(f"{p:g} ns ({'pass' if result.verdicts[p] else 'fail'} at "
                                      f"{SCAN_STEP:g} ns, {'pass' if result.fine[p] else 'fail'} at "
                                      f"{SCAN_STEP / 4:g} ns)" for p in moved))
-    try:
-        result.bracket = judge_scan(result.verdicts)
-    except VoidClock as error:
-        result.void = str(error)
+    result.judge()
     return result
+
+
+def bisect_time4(result, bit, corner, slew, load, folder, lines=None, prefix="", before=None):
+    """Time4 by bisection inside the bracket of a scan, kept on the scan with its trials. `before`, when
+    given, is called ahead of each run. Returns the bisection's runs and core-seconds."""
+    runs, spent = 0, 0.0
+
+    def judge(phase):
+        nonlocal runs, spent
+        if before is not None:
+            before()
+        passed, _, cost = read_verdict(bit, corner, slew, load, scan_timing(phase),
+                                       Path(folder) / f"{prefix}bisect_h{phase:.6g}", lines)
+        runs += 1
+        spent += cost
+        return passed
+
+    # a scan that passes at its shortest phase is bisected down from it; no high phase at all reads nothing
+    failing, passing = result.bracket
+    result.time4, result.trials = bisect(judge, failing or 0.0, passing)
+    return runs, spent
 
 
 def time4(bit, corner, slew, load, folder, lines=None, workers=None):
     """Scan and bisection of Time4; a void scan is returned with its reason and no Time4."""
-    folder = Path(folder)
     result = scan(bit, corner, slew, load, folder, lines, workers)
     if result.void:
         return result
-    failing, passing = result.bracket
-
-    # a scan that passes at its shortest phase is bisected down from it; no high phase at all reads nothing
-    def judge(phase):
-        passed, failure, cost = read_verdict(bit, corner, slew, load, scan_timing(phase),
-                                             folder / f"bisect_h{phase:.6g}", lines)
-        result.runs += 1
-        result.core_seconds += cost
-        return passed
-
-    result.time4, result.trials = bisect(judge, failing or 0.0, passing)
+    runs, cost = bisect_time4(result, bit, corner, slew, load, folder, lines)
+    result.runs += runs
+    result.core_seconds += cost
     return result
 
 
-# the first read's bit line needs 5.2 ns to run down at TT 1.8 V 25 C with the array's wire
-LONG_LOW = 8.0
 FIRST_ROUND = 10.0
 ROUNDS = 6
-
-
-def table_timing(high, low, max_step=0.005):
-    """The hardest legal start: a long low phase runs the first read's bit line down, then a high phase
-    of `high` precharges, and the measured read has a low phase of `low`.
-
-    The long low phase is LONG_LOW or `low`, whichever is longer; each deck checks that a bit line of the
-    first read ran down to 10% of vdd within it."""
-    return decks.Timing(1.0, high, low, max_step, first_low=max(LONG_LOW, low))
 
 
 def duty_timing(phase, max_step=0.005):
@@ -272,7 +301,6 @@ class Clock:
 
 
 def _far_bits(ports):
-    from .layout import far_and_near
     return {port: far_and_near(port)[0] for port in ports}
 
 
@@ -289,8 +317,6 @@ def _short(failure, folder):
 def cycle_times(corner, high, low, folder, header, slew, load, lines, workers=None, ports=(0, 1)):
     """Time1 and Time2 on port 0's write deck and Time3 on each port's read deck, with the hardest legal
     start. Returns the times and the function failures."""
-    from . import write
-
     bits = _far_bits(ports)
     timing = table_timing(high, low)
     folder = Path(folder)
@@ -303,7 +329,7 @@ def cycle_times(corner, high, low, folder, header, slew, load, lines, workers=No
         return run
 
     def write_job():
-        figures, wrong, outcome = write.run_write(bits[0], corner, slew, timing, header, folder / "write_p0",
+        figures, wrong, outcome = write.run_write(bits[0], corner, slew, timing, folder / "write_p0",
                                                   lines[("write", 0)])
         times = {"Time1": figures["time1"], "Time2": figures["time2"]} if figures else {}
         return times, wrong, outcome.core_seconds
@@ -318,11 +344,9 @@ def cycle_times(corner, high, low, folder, header, slew, load, lines, workers=No
     return times, failures, len(jobs), sum(o[2] for o in outcomes)
 
 
-def functional_run(corner, phase, folder, header, slew, load, lines, workers=None, ports=(0, 1)):
+def functional_run(corner, phase, folder, slew, load, lines, workers=None, ports=(0, 1)):
     """Reads of both levels on each port and port 0's writes of both levels at 50% duty with `phase`
     high and low. Returns the failures, the run count and the core-seconds."""
-    from . import write
-
     bits = _far_bits(ports)
     timing = duty_timing(phase)
     folder = Path(folder)
@@ -335,8 +359,7 @@ def functional_run(corner, phase, folder, header, slew, load, lines, workers=Non
         return run
 
     def write_job():
-        _, wrong, outcome = write.run_write(bits[0], corner, slew, timing, header, folder / "write_p0",
-                                            lines[("write", 0)])
+        _, wrong, outcome = write.run_write(bits[0], corner, slew, timing, folder / "write_p0", lines[("write", 0)])
         return wrong, outcome.core_seconds
 
     jobs = ([write_job] if 0 in ports else []) + [read_job(port) for port in ports]
@@ -345,8 +368,6 @@ def functional_run(corner, phase, folder, header, slew, load, lines, workers=Non
 
 
 def deck_lines(ports=(0, 1)):
-    from . import write
-
     bits = _far_bits(ports)
     lines = {("read", port): decks.reduced_lines(bit)[0] for port, bit in bits.items()}
     if 0 in ports:
@@ -406,8 +427,6 @@ def rounds(clock, corner, folder, header, slew, load, lines, workers, ports, fou
 def measure_clock(corner, folder, header, workers=None, ports=(0, 1)):
     """Time4 of each port's far cell by scan and bisection, then Time1 to Time3 with the hardest legal start
     at the phase that the rule gives, until the phase holds, then the functional run at that phase."""
-    from concurrent.futures import ThreadPoolExecutor
-
     folder = Path(folder)
     template = header.templates["CELL_TABLE"]
     slew, load = template.index_1[-1], template.index_2[-1]
@@ -431,8 +450,8 @@ def measure_clock(corner, folder, header, workers=None, ports=(0, 1)):
     measure = rounds(clock, corner, folder, header, slew, load, lines, workers, ports, fourth)
     clock.phase, clock.rule = settle(measure, first_phase(max(fourth.values())), corner.name)
 
-    failures, runs, cost = functional_run(corner, clock.phase, folder / f"functional_h{clock.phase:g}", header,
-                                          slew, load, lines, workers, ports)
+    failures, runs, cost = functional_run(corner, clock.phase, folder / f"functional_h{clock.phase:g}", slew, load,
+                                          lines, workers, ports)
     clock.runs += runs
     clock.core_seconds += cost
     clock.functional = failures
@@ -525,8 +544,6 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1), r
     """The read at the committed Time4 plus and minus 1% (pass above, fail below), Time1 to Time3 afresh at the
     committed phases, the functional run, and the read of one table entry after a long high phase, which must
     not be slower. A fresh (1 + FMAX_MARGIN) * max(Time1..Time4) above the committed phase is a problem."""
-    from . import write
-
     folder = Path(folder)
     template = header.templates["CELL_TABLE"]
     slew, load = template.index_1[-1], template.index_2[-1]
@@ -552,7 +569,7 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1), r
 
     def write_job(timing, name):
         def run():
-            figures, wrong, outcome = write.run_write(bits[0], corner, slew, timing, header, folder / name,
+            figures, wrong, outcome = write.run_write(bits[0], corner, slew, timing, folder / name,
                                                       lines[("write", 0)])
             return ("write", name, (figures, wrong, outcome.core_seconds))
         return run

@@ -1,34 +1,17 @@
-import os
 import re
 from string import Template
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import array_model, ladder
 from .binding import ModelLibrary, bound_lines, model_text
+from .kit import KIT, MACRO, Bit, DeckError, kit_root
 from .netlist import Reduction, read_netlist, spice_name
 
-MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8"
 COLUMNS = 64
 ROWS = 128
 WORD = 32
 DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
-
-
-class DeckError(Exception):
-    pass
-
-
-KIT = "sky130A"
-
-
-def kit_root(kit=KIT):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DeckError("PDK_ROOT is not set")
-    folder = Path(root) / kit
-    if not folder.is_dir():
-        raise DeckError(f"no kit {kit} in $PDK_ROOT")
-    return folder
 
 
 def macro_netlist_path():
@@ -81,30 +64,6 @@ def macro_devices():
     if _devices is None:
         _devices = read_netlist(macro_netlist_path()).flatten(MACRO)
     return _devices
-
-
-@dataclass(frozen=True)
-class Bit:
-    """A bit cell read through one port. Its partner shares the row and the data bit on the other mux input."""
-    row: int
-    column: int
-    port: int = 0
-
-    @property
-    def bit(self):
-        return self.column // 2
-
-    @property
-    def address(self):
-        return self.row * 2 + self.column % 2
-
-    @property
-    def partner(self):
-        return Bit(self.row, self.column ^ 1, self.port)
-
-    @property
-    def label(self):
-        return f"p{self.port}_r{self.row}_c{self.column}"
 
 
 def _cell_prefixes(devices, pattern, nets):
@@ -184,8 +143,6 @@ SECTION_CELLS = 8
 
 def on_ladders(reduction, group=None):
     """A reduction with the array model's pi sections on the kept word and bit lines."""
-    from . import array_model, ladder
-
     full, stubs, elements = ladder.reduce_on_ladders(macro_devices(), reduction, array_model.current(),
                                                      group or SECTION_CELLS)
     return Reduced(full, stubs, elements)
@@ -222,10 +179,6 @@ class Timing:
         fall_2 = rise_2 + ramp + self.high
         stop = fall_2 + ramp + self.low
         return rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop
-
-    def scaled(self, factor):
-        first = None if self.first_low is None else self.first_low * factor
-        return Timing(self.warm * factor, self.high * factor, self.low * factor, self.max_step * factor, first)
 
 
 def clock_points(timing, slew, vdd):

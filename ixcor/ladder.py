@@ -1,6 +1,7 @@
 import re
 from dataclasses import dataclass, field
 
+from .layout import sides
 from .netlist import Device, matches, reduce, spice_name
 
 LINE = re.compile(r"xbank0\.(bl|br|wl)_(\d)_(\d+)")
@@ -9,6 +10,7 @@ REPLICA_LINE = re.compile(r"rbl_(bl)(\d)|xbank0\.rbl_(bl|br)_(\d)_\d")
 ARRAY_CELL = re.compile(r"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r(\d+)_c(\d+)")
 REPLICA_CELL = re.compile(r"xbank0\.xbitcell_array\.xreplica_col_\d+\.xrbc_(\d+)")
 EDGE_CELL = re.compile(r"xbank0\.xbitcell_array\.(xdummy_row_\d+\.xbit_r\d+_c\d+|xreplica_col_\d+\.xrbc_\d+)")
+SECTION_NODE = re.compile(r"(.+)_s\d+")
 
 
 def line_of(net):
@@ -24,6 +26,22 @@ def line_of(net):
 
 class LadderError(Exception):
     pass
+
+
+def section_line(node):
+    """The word or bit line that a pi section's node lies on, or None for any other node. A section node
+    is named after its line, with `_s` and the section's number."""
+    match = SECTION_NODE.fullmatch(node)
+    return match[1] if match and line_of(match[1]) else None
+
+
+def line_level(net, vdd):
+    """The level of a word or bit line, or of one of its section nodes, before the first clock edge: word
+    lines low and bit lines precharged."""
+    found = line_of(section_line(net) or net)
+    if found is None:
+        raise LadderError(f"{net} is not on a word or bit line")
+    return 0.0 if found[0] == "wl" else vdd
 
 
 @dataclass
@@ -50,8 +68,6 @@ def _cell(path):
 
 
 def _sides():
-    from .layout import sides
-
     return {port: sides(port) for port in (0, 1)}
 
 

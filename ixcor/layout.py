@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .decks import MACRO, Bit, kit_root
+from .kit import MACRO, Bit, kit_root
 
 BLOCKS = {
     0: ("port_address", "port_data"),

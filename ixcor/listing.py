@@ -2,6 +2,10 @@ import re
 import tomllib
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
+from .header import HeaderError, _text, read_header
+
 
 class ListingError(Exception):
     pass
@@ -77,14 +81,96 @@ def check(statuses, pending, configured):
     return problems
 
 
+def _pins(header):
+    pins = {}
+    for port in header.cell.ports:
+        kind = f"a bus of {header.types[port.bus_type][0]} bits" if port.is_bus else "a pin"
+        pins[port.name] = f"{kind}, {port.direction}" + (", a clock" if port.clock else "")
+    return pins
+
+
+def _stated(group, key, where, path):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise HeaderError(path, f"{where}.{key}", "missing" if not values else "repeated")
+    try:
+        return float(_text(values[0]))
+    except ValueError:
+        raise HeaderError(path, f"{where}.{key}", "garbled") from None
+
+
+def _conditions(path, power):
+    """Supplies and temperatures that a Liberty states, as (what, value, 'supply' or 'temperature')."""
+    library = parse_liberty(Path(path).read_text())
+    names = library.get_attributes("default_operating_conditions")
+    if len(names) != 1:
+        raise HeaderError(path, "library.default_operating_conditions", "missing" if not names else "repeated")
+    name = _text(names[0])
+    groups = [group for group in library.get_groups("operating_conditions")
+              if group.args and _text(group.args[0]) == name]
+    if len(groups) != 1:
+        raise HeaderError(path, f"operating_conditions({name})", "missing" if not groups else "repeated")
+    where = f"operating_conditions({name})"
+    stated = [(f"{where}.voltage", _stated(groups[0], "voltage", where, path), "supply"),
+              (f"{where}.temperature", _stated(groups[0], "temperature", where, path), "temperature")]
+
+    maps = [entry for entry in library.get_attributes("voltage_map")
+            if isinstance(entry, list) and entry and _text(entry[0]) == power]
+    if len(maps) != 1 or len(maps[0]) != 2:
+        raise HeaderError(path, f"voltage_map({power})", "missing" if not maps else "garbled")
+    try:
+        stated.append((f"voltage_map({power})", float(_text(maps[0][1])), "supply"))
+    except ValueError:
+        raise HeaderError(path, f"voltage_map({power})", "garbled") from None
+    return stated
+
+
+def liberty_problems(path, corner, shipped):
+    """Problems of a corner's committed Liberty, each naming the file.
+
+    The file must read as a Liberty, hold the shipped cell (`shipped`, the shipped Liberty's header) with the
+    shipped pins, and state the corner's supply and temperature."""
+    try:
+        library = read_header(path)
+        powers = [name for name, kind in library.cell.pg_pins.values() if kind == "primary_power"]
+        if len(powers) != 1:
+            raise HeaderError(path, f"cell({library.cell.name}) primary_power pg_pin",
+                              "missing" if not powers else "repeated")
+        stated = _conditions(path, powers[0])
+    except HeaderError as error:
+        return [str(error)]
+    if library.cell.name != shipped.cell.name:
+        return [f"{path}: holds cell {library.cell.name}, not {shipped.cell.name}"]
+
+    problems = []
+    ours, theirs = _pins(library), _pins(shipped)
+    for name in theirs:
+        if name not in ours:
+            problems.append(f"{path}: has no pin {name}")
+        elif ours[name] != theirs[name]:
+            problems.append(f"{path}: {name} is {ours[name]}, the shipped cell's is {theirs[name]}")
+    problems += [f"{path}: has pin {name}, which the shipped cell does not" for name in ours if name not in theirs]
+    if library.cell.pg_pins != shipped.cell.pg_pins:
+        problems.append(f"{path}: power pins {library.cell.pg_pins}, the shipped cell's are {shipped.cell.pg_pins}")
+
+    stated += [("nom_voltage", library.nom_voltage, "supply"), ("nom_temperature", library.nom_temperature,
+                                                                "temperature")]
+    for what, value, quantity in stated:
+        expected = corner.vdd if quantity == "supply" else corner.temp
+        if value != expected:
+            unit = "V" if quantity == "supply" else "C"
+            problems.append(f"{path}: {what} is {value:g} {unit}, not the {quantity} of {corner.name}, "
+                            f"{expected:g} {unit}")
+    return problems
+
+
 def arc_key(corner, pin, part="reset"):
     return f"arc:{corner}/{pin}/{part}"
 
 
 def check_arcs(left_out, pending):
     """Problems where the tables left out of a written corner and the pending list disagree. `left_out`
-    holds (corner, pin) for a left-out reset, or (corner, pin, part) with part reset or rise."""
-    left_out = {entry if len(entry) == 3 else (*entry, "reset") for entry in left_out}
+    holds (corner, pin, part) with part reset or rise."""
     problems = [f"the {part} of {pin} at {corner} is left out but {arc_key(corner, pin, part)} is not listed"
                 for corner, pin, part in sorted(left_out) if arc_key(corner, pin, part) not in pending]
     for key in pending:

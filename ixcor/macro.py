@@ -9,7 +9,7 @@ from .netlist import NetlistError, Reduction, device_lines, read_netlist, spice_
 
 ROWS_KEPT = (0, 127)
 # cells in one pi section of a word or bit line; 64 keep the model under 8,000 devices and moved the
-# read deck's access by 0.114 % against a section a cell (reports/ladder_read.txt)
+# read deck's access by 0.198 % against a section a cell (reports/ladder_read.txt)
 SECTION_CELLS = 64
 PORTS = (0, 1)
 BITCELLS = "xbank0.xbitcell_array.xbitcell_array"

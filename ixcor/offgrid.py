@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as chz
-from .header import read_header
+from .header import HeaderError, read_header
 from .layout import far_and_near
 from .measure import interpolate
 from .run import run_all
@@ -13,6 +13,7 @@ KINDS = {"cell_rise": "access", "rise_transition": "rise_transition",
          "cell_fall": "fall_delay", "fall_transition": "fall_transition"}
 RESET_KINDS = ("cell_fall", "fall_transition")
 RISE_KINDS = ("cell_rise", "rise_transition")
+PINS = ("dout0", "dout1")
 
 
 class OffGridError(Exception):
@@ -24,6 +25,40 @@ def midpoints(index):
     if len(index) < 2:
         raise OffGridError(f"index {index} has no interval")
     return (index[-2] + index[-1]) / 2
+
+
+def left_out(pin, kind, leave_out, leave_out_rise):
+    """Whether corners.toml leaves a table out: a reset table by `leave_out`, a rise table by `leave_out_rise`."""
+    return (pin in leave_out and kind in RESET_KINDS) or (pin in leave_out_rise and kind in RISE_KINDS)
+
+
+def read_liberty(path):
+    try:
+        return read_header(path)
+    except HeaderError as error:
+        raise OffGridError(f"the written Liberty cannot be read: {error}") from error
+
+
+def _timings(library, liberty_path, pin):
+    try:
+        return library.cell.port(pin).timings
+    except KeyError:
+        raise OffGridError(f"{liberty_path}: cell {library.cell.name} has no pin {pin}") from None
+
+
+def not_applicable(liberty_path, leave_out, leave_out_rise):
+    """Why no table of the Liberty can be compared, or None when one can.
+
+    With every table left out the Liberty must hold none of them, because a held table would go unchecked."""
+    library = read_liberty(liberty_path)
+    if not all(left_out(pin, kind, leave_out, leave_out_rise) for pin in PINS for kind in KINDS):
+        return None
+    for pin in PINS:
+        for kind in KINDS:
+            if any(kind in timing.tables for timing in _timings(library, liberty_path, pin)):
+                raise OffGridError(f"{liberty_path}: holds the {kind} table of {pin}, which corners.toml leaves out")
+    return ("corners.toml leaves out every table of dout0 and dout1 (leave_out_reset and leave_out_rise), "
+            "so the Liberty holds none to compare")
 
 
 def error(table_value, measured, limit_pct, limit_ps):
@@ -40,9 +75,18 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
     """Read decks at one point between the grid points, against the Liberty's interpolated tables.
 
     `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
-    library = read_header(liberty_path)
+    library = read_liberty(liberty_path)
+    held = [kind for pin in PINS for timing in _timings(library, liberty_path, pin) for kind in KINDS
+            if kind in timing.tables]
+    if not held:
+        # no table to compare, so the missing ones pass or fail on corners.toml without a read
+        return table_rows(library, liberty_path, {0: [], 1: []}, None, None, leave_out, limit_pct, limit_ps,
+                          leave_out_rise)
+
     header = read_header(chz.shipped_liberty())
-    template = library.templates["CELL_TABLE"]
+    template = library.templates.get("CELL_TABLE")
+    if template is None:
+        raise OffGridError(f"{liberty_path}: no lu_table_template(CELL_TABLE) for the tables' grid")
     slew, load = midpoints(template.index_1), midpoints(template.index_2)
     timing = chz.read_timing(corner, corners)
     bits = [cell for port in (0, 1) for cell in far_and_near(port)]
@@ -67,17 +111,15 @@ def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, l
     A missing table passes only when it is a reset table that `leave_out` names, or a rise table that
     `leave_out_rise` names."""
     rows = []
-    for port in (0, 1):
-        pin = f"dout{port}"
-        timings = library.cell.port(pin).timings
+    for port, pin in enumerate(PINS):
+        timings = _timings(library, liberty_path, pin)
         for kind, key in KINDS.items():
             groups = [t for t in timings if kind in t.tables]
             if not groups:
-                left_out = ((pin in leave_out and kind in RESET_KINDS)
-                            or (pin in leave_out_rise and kind in RISE_KINDS))
-                rows.append(dict(pin=pin, kind=kind, timing_type="left out" if left_out else "missing",
+                planned = left_out(pin, kind, leave_out, leave_out_rise)
+                rows.append(dict(pin=pin, kind=kind, timing_type="left out" if planned else "missing",
                                  slew=slew, load=load, liberty=None, ngspice=None, error_pct=None, error_ps=None,
-                                 ok=left_out))
+                                 ok=planned))
                 continue
             if len(groups) != 1:
                 raise OffGridError(f"{liberty_path}: {pin} has {len(groups)} timing groups with {kind}")
@@ -91,7 +133,11 @@ def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, l
     return rows
 
 
-def report(rows, corner_name, run_id):
+def report(rows, corner_name, run_id, reason=None):
+    if reason is not None:
+        return (f"Liberty between grid points for {corner_name}, run {run_id}\n"
+                "Written by 'ixcor offgrid'.\n\n"
+                f"N/A: {reason}. No read deck was run.\n")
     lines = [f"Liberty between grid points for {corner_name}, run {run_id}",
              "Written by 'ixcor offgrid'; each value is the worst bit of the read decks at the point.", "",
              "pin    table            edge          slew ns  load pF   Liberty ns  ngspice ns  error",
@@ -109,6 +155,6 @@ def report(rows, corner_name, run_id):
     return "\n".join(lines) + "\n"
 
 
-def save(rows, path):
+def save(rows, path, reason=None):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+    Path(path).write_text(json.dumps({"not_applicable": reason, "rows": rows}, indent=1) + "\n")

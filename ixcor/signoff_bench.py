@@ -1,5 +1,4 @@
 import math
-import re
 import os
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ from . import characterise as chz
 from . import decks
 from .corners import Corner
 from .header import read_header
+from .ladder import line_level, section_line
 from .measure import MeasureError, crossing, final_transition, interpolate, last_crossing, transition
 from .raw import RawError, read_raw
 from .run import SimulationError, run_deck
@@ -61,15 +61,12 @@ def bench_timing(corner):
     return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP, first_low=timing.first_low)
 
 
-SECTION_NODE = re.compile(r"(?:xbank0\.(?:bl|br|wl|rbl_bl|rbl_br)_\d+_\d+|rbl_bl\d)_s\d+")
-
-
 def section_nodes(netlist):
     """Nodes of the wire sections in the macro model, from its resistor lines."""
     nodes = set()
     for line in Path(netlist).read_text().splitlines():
         if line[:2].upper() == "RW":
-            nodes.update(word for word in line.split()[1:3] if SECTION_NODE.fullmatch(word))
+            nodes.update(word for word in line.split()[1:3] if section_line(word))
     return sorted(nodes)
 
 
@@ -104,7 +101,7 @@ def deck_text(corner, header, netlist, ports, timing):
             initial[f"{node}.q_bar"] = 0.0 if one else vdd
     # the wire sections' nodes start at their line's level, the bit lines precharged and the word lines low
     for node in section_nodes(netlist):
-        initial[f"x0.{node}"] = 0.0 if re.match(r"xbank0\.wl_", node) else vdd
+        initial[f"x0.{node}"] = line_level(node, vdd)
     for port in (0, 1):
         for bit in range(32):
             sense = f"x0.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import characterise as chz
 from . import cycle
-from . import decks
+from . import decks, write
 from .corners import Corner
 from .header import read_header
 from .layout import far_and_near
@@ -42,7 +42,6 @@ def setup():
 
 
 def write_lines(bit):
-    from . import write
     return write.write_lines(bit)[0]
 
 
@@ -98,53 +97,65 @@ def lowest_supply(result, temperature):
     return lowest
 
 
-def _jobs(setup, points, step, folder):
-    def job(port, supply, temperature, phase):
-        def run():
-            corner = Corner(PROCESS, supply, temperature)
-            bit = setup.bits[port]
-            name = f"{bit.label}_h{phase:g}" + ("" if step == cycle.SCAN_STEP else f"_step{step:g}")
-            return cycle.read_verdict(bit, corner, setup.slew, setup.load, cycle.scan_timing(phase, step),
-                                      Path(folder) / corner.name / name, setup.lines[("read", port)])
-        return run
-    return [job(*key, phase) for key, phase in points]
+def _jobs(setup, points, folder):
+    jobs = []
+    for (port, supply, temperature), phase in points:
+        corner = Corner(PROCESS, supply, temperature)
+        bit = setup.bits[port]
+        jobs += cycle.verdict_jobs(bit, corner, setup.slew, setup.load, [phase], Path(folder) / corner.name,
+                                   setup.lines[("read", port)], prefix=f"{bit.label}_")
+    return jobs
 
 
-def _count(result, stage, row, cost):
-    row.runs += 1
-    row.core_seconds += cost
-    result.counts[stage][0] += 1
-    result.counts[stage][1] += cost
+def _by_row(points, outcomes):
+    """Phases and outcomes of each row, the rows in the order of `points`."""
+    rows = {}
+    for (key, phase), outcome in zip(points, outcomes):
+        phases, found = rows.setdefault(key, ([], []))
+        phases.append(phase)
+        found.append(outcome)
+    return rows.items()
+
+
+def _count(result, stage, outcomes):
+    result.counts[stage][0] += len(outcomes)
+    result.counts[stage][1] += sum(cost for _, _, cost in outcomes)
 
 
 def _record_rows(result, setup, points, outcomes, stage):
-    for key, phase in points:
+    for key, (phases, found) in _by_row(points, outcomes):
         if key not in result.rows:
             port, supply, temperature = key
             result.rows[key] = cycle.Scan(setup.bits[port].label, Corner(PROCESS, supply, temperature).name, {}, {})
-    for (key, phase), (passed, failure, cost) in zip(points, outcomes):
-        row = result.rows[key]
-        row.verdicts[phase] = passed
-        if failure:
-            row.failures[phase] = failure
-        _count(result, stage, row, cost)
+        result.rows[key].record(phases, found)
+        _count(result, stage, found)
     for key in dict.fromkeys(key for key, _ in points):
         judge_row(result.rows[key])
 
 
 def _record_fine(result, points, outcomes):
-    for (key, phase), (passed, _, cost) in zip(points, outcomes):
+    for key, (phases, found) in _by_row(points, outcomes):
         row = result.rows[key]
-        row.fine[phase] = passed
-        _count(result, "quarter step", row, cost)
-        if passed != row.verdicts[phase]:
-            port, supply, temperature = key
+        port, supply, temperature = key
+        for phase in row.record_fine(phases, found):
             result.moved.append({"port": port, "vdd": supply, "temp": temperature, "phase": phase,
-                                 "coarse": row.verdicts[phase], "fine": passed})
+                                 "coarse": row.verdicts[phase], "fine": row.fine[phase]})
+        _count(result, "quarter step", found)
 
 
-def _near(result, keys):
-    return [(key, phase) for key in keys for phase in result.rows[key].boundary()]
+def _near(result, setup, keys, folder):
+    """The phases of each row next to a change of verdict, as points, and their runs at a quarter step."""
+    points, jobs = [], []
+    for key in keys:
+        port, supply, temperature = key
+        corner = Corner(PROCESS, supply, temperature)
+        bit = setup.bits[port]
+        near, found = cycle.quarter_step_jobs(result.rows[key], bit, corner, setup.slew, setup.load,
+                                              Path(folder) / corner.name, setup.lines[("read", port)],
+                                              prefix=f"{bit.label}_")
+        points += [(key, phase) for phase in near]
+        jobs += found
+    return points, jobs
 
 
 def clock_point(corner, scan, setup, folder, workers=None, stop=None):
@@ -157,17 +168,10 @@ def clock_point(corner, scan, setup, folder, workers=None, stop=None):
         if stop is not None and stop.is_set():
             raise Cancelled(corner.name)
 
-    def judge(phase):
-        check()
-        passed, _, cost = cycle.read_verdict(bit, corner, setup.slew, setup.load, cycle.scan_timing(phase),
-                                             folder / f"{bit.label}_bisect_h{phase:.6g}", setup.lines[("read", 0)])
-        clock.runs += 1
-        clock.core_seconds += cost
-        return passed
-
-    # a scan that passes at its shortest phase is bisected down from it
-    failing, passing = scan.bracket
-    scan.time4, scan.trials = cycle.bisect(judge, failing or 0.0, passing)
+    runs, cost = cycle.bisect_time4(scan, bit, corner, setup.slew, setup.load, folder, setup.lines[("read", 0)],
+                                    prefix=f"{bit.label}_", before=check)
+    clock.runs += runs
+    clock.core_seconds += cost
     fourth = {"Time4 port 0": scan.time4}
 
     rounds = cycle.rounds(clock, corner, folder, setup.header, setup.slew, setup.load, setup.lines, workers, (0,),
@@ -228,29 +232,26 @@ def span(supplies, temperatures, phases, folder, workers=None):
     parts = setup()
     result = Span(supplies, temperatures, phases, {port: bit.label for port, bit in parts.bits.items()},
                   parts.slew, parts.load)
-    quarter = cycle.SCAN_STEP / 4
 
     # map
     keys = [(0, supply, temperature) for temperature in temperatures for supply in supplies]
     points = [(key, phase) for key in keys for phase in phases]
-    outcomes = run_all(chz.stopping(_jobs(parts, points, cycle.SCAN_STEP, folder)), chz.PER_RUN_MB, workers,
-                       "span map")
+    outcomes = run_all(chz.stopping(_jobs(parts, points, folder)), chz.PER_RUN_MB, workers, "span map")
     _record_rows(result, parts, points, outcomes, "map")
     for temperature in temperatures:
         result.lowest[temperature] = lowest_supply(result, temperature)
 
     # quarter step of the map, with port 1 at each lowest supply
-    near = _near(result, keys)
+    near, jobs = _near(result, parts, keys, folder)
     rows = [(1, supply, temperature) for temperature, supply in result.lowest.items() if supply is not None]
     others = [(key, phase) for key in rows for phase in phases]
-    jobs = _jobs(parts, near, quarter, folder) + _jobs(parts, others, cycle.SCAN_STEP, folder)
+    jobs += _jobs(parts, others, folder)
     outcomes = run_all(chz.stopping(jobs), chz.PER_RUN_MB, workers, "span quarter step and port 1 rows")
     _record_fine(result, near, outcomes[:len(near)])
     _record_rows(result, parts, others, outcomes[len(near):], "port 1 rows")
-    near = _near(result, rows)
+    near, jobs = _near(result, parts, rows, folder)
     if near:
-        outcomes = run_all(chz.stopping(_jobs(parts, near, quarter, folder)), chz.PER_RUN_MB, workers,
-                           "span quarter step of port 1")
+        outcomes = run_all(chz.stopping(jobs), chz.PER_RUN_MB, workers, "span quarter step of port 1")
         _record_fine(result, near, outcomes)
     save(result, folder / OUTCOMES)
 

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import decks
+from .corners import CORNERS, UsageError, corner_plan
 from .header import read_header
 from .measure import interpolate
 
@@ -76,8 +77,6 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--corners", default=None, help="corner plan whose left-out rise tables have no path")
     args = parser.parse_args(argv)
-    from .cli import CORNERS, UsageError, corner_plan
-
     try:
         corner = Path(args.liberty).stem.removeprefix(f"{decks.MACRO}_")
         plan = corner_plan(args.corners or CORNERS)

@@ -3,11 +3,10 @@ from functools import lru_cache
 from string import Template
 
 from . import decks
-from .characterise import CharacterisationError, DeckFailure, FunctionError, check_level
-from .measure import MeasureError, crossing
+from .characterise import CharacterisationError, check_level, check_run_down, run_measured
+from .measure import crossing
 from .netlist import Reduction, matches, spice_name
-from .raw import RawError, read_raw
-from .run import SimulationError, run_deck
+from .raw import read_raw
 
 ARRAY = "xbank0.xbitcell_array."
 
@@ -129,10 +128,11 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         clock=clock, controls="\n".join(controls), devices=devices,
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         saved=" ".join(f"v({node})" for node in saved),
+        bitlines=" ".join(f"v({decks.bitline(bit, line)})" for line in ("bl", "br")),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
 
 
-def measure_write(raw_path, bit, corner, slew, timing, header):
+def measure_write(raw_path, bit, corner, slew, timing):
     """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data."""
     raw = read_raw(raw_path)
     t = raw.time * 1e9
@@ -149,6 +149,8 @@ def measure_write(raw_path, bit, corner, slew, timing, header):
         check_level(t, cell, at, expect, vdd, f"cell {bit.label} after {after}", deck)
         for label, values, level in others:
             check_level(t, values, at, level, vdd, f"cell {label} after {after}", deck)
+    if timing.first_low is not None:
+        check_run_down(t, raw, bit, vdd, rise_1, deck)
 
     high, low = 0.9 * vdd, 0.1 * vdd
     clock_fall_1 = crossing(t, clock, high, "fall", rise_1)
@@ -164,17 +166,7 @@ def measure_write(raw_path, bit, corner, slew, timing, header):
     return dict(time1=rise_at - clock_fall_1, time2=fall_at - clock_fall_2, points=raw.points)
 
 
-def run_write(bit, corner, slew, timing, header, folder, lines=None):
-    """One write deck run and measured: its figures, or the function failure that voids the point, and the run.
-
-    A deck that ngspice cannot run, or whose raw file cannot be measured, raises DeckFailure."""
+def run_write(bit, corner, slew, timing, folder, lines=None):
+    """One write deck run and measured, as run_measured gives it."""
     text = write_deck(bit, corner, slew, timing, lines=lines)
-    try:
-        outcome = run_deck(text, folder)
-        figures = measure_write(outcome.raw, bit, corner, slew, timing, header)
-    except FunctionError as error:
-        return None, str(error), outcome
-    except (SimulationError, RawError, MeasureError, CharacterisationError) as error:
-        raise DeckFailure(folder, error) from error
-    outcome.raw.unlink()
-    return figures, None, outcome
+    return run_measured(text, folder, lambda raw: measure_write(raw, bit, corner, slew, timing))

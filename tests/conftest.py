@@ -1,9 +1,9 @@
 import pytest
 
 from ixcor import characterise as chz
-from ixcor import cli, cycle, write
+from ixcor import cycle, write
 from ixcor.clock import committed_clock
-from ixcor.corners import Corner
+from ixcor.corners import Corner, corner_plan
 from ixcor.decks import Timing, reduced_lines
 from ixcor.header import read_header
 from ixcor.layout import far_and_near
@@ -22,14 +22,14 @@ def deck_runs(tmp_path_factory):
     header = read_header(chz.shipped_liberty())
     template = header.templates["CELL_TABLE"]
     slew, load = template.index_1[-1], template.index_2[-1]
-    clock = committed_clock(cli.corner_plan(), TIMED.name)
+    clock = committed_clock(corner_plan(), TIMED.name)
     folder = tmp_path_factory.mktemp("decks")
     far = {port: far_and_near(port)[0] for port in (0, 1)}
     lines = {port: reduced_lines(bit)[0] for port, bit in far.items()}
     write_lines = write.write_lines(far[0])[0]
 
     def writing(timing):
-        return lambda name: write.run_write(far[0], TIMED, slew, timing, header, folder / name, write_lines)
+        return lambda name: write.run_write(far[0], TIMED, slew, timing, folder / name, write_lines)
 
     def reading(port, timing, options=cycle.SCAN_OPTIONS):
         return lambda name: cycle.read_verdict(far[port], TIMED, slew, load, timing, folder / name, lines[port],

@@ -69,8 +69,13 @@ def write_read_raw(path, bit, timing, slew, vdd, dout, one=None, zero=None):
 
 
 def write_write_raw(path, bit, timing, slew, vdd, cells):
-    """A raw file of one write deck; `cells` maps storage nodes to (ns, V) corner points, the clock is the deck's."""
+    """A raw file of one write deck; `cells` maps storage nodes to (ns, V) corner points, the clock is the deck's.
+    The cell's bl runs down in the first read and is precharged again, unless `cells` gives its column's lines."""
+    _, fall_0, rise_1, *_ = timing.edges(slew)
     stop = timing.edges(slew)[-1]
-    waves = {f"v(clk{bit.port})": clock_wave(timing, slew, vdd)}
+    waves = {f"v(clk{bit.port})": clock_wave(timing, slew, vdd),
+             f"v({decks.bitline(bit, 'bl')})": [(0.0, vdd), (fall_0 + 0.2, vdd), (fall_0 + 0.7, 0.0),
+                                                 (rise_1 + 0.1, 0.0), (rise_1 + 0.6, vdd), (stop, vdd)],
+             f"v({decks.bitline(bit, 'br')})": level(vdd, stop)}
     waves.update({f"v({node})": wave for node, wave in cells.items()})
     return write_waves(path, waves, stop)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "array_model"
 NETLIST = (CASES / "lines.spice").read_text()
 NETWORK = (CASES / "lines.res.ext").read_text()
+ARRAY = (CASES / "array.mag").read_text()
 FEMTO = 1e-15
 
 # the hand estimates leave out what crosses the line (word lines above a bit line, local interconnect,
@@ -237,6 +238,36 @@ def test_cell_lines_are_the_arrays_lines(row, column):
         layer, (x1, y1, x2, y2), _ = array.labels[f"{line[:2]}_{line[2]}_{row if line[0] == 'w' else column}"][0]
         assert layer == array_model.LAYER[line]
         assert ((y1 + y2) // 2 if line[0] == "w" else (x1 + x2) // 2) == (y if line[0] == "w" else x), line
+
+
+def placed(tmp_path, old=None, new=None):
+    path = tmp_path / "array.mag"
+    path.write_text(ARRAY if old is None else edited(ARRAY, old, new))
+    return placements(read_layout(path), read_cell(kit_cell_path()))
+
+
+def test_small_array_places_each_cell_by_row_and_column(tmp_path):
+    placement = placed(tmp_path)
+    assert placement.cell == f"{CELL}_1" and placement.origin == (0, 0)
+    assert {key: use.transform for key, use in placement.uses.items()} == {
+        (0, 0): (1, 0, 0, 0, 1, 0), (0, 1): (-1, 0, 1248, 0, 1, 0),
+        (1, 0): (1, 0, 0, 0, -1, 790), (1, 1): (-1, 0, 1248, 0, -1, 790)}
+    assert mirroring(placement) == "odd rows mirrored top to bottom, odd columns mirrored left to right"
+
+
+def test_rotated_cell_fails(tmp_path):
+    with pytest.raises(ArrayError, match=r"array\.mag:17: the use of .* is rotated"):
+        placed(tmp_path, "transform -1 0 1248 0 -1 790", "transform 0 -1 1248 1 0 790")
+
+
+def test_cell_one_unit_off_the_pitch_fails(tmp_path):
+    with pytest.raises(ArrayError, match=r"array\.mag:9: .* is off the 624 by 395 pitch"):
+        placed(tmp_path, "transform -1 0 1248 0 1 0", "transform -1 0 1249 0 1 0")
+
+
+def test_two_cells_in_one_place_fail(tmp_path):
+    with pytest.raises(ArrayError, match=r"array\.mag:17: two bit cells at row 1, column 0"):
+        placed(tmp_path, "transform -1 0 1248 0 -1 790", "transform 1 0 0 0 -1 790")
 
 
 def grid(flipped=None):

@@ -8,6 +8,8 @@ from ixcor.netlist import Device, read_netlist
 
 CASES = Path(__file__).parent / "cases" / "models"
 SMALL = CASES / "small.lib.spice"
+REFUSED = CASES / "refused.lib.spice"
+SIZE = {"w": 1.0, "l": 0.15}
 
 
 # expressions
@@ -115,6 +117,45 @@ def test_a_missing_section_fails():
 def test_a_missing_library_fails():
     with pytest.raises(BindingError, match="no such model library"):
         ModelLibrary(CASES / "absent.lib.spice", "tt")
+
+
+# refusals
+
+def test_one_scale_option_is_read():
+    assert ModelLibrary(REFUSED, "tt").scale == 1e-6
+    assert ModelLibrary(REFUSED, "same_scale_twice").scale == 1e-6
+
+
+def test_no_scale_option_fails():
+    with pytest.raises(BindingError, match="section no_scale: the options set 0 scales"):
+        ModelLibrary(REFUSED, "no_scale")
+
+
+def test_two_scale_options_fail():
+    with pytest.raises(BindingError, match="section two_scales: the options set 2 scales"):
+        ModelLibrary(REFUSED, "two_scales")
+
+
+def test_one_finger_binds_and_two_fail():
+    library = ModelLibrary(REFUSED, "tt")
+    assert library.bind(Size("test_nf1", **SIZE)).bin == "test_plain.0"
+    with pytest.raises(BindingError, match="test_nf2 w=1 l=0.15: only nf = 1 is bound"):
+        library.bind(Size("test_nf2", **SIZE))
+
+
+def test_two_devices_in_one_wrapper_fail():
+    with pytest.raises(BindingError, match="test_pair w=1 l=0.15: the wrapper holds more than one device"):
+        ModelLibrary(REFUSED, "tt").bind(Size("test_pair", **SIZE))
+
+
+def test_a_card_without_bin_limits_fails():
+    with pytest.raises(BindingError, match="test_unbinned w=1 l=0.15: model test_open.1 has no bin limits"):
+        ModelLibrary(REFUSED, "tt").bind(Size("test_unbinned", **SIZE))
+
+
+def test_an_include_cycle_fails():
+    with pytest.raises(BindingError, match=r"cycle_a\.spice includes itself"):
+        ModelLibrary(REFUSED, "include_cycle")
 
 
 def test_a_kit_that_is_not_installed_fails():

@@ -12,7 +12,8 @@ from ixcor.header import read_header
 from ixcor.measure import MeasureError
 from ixcor.binding import size_of
 from ixcor.netlist import Device
-from ixcor.raw import RawError
+from ixcor.raw import RawError, read_raw
+from ixcor.run import Run, SimulationError
 import synthetic
 
 SLEWS = [0.00125, 0.005, 0.04]
@@ -388,7 +389,7 @@ def test_dout_glitch_before_the_rising_clock_edge_takes_the_last_rise(header, tm
 
 
 def test_dout_drift_past_half_the_supply_is_not_the_access(header, tmp_path):
-    # the drift before the latch fires tops the 50 % level by 39 mV and dips back, as at TT 1.8 V 100 C
+    # the drift before the latch fires tops the 50 % level and dips back
     drift = [(0.0, 0.0), (DOUT_RISE, 0.0), (DOUT_RISE + 0.2, 0.939), (DOUT_RISE + 0.3, 0.415),
              (DOUT_RISE + 0.4, VDD), (RISE_2 + 0.2, VDD), (RISE_2 + 0.35, 0.0), (STOP, 0.0)]
     path = read_raw_file(tmp_path / "read.raw", drift)
@@ -491,6 +492,68 @@ def test_dout_rising_just_before_the_next_rising_clock_edge_fails_the_level_ther
     with pytest.raises(FunctionError, match="dout after the read of 1 is 0.000 V") as caught:
         measured(path, header)
     assert "after the next rising clock edge" not in str(caught.value)
+
+
+def test_the_check_between_the_first_read_and_the_others_runs_in_that_order(tmp_path):
+    calls = []
+
+    def between():
+        calls.append("between")
+    raw = read_raw(read_raw_file(tmp_path / "read.raw", dout_wave(RISE_2 + 0.2)))
+    chz.check_read_levels(raw, BIT, Corner("TT", VDD, 25), SLEW, Timing(), "deck", between)
+    assert calls == ["between"]
+
+    stuck = read_raw(read_raw_file(tmp_path / "stuck.raw", level(VDD)))
+    with pytest.raises(FunctionError, match="first read of 0"):
+        chz.check_read_levels(stuck, BIT, Corner("TT", VDD, 25), SLEW, Timing(), "deck", between)
+    assert calls == ["between"]
+
+    low = read_raw(read_raw_file(tmp_path / "low.raw", level(0.0)))
+    with pytest.raises(FunctionError, match="read of 1"):
+        chz.check_read_levels(low, BIT, Corner("TT", VDD, 25), SLEW, Timing(), "deck", between)
+    assert calls == ["between", "between"]
+
+
+def fake_deck(monkeypatch, tmp_path, error=None):
+    raw = tmp_path / "run" / "deck.raw"
+
+    def run_deck(text, folder):
+        if isinstance(error, SimulationError):
+            raise error
+        folder.mkdir(parents=True, exist_ok=True)
+        raw.write_bytes(b"raw")
+        return Run(folder, raw, 1.0, 10.0, 1.0)
+    monkeypatch.setattr(chz, "run_deck", run_deck)
+    return raw
+
+
+def test_a_measured_run_gives_its_figures_and_deletes_the_raw(tmp_path, monkeypatch):
+    raw = fake_deck(monkeypatch, tmp_path)
+    figures, wrong, outcome = chz.run_measured("deck", tmp_path / "run", lambda path: {"access": 1.0})
+    assert (figures, wrong, outcome.core_seconds) == ({"access": 1.0}, None, 1.0)
+    assert not raw.exists()
+
+
+def test_wrong_data_is_returned_with_the_raw_kept(tmp_path, monkeypatch):
+    raw = fake_deck(monkeypatch, tmp_path)
+
+    def wrong(path):
+        raise FunctionError(f"{path}: dout after the read of 1 is 0.000 V")
+    figures, failure, outcome = chz.run_measured("deck", tmp_path / "run", wrong)
+    assert figures is None and failure == f"{raw}: dout after the read of 1 is 0.000 V"
+    assert raw.exists() and outcome.raw == raw
+
+
+@pytest.mark.parametrize("error", [SimulationError("deck.sp: ngspice exited with 1"), RawError("short file"),
+                                   MeasureError("no rise crossing"), CharacterisationError("garbled")])
+def test_every_other_failure_of_a_run_is_a_deck_failure(tmp_path, monkeypatch, error):
+    fake_deck(monkeypatch, tmp_path, error)
+
+    def measure(path):
+        raise error
+    with pytest.raises(chz.DeckFailure, match=str(error).split(": ")[-1]) as caught:
+        chz.run_measured("deck", tmp_path / "run", measure)
+    assert caught.value.folder == tmp_path / "run"
 
 
 def test_dout_high_before_the_falling_clock_edge_cannot_be_measured(header, tmp_path):

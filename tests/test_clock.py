@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from ixcor.cli import CORNERS, UsageError, corner_plan
 from ixcor.clock import committed_clock, write_clock
+from ixcor.corners import CORNERS, UsageError, corner_plan
 
 CLOCK = 'clock = { high = 2.4, low = 2.5, time4 = 0.873, time4_port = 0, run = "TT_1p8V_100C-session5" }'
 PLAN = f"""# corners

@@ -34,7 +34,7 @@ def fake_runs(monkeypatch, tmp_path, time4=0.43, time3=(2.48, 2.77), access=(2.0
             return {"time3": time3[0], "access": access[1]}, None, outcome
         return {"time3": time3[port], "access": access[0] if port == 0 else 2.2}, None, outcome
 
-    def writing(bit, corner, slew, timing, header, folder, lines=None):
+    def writing(bit, corner, slew, timing, folder, lines=None):
         return {"time1": writes[0], "time2": writes[1]}, None, outcome
     monkeypatch.setattr(cycle, "read_verdict", verdict)
     monkeypatch.setattr(chz, "run_read", read)

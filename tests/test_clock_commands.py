@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import pytest
 
@@ -115,22 +116,70 @@ def test_clock_check_without_a_clock_fails(tmp_path, capsys):
     assert "has no clock" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("written", [True, False])
-def test_corner_outside_ci_is_judged_by_its_committed_liberty(tmp_path, written, capsys):
+CASES = Path(__file__).parent / "cases"
+OUTSIDE = "TT_1p5V_n40C"
+GOOD = (CASES / f"outside_ci_{OUTSIDE}.lib").read_text()
+
+
+def check_outside_ci(tmp_path, liberty_text):
+    """ixcor check on a corner outside CI whose committed Liberty holds `liberty_text`, or none when None."""
     corners = tmp_path / "corners.toml"
-    corners.write_text('[[corner]]\nname = "TT_1p5V_n40C"\nsample = "none"\n')
+    corners.write_text(f'[[corner]]\nname = "{OUTSIDE}"\nsample = "none"\n')
     libs = tmp_path / "libs"
     libs.mkdir()
+    written = liberty_text is not None
     if written:
-        (libs / f"{decks.MACRO}_TT_1p5V_n40C.lib").write_text("library (x) {}\n")
+        (libs / f"{decks.MACRO}_{OUTSIDE}.lib").write_text(liberty_text)
     pending = tmp_path / "pending"
-    pending.write_text("" if written else "corner:TT_1p5V_n40C/present  left out\n")
+    pending.write_text("" if written else f"corner:{OUTSIDE}/present  left out\n")
     config = tmp_path / "ixcor.toml"
-    lib = ',\nlib = ["libs/x.lib"]' if written else ""
-    config.write_text(f'[[corner]]\nname = "TT_1p5V_n40C"\nvdd = 1.5\ntemp = -40{lib.replace(",", "")}\n\n'
-                      '[library]\ncells = []\n')
-    code = cli.main(["check", "--build", str(tmp_path / "build"), "--corners", str(corners), "--libs", str(libs),
+    lib = '\nlib = ["libs/x.lib"]' if written else ""
+    config.write_text(f'[[corner]]\nname = "{OUTSIDE}"\nvdd = 1.5\ntemp = -40{lib}\n\n[library]\ncells = []\n')
+    return cli.main(["check", "--build", str(tmp_path / "build"), "--corners", str(corners), "--libs", str(libs),
                      "--pending", str(pending), "--config", str(config)])
+
+
+@pytest.mark.parametrize("written", [True, False])
+def test_corner_outside_ci_is_judged_by_its_committed_liberty(tmp_path, written, capsys):
+    code = check_outside_ci(tmp_path, GOOD if written else None)
     out = capsys.readouterr().out
-    assert ("TT_1p5V_n40C: written, outside CI" in out) == written
+    assert (f"{OUTSIDE}: written, outside CI\n" in out) == written
+    assert (f"{OUTSIDE}: left out, outside CI\n" in out) == (not written)
     assert code == 0, out
+
+
+def edited(text, old, new=""):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+CELL = "cell (sky130_sram_1kbyte_1rw1r_32x256_8)"
+REFUSED = {
+    "bare library": ("library (x) {}\n", "missing library.time_unit"),
+    "empty": ("", "garbled (ExceptionWithLineNum) Liberty syntax"),
+    "garbled": (GOOD[:len(GOOD) // 2], "garbled (ExceptionWithLineNum) Liberty syntax"),
+    "other cell": (edited(GOOD, CELL, "cell (sky130_sram_2kbyte_1rw1r_32x512_8)"),
+                   "holds cell sky130_sram_2kbyte_1rw1r_32x512_8, not sky130_sram_1kbyte_1rw1r_32x256_8"),
+    "other macro": ((CASES / "tiny_macro.lib").read_text(),
+                    "holds cell tiny_macro_2x4, not sky130_sram_1kbyte_1rw1r_32x256_8"),
+    "no csb1": (edited(GOOD, "    pin (csb1) {\n      direction : input;\n    }\n"), "has no pin csb1"),
+    "supply": (edited(GOOD, "\n    voltage : 1.5;", "\n    voltage : 1.6;"),
+               "operating_conditions(TT_1p5V_n40C).voltage is 1.6 V, not the supply of TT_1p5V_n40C, 1.5 V"),
+    "temperature": (edited(GOOD, "\n    temperature : -40;", "\n    temperature : -39;"),
+                    "operating_conditions(TT_1p5V_n40C).temperature is -39 C, not the temperature of "
+                    "TT_1p5V_n40C, -40 C"),
+    "another corner's Liberty": (
+        (Path(__file__).parent.parent / "libs" / f"{decks.MACRO}_TT_1p8V_100C.lib").read_text(),
+        "nom_temperature is 100 C, not the temperature of TT_1p5V_n40C, -40 C"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_committed_liberty_that_is_not_the_corners_fails_with_its_name(tmp_path, capsys, case):
+    text, words = REFUSED[case]
+    code = check_outside_ci(tmp_path, text)
+    out = capsys.readouterr().out
+    path = tmp_path / "libs" / f"{decks.MACRO}_{OUTSIDE}.lib"
+    assert f"ixcor check: {path}: {words}" in out
+    assert f"{OUTSIDE}: written, outside CI, its committed Liberty refused\n" in out
+    assert code == 1

@@ -138,8 +138,9 @@ def test_failed_deck_stops_the_offgrid_gate(tmp_path, standin, monkeypatch):
     libs = tmp_path / "libs"
     libs.mkdir()
     shutil.copy(chz.shipped_liberty(), libs / f"{decks.MACRO}_TT_1p8V_100C.lib")
+    # every table of the shipped file is compared, so none is left out
     argv = ["offgrid", "TT_1p8V_100C", "--libs", str(libs), "--build", str(tmp_path / "build"), "--workers", "1",
-            "--reports", str(tmp_path / "reports")]
+            "--reports", str(tmp_path / "reports"), "--corners", str(plan(tmp_path))]
     assert cli.main(argv) == 1
     assert last_line(output).startswith(f"TT_1p8V_100C off-grid: stopped, deck {tmp_path}/build/TT_1p8V_100C/")
     assert not (tmp_path / "reports" / "offgrid_TT_1p8V_100C.txt").exists()

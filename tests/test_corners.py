@@ -3,8 +3,7 @@ import re
 
 import pytest
 
-from ixcor.cli import CORNERS, UsageError, corner_plan
-from ixcor.corners import Corner, parse_corner
+from ixcor.corners import CORNERS, Corner, UsageError, corner_plan, parse_corner
 
 
 @pytest.mark.parametrize(

@@ -3,6 +3,11 @@ import itertools
 import pytest
 
 from ixcor import cycle
+from ixcor.corners import Corner
+from ixcor.kit import Bit
+
+BIT = Bit(127, 63)
+CORNER = Corner("TT", 1.8, 25)
 
 
 def verdicts(first_pass):
@@ -103,11 +108,113 @@ def test_empty_scan_raises():
         cycle.judge_scan({})
 
 
+@pytest.mark.parametrize("times", [(1.4, 0.9), (0.9, 1.4)])
+@pytest.mark.parametrize("ports", [(0, 1), (1, 0)])
+def test_clock_takes_the_longer_time4_of_either_port(times, ports):
+    scans = {port: cycle.Scan(f"p{port}", "TT_1p8V_25C", verdicts(1.0), {}, time4=value)
+             for port, value in zip(ports, times)}
+    assert cycle.Clock("TT_1p8V_25C", scans).time4 == (1.4, ports[times.index(1.4)])
+
+
 def test_boundary_phases():
     result = cycle.Scan("p0", "TT_1p8V_25C", verdicts(16.0), {})
     assert result.boundary() == [8.0, 16.0]
     result = cycle.Scan("p0", "TT_1p8V_25C", verdicts(1.0), {})
     assert result.boundary() == []
+
+
+# pieces of the scan that the span shares
+
+def outcome(passed, cost=2.0):
+    return passed, None if passed else "dout after the read of 1 is 0.000 V", cost
+
+
+def threshold_verdict(threshold, seen, cost=1.5):
+    def verdict(bit, corner, slew, load, timing, folder, lines=None):
+        seen.append((folder.name, timing.high, timing.low, timing.max_step))
+        return outcome(timing.high >= threshold, cost)
+    return verdict
+
+
+def test_record_keeps_verdicts_failures_and_cost():
+    result = cycle.Scan("p0", "TT_1p8V_25C", {}, {})
+    result.record([1.0, 2.0], [outcome(False), outcome(True, 3.0)])
+    assert result.verdicts == {1.0: False, 2.0: True}
+    assert result.failures == {1.0: "dout after the read of 1 is 0.000 V"}
+    assert (result.runs, result.core_seconds) == (2, 5.0)
+
+
+@pytest.mark.parametrize("coarse, fine, moved", [(False, True, [4.0]), (True, False, [4.0]), (True, True, []),
+                                                 (False, False, [])])
+def test_record_fine_names_a_verdict_that_moves_either_way(coarse, fine, moved):
+    result = cycle.Scan("p0", "TT_1p8V_25C", {4.0: coarse, 8.0: not coarse}, {})
+    assert result.record_fine([4.0, 8.0], [outcome(fine), outcome(not coarse)]) == moved
+    assert result.fine == {4.0: fine, 8.0: not coarse}
+    assert (result.runs, result.core_seconds) == (2, 4.0)
+
+
+def test_verdict_jobs_name_their_folders_by_phase_and_step(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cycle, "read_verdict", threshold_verdict(2.0, seen))
+    jobs = cycle.verdict_jobs(BIT, CORNER, 0.04, 0.02756, [1.0, 2.5], tmp_path)
+    jobs += cycle.verdict_jobs(BIT, CORNER, 0.04, 0.02756, [4.0], tmp_path, step=cycle.SCAN_STEP / 4, prefix="p0_")
+    assert [job() for job in jobs] == [outcome(False, 1.5), outcome(True, 1.5), outcome(True, 1.5)]
+    assert seen == [("h1", 1.0, cycle.SCAN_LOW, 0.05), ("h2.5", 2.5, cycle.SCAN_LOW, 0.05),
+                    ("p0_h4_step0.0125", 4.0, cycle.SCAN_LOW, 0.0125)]
+
+
+def test_quarter_step_runs_the_phases_next_to_a_change(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cycle, "read_verdict", threshold_verdict(16.0, seen))
+    near, jobs = cycle.quarter_step_jobs(cycle.Scan("p0", "TT_1p8V_25C", verdicts(16.0), {}), BIT, CORNER, 0.04,
+                                         0.02756, tmp_path)
+    assert near == [8.0, 16.0]
+    assert [job()[0] for job in jobs] == [False, True]
+    assert [(name, step) for name, _, _, step in seen] == [("h8_step0.0125", 0.0125), ("h16_step0.0125", 0.0125)]
+
+
+def test_scan_refuses_a_verdict_that_moves_at_the_quarter_step(tmp_path, monkeypatch):
+    def verdict(bit, corner, slew, load, timing, folder, lines=None):
+        passed = timing.high >= 16.0
+        return outcome(not passed if timing.high == 16.0 and timing.max_step < cycle.SCAN_STEP else passed)
+    monkeypatch.setattr(cycle, "read_verdict", verdict)
+    with pytest.raises(cycle.CycleError, match=r"changes the verdict at 16 ns \(pass at 0.05 ns, fail at 0.0125 ns\)"):
+        cycle.scan(BIT, CORNER, 0.04, 0.02756, tmp_path, workers=1)
+
+
+def test_bisection_of_a_scan_counts_its_runs_and_checks_before_each(tmp_path, monkeypatch):
+    seen, checks = [], []
+    monkeypatch.setattr(cycle, "read_verdict", threshold_verdict(2.6, seen))
+    result = cycle.Scan("p0", "TT_1p8V_25C", {}, {}, bracket=(2.0, 4.0), runs=11, core_seconds=20.0)
+    runs, cost = cycle.bisect_time4(result, BIT, CORNER, 0.04, 0.02756, tmp_path, prefix="p0_",
+                                    before=lambda: checks.append(len(seen)))
+    assert runs == len(result.trials) == len(seen) > 0 and cost == pytest.approx(1.5 * runs)
+    assert checks == list(range(runs))
+    assert all(name.startswith("p0_bisect_h") and 2.0 < high < 4.0 for name, high, _, _ in seen)
+    assert 2.6 <= result.time4 <= 2.6 / 0.99
+    assert (result.runs, result.core_seconds) == (11, 20.0)
+
+
+def test_a_check_that_raises_stops_the_bisection_before_its_run(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cycle, "read_verdict", threshold_verdict(2.6, seen))
+    result = cycle.Scan("p0", "TT_1p8V_25C", {}, {}, bracket=(2.0, 4.0))
+
+    def stop():
+        raise KeyboardInterrupt
+    with pytest.raises(KeyboardInterrupt):
+        cycle.bisect_time4(result, BIT, CORNER, 0.04, 0.02756, tmp_path, before=stop)
+    assert seen == [] and result.time4 is None
+
+
+def test_time4_adds_its_bisection_to_the_scan(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cycle, "read_verdict", threshold_verdict(2.6, seen))
+    result = cycle.time4(BIT, CORNER, 0.04, 0.02756, tmp_path, workers=1)
+    assert result.bracket == (2.0, 4.0) and sorted(result.fine) == [2.0, 4.0]
+    assert result.runs == len(seen) == len(cycle.PHASES) + 2 + len(result.trials)
+    assert result.core_seconds == pytest.approx(1.5 * result.runs)
+    assert 2.6 <= result.time4 <= 2.6 / 0.99
 
 
 # bisection

@@ -1,12 +1,16 @@
+import shutil
+
 import pytest
 
 import synthetic
 from ixcor import characterise as chz
-from ixcor import decks
-from ixcor.characterise import CharacterisationError, measure_read
+from ixcor import decks, write
+from ixcor.characterise import CharacterisationError, DeckFailure, FunctionError, measure_read
 from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
 from ixcor.header import read_header
+from ixcor.raw import RawError
+from ixcor.run import Run
 
 BIT = Bit(127, 63)
 VDD = 1.8
@@ -72,10 +76,89 @@ def test_missing_bit_line_fails(header, tmp_path):
     path = raw_file(tmp_path / "read.raw")
     text = path.read_bytes().replace(decks.bitline(BIT.partner, "bl").encode(), b"xbank0.bl_0_99")
     path.write_bytes(text)
-    with pytest.raises(Exception, match="bl_0_62"):
+    with pytest.raises(RawError, match="no variable 'xbank0.bl_0_62'"):
         measured(path, header)
 
 
-def test_reset_before_a_sense_enable_that_never_comes_is_on_the_rising_edge(header, tmp_path):
-    figures = measured(raw_file(tmp_path / "read.raw", sense=False), header)
-    assert figures["fall_edge"] == "rising_edge"
+def test_reset_with_a_sense_enable_that_never_comes_cannot_be_measured(header, tmp_path):
+    with pytest.raises(CharacterisationError, match="s_en0 does not rise after the falling clock edge") as caught:
+        measured(raw_file(tmp_path / "read.raw", sense=False), header)
+    assert not isinstance(caught.value, FunctionError)
+
+
+def fake_run(monkeypatch, source):
+    def run_deck(text, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, folder / "deck.raw")
+        return Run(folder, folder / "deck.raw", 1.0, 10.0, 1.0)
+    monkeypatch.setattr(chz, "run_deck", run_deck)
+
+
+def test_a_sense_enable_that_never_comes_stops_the_command(header, tmp_path, monkeypatch):
+    fake_run(monkeypatch, raw_file(tmp_path / "read.raw", sense=False))
+    with pytest.raises(DeckFailure, match="s_en0 does not rise") as caught:
+        chz.run_read(BIT, Corner("TT", VDD, 25), SLEW, 0.00689, TIMING, header, tmp_path / "run",
+                     decks.Reduced([], []))
+    assert caught.value.folder == tmp_path / "run"
+
+
+def test_a_sense_enable_in_time_measures(header, tmp_path, monkeypatch):
+    fake_run(monkeypatch, raw_file(tmp_path / "read.raw"))
+    figures, wrong, _ = chz.run_read(BIT, Corner("TT", VDD, 25), SLEW, 0.00689, TIMING, header, tmp_path / "run",
+                                     decks.Reduced([], []))
+    assert wrong is None and figures["fall_edge"] == "rising_edge"
+
+
+# the write deck's first read runs the written cell's bl down
+
+WRITE_CELL = decks.storage_node(BIT)
+WRITE_LINE = decks.bitline(BIT, "bl")
+
+
+def write_raw(path, low=None, without=None):
+    """A write deck's raw file: the far cell read as 0, written to 1 and to 0; its bl runs down to `low` V
+    in the first low phase."""
+    ramp = 0.4
+    cell = [(0.0, 0.0), (FALL_1 + 1.0, 0.0), (FALL_1 + 1.0 + ramp, VDD), (FALL_2 + 1.0, VDD),
+            (FALL_2 + 1.0 + ramp, 0.0), (STOP, 0.0)]
+    cells = {WRITE_CELL: cell, decks.storage_node(BIT.partner): synthetic.level(VDD, STOP),
+             "xbank0.xbitcell_array.xreplica_col_0.xrbc_129.q": synthetic.level(0.0, STOP)}
+    if low is not None:
+        cells[WRITE_LINE] = [(0.0, VDD), (FALL_0 + 0.5, VDD), (FALL_0 + 2.0, low), (RISE_1 + 0.5, low),
+                             (RISE_1 + 1.0, VDD), (STOP, VDD)]
+    path = synthetic.write_write_raw(path, BIT, TIMING, SLEW, VDD, cells)
+    if without:
+        path.write_bytes(path.read_bytes().replace(without.encode(), b"xbank0.bl_0_99"))
+    return path
+
+
+def measured_write(path):
+    return write.measure_write(path, BIT, Corner("TT", VDD, 100), SLEW, TIMING)
+
+
+def test_write_deck_saves_the_bit_lines_of_the_written_column():
+    text = write.write_deck(BIT, Corner("TT", VDD, 100), SLEW, TIMING, lines=decks.Reduced([], []))
+    assert "\n.save v(xbank0.bl_0_63) v(xbank0.br_0_63)\n" in text
+
+
+@pytest.mark.parametrize("low, runs_down", [(0.179, True), (0.181, False)])
+def test_long_low_phase_of_the_write_deck_must_run_a_bit_line_down(tmp_path, low, runs_down):
+    path = write_raw(tmp_path / "write.raw", low)
+    if runs_down:
+        assert measured_write(path)["time1"] > 0
+    else:
+        with pytest.raises(CharacterisationError, match="bit lines of p0_r127_c63's column at 0.181 V") as caught:
+            measured_write(path)
+        assert not isinstance(caught.value, FunctionError)
+
+
+def test_write_deck_whose_bit_line_stays_high_fails(tmp_path):
+    path = write_raw(tmp_path / "write.raw", VDD)
+    with pytest.raises(CharacterisationError, match="longer first low phase"):
+        measured_write(path)
+
+
+def test_write_deck_without_its_bit_line_fails(tmp_path):
+    path = write_raw(tmp_path / "write.raw", without=WRITE_LINE)
+    with pytest.raises(RawError, match="no variable 'xbank0.bl_0_63'"):
+        measured_write(path)

@@ -1,6 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from ixcor.listing import ListingError, check, configured_corners, left_out_key, read_pending
+from ixcor import characterise as chz
+from ixcor.corners import parse_corner
+from ixcor.header import read_header
+from ixcor.listing import ListingError, check, configured_corners, left_out_key, liberty_problems, read_pending
 
 TT = "TT_1p8V_25C"
 COLD = "TT_1p2V_n40C"
@@ -149,7 +154,7 @@ def test_every_problem_is_reported():
 
 def test_left_out_reset_must_be_listed_and_the_other_way_round():
     from ixcor.listing import check_arcs
-    left_out = {("TT_1p8V_100C", "dout0")}
+    left_out = {("TT_1p8V_100C", "dout0", "reset")}
     assert check_arcs(left_out, {"arc:TT_1p8V_100C/dout0/reset": "9% off"}) == []
     assert check_arcs(left_out, {}) == [
         "the reset of dout0 at TT_1p8V_100C is left out but arc:TT_1p8V_100C/dout0/reset is not listed"]
@@ -166,3 +171,104 @@ def test_left_out_rise_must_be_listed_and_the_other_way_round():
         "arc:TT_1p8V_100C/dout1/rise is listed but corners.toml does not leave that rise out"]
     assert check_arcs(left_out, {"arc:TT_1p8V_100C/dout1/reset": "x"}) == [
         "the rise of dout1 at TT_1p8V_100C is left out but arc:TT_1p8V_100C/dout1/rise is not listed"]
+
+
+# a corner's committed Liberty
+
+GOOD = (Path(__file__).parent / "cases" / "outside_ci_TT_1p5V_n40C.lib").read_text()
+OUTSIDE = parse_corner("TT_1p5V_n40C")
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    return read_header(chz.shipped_liberty())
+
+
+def problems_of(tmp_path, shipped, text, corner=OUTSIDE):
+    path = written(tmp_path / "corner.lib", text)
+    return [problem.removeprefix(f"{path}: ") for problem in liberty_problems(path, corner, shipped)]
+
+
+def changed(old, new):
+    assert GOOD.count(old) == 1, old
+    return GOOD.replace(old, new)
+
+
+def test_liberty_of_the_corner_has_no_problem(tmp_path, shipped):
+    assert problems_of(tmp_path, shipped, GOOD) == []
+
+
+def test_shipped_liberty_agrees_with_its_own_corner(shipped):
+    assert liberty_problems(chz.shipped_liberty(), parse_corner("TT_1p8V_25C"), shipped) == []
+
+
+def test_every_problem_names_the_file(tmp_path, shipped):
+    path = written(tmp_path / "corner.lib", changed("nom_voltage : 1.5;", "nom_voltage : 1.8;"))
+    assert liberty_problems(path, parse_corner("TT_1p8V_n40C"), shipped) == [
+        f"{path}: operating_conditions(TT_1p5V_n40C).voltage is 1.5 V, not the supply of TT_1p8V_n40C, 1.8 V",
+        f"{path}: voltage_map(VCCD1) is 1.5 V, not the supply of TT_1p8V_n40C, 1.8 V"]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("nom_voltage : 1.5;", "nom_voltage : 1.51;", "nom_voltage is 1.51 V, not the supply of TT_1p5V_n40C, 1.5 V"),
+    ("\n    voltage : 1.5;", "\n    voltage : 1.49;",
+     "operating_conditions(TT_1p5V_n40C).voltage is 1.49 V, not the supply of TT_1p5V_n40C, 1.5 V"),
+    ("voltage_map (VCCD1, 1.5);", "voltage_map (VCCD1, 1.8);",
+     "voltage_map(VCCD1) is 1.8 V, not the supply of TT_1p5V_n40C, 1.5 V"),
+    ("nom_temperature : -40;", "nom_temperature : -41;",
+     "nom_temperature is -41 C, not the temperature of TT_1p5V_n40C, -40 C"),
+    ("\n    temperature : -40;", "\n    temperature : 40;",
+     "operating_conditions(TT_1p5V_n40C).temperature is 40 C, not the temperature of TT_1p5V_n40C, -40 C"),
+])
+def test_each_stated_condition_must_be_the_corners(tmp_path, shipped, old, new, problem):
+    assert problems_of(tmp_path, shipped, changed(old, new)) == [problem]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("  default_operating_conditions : TT_1p5V_n40C;\n", "", "missing library.default_operating_conditions"),
+    ("default_operating_conditions : TT_1p5V_n40C;", "default_operating_conditions : OC;",
+     "missing operating_conditions(OC)"),
+    ("\n    voltage : 1.5;", "", "missing operating_conditions(TT_1p5V_n40C).voltage"),
+    ("\n    voltage : 1.5;", "\n    voltage : high;", "garbled operating_conditions(TT_1p5V_n40C).voltage"),
+    ("  voltage_map (VCCD1, 1.5);\n", "", "missing voltage_map(VCCD1)"),
+    ("nom_temperature : -40;", "nom_temperature : cold;", "garbled library.nom_temperature"),
+])
+def test_missing_or_garbled_condition_fails(tmp_path, shipped, old, new, problem):
+    assert problems_of(tmp_path, shipped, changed(old, new)) == [problem]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("    pin (web0) {\n      direction : input;\n    }\n", "", "has no pin web0"),
+    ("    pin (csb1) {", "    pin (extra) {\n      direction : input;\n    }\n    pin (csb1) {",
+     "has pin extra, which the shipped cell does not"),
+    ("    pin (clk1) {\n      direction : input;\n      clock : true;",
+     "    pin (clk1) {\n      direction : input;", "clk1 is a pin, input, the shipped cell's is a pin, input, a clock"),
+    ("    bus (dout1) {\n      bus_type : data;", "    bus (dout1) {\n      bus_type : addr;",
+     "dout1 is a bus of 8 bits, output, the shipped cell's is a bus of 32 bits, output"),
+    ("    bus (addr1) {\n      bus_type : addr;\n      direction : input;",
+     "    bus (addr1) {\n      bus_type : addr;\n      direction : output;",
+     "addr1 is a bus of 8 bits, output, the shipped cell's is a bus of 8 bits, input"),
+])
+def test_pins_must_be_the_shipped_cells(tmp_path, shipped, old, new, problem):
+    assert problems_of(tmp_path, shipped, changed(old, new)) == [problem]
+
+
+def test_power_pins_must_be_the_shipped_cells(tmp_path, shipped):
+    problems = problems_of(tmp_path, shipped, changed("pg_pin (vssd1)", "pg_pin (vgnd)"))
+    assert problems == ["power pins {'vccd1': ('VCCD1', 'primary_power'), 'vgnd': ('VSSD1', 'primary_ground')}, "
+                        "the shipped cell's are {'vccd1': ('VCCD1', 'primary_power'), "
+                        "'vssd1': ('VSSD1', 'primary_ground')}"]
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("", "garbled (ExceptionWithLineNum) Liberty syntax"),
+    ("library (x) {}\n", "missing library.time_unit"),
+    (GOOD.rstrip().removesuffix("}"), "garbled (ExceptionWithLineNum) Liberty syntax"),
+])
+def test_empty_or_garbled_liberty_fails(tmp_path, shipped, text, problem):
+    assert problems_of(tmp_path, shipped, text) == [problem]
+
+
+def test_missing_liberty_fails_with_its_name(tmp_path, shipped):
+    path = tmp_path / "absent.lib"
+    assert liberty_problems(path, OUTSIDE, shipped) == [f"{path}: cannot read (No such file or directory) file"]

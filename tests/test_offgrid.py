@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ixcor import characterise as chz
-from ixcor import cli
+from ixcor import cli, offgrid
 from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.liberty import Arc, CellFigures, write_library
@@ -138,3 +138,100 @@ def test_rise_left_out_by_the_plan_passes_for_that_pin_only(tmp_path):
     assert failing(result) == [("dout0", "cell_rise"), ("dout0", "rise_transition")]
     left = [(row["pin"], row["kind"]) for row in result if row["timing_type"] == "left out"]
     assert left == [("dout1", "cell_rise"), ("dout1", "rise_transition")]
+
+
+# a corner whose every table is left out
+
+def plan_file(tmp_path, reset, rise):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\nleave_out_reset = {json.dumps(reset)}\n'
+                    f'leave_out_rise = {json.dumps(rise)}\n'
+                    'clock = { high = 3.4, low = 3.4, time4 = 0.43, time4_port = 0, run = "r" }\n')
+    return path
+
+
+def offgrid_argv(tmp_path, corners):
+    return ["offgrid", "TT_1p8V_100C", "--libs", str(tmp_path), "--build", str(tmp_path / "build"),
+            "--reports", str(tmp_path / "reports"), "--corners", str(corners), "--workers", "1", "--run-id", "r"]
+
+
+@pytest.fixture
+def no_reads(monkeypatch):
+    def refused(*args, **kwargs):
+        raise AssertionError("a read deck was started")
+    monkeypatch.setattr(chz, "run_read", refused)
+    monkeypatch.setattr(offgrid, "run_all", refused)
+
+
+BOTH = ["dout0", "dout1"]
+
+
+def test_every_table_left_out_is_not_applicable_and_runs_nothing(tmp_path, capsys, no_reads):
+    liberty(tmp_path, without_reset=BOTH, without_rise=BOTH)
+    assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, BOTH, BOTH))) == 0
+    out = capsys.readouterr().out
+    assert out.rstrip().splitlines()[-1] == "TT_1p8V_100C off-grid: N/A, nothing compared"
+    text = (tmp_path / "reports" / "offgrid_TT_1p8V_100C.txt").read_text()
+    assert text.endswith("N/A: corners.toml leaves out every table of dout0 and dout1 (leave_out_reset and "
+                         "leave_out_rise), so the Liberty holds none to compare. No read deck was run.\n")
+    assert text in out and "MISS" not in text and "not compared" not in text
+    saved = json.loads((tmp_path / "build" / "TT_1p8V_100C" / "offgrid.json").read_text())
+    assert saved["rows"] == [] and saved["not_applicable"].startswith("corners.toml leaves out every table")
+    assert not (tmp_path / "build" / "TT_1p8V_100C" / "offgrid").exists()
+
+
+@pytest.mark.parametrize("reset, rise, missing", [
+    (["dout1"], BOTH, "dout0 cell_fall"),
+    (["dout0"], BOTH, "dout1 fall_transition"),
+    (BOTH, ["dout1"], "dout0 cell_rise"),
+    (BOTH, ["dout0"], "dout1 rise_transition"),
+])
+def test_one_table_missing_without_being_left_out_fails_without_a_read(tmp_path, capsys, no_reads, reset, rise,
+                                                                       missing):
+    liberty(tmp_path, without_reset=BOTH, without_rise=BOTH)
+    assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, reset, rise))) == 1
+    out = capsys.readouterr().out
+    assert "N/A" not in out
+    assert (f"ixcor offgrid: TT_1p8V_100C {missing} is missing from the Liberty, and corners.toml does not leave "
+            "it out") in out
+    assert out.count("is missing from the Liberty") == 2
+
+
+def test_table_held_although_every_table_is_left_out_fails(tmp_path, capsys, no_reads):
+    path = liberty(tmp_path, without_reset=BOTH, without_rise=["dout0"])
+    assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, BOTH, BOTH))) == 2
+    assert f"{path}: holds the cell_rise table of dout1, which corners.toml leaves out" in capsys.readouterr().err
+    assert not (tmp_path / "reports" / "offgrid_TT_1p8V_100C.txt").exists()
+
+
+@pytest.mark.parametrize("entry, words", [
+    ('leave_out_rise = ["dout2"]', "key 'leave_out_rise' must be a list of distinct pins dout0 and dout1"),
+    ('leave_out_reset = "dout0"', "key 'leave_out_reset' must be a list of distinct pins dout0 and dout1"),
+    ('leave_out_rise = ["dout0", "dout0"]', "key 'leave_out_rise' must be a list of distinct pins"),
+    ('leave_out = ["dout0"]', "unknown key 'leave_out'"),
+])
+def test_garbled_plan_entry_fails(tmp_path, capsys, no_reads, entry, words):
+    liberty(tmp_path, without_reset=BOTH, without_rise=BOTH)
+    corners = tmp_path / "corners.toml"
+    corners.write_text(f'[[corner]]\nname = "TT_1p8V_100C"\n{entry}\n')
+    assert cli.main(offgrid_argv(tmp_path, corners)) == 2
+    err = capsys.readouterr().err
+    assert str(corners) in err and words in err
+
+
+def test_corner_missing_from_the_plan_fails(tmp_path, capsys, no_reads):
+    liberty(tmp_path, without_reset=BOTH, without_rise=BOTH)
+    corners = tmp_path / "corners.toml"
+    corners.write_text('[[corner]]\nname = "TT_1p8V_25C"\n')
+    assert cli.main(offgrid_argv(tmp_path, corners)) == 2
+    assert f"{corners}: no [[corner]] TT_1p8V_100C" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, words", [(None, "cannot read"), ("", "garbled"), ("library (x) {\n", "garbled")])
+def test_missing_or_garbled_liberty_fails_with_its_name(tmp_path, capsys, no_reads, text, words):
+    path = tmp_path / f"{chz.decks.MACRO}_TT_1p8V_100C.lib"
+    if text is not None:
+        path.write_text(text)
+    assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, BOTH, BOTH))) == 2
+    err = capsys.readouterr().err
+    assert f"the written Liberty cannot be read: {path}: {words}" in err

@@ -56,6 +56,29 @@ def test_a_missing_figure_fails():
         step_rule.moves(partial, READ)
 
 
+@pytest.mark.parametrize("figures, first, past, within", [
+    (step_rule.FIGURES + ("time3",), dict(READ, time3=2.0), dict(READ, time3=2.00021), dict(READ, time3=2.00019)),
+    (("time1", "time2"), dict(time1=0.9, time2=0.7), dict(time1=0.9, time2=0.69979), dict(time1=0.9, time2=0.69981)),
+])
+def test_the_step_drivers_judge_their_own_figures_by_the_same_rule(figures, first, past, within):
+    change = step_rule.moves(first, past, figures)
+    assert sorted(change) == sorted(figures)
+    assert step_rule.largest(change) == pytest.approx(0.21)
+    assert not step_rule.holds(change) and not step_rule.holds(step_rule.moves(past, first, figures))
+    assert step_rule.holds(step_rule.moves(first, within, figures))
+    assert step_rule.holds(step_rule.moves(within, first, figures))
+
+
+def test_a_driver_figure_that_is_not_measured_fails():
+    with pytest.raises(step_rule.StepRuleError, match="time3"):
+        step_rule.moves(READ, dict(READ, time3=2.0), step_rule.FIGURES + ("time3",))
+
+
+def test_no_move_at_all_is_no_verdict():
+    with pytest.raises(step_rule.StepRuleError, match="no move"):
+        step_rule.holds({})
+
+
 def test_read_deck_uses_the_committed_integration():
     text = decks.read_deck(BIT, CORNER, SLEW, LOAD, lines=decks.Reduced([], []))
     assert f".options {decks.READ_OPTIONS}\n" in text

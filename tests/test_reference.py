@@ -79,13 +79,43 @@ def test_a_storage_node_without_a_stated_level_fails():
         reference.cell_levels(BIT, 1.8, [device])
 
 
-def test_the_transient_starts_from_the_operating_point_with_the_stated_levels(transient_deck):
+def test_the_transient_starts_from_an_operating_point_set_to_the_stated_levels(transient_deck):
     text = transient_deck
-    initial = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    initial = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
     assert "v(xcontrol0.some_inner_node)=1.234" in initial
     assert "v(xbank0.bl_0_63)=1.8" in initial and "v(xbank0.bl_0_63)=0.7" not in initial
     assert "v(xbank0.bl_0_63_s17)=1.8" in initial and "v(xbank0.wl_0_127_s9)=0" in initial
-    assert re.search(r"^\.tran .* uic$", text, re.MULTILINE)
+    assert not re.search(r"^\.ic ", text, re.MULTILINE)
+    transient = re.search(r"^\.tran .*$", text, re.MULTILINE)[0]
+    assert "uic" not in transient
+
+
+def test_the_forced_start_holds_the_same_levels_with_uic():
+    start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
+    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(),
+                                       start=start, stop=5.0, start_kind="uic")
+    initial = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(xbank0.bl_0_63_s17)=1.8" in initial and not re.search(r"^\.nodeset", text, re.MULTILINE)
+    assert re.search(r"^\.tran \S+ 5n 0 \S+ uic$", text, re.MULTILINE)
+
+
+def test_an_unknown_start_fails():
+    with pytest.raises(reference.ReferenceError, match="no start 'cold'"):
+        reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(), start={},
+                            start_kind="cold")
+
+
+def test_the_deck_saves_the_far_bits_read_path(transient_deck):
+    saved = re.search(r"^\.save (.*)$", transient_deck, re.MULTILINE)[1].split()
+    sense = "xbank0.xport_data0.xsense_amp_array0.xsa_d31"
+    for net in ("clk0", "dout0_31", "s_en0", "xbank0.wl_0_127", "xbank0.wl_0_127_s9", "rbl_bl0", "xbank0.rbl_wl0",
+                "p_en_bar0", "p_en_bar1", "xbank0.sel0_0", "xbank0.sel0_1", "xbank0.sel1_0", "xbank0.sel1_1",
+                "xbank0.bl_0_63", "xbank0.br_0_63", "xbank0.xport_data0.bl_out_31", "xbank0.xport_data0.br_out_31",
+                f"{sense}.dint", f"{sense}.dint_bar"):
+        assert f"v({net})" in saved, net
+    assert "i(vvdd)" in saved
+    nets = {node for device in decks.macro_devices() for node in device.nodes}
+    assert all(net in {spice_name(n) for n in nets} for net in reference.full_saved(BIT))
 
 
 def test_a_start_that_lacks_a_node_fails():

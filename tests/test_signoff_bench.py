@@ -332,3 +332,13 @@ def test_section_nodes_come_from_the_wire_resistors(tmp_path):
                        "CW0_0 xbank0.bl_0_5 vssd1 1e-15\nXF0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
     assert signoff_bench.section_nodes(netlist) == ["rbl_bl0_s1", "xbank0.bl_0_5_s1", "xbank0.bl_0_5_s2",
                                                     "xbank0.wl_0_127_s1"]
+
+
+def test_section_nodes_start_at_their_lines_level(tmp_path):
+    netlist = tmp_path / "macro.sp"
+    netlist.write_text("RW0_0 xbank0.bl_0_5 xbank0.bl_0_5_s1 87.8\nRW1_0 rbl_bl0 rbl_bl0_s1 87.8\n"
+                       "RW2_0 xbank0.wl_0_127 xbank0.wl_0_127_s1 100\nRW3_0 xbank0.wl_1_0 xbank0.wl_1_0_s1 100\n")
+    text = signoff_bench.deck_text(Corner("TT", 1.5, 25), "header.sp", netlist, ["clk0"], TIMING[0])
+    initial = dict(entry.split("=") for entry in text.split("\n.ic ")[1].split("\n")[0].split())
+    assert {node: initial[f"v(x0.{node})"] for node in signoff_bench.section_nodes(netlist)} == {
+        "rbl_bl0_s1": "1.5", "xbank0.bl_0_5_s1": "1.5", "xbank0.wl_0_127_s1": "0", "xbank0.wl_1_0_s1": "0"}

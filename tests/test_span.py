@@ -257,6 +257,19 @@ def test_verdict_that_moves_at_the_quarter_step_fails_the_command(tmp_path, monk
     assert "span: a four times smaller step limit moves 1 verdict of the map" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("first_pass", [1.0, 2.0, 8.0])
+def test_the_map_and_a_corners_scan_run_the_same_phases_again(tmp_path, monkeypatch, parts, first_pass):
+    verdicts = Verdicts(first_pass=first_pass)
+    status, _ = run(tmp_path, monkeypatch, verdicts, Clocks(), [1.8], [25], phases=cycle.PHASES)
+    assert status == 0
+    mapped = [phase for key, phase in verdicts.quarter() if key[0] == 0]
+    alone = Verdicts(first_pass=first_pass)
+    monkeypatch.setattr(cycle, "read_verdict", alone)
+    scan = cycle.scan(FAR[0], span.Corner("TT", 1.8, 25.0), 0.04, 0.02756, tmp_path / "scan", workers=1)
+    assert mapped == [phase for _, phase in alone.quarter()] == sorted(scan.fine)
+    assert scan.bracket == span.load(tmp_path / "build" / "span" / span.OUTCOMES).row(1.8, 25.0).bracket
+
+
 def failing_deck(at):
     def verdict(bit, corner, slew, load, timing, folder, lines=None):
         if (bit.port, corner.vdd, corner.temp, timing.high) == at:
@@ -306,7 +319,7 @@ def test_wrong_data_is_a_fail_of_the_map(tmp_path, monkeypatch, parts):
         stop = timing.edges(0.04)[-1]
         raw = synthetic.write_read_raw(folder / f"{name}.raw", FAR[0], timing, 0.04, 1.2, synthetic.level(0.0, stop))
         return Run(folder, raw, 1.0, 10.0, 1.0)
-    monkeypatch.setattr(cycle, "run_deck", stuck)
+    monkeypatch.setattr(chz, "run_deck", stuck)
     monkeypatch.setattr(span, "clock_point", Clocks())
     argv = ["span", "--supplies", "1.2", "--temps", "-40", "--phases", "1", "2", "--workers", "1",
             "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports")]

@@ -8,7 +8,6 @@ from ixcor import decks, write
 from ixcor.characterise import CharacterisationError, DeckFailure, FunctionError
 from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
-from ixcor.header import read_header
 from ixcor.measure import MeasureError
 from ixcor.raw import RawError
 from ixcor.run import Run, SimulationError
@@ -27,11 +26,6 @@ EDGE = 0.4
 CELL = decks.storage_node(BIT)
 PARTNER = decks.storage_node(BIT.partner)
 REPLICA = "xbank0.xbitcell_array.xreplica_col_0.xrbc_129.q"
-
-
-@pytest.fixture(scope="module")
-def header():
-    return read_header(chz.shipped_liberty())
 
 
 def level(value):
@@ -53,8 +47,8 @@ def raw_file(path, cell=None, partner=None, replica=None, without=()):
     return synthetic.write_write_raw(path, BIT, TIMING, SLEW, VDD, cells)
 
 
-def measured(path, header):
-    return write.measure_write(path, BIT, CORNER, SLEW, TIMING, header)
+def measured(path):
+    return write.measure_write(path, BIT, CORNER, SLEW, TIMING)
 
 
 # deck
@@ -97,71 +91,73 @@ def test_port_1_has_no_write_deck():
 # Time1 and Time2
 
 @pytest.mark.parametrize("time1, time2", [(2.5, 2.0), (1.5, 3.0)])
-def test_time1_and_time2_run_from_each_falling_clock_edge(header, tmp_path, time1, time2):
-    figures = measured(raw_file(tmp_path / "write.raw", cell_wave(time1, time2)), header)
+def test_time1_and_time2_run_from_each_falling_clock_edge(tmp_path, time1, time2):
+    figures = measured(raw_file(tmp_path / "write.raw", cell_wave(time1, time2)))
     assert figures["time1"] == pytest.approx(time1, abs=1e-6)
     assert figures["time2"] == pytest.approx(time2, abs=1e-6)
     assert figures["points"] > 3000
 
 
-def test_cell_rising_before_the_falling_clock_edge_cannot_be_measured(header, tmp_path):
+def test_cell_rising_before_the_falling_clock_edge_cannot_be_measured(tmp_path):
     path = raw_file(tmp_path / "write.raw", cell_wave(time1=-0.5))
     with pytest.raises(CharacterisationError, match="rose at .* before the falling clock edge") as caught:
-        measured(path, header)
+        measured(path)
     assert not isinstance(caught.value, FunctionError)
 
 
-def test_cell_falling_before_the_falling_clock_edge_cannot_be_measured(header, tmp_path):
+def test_cell_falling_before_the_falling_clock_edge_cannot_be_measured(tmp_path):
     path = raw_file(tmp_path / "write.raw", cell_wave(time2=-0.5))
     with pytest.raises(CharacterisationError, match="fell at .* before the falling clock edge") as caught:
-        measured(path, header)
+        measured(path)
     assert not isinstance(caught.value, FunctionError)
 
 
-def test_clock_without_the_fall_of_cycle_1_cannot_be_measured(header, tmp_path):
+def test_clock_without_the_fall_of_cycle_1_cannot_be_measured(tmp_path):
     clock = [(0.0, 0.0), (RISE_0, 0.0), (RISE_0 + RAMP, VDD), (FALL_0, VDD), (FALL_0 + RAMP, 0.0),
              (RISE_1, 0.0), (RISE_1 + RAMP, VDD), (STOP, VDD)]
     path = synthetic.write_waves(tmp_path / "write.raw", {"v(clk0)": clock, f"v({CELL})": cell_wave(),
-                                                          f"v({PARTNER})": level(VDD), f"v({REPLICA})": level(0.0)},
+                                                          f"v({PARTNER})": level(VDD), f"v({REPLICA})": level(0.0),
+                                                          f"v({decks.bitline(BIT, 'bl')})": level(0.0),
+                                                          f"v({decks.bitline(BIT, 'br')})": level(VDD)},
                                  STOP)
     with pytest.raises(MeasureError, match="no fall crossing"):
-        measured(path, header)
+        measured(path)
 
 
 # function
 
-def test_cell_not_written_to_1_fails(header, tmp_path):
+def test_cell_not_written_to_1_fails(tmp_path):
     path = raw_file(tmp_path / "write.raw", level(0.0))
     with pytest.raises(FunctionError, match=r"write\.raw: cell p0_r127_c63 after the write of 1 is 0\.000 V"):
-        measured(path, header)
+        measured(path)
 
 
-def test_cell_not_written_to_0_fails(header, tmp_path):
+def test_cell_not_written_to_0_fails(tmp_path):
     kept = cell_wave()[:4] + [(STOP, VDD)]
     path = raw_file(tmp_path / "write.raw", kept)
     with pytest.raises(FunctionError, match=r"cell p0_r127_c63 after the write of 0 is 1\.800 V"):
-        measured(path, header)
+        measured(path)
 
 
-def test_cell_written_during_the_read_fails(header, tmp_path):
+def test_cell_written_during_the_read_fails(tmp_path):
     early = [(0.0, 0.0), (FALL_0 + 2.0, 0.0), (FALL_0 + 2.4, VDD), (STOP, VDD)]
     path = raw_file(tmp_path / "write.raw", early)
     with pytest.raises(FunctionError, match=r"cell p0_r127_c63 after the read of 0 is 1\.800 V"):
-        measured(path, header)
+        measured(path)
 
 
-def test_partner_losing_its_1_fails(header, tmp_path):
+def test_partner_losing_its_1_fails(tmp_path):
     lost = [(0.0, VDD), (CLOCK_FALL_1 + 2.0, VDD), (CLOCK_FALL_1 + 2.4, 0.0), (STOP, 0.0)]
     path = raw_file(tmp_path / "write.raw", partner=lost)
     with pytest.raises(FunctionError, match=r"cell p0_r127_c62 after the write of 1 is 0\.000 V"):
-        measured(path, header)
+        measured(path)
 
 
-def test_replica_cell_losing_its_0_fails(header, tmp_path):
+def test_replica_cell_losing_its_0_fails(tmp_path):
     lost = [(0.0, 0.0), (CLOCK_FALL_2 + 2.0, 0.0), (CLOCK_FALL_2 + 2.4, VDD), (STOP, VDD)]
     path = raw_file(tmp_path / "write.raw", replica=lost)
     with pytest.raises(FunctionError, match=r"cell xreplica_col_0\.xrbc_129 after the write of 0 is 1\.800 V"):
-        measured(path, header)
+        measured(path)
 
 
 def past_the_limit(where, fraction):
@@ -180,38 +176,38 @@ def past_the_limit(where, fraction):
 
 @pytest.mark.parametrize("where", ["read", "write of 1", "write of 0", "partner", "replica"])
 @pytest.mark.parametrize("fraction, works", [(0.099, True), (0.101, False)])
-def test_each_level_within_a_tenth_of_the_supply(header, tmp_path, where, fraction, works):
+def test_each_level_within_a_tenth_of_the_supply(tmp_path, where, fraction, works):
     waves, what = past_the_limit(where, fraction)
     path = raw_file(tmp_path / "write.raw", **waves)
     if works:
-        assert measured(path, header)["time1"] > 0
+        assert measured(path)["time1"] > 0
     else:
         with pytest.raises(FunctionError, match=what):
-            measured(path, header)
+            measured(path)
 
 
 # garbled and missing input
 
 @pytest.mark.parametrize("node", [CELL, PARTNER, REPLICA])
-def test_raw_without_a_storage_node_fails(header, tmp_path, node):
+def test_raw_without_a_storage_node_fails(tmp_path, node):
     path = raw_file(tmp_path / "write.raw", without=[node])
     with pytest.raises(RawError, match="no variable"):
-        measured(path, header)
+        measured(path)
 
 
-def test_truncated_raw_fails(header, tmp_path):
+def test_truncated_raw_fails(tmp_path):
     path = raw_file(tmp_path / "write.raw")
     path.write_bytes(path.read_bytes()[:-100])
     with pytest.raises(RawError, match="short file"):
-        measured(path, header)
+        measured(path)
 
 
-def test_nan_in_the_cell_is_a_garbled_raw_not_wrong_data(header, tmp_path):
+def test_nan_in_the_cell_is_a_garbled_raw_not_wrong_data(tmp_path):
     wave = cell_wave()
     wave[3:3] = [(RISE_2 - 0.0005, float("nan")), (RISE_2 + 0.0005, float("nan"))]
     path = raw_file(tmp_path / "write.raw", wave)
     with pytest.raises(CharacterisationError, match="garbled") as caught:
-        measured(path, header)
+        measured(path)
     assert not isinstance(caught.value, FunctionError)
 
 
@@ -225,40 +221,40 @@ def fake_runs(monkeypatch, source=None, error=None):
         raw = folder / "deck.raw"
         shutil.copy(source, raw)
         return Run(folder, raw, 1.0, 10.0, 1.0)
-    monkeypatch.setattr(write, "run_deck", run_deck)
+    monkeypatch.setattr(chz, "run_deck", run_deck)
 
 
-def run(header, folder):
-    return write.run_write(BIT, CORNER, SLEW, TIMING, header, folder, lines=decks.Reduced([], []))
+def run(folder):
+    return write.run_write(BIT, CORNER, SLEW, TIMING, folder, lines=decks.Reduced([], []))
 
 
-def test_run_write_measures_and_deletes_the_raw(header, tmp_path, monkeypatch):
+def test_run_write_measures_and_deletes_the_raw(tmp_path, monkeypatch):
     fake_runs(monkeypatch, raw_file(tmp_path / "good.raw"))
-    figures, wrong, outcome = run(header, tmp_path / "run")
+    figures, wrong, outcome = run(tmp_path / "run")
     assert wrong is None and figures["time1"] == pytest.approx(2.5, abs=1e-6)
     assert not outcome.raw.exists()
 
 
-def test_run_write_gives_wrong_data_and_keeps_the_raw(header, tmp_path, monkeypatch):
+def test_run_write_gives_wrong_data_and_keeps_the_raw(tmp_path, monkeypatch):
     fake_runs(monkeypatch, raw_file(tmp_path / "wrong.raw", level(0.0)))
-    figures, wrong, outcome = run(header, tmp_path / "run")
+    figures, wrong, outcome = run(tmp_path / "run")
     assert figures is None and "after the write of 1 is 0.000 V" in wrong
     assert outcome.raw.exists()
 
 
-def test_run_write_with_a_truncated_raw_is_a_deck_failure(header, tmp_path, monkeypatch):
+def test_run_write_with_a_truncated_raw_is_a_deck_failure(tmp_path, monkeypatch):
     path = raw_file(tmp_path / "short.raw")
     path.write_bytes(path.read_bytes()[:-8])
     fake_runs(monkeypatch, path)
     with pytest.raises(DeckFailure, match="short file") as caught:
-        run(header, tmp_path / "run")
+        run(tmp_path / "run")
     assert caught.value.folder == tmp_path / "run"
 
 
-def test_run_write_with_a_simulator_failure_is_a_deck_failure(header, tmp_path, monkeypatch):
+def test_run_write_with_a_simulator_failure_is_a_deck_failure(tmp_path, monkeypatch):
     fake_runs(monkeypatch, error=SimulationError("deck.sp: ngspice reported 'Timestep too small'"))
     with pytest.raises(DeckFailure, match="Timestep too small"):
-        run(header, tmp_path / "run")
+        run(tmp_path / "run")
 
 
 # the far cell on the real deck; tests/cases/write_step.py compares it with a four times smaller step

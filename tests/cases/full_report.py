@@ -1,14 +1,15 @@
-"""The first full-netlist runs against the reduced decks at the same corner, slew, load and clock, run outside CI.
+"""Full-netlist runs against the reduced decks at the same corner, slew, load and clock, run outside CI.
 
-Reads the full_run.json of each run of `ixcor reference`, runs the reduced deck of each point and writes the report."""
+Reads the full_run.json of each finished run of `ixcor reference` and the progress.json of each unfinished one,
+runs the reduced deck of each finished point and writes the report."""
 import argparse
 import json
-import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 from ixcor import characterise as chz
-from ixcor import cycle, decks
+from ixcor import cycle, decks, reference
 from ixcor.corners import parse_corner
 from ixcor.header import read_header
 from ixcor.run import run_all
@@ -20,10 +21,18 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 
 
+def bit_of(label):
+    match = re.fullmatch(r"p(\d)_r(\d+)_c(\d+)", label)
+    if not match:
+        raise SystemExit(f"garbled bit label {label!r}")
+    return decks.Bit(int(match[2]), int(match[3]), int(match[1]))
+
+
 def reduced_table(run, folder, header):
     corner = parse_corner(run["corner"])
-    bit = decks.Bit(127, 63)
-    timing = decks.Timing(**run["timing"])
+    bit = bit_of(run["bit"])
+    # the same clock and start as the full run, on the read decks' own step limit
+    timing = replace(decks.Timing(**run["timing"]), max_step=cycle.table_timing(1.0, 1.0).max_step)
     figures, wrong, outcome = chz.run_read(bit, corner, run["slew"], run["load"], timing, header, folder,
                                            decks.reduced_lines(bit)[0])
     if wrong:
@@ -33,50 +42,18 @@ def reduced_table(run, folder, header):
 
 def reduced_verdict(run, folder):
     corner = parse_corner(run["corner"])
-    bit = decks.Bit(127, 63)
+    bit = bit_of(run["bit"])
     timing = cycle.scan_timing(run["timing"]["high"])
     passed, failure, cost = cycle.read_verdict(bit, corner, run["slew"], run["load"], timing, folder,
                                                decks.reduced_lines(bit)[0])
     return ("pass" if passed else f"fail: {failure}"), cost
 
 
-def progress(folder):
-    """How far an unfinished run of the full netlist got: simulated and planned time in ns, the
-    core-seconds of its ngspice process, its peak memory in MB and why it was stopped, if it was.
-    A stopped run left progress.json when it was stopped."""
-    folder = Path(folder)
-    saved = folder / "progress.json"
-    if saved.exists():
-        entry = json.loads(saved.read_text())
-        return entry["reached_ns"], entry["stop_ns"], entry["core_seconds"], entry["peak_mb"], entry["stopped"]
-    log = (folder / "deck.log").read_text(errors="replace")
-    reached = re.findall(r"Reference value :\s*(\S+)", log)
-    stop = re.search(r"^\.tran \S+ (\S+)n ", (folder / "deck.sp").read_text(), re.MULTILINE)
-    if not reached or not stop:
-        raise SystemExit(f"{folder}: no progress in the log or no .tran in the deck")
-    ticks = os.sysconf("SC_CLK_TCK")
-    seconds = peak = None
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit():
-            continue
-        try:
-            if Path(os.readlink(entry / "cwd")).resolve() == folder.resolve():
-                fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
-                seconds = (int(fields[11]) + int(fields[12])) / ticks
-                for line in (entry / "status").read_text().splitlines():
-                    if line.startswith("VmHWM:"):
-                        peak = int(line.split()[1]) / 1024
-        except OSError:
-            continue
-    if seconds is None:
-        raise SystemExit(f"{folder}: no ngspice process runs there and no progress.json")
-    return float(reached[-1]) * 1e9, float(stop[1]), seconds, peak, None
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="*", help="full_run.json files of ixcor reference")
-    parser.add_argument("--unfinished", nargs="*", default=[], help="run folders of ixcor reference still running")
+    parser.add_argument("--unfinished", nargs="*", default=[],
+                        help="folders of runs of ixcor reference that did not finish")
     parser.add_argument("--build", default=str(ROOT / "build" / "full_report"))
     parser.add_argument("--run-id", required=True)
     args = parser.parse_args()
@@ -98,16 +75,18 @@ def main():
                       label="reduced decks") if runs else []
     lines = [f"Full netlist of the macro against the reduced decks, run {args.run_id}",
              "Written by tests/cases/full_report.py from the runs of 'ixcor reference' named below. The full netlist is",
-             "the whole macro flat on bound cards with the read decks' wire sections on every word and bit line; its",
-             "operating point is taken without the sections, and the transient starts from it with uic, every cell,",
-             "word line and bit line at its stated level. Port 0's far cell p0_r127_c63 reads 0, 1 and 0.",
+             "the whole macro flat on bound cards with the read decks' wire sections on every word and bit line. Each",
+             "run takes the operating point of the macro without the sections, then starts its transient from an",
+             "operating point with .nodeset on every cell's, word line's and bit line's stated level and on those",
+             "voltages (start nodeset), or from the same levels with .ic and uic (start uic). The far cell of the",
+             "named port reads 0 (its partner), 1 and 0; a run cut after the reset of the read of 1 ends there.",
              ""]
     misses = []
     for run, (figures, cost) in zip(runs, reduced):
         timing = run["timing"]
         lines.append(f"{run['corner']}, slew {run['slew']:g} ns, load {run['load']:g} pF, high phase "
                      f"{timing['high']:g} ns, low phase {timing['low']:g} ns, step limit {timing['max_step']:g} ns, "
-                     f"options {run['options']}")
+                     f"options {run['options']}, start {run['start']}, {run['bit']}")
         lines.append(f"  full netlist: {run['points']} points, {run['core_seconds']:.0f} core-seconds "
                      f"(operating point {run['operating_point_seconds']:.0f}), peak {run['peak_mb']:.0f} MB, "
                      f"supply current at the first rising edge {run['supply_ua_at_first_edge']:.1f} uA")
@@ -137,14 +116,7 @@ def main():
                 misses.append(f"{run['corner']} {name} {percent:+.2f} %")
         lines.append("")
     for folder in args.unfinished:
-        reached, stop, seconds, peak, stopped = progress(folder)
-        point = Path(folder) / "operating_point" / "deck.log"
-        found = re.search(r"Total analysis time \(seconds\) = (\S+)", point.read_text()) if point.exists() else None
-        state = f"stopped {stopped}" if stopped else "still running when this report was written"
-        lines.append(f"{Path(folder).name}: {state}; operating point "
-                     f"{float(found[1]):.0f} s; transient {reached:.1f} ns of {stop:.1f} ns after {seconds:.0f} "
-                     f"core-seconds, peak {peak:.0f} MB, so no figure or verdict" if found else
-                     f"{Path(folder).name}: {state}; no operating point finished")
+        lines.append(reference.unfinished_line(folder))
     if args.unfinished:
         lines.append("")
     if not runs:

@@ -16,11 +16,12 @@ CORNER = Corner("TT", 1.8, 25)
 BIT = decks.Bit(127, 63)
 SLEW = 0.005
 LOAD = 0.00689
-FIGURES = ("access", "rise_transition", "fall_delay", "fall_transition", "time3")
 
 spec = importlib.util.spec_from_file_location("step_rule", Path(__file__).parent / "step_rule.py")
 step_rule = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(step_rule)
+
+FIGURES = step_rule.FIGURES + ("time3",)
 
 
 def main():
@@ -44,8 +45,9 @@ def main():
 
     (first, cost_own), (second, cost_quarter) = run_all([job(own, "own"), job(quarter, "quarter")],
                                                         chz.PER_RUN_MB, 2, label="read decks")
-    moved = {name: 1000 * (float(second[name]) - float(first[name])) for name in FIGURES}
-    worst = max(abs(value) for value in moved.values())
+    moved = step_rule.moves(first, second, FIGURES)
+    worst = step_rule.largest(moved)
+    verdict = step_rule.holds(moved)
     rows = [f"{name:16} {first[name]:.6f} ns  {second[name]:.6f} ns  {moved[name]:+.3f} ps" for name in FIGURES]
     text = "\n".join([
         f"Read deck at two step limits, run {args.run_id}",
@@ -56,13 +58,13 @@ def main():
         *rows,
         "",
         f"largest move {worst:.3f} ps against the step rule's {step_rule.BOUND_PS} ps: "
-        f"{'holds' if worst <= step_rule.BOUND_PS else 'misses'}",
+        f"{'holds' if verdict else 'misses'}",
         f"edges {first['fall_edge']} and {second['fall_edge']}",
         f"cost {cost_own:.0f} and {cost_quarter:.0f} core-seconds",
     ]) + "\n"
     REPORT.write_text(text)
     print(text)
-    return 0 if worst <= step_rule.BOUND_PS and first["fall_edge"] == second["fall_edge"] else 1
+    return 0 if verdict and first["fall_edge"] == second["fall_edge"] else 1
 
 
 if __name__ == "__main__":

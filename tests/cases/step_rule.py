@@ -48,10 +48,10 @@ class StepRuleError(Exception):
     pass
 
 
-def moves(coarse, fine):
-    """Change of each figure in ps from a read to the same read at a four times smaller step limit."""
+def moves(coarse, fine, figures=FIGURES):
+    """Change of each figure in ps from a run to the same run at a four times smaller step limit."""
     change = {}
-    for figure in FIGURES:
+    for figure in figures:
         try:
             values = float(coarse[figure]), float(fine[figure])
         except (KeyError, TypeError, ValueError) as error:
@@ -62,8 +62,15 @@ def moves(coarse, fine):
     return change
 
 
+def largest(change):
+    """The largest move in ps, of either sign."""
+    if not change:
+        raise StepRuleError("no move to judge")
+    return max(abs(value) for value in change.values())
+
+
 def holds(change):
-    return all(abs(change[figure]) <= BOUND_PS for figure in FIGURES)
+    return largest(change) <= BOUND_PS
 
 
 def committed(corner):
@@ -232,7 +239,7 @@ def report(result):
         for setting, pair in settings.items():
             own = pair["own"]
             change = moves(own["figures"], pair["quarter"]["figures"])
-            worst[name, setting] = max(abs(value) for value in change.values())
+            worst[name, setting] = largest(change)
             rows.append([name, setting + (" (committed)" if setting == chosen else "")]
                         + [f"{change[f]:+.3f}" for f in FIGURES]
                         + [f"{max(abs(v) for v in own['interpolation_ps'].values()):.3f}", str(own["points"]),

@@ -1,0 +1,2 @@
+* includes cycle_b.spice, which includes this file
+.include "cycle_b.spice"

@@ -1,0 +1,2 @@
+* includes cycle_a.spice, which includes this file
+.include "cycle_a.spice"
