@@ -118,11 +118,14 @@ key is removed.
      - medium
      - Decks save only the measured nets, raw files are mapped by column and
        deleted after measurement, and workers are limited by free memory.
-     - ``ixcor bench`` peak-memory column (448 MB a read deck)
+     - ``ixcor bench`` peak-memory column (at most 208 MB a read on bound
+       cards, ``reports/benchmark.txt``)
    * - R12
      - The clock scan (nine phases to 256 ns and a bisection) and Time1 to
-       Time3 at both 1.8 V corners of the CI sample would add 68 to 108
-       core-minutes to CI.
+       Time3 do not fit CI. The clock measurements of TT 1.8 V 100 C and
+       25 C took 2,075 and 2,067 core-seconds (runs ``TT_1p8V_100C-session6``
+       and ``TT_1p8V_25C-session6``), 69 core-minutes together, on top of
+       the sample.
      - high
      - The scan and the bisection run outside CI (``ixcor corner``) with a
        coarse step limit of 0.05 ns, and every phase next to a change of
@@ -131,8 +134,9 @@ key is removed.
        Time1 to Time3 afresh, the functional run and the read after a long
        high phase, and fails when a fresh ``(1 + FMAX_MARGIN)`` times the
        longest time exceeds the committed phase.
-     - ``ixcor clock`` in ``.ci/run``, ``ixcor bench --clocks`` (figures in
-       the README), ``tests/test_cycle.py``, ``tests/test_cycle_decks.py``
+     - ``ixcor clock`` in ``.ci/run``, ``reports/clock_TT_1p8V_100C.txt``
+       and ``reports/clock_TT_1p8V_25C.txt`` (costs of the measurement),
+       ``tests/test_cycle.py``, ``tests/test_cycle_decks.py``
    * - R13
      - The load limit cannot bracket at 25 C and below, because the rise
        transition of ``dout`` exceeds 0.5 ns at the smallest load.
@@ -166,14 +170,17 @@ key is removed.
        that a legal clock gives, because a gated clock can hold ``clk0`` low
        after a read and release it with a high phase of ``min_pulse_width``.
      - medium
-     - The tables and Time3 are taken after a long low phase (5 ns or the
-       committed low phase, whichever is longer), in which a bit line of the
-       first read must run down to 10 % of the supply, then a high phase and
+     - The tables and Time1 to Time3 are taken after a long low phase (8 ns
+       or the committed low phase, whichever is longer), in which a bit line
+       of the first read must run down to 10 % of the supply (the read decks
+       check the partner's column, the write deck the written cell's), then
+       a high phase and
        a measured low phase of the committed clock. CI compares one entry
        with the same read after a long high phase, which must not be slower,
        and runs the functional run at the committed period with 50 % duty.
-     - ``tests/test_hardest_start.py``, ``ixcor clock`` in ``.ci/run``
-       (``build/reports/clock_check_TT_1p8V_100C.txt``)
+     - ``tests/test_hardest_start.py``, ``ixcor clock`` in ``.ci/run``,
+       ``reports/clock_check_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-clock-20261221``)
    * - S1
      - A port 1 read of the other word of the row runs during a port 0 access
        and loads the cells; every deck holds port 1 idle.
@@ -233,19 +240,20 @@ key is removed.
        ``reports/clock_TT_1p2V_n40C.txt``, ``reports/span_TT.txt``
    * - F4
      - The fall transition search started at the ``dout`` rise and took the
-       dip at the sense enable for the start of the fall (3.6 ns instead of
-       0.38 ns).
+       dip at the sense enable for the start of the fall.
      - medium
      - The search starts at the clock edge that launches the fall.
      - ``test_dip_above_the_delay_threshold_does_not_start_the_fall_transition``
    * - F5
      - The read deck keeps only the read column's precharge, mux and sense
-       amplifier, and ties the other columns' bit lines at the supply. The read
-       bench of the macro model, where every column reads, gives a reset
-       (``cell_fall``) 9.6 % (port 0) and 16.1 % (port 1) faster at
-       TT 1.8 V 100 C on its measured clock of 3.4 ns, with fall transitions
-       11.2 % and 18.0 % faster. The access arcs agree within 1.7 %
-       (``reports/read_bench_TT_1p8V_100C.txt``, run ``bench-session5b``).
+       amplifier, and ties the other columns' bit lines at the supply. At
+       TT 1.8 V 100 C on the committed clock of 5 ns, the read decks' reset
+       (``cell_fall``) lies 18.6 % (port 0) and 18.3 % (port 1) from that of
+       the read bench of the macro model, where every column reads, and their
+       fall transitions 51.1 % and 88.2 %, and the bench is the faster in
+       each.
+       The access arcs agree within 4.5 % and 4.9 %
+       (``reports/read_bench_TT_1p8V_100C.txt``, run ``bench-session6``).
      - high
      - The reset tables of TT 1.8 V 100 C are left out of its Liberty until a
        read deck holds the data block of its port in full.
@@ -258,8 +266,8 @@ key is removed.
      - medium
      - The read decks and the bench read 0, 1 and 0, and measure the second
        read, after a whole read and precharge.
-     - the read bench's access rows, within 1.7 % of the Liberty (run
-       ``bench-session5b``)
+     - the read bench's access rows, within 4.5 % and 4.9 % of the read
+       decks (run ``bench-session6``)
    * - F7
      - signoff's own logic run of the macro model failed every ``dout`` bit
        at 2 compared steps. Port 1's last read of row 0 was left open with
@@ -292,13 +300,12 @@ key is removed.
        chgtol 1e-16 and a 5 ps step, and move by 0.121 ps at most. A read
        then costs 84.4 core-seconds against 30.4 before, over the budget.
      - ``reports/step_rule.txt`` (run ``step-rule-session4``),
-       ``reports/read_step.txt`` (run ``read-step-session5``, on the
+       ``reports/read_step.txt`` (run ``read-step-session6``, on the
        committed clock), pending ``plan:step_rule``
    * - F10
      - The clock scan's 0.05 ns step limit does not hold at short high
        phases. At 1.8 V -40 C the read with a 2 ns high phase passed at
-       0.05 ns and failed at 0.0125 ns, and at TT 1.8 V 100 C the read at a
-       quarter step passed 1 % below the committed Time4 of 0.4258 ns.
+       0.05 ns and failed at 0.0125 ns.
      - high
      - Not fixed yet; a step limit scaled to the high phase would mend it.
        The span stops before its cycle times when its check moves a verdict.
@@ -325,7 +332,7 @@ key is removed.
        expression evaluated, and the instance lines carry the wrapper's
        ``nrd``, ``nrs`` and ``delvto``. The same read on bound cards took
        80.2 core-seconds and 193 MB against 138.1 and 448 MB, run side by
-       side, with every figure within 0.02 ps of the wrappers'. The macro
+       side, with every figure within 0.024 ps of the wrappers'. The macro
        model that signoff simulates keeps the kit's device names.
      - ``reports/bound_read.txt`` (run ``bound-read-session6``),
        ``tests/test_binding.py`` (drain current of every distinct device
@@ -335,7 +342,7 @@ key is removed.
    * - F13
      - The decks held no wire, so the far and near cells differed only by
        leakage. With the array model's pi sections on the kept word and bit
-       lines, the far cell's access at TT 1.8 V 25 C grew by 43 % (3.605 ns
+       lines, the far cell's access at TT 1.8 V 25 C grew by 43 % (3.606 ns
        against 2.517 ns without wire).
      - high
      - Per-cell R and C of the six lines come from a Magic extraction of the
@@ -353,32 +360,37 @@ key is removed.
        ``tests/test_ladder.py``, ``tests/test_array_model.py``, pending
        ``review:array_wire``, ``review:precharge``
    * - F14
-     - With the wire, the first read's bit line of port 1 needs 5.2 ns to run
-       down to 10 % of the supply at TT 1.8 V 25 C, so the 5 ns long low
-       phase of the hardest legal start stopped the corner's clock rounds.
+     - With the wire, the first read's bit line of port 1 needs 5.38 ns to
+       run down to 10 % of the supply at TT 1.8 V 25 C (port 0's 3.91 ns),
+       so the 5 ns long low phase of the hardest legal start stopped the
+       corner's clock rounds.
      - medium
-     - The long low phase is 8 ns; each deck still checks the run-down.
-     - ``tests/test_hardest_start.py``
+     - The long low phase is 8 ns; the read and write decks check the
+       run-down.
+     - ``tests/test_hardest_start.py``, ``reports/run_down.txt`` (run
+       ``TT_1p8V_25C-rundown-20261221``)
    * - F15
-     - ngspice did not find the operating point of the full netlist with its
-       50,176 wire sections within 5 minutes, where the macro without them
-       takes 27 s with KLU, and a start with ``uic`` from 0 V leaves the
+     - ngspice finds no operating point of the full netlist with its 6,792
+       wire sections unaided, and a start with ``uic`` from 0 V leaves the
        periphery unsettled.
      - medium
-     - The full netlist's operating point is taken without the wire
-       sections, which carry no current at that point; the transient then
-       starts with ``uic`` from those node voltages, every section node at
-       its line's voltage, every cell at its stated level, the bit lines at
-       the supply and the word lines at 0.
-     - ``tests/test_reference.py``
+     - The operating point of the macro without the wire sections gives
+       every node's voltage; the deck with the sections then finds its own
+       operating point with ``.nodeset`` on those voltages, on every
+       section node at its line's level and on every cell at its stated
+       level, and the transient starts from it. A start forced with ``.ic``
+       and ``uic`` stays as ``--start uic`` for comparison. Each run writes
+       its progress, and an unfinished one is reported at its last
+       simulated time and cost.
+     - ``tests/test_reference.py``, ``tests/test_full_measure.py``,
+       ``tests/test_run.py``, ``reports/full_netlist.txt``
    * - F16
-     - With the wire, dout's drift before the latch fires topped its 50 %
-       level by 39 mV and dipped back to 0.415 V at TT 1.8 V 100 C (port 1's
-       far cell, slew 1.25 ps, load 1.72 fF), so the first passage was not
-       the access and the measurement stopped the corner. The rise transition
-       had the same fault at the 90 % level (1277.9 ps to the last passage
-       against 1048.3 ps to the first at TT 1.8 V 25 C, run
-       ``review-session4``).
+     - Before the latch fires, dout drifts up and can pass a level and dip
+       back below it when the latch fires, so a first passage is not the
+       edge. At the 90 % level the rise transition at TT 1.8 V 25 C was
+       1277.9 ps to the last passage against 1048.3 ps to the first (run
+       ``review-session4``), and with the wire the same drift can pass the
+       50 % level, where a first passage would be taken for the access.
      - high
      - The access, the rise transition and Time3 are taken at dout's last
        passage of each level before the next rising clock edge, in the read
@@ -387,12 +399,13 @@ key is removed.
      - ``tests/test_measure.py``, ``tests/test_characterise.py``
        (``test_dout_drift_past_half_the_supply_is_not_the_access``)
    * - F17
-     - With the wire, an earlier bench run of this session, whose section
-       nodes started at 0 V and whose replica columns had no wire, missed the
-       access by far (its report was not kept). With the section nodes at
-       their lines' levels and the replica columns' wire, the access agrees within 4.5 % (port 0) and 4.9 % (port 1) at TT 1.8 V
-       100 C, but the rise transitions lie 39.8 % and 54.6 % apart and the
-       reset arcs 18.3 to 88.2 %.
+     - A bench whose section nodes start at 0 V begins its reads on
+       discharged lines, and one whose replica columns carry no wire times
+       the sense enable without it. With the section nodes at their lines'
+       levels and the replica columns' wire, the read bench of the macro
+       model and the read decks agree on the access within 4.5 % (port 0)
+       and 4.9 % (port 1) at TT 1.8 V 100 C, but the rise transitions lie
+       39.8 % and 54.6 % apart and the reset arcs 18.3 to 88.2 %.
      - high
      - The bench starts every section node at its line's level. The rise
        tables join the reset tables outside the written Liberty

@@ -25,46 +25,46 @@ What the runs showed
    * - corner and run
      - rise of dout
      - fall of dout
-   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session5``, 36 reads of both ports
+   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session6``, 36 reads of both ports
      - after the falling edge, in every read
      - after the rising edge (reset), in every read; the bus tables run from
-       1.967 to 2.459 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)
-   * - TT 1.8 V 100 C, run ``TT_1p8V_100C-session5b``, 36 reads of both ports
-     - after the falling edge, in every read
-     - after the rising edge (reset), in every read
+       2.027 to 2.546 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)
    * - TT 1.2 V -40 C, run ``TT_1p2V_n40C-session5``, the far cell of each
        port at high phases of 1 to 256 ns
      - none: the read of the opposite level fails at every high phase
        (``reports/clock_TT_1p2V_n40C.txt``)
      - none
 
-The Liberty therefore carries ``cell_rise`` and ``rise_transition`` of
+A written corner therefore carries ``cell_rise`` and ``rise_transition`` of
 ``dout0`` and ``dout1`` in a ``falling_edge`` group and ``cell_fall`` and
-``fall_transition`` in a ``rising_edge`` group; at TT 1.8 V 100 C the reset
-group is left out while it misses the read bench of the macro model. The
-shipped file puts both on the falling edge, so the kit median reports its
-``cell_fall`` and ``fall_transition`` apart.
+``fall_transition`` in a ``rising_edge`` group. At TT 1.8 V 100 C, the only
+corner written, both groups are left out while they miss the read bench of
+the macro model. The shipped file puts both on the falling edge, so the kit
+median reports its ``cell_fall`` and ``fall_transition`` apart.
 
-The access depends on the precharge before it. The decks give each high phase
-3 ns at 1.8 V (scaled as the supply drops and with cold). At 25 C the reset
-before the read of 1 is not complete by then, which makes the access slower
-than after a full precharge. The tables hold for the decks' clock only, which
-the minimum pulse width, not built yet, will state.
+The access depends on the precharge before it. The tables are taken on the
+corner's committed clock after the hardest legal start (README, Cycle timing),
+and the Liberty states that clock as ``min_pulse_width`` and
+``minimum_period``. Even the committed high phase does not restore the bit
+lines, which stand at 1.647 to 1.687 V at the end of the 5 ns high phase at
+TT 1.8 V 100 C (``reports/precharge.txt``, run ``precharge-session6``).
 
 The rise starts before the sense enable. While the enable is low the
 isolation devices pass the falling bit line to ``dint_bar``, and the output
 inverter follows it, so ``dout`` drifts up and crosses 50 percent before the
 latch fires. The latch then completes the edge, which makes the 10 to 90
-percent rise transition long (0.784 to 1.293 ns in the bus tables at TT 1.8 V
-25 C, ``reports/kit_median_TT_1p8V_25C.txt``). At small loads ``dout`` tops the
-90 percent level by a few mV in the drift and then dips below it when the latch
-fires, so the rise transition ends at the first crossing, in the drift. Taken
-to the last crossing it would be about 230 ps longer at TT 1.8 V 25 C
-(``doc/review_cases.txt``), which stands open as ``review:rise_transition_end``
-in ``signoff/pending``.
+percent rise transition long at the larger loads (up to 0.850 ns in the bus
+tables at TT 1.8 V 25 C, ``reports/kit_median_TT_1p8V_25C.txt``). At small
+loads ``dout`` can top the 90 percent level in the drift and dip below it when
+the latch fires, so the access, the rise transition and Time3 are taken at the
+last passage of each level before the next rising edge. At TT 1.8 V 25 C the
+first passage would have shortened the rise transition from 1277.9 ps to
+1048.3 ps on the decks without wire (run ``review-session4``, case 1 of the
+second pass over the characterisation plan).
 
 The reset is slow because ``dint_bar`` is charged through the NMOS column mux,
 which passes at most the supply less a threshold, and through the PMOS
 isolation device with its gate at 0 V. At TT 1.2 V -40 C this path does not
-lift the latch out of its state within the decks' high phase, which is why the
-read of 1 fails there (see the corner table in the README).
+lift the latch out of its state within any high phase up to 256 ns, which is
+why the read of the opposite level fails there (see the corner table in the
+README).

@@ -8,7 +8,7 @@ The kit netlist is flattened into 143,910 devices. A read deck keeps in full the
 
 Every transistor of a deck is a plain MOSFET on a top-level model card. Each distinct device of the macro (5 kinds in 21 sizes) is bound once per process section: the card of the bin that its W and L select in the kit's own library, read at run time from `$PDK_ROOT`, with every expression of the kit's wrapper evaluated, and the instance parameters that the wrapper sets (`nrd` and `nrs` of 0.14/W, `delvto`) on each instance line. The kit's `scale` option comes with the cards. The binding is checked against the wrappers in every test run: the drain current of each of the 47 device variants of the macro (kind, size and multiplier) at (Vgs, Vds) of (1.8, 1.8), (0.9, 1.8), (1.8, 0.1) and (0.6, 0.6) V at -40 C and 125 C must agree within a relative 1e-6 (the largest difference is 3.1e-10), and the bit cell's read, the sense amplifier's output inverter and a flip-flop within 0.5 % or 0.2 ps. The netlist that signoff simulates keeps the kit's device names.
 
-Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C they stand at 1.647 to 1.687 V at the end of the 5 ns high phase, as they do 2 ns after the rising edge (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 674 devices in full, 171 merged stubs and 229 wire elements. With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
+Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 674 devices in full, 171 merged stubs and 229 wire elements. With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
 
 Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
 
@@ -30,7 +30,7 @@ Time4 comes from a scan of high phases of 1, 2, 4 and so on to 256 ns, each betw
     minimum_period = 2 * (1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)
     min_pulse_width = minimum_period / 2 (high and low)
 
-and the reports also give the figure from Time1 to Time3 alone, as the thesis defines it, and name the time that limits. Time1 to Time3 are taken with the hardest legal start: a long low phase (8 ns, or the low phase if longer) in which a bit line of the first read must run down to 10 % of the supply (at TT 1.8 V 25 C port 1's takes 5.2 ns with the wire), a high phase and then the measured low phase of the clock under test. They are taken again at the phase that the rule gives until the rule gives that phase back. A functional run at that period with 50 % duty, reads of both levels on both ports and writes of both levels, must then give the right data.
+and the reports also give the figure from Time1 to Time3 alone, as the thesis defines it, and name the time that limits. Time1 to Time3 are taken with the hardest legal start: a long low phase (8 ns, or the low phase if longer) in which a bit line of the first read must run down to 10 % of the supply (at TT 1.8 V 25 C port 1's takes 5.38 ns with the wire, `reports/run_down.txt`, run `TT_1p8V_25C-rundown-20261221`), a high phase and then the measured low phase of the clock under test. They are taken again at the phase that the rule gives until the rule gives that phase back. A functional run at that period with 50 % duty, reads of both levels on both ports and writes of both levels, must then give the right data.
 
 `ixcor corner` measures the clock, writes it into `corners.toml` (high and low phase, each `min_pulse_width` rounded up to 0.1 ns, the longer Time4 and its port, and the run) and its report into `reports/clock_CORNER.txt`, then takes the tables on that clock with the hardest legal start. Every deck of the corner and the macro model's read bench use the committed clock. The Liberty carries `min_pulse_width` and `minimum_period` on `clk0` and `clk1` as scalar groups, as the shipped cell does. OpenSTA 3.1.0 reads them without a warning, but it applies them only to a cell that has a setup or hold arc on that clock, which the written cell does not have yet.
 
@@ -46,12 +46,15 @@ A read that returns wrong data voids its corner, and its reads are listed in `re
 | per-cell R and C of word and bit lines (Magic) | `ixcor/array_model.py` |
 | pi sections on word and bit lines | `ixcor/ladder.py` |
 | flat full netlist and its runs (`decks/full.sp`) | `ixcor/reference.py` |
+| full-netlist cache in `reference/` | `ixcor/cache.py` |
+| kit root, the macro's name, bit cells | `ixcor/kit.py` |
 | far and near cells from the layout | `ixcor/layout.py` |
 | read deck, stimulus (`decks/read.sp`) | `ixcor/decks.py` |
 | write deck (`decks/write.sp`), Time1 and Time2 | `ixcor/write.py` |
 | cycle timing: Time3, Time4 scan and bisection, the rule, the clock check | `ixcor/cycle.py` |
-| committed clock in `corners.toml` | `ixcor/clock.py` |
-| ngspice runs, workers limited by cores and free memory | `ixcor/run.py` |
+| corner names and the corner plan `corners.toml` | `ixcor/corners.py` |
+| committed clock in `corners.toml`, the hardest legal start | `ixcor/clock.py` |
+| ngspice runs, workers limited by cores and free memory, progress of long runs | `ixcor/run.py` |
 | raw reader, crossings, interpolation | `ixcor/raw.py`, `ixcor/measure.py` |
 | shipped header (thresholds, units, grids) | `ixcor/header.py` |
 | corner characterisation, worst bit | `ixcor/characterise.py` |
@@ -70,9 +73,11 @@ The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, th
 
 ### Full netlist
 
-`ixcor reference CORNER` runs one read of port 0's far cell on the whole macro, flat on bound cards with the read decks' wire sections on every word and bit line and on the replica columns' bit lines (143,910 devices, 6,792 sections), both clocks running and port 1 deselected; `--deck FILE` writes the deck and runs nothing, `--phase` takes a high phase of the span's map and judges the levels only. ngspice finds no operating point of the macro with its wire sections within 5 minutes, and a start from 0 V leaves the periphery unsettled, so each run takes two steps. The operating point of the macro without the sections (27 s at TT 1.8 V 25 C with KLU) gives every node's voltage; the transient then starts from those voltages with `uic`, every section node at its line's voltage, every storage node at the level that the read deck's reduction states (the far cell 1, its partner 0, the far column's other cells against the read), the bit lines at the supply and the word lines at 0. The clock rises 2 ns after the start. The full netlist integrates with gear at the default tolerances and the deck's step limit.
+`ixcor reference CORNER` runs one read of a port's far cell on the whole macro, flat on bound cards with the read decks' wire sections on every word and bit line and on the replica columns' bit lines (143,910 devices, 6,792 sections), both clocks running and the other port deselected. `--deck FILE` writes the deck and runs nothing, `--phase` takes a high phase of the span's map and judges the levels only, `--clock HIGH LOW` sets the phases of the hardest legal start and `--through-reset` ends the deck with the high phase after the read of 1. ngspice finds no operating point of the macro with its wire sections unaided, so each run takes two steps. The operating point of the macro without the sections gives every node's voltage. The deck with the sections then finds its own operating point with `.nodeset` on those voltages, on every section node at its line's level and on every storage node at the level that the read deck's reduction states (the far cell 1, its partner 0, the far column's other cells against the read), and the transient starts from it. `--start uic` instead forces the same levels with `.ic` and starts with `uic`. The clock rises 2 ns after the start. The full netlist integrates with gear at the default tolerances and KLU.
 
-The first runs are the read of port 0's far cell on TT 1.8 V 25 C's committed clock at a 10 ps step limit (`ixcor reference TT_1p8V_25C --max-step 0.01`) and the read verdicts of the span's map at 1.8 V -40 C with high phases of 1 ns and 4 ns, between low phases of 64 ns. None finished in this session (`reports/full_netlist.txt`): the operating point takes 28 s at 25 C and 125 s at -40 C and the transient holds 670 MB, but it advanced only 2.7 ps of simulated time a core-second on average at 25 C and 8.5 ps at -40 C, so a read of 34 ns at 25 C needs about 3.5 hours and a map point of about 200 ns at -40 C several hours. The two -40 C runs were stopped after 11 ns to give their cores to the corners' tables. No reduced-deck figure or verdict has been compared with the full netlist yet, so the reduction's error, and the reset arcs' miss against the macro model's bench, stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`).
+A full run takes hours, so `ixcor reference` writes `progress.json` in its run folder every minute (state, simulated time, core-seconds and peak memory, with every earlier entry), and a run that does not finish is reported at its last simulated time and cost. A finished run's figures are measured again from its folder, and its entry in `reference/` is keyed by the SHA-256 of the deck's text without its start voltages and of the stimulus (corner, slew, load, port, pin, edge and clock). A missing entry fails with the command that fills it. `tests/cases/full_report.py` writes `reports/full_netlist.txt` from the runs' records and the reduced decks on the same clock.
+
+No reduced-deck figure or verdict has been compared with a finished full run yet, so the reduction's error, and the reset arcs' miss against the macro model's bench, stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`).
 
 ## Set-up
 
@@ -80,7 +85,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA, Yosys and `signoff` 
 
     python3 -m pip install -e . && ixcor corner TT_1p8V_100C
 
-It measures the corner's clock, commits it to `corners.toml`, takes the tables on it and writes the Liberty; its last line gives the outcome and, for a written corner, the Liberty's path. `ixcor corner TT_1p8V_100C --committed-clock` takes the committed clock instead, as CI does. No corner at -40 C is written yet, because the lowest supply that reads there, 1.5 V, had a Time4 of 178 ns on the decks without wire, so its decks run phases of at least 213.6 ns and simulate 1.28 us each at the 5 ps step, and its clock rounds and tables have not been finished.
+It measures the corner's clock, commits it to `corners.toml`, takes the tables on it and writes the Liberty; its last line gives the outcome and, for a written corner, the Liberty's path. `ixcor corner TT_1p8V_100C --committed-clock` takes the committed clock instead, as CI does. No corner at -40 C is written yet. The lowest supply that reads there in the span's map, 1.5 V, passes only from a high phase of 256 ns on the decks without wire, and its clock and tables have not been characterised on today's decks.
 
 The tests:
 
@@ -92,12 +97,14 @@ The tests:
 | --- | --- | --- | --- |
 | TT 1.8 V 100 C | 5 ns; Time3 of port 1, 4.093 ns, gives `minimum_period` 9.824 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out while it misses the macro model's read bench: the access agrees within 4.5 % and 4.9 %, but the rise transitions lie 39.8 % and 54.6 % apart, and an access is not written without its transition, and the resets 18.3 to 88.2 % (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`) | `TT_1p8V_100C-session6` |
 | TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-session6` |
-| TT 1.5 V -40 C | not committed: on the decks without wire the scan fails from 1 to 128 ns and passes at 256 ns on both ports, and Time4 is 178 ns (port 0) and 141 ns (port 1), so the phase is at least 213.6 ns | not characterised, the clock's rounds did not finish (listed as `corner:TT_1p5V_n40C/present`) | `TT_1p5V_n40C-session5` |
-| TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); with the wire port 0's read fails at 256 ns too (run `void-check`, as CI recomputes it) | void | `TT_1p2V_n40C-session5` |
+| TT 1.5 V -40 C | not measured on today's decks; in the span's map, on the decks without wire, the read fails from 1 to 128 ns and passes at 256 ns on both ports (`reports/span_TT.txt`) | not characterised (listed as `corner:TT_1p5V_n40C/present`) | none |
+| TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); CI reads port 0 again at 256 ns on today's decks and fails unless that read fails too | void | `TT_1p2V_n40C-session5` |
 
 A corner is written only when its clock holds (a Time4 scan that passes from some phase on, and a functional run at the committed period), every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out keeps its `[[corner]]` in `signoff/ixcor.toml` without `lib` and stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner stands there as `arc:CORNER/PIN/reset` or `arc:CORNER/PIN/rise`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out. A corner whose `sample` is `"none"` in `corners.toml` is characterised outside CI only, and `ixcor check` takes its committed Liberty as its outcome.
 
-The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage (runs `TT_1p8V_100C-session6` and `TT_1p8V_25C-session6`). The scans and clock reports of the -40 C corners and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
+The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage (runs `TT_1p8V_100C-session6` and `TT_1p8V_25C-session6`). The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
+
+Runs are named by the corner and the date (`--run-id`, for example `TT_1p8V_100C-20261221`). A committed report keeps the name of the run that wrote it until it is taken again.
 
 ### Span
 
@@ -108,15 +115,15 @@ The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with 
 | lowest supply | 1.5 V | 1.2 V | 1.2 V |
 | shortest passing high phase there (port 0 and port 1) | 256 ns | 128 ns | 2 ns |
 
-At -40 C the read fails at every phase up to 256 ns at 1.2 to 1.4 V, so these supplies have no clock. The quarter step moved one verdict (1.8 V -40 C, 2 ns: a pass at 0.05 ns and a fail at 0.0125 ns), so the map does not hold at its step limit for short phases and the run measured no cycle time; the worst cycle time, the constant clock and the interior check stay open (`plan:span`, `review:scan_step`). No deck of the map, the scans or the clock rounds of this session reported "Timestep too small".
+At -40 C the read fails at every phase up to 256 ns at 1.2 to 1.4 V, so these supplies have no clock. The quarter step moved one verdict (1.8 V -40 C, 2 ns: a pass at 0.05 ns and a fail at 0.0125 ns), so the map does not hold at its step limit for short phases and the run measured no cycle time; the worst cycle time, the constant clock and the interior check stay open (`plan:span`, `review:scan_step`).
 
 ## Sign-off
 
 The project needs the `signoff` command, run from the root as `signoff run signoff/ixcor.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `signoff/ixcor.limits.toml` is the specification's part of the configuration and is kept equal to the locked copy.
 
-signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file, and compared with fresh read decks between its grid points (`ixcor offgrid`).
+signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks between its grid points; while `corners.toml` leaves every `dout` table of the corner out, as it does for TT 1.8 V 100 C, it reports N/A with that reason and runs no deck, and it still fails on a table that the Liberty lacks without its being left out.
 
-CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. The `min_pulse_width` definition is declared to signoff under `[models] differs`.
+CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the far cells' reads at the largest slew and load of run `TT_1p8V_100C-20261221` (`ixcor corner TT_1p8V_100C --committed-clock --points 2,2 --far-only`), as CI takes them from its sample, the check ran 7 decks in 766 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clock-20261221`). The `min_pulse_width` definition is declared to signoff under `[models] differs`.
 
 Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a row that port 1 read last. A port 1 read left open with `clk1` held low keeps its word line up, and in the macro model port 0's writes to that row then did not flip its cells (`reports/signoff_logic_TT_1p8V_100C.txt`). The kit's Verilog model does not show this, and the vectors in `signoff/ixcor.toml` raise `clk1` with the first write of each round.
 
@@ -133,8 +140,7 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 | --- | --- | --- | --- | --- |
 | TT_1p8V_100C | measurement | 44 | 2075 | 35 runs, 1328 |
 | TT_1p8V_25C | measurement | 43 | 2067 | 34 runs, 1288 |
-| TT_1p8V_100C | check of the committed clock | 7 | 487 | none |
 
 Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`).
 
-The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C and the four runs of `ixcor offgrid`. The whole run's time on 2 cores is given with each landing.
+The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C. `ixcor offgrid` runs no deck there while every `dout` table of TT 1.8 V 100 C is left out. The whole run's time on 2 cores is given with each landing.
