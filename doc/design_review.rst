@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 Findings R1 to R11 are those of the design review of the architecture, made
-before design work began, and R12 to R16 those of its review of the cycle timing. Cases S1 to S4 come from a second pass over the
+before design work began, R12 to R16 those of its review of the cycle timing and R17 to R26 those of
+its review of the full-netlist reference. Cases S1 to S4 come from a second pass over the
 architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
-device models, the array model and the full netlist F12 to F17. Each row gives
+device models, the array model and the full netlist F12 to F17, and its integration F18. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -181,6 +182,64 @@ key is removed.
      - ``tests/test_hardest_start.py``, ``ixcor clock`` in ``.ci/run``,
        ``reports/clock_check_TT_1p8V_100C.txt`` (run
        ``TT_1p8V_100C-clock-20261221``)
+   * - R17
+     - A committed clock that moves by one step of the bisection changes the
+       full deck's text and empties the cache of full runs.
+     - high
+     - TT 1.8 V 100 C has a reference clock in ``corners.toml`` (5 ns high
+       and low), in whole ns and at least the committed phases. Full runs
+       take it, and the cache key holds it with the deck's text less its
+       start voltages. A committed phase that outgrows it stops every
+       command that reads ``corners.toml``.
+     - ``tests/test_reference.py``
+       (``test_full_runs_take_the_reference_clock_whatever_the_committed_clock``),
+       ``tests/test_corners.py``, ``tests/test_cache.py``
+   * - R18
+     - The rise transition is a race between the bit line and the sense
+       enable, so a small error in either path uses the whole 5 % bound.
+     - high
+     - The full run and the reduced deck on its clock give the 50 % times of
+       ``br`` and ``s_en`` after the falling edge, and the comparison report
+       prints them against the 1 % bound. No full run has finished, so
+       nothing is compared yet.
+     - ``tests/test_full_measure.py``, pending ``plan:reference``
+   * - R20
+     - The full netlist's operating point does not start from the reduced
+       decks' state.
+     - medium
+     - The full netlist starts from an operating point with ``.nodeset`` on
+       the stated cell data; the reduced decks still start from one with
+       ``.ic`` on the read's nodes, so the starts are not the same yet. The
+       comparison report prints ``bl``, ``br``, ``dint`` and ``dint_bar`` of
+       both at the measured read's falling edge against the 20 mV bound.
+     - ``tests/test_full_measure.py``, pending ``plan:reference``
+   * - R21
+     - Dividing the tolerances by four does not make the step four times
+       shorter.
+     - medium
+     - Not built: the step policy with a count of time points in each
+       window.
+     - pending ``plan:step_policy``
+   * - R22, R23, R24
+     - The read and write decks keep the other columns of the accessed row
+       as static stubs, their sense amplifiers too, and the write deck keeps
+       one of the 32 enabled write drivers.
+     - high
+     - Not built: the column slices merged into classes, and every enabled
+       write driver with the cell it writes.
+     - pending ``plan:column_slices``
+   * - R26
+     - The cause-finding nets left out the column selects and precharge
+       enables.
+     - low
+     - Every full run saves the word line and its far end, the replica bit
+       line and word line, ``s_en``, both ports' precharge enables and
+       column selects, ``bl``, ``br``, ``bl_out``, ``br_out``, ``dint``,
+       ``dint_bar`` and ``dout``, and the read deck saves those of them that
+       are its nodes when it is compared with a full run.
+     - ``tests/test_reference.py``
+       (``test_the_deck_saves_the_far_bits_read_path``),
+       ``tests/test_read_deck.py``
    * - S1
      - A port 1 read of the other word of the row runs during a port 0 access
        and loads the cells; every deck holds port 1 idle.
@@ -416,3 +475,18 @@ key is removed.
      - ``reports/read_bench_TT_1p8V_100C.txt`` (run ``bench-session6``),
        pending ``arc:TT_1p8V_100C/dout0/rise``,
        ``arc:TT_1p8V_100C/dout1/rise``, ``plan:reference``
+   * - F18
+     - Of six integration settings tried for the full netlist on the read
+       deck at TT 1.8 V 100 C, on the reference clock, only gear at ngspice's
+       default tolerances with a 10 ps step limit keeps every figure within
+       a tenth of the arc bound of the read deck's own settings at a 1.25 ps
+       limit. A 20 ps limit moved the access 23.5 ps against 15.9 ps, and
+       gear at ``reltol`` 1e-4 with 20 to 100 ps limits and trap at
+       ``reltol`` 1e-4 with 50 ps moved the rise transition 4.1 to 16.9 ps
+       against 4.1 ps.
+     - medium
+     - The full runs integrate with gear at the default tolerances and a
+       10 ps step limit (3,571 time points on the read deck against 1,093 to
+       2,109 for the settings that break the rule).
+     - ``reports/full_settings.txt`` (run ``full-settings-20261221``),
+       ``tests/test_full_settings.py``

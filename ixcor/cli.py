@@ -6,6 +6,10 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import characterise as chz
+from . import reference
+from .array_model import ArrayError
+from .cache import CacheError
+from .kit import DeckError
 from .corners import CORNERS, UsageError, corner_plan, parse_corner
 from .header import read_header
 from .layout import far_and_near
@@ -331,7 +335,7 @@ def command_span(args):
 
 
 def command_reference(args):
-    from . import array_model, cycle, reference
+    from . import array_model, cycle
 
     corner = parse_corner(args.name)
     bit = far_and_near(args.port)[0]
@@ -347,9 +351,9 @@ def command_reference(args):
             high, low = args.clock
             if not (high > 0 and low > 0):
                 raise UsageError(f"--clock needs two positive phases in ns, not {high:g} and {low:g}")
-            timing = cycle.table_timing(high, low)
+            timing = cycle.table_timing(high, low, reference.FULL_STEP)
         else:
-            timing = chz.read_timing(corner, args.corners)
+            timing = reference.full_timing(corner_plan(args.corners), corner.name)
         if args.max_step is not None:
             timing = replace(timing, max_step=args.max_step)
         kind = "table"
@@ -455,9 +459,10 @@ def main(argv=None):
     full.add_argument("--phase", type=float, default=None,
                       help="a high phase of the span's map in ns, judged on its levels (default: the committed clock)")
     full.add_argument("--max-step", type=float, default=None,
-                      help="step limit in ns of a read on the committed clock (default: the read decks')")
+                      help="step limit in ns of a read (default: 0.01)")
     full.add_argument("--clock", type=float, nargs=2, default=None, metavar=("HIGH", "LOW"),
-                      help="high and low phase in ns with the hardest legal start (default: the committed clock)")
+                      help="high and low phase in ns with the hardest legal start (default: the corner's reference "
+                           "clock in corners.toml)")
     full.add_argument("--through-reset", action="store_true",
                       help="end the deck after the reset of the read of 1 and take the figures up to it")
     full.add_argument("--stop", type=float, default=None,
@@ -491,7 +496,7 @@ def main(argv=None):
     try:
         return args.func(args)
     except (UsageError, chz.CharacterisationError, OffGridError, ValueError, OSError, ListingError,
-            KeyError) as error:
+            KeyError, reference.ReferenceError, CacheError, ArrayError, DeckError) as error:
         sys.stdout.flush()
         print(f"ixcor: {error}", file=sys.stderr, flush=True)
         return 2

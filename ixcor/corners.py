@@ -71,7 +71,7 @@ class UsageError(Exception):
     pass
 
 
-PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "leave_out_rise", "clock")
+PLAN_KEYS = ("name", "sample", "ports", "far_only", "leave_out_reset", "leave_out_rise", "clock", "reference")
 CLOCK_KEYS = ("high", "low", "time4", "time4_port", "run")
 CLOCK_GRAIN = 0.1
 
@@ -115,6 +115,21 @@ def _clock(clock, where):
         raise UsageError(f"{where}: key 'clock.run' must name the run that measured Time4, not {run!r}")
     return {"high": float(clock["high"]), "low": float(clock["low"]), "time4": float(time4), "time4_port": port,
             "run": run}
+
+
+def _reference(reference, clock, where):
+    """A gate corner's reference clock: whole ns, each phase at least the committed one."""
+    if not (isinstance(reference, dict) and set(reference) == {"high", "low"}):
+        raise UsageError(f"{where}: key 'reference' must be a table {{high, low}}, not {reference!r}")
+    for key in ("high", "low"):
+        value = reference[key]
+        if not (_positive(value) and value == round(value)):
+            raise UsageError(f"{where}: key 'reference.{key}' must be a positive whole number of ns, not {value!r}")
+        if clock is not None and value < clock[key]:
+            raise UsageError(f"{where}: the committed {key} phase of {clock[key]:g} ns outgrew the reference clock's "
+                             f"{value:g} ns; raise the reference clock and run every cached full run of the corner "
+                             "again")
+    return {"high": float(reference["high"]), "low": float(reference["low"])}
 
 
 def corner_plan(path=CORNERS, text=None):
@@ -175,8 +190,10 @@ def corner_plan(path=CORNERS, text=None):
             left[key] = list(pins)
 
         clock = _clock(entry["clock"], where) if "clock" in entry else None
+        reference = _reference(entry["reference"], clock, where) if "reference" in entry else None
 
-        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, **left, "clock": clock}
+        plan[name] = {"sample": sample, "ports": ports, "far_only": far_only, **left, "clock": clock,
+                      "reference": reference}
     if not plan:
         raise UsageError(f"{path}: no corner")
     return plan

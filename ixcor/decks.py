@@ -250,8 +250,9 @@ def read_saved(bit):
     return nets
 
 
-def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS):
-    """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF)."""
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS, saved=()):
+    """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF). `saved` adds
+    nets to the deck's own; those that are no node of the deck are left out."""
     vdd = corner.vdd
     port = bit.port
     if lines is None:
@@ -261,12 +262,14 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     one, zero = storage_node(bit), storage_node(bit.partner)
     initial = read_initial(bit, vdd)
     models, devices = device_text(lines, corner)
+    nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
+    extra = "".join(f" v({net})" for net in saved if net in nodes and net not in read_saved(bit))
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
         port=port, cell=bit.label, bit=bit.bit, corner=corner.name, models=models,
         temp=f"{corner.temp:g}", vdd=f"{vdd:g}", options=options, clock=clock,
         controls="\n".join(read_controls(bit, vdd, slew, timing)), dout=pin_name(f"dout{port}[{bit.bit}]"),
         load=f"{load:g}p", devices=devices, one=one, zero=zero,
-        bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)),
+        bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)) + extra,
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

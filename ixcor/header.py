@@ -140,7 +140,7 @@ class Header:
         return shipped_table(self, pin, related_pin, kind, timing_type)
 
 
-def _text(value) -> str:
+def plain_text(value) -> str:
     if isinstance(value, EscapedString):
         return str(value.value)
     return str(value)
@@ -168,7 +168,7 @@ class _Reader:
         if value is None:
             return None
         try:
-            return float(_text(value))
+            return float(plain_text(value))
         except ValueError:
             self.fail(f"{where}.{key}", "garbled")
 
@@ -180,7 +180,7 @@ class _Reader:
 
     def text(self, group, key, where, required=True):
         value = self.get(group, key, where, required)
-        return None if value is None else _text(value)
+        return None if value is None else plain_text(value)
 
     def flag(self, group, key, where):
         value = self.text(group, key, where, required=False)
@@ -195,9 +195,9 @@ class _Reader:
         if isinstance(value, list):
             if len(value) != 2:
                 self.fail(f"library.{key}", "garbled")
-            number, name = _text(value[0]), _text(value[1])
+            number, name = plain_text(value[0]), plain_text(value[1])
         else:
-            match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", _text(value))
+            match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", plain_text(value))
             if match is None:
                 self.fail(f"library.{key}", "garbled")
             number, name = match.groups()
@@ -215,7 +215,7 @@ class _Reader:
         value = self.get(group, key, where)
         items = value if isinstance(value, list) else [value]
         try:
-            return [float(part) for item in items for part in _text(item).split(",") if part.strip()]
+            return [float(part) for item in items for part in plain_text(item).split(",") if part.strip()]
         except ValueError:
             self.fail(f"{where}.{key}", "garbled")
 
@@ -229,7 +229,7 @@ class _Reader:
     def table(self, group, templates, where):
         if not group.args:
             self.fail(f"{where}.template")
-        template_name = _text(group.args[0])
+        template_name = plain_text(group.args[0])
         if "values" not in group:
             self.fail(f"{where}.values")
         try:
@@ -275,13 +275,13 @@ class _Reader:
             return None
         if len(found) > 1:
             self.fail(f"{where}.{kind}", "repeated")
-        attributes = {attribute.name: _text(attribute.value) for attribute in found[0].attributes}
+        attributes = {attribute.name: plain_text(attribute.value) for attribute in found[0].attributes}
         if "address" not in attributes:
             self.fail(f"{where}.{kind}.address")
         return attributes
 
     def port(self, group, types, templates, where):
-        name = _text(group.args[0]) if group.args else self.fail(f"{where}.{group.group_name} name")
+        name = plain_text(group.args[0]) if group.args else self.fail(f"{where}.{group.group_name} name")
         where = f"{where}.{group.group_name}({name})"
         is_bus = group.group_name == "bus"
         bus_type = self.text(group, "bus_type", where) if is_bus else None
@@ -293,7 +293,7 @@ class _Reader:
         timings = [self.timing(sub, templates, f"{where}.timing") for sub in group.get_groups("timing")]
         if is_bus:
             for bit in group.get_groups("pin"):
-                bit_where = f"{where}.pin({_text(bit.args[0]) if bit.args else ''})"
+                bit_where = f"{where}.pin({plain_text(bit.args[0]) if bit.args else ''})"
                 timings += [self.timing(sub, templates, f"{bit_where}.timing") for sub in bit.get_groups("timing")]
         return Port(
             name=name,
@@ -316,7 +316,7 @@ class _Reader:
         group = cells[0]
         if not group.args:
             self.fail("cell name")
-        name = _text(group.args[0])
+        name = plain_text(group.args[0])
         where = f"cell({name})"
 
         memories = group.get_groups("memory")
@@ -330,7 +330,7 @@ class _Reader:
 
         pg_pins = {}
         for pg in group.get_groups("pg_pin"):
-            pg_name = _text(pg.args[0]) if pg.args else self.fail(f"{where}.pg_pin name")
+            pg_name = plain_text(pg.args[0]) if pg.args else self.fail(f"{where}.pg_pin name")
             pg_where = f"{where}.pg_pin({pg_name})"
             pg_pins[pg_name] = (self.text(pg, "voltage_name", pg_where), self.text(pg, "pg_type", pg_where))
         if not pg_pins:
@@ -363,7 +363,7 @@ class _Reader:
 
         types = {}
         for group in library.get_groups("type"):
-            type_name = _text(group.args[0]) if group.args else self.fail("type name")
+            type_name = plain_text(group.args[0]) if group.args else self.fail("type name")
             where = f"type({type_name})"
             types[type_name] = (
                 self.integer(group, "bit_width", where),
@@ -373,21 +373,21 @@ class _Reader:
 
         templates = {}
         for group in library.get_groups("lu_table_template"):
-            template_name = _text(group.args[0]) if group.args else self.fail("lu_table_template name")
+            template_name = plain_text(group.args[0]) if group.args else self.fail("lu_table_template name")
             templates[template_name] = self.template(group, f"lu_table_template({template_name})")
 
         defaults = {}
         for attribute in library.attributes:
             if attribute.name.startswith("default_") and attribute.name != "default_operating_conditions":
                 try:
-                    defaults[attribute.name] = float(_text(attribute.value))
+                    defaults[attribute.name] = float(plain_text(attribute.value))
                 except ValueError:
-                    defaults[attribute.name] = _text(attribute.value)
+                    defaults[attribute.name] = plain_text(attribute.value)
 
         slew_derate = self.number(library, "slew_derate_from_library", "library", required=False)
         return Header(
             path=self.path,
-            library_name=_text(library.args[0]),
+            library_name=plain_text(library.args[0]),
             delay_model=self.text(library, "delay_model", "library", required=False) or "table_lookup",
             units={key: self.unit(library, key) for key in UNIT_KEYS},
             thresholds={key: self.number(library, key, "library") for key in THRESHOLD_KEYS},

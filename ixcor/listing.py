@@ -4,7 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .header import HeaderError, _text, read_header
+from .header import HeaderError, plain_text, read_header
 
 
 class ListingError(Exception):
@@ -94,7 +94,7 @@ def _stated(group, key, where, path):
     if len(values) != 1:
         raise HeaderError(path, f"{where}.{key}", "missing" if not values else "repeated")
     try:
-        return float(_text(values[0]))
+        return float(plain_text(values[0]))
     except ValueError:
         raise HeaderError(path, f"{where}.{key}", "garbled") from None
 
@@ -105,9 +105,9 @@ def _conditions(path, power):
     names = library.get_attributes("default_operating_conditions")
     if len(names) != 1:
         raise HeaderError(path, "library.default_operating_conditions", "missing" if not names else "repeated")
-    name = _text(names[0])
+    name = plain_text(names[0])
     groups = [group for group in library.get_groups("operating_conditions")
-              if group.args and _text(group.args[0]) == name]
+              if group.args and plain_text(group.args[0]) == name]
     if len(groups) != 1:
         raise HeaderError(path, f"operating_conditions({name})", "missing" if not groups else "repeated")
     where = f"operating_conditions({name})"
@@ -115,11 +115,11 @@ def _conditions(path, power):
               (f"{where}.temperature", _stated(groups[0], "temperature", where, path), "temperature")]
 
     maps = [entry for entry in library.get_attributes("voltage_map")
-            if isinstance(entry, list) and entry and _text(entry[0]) == power]
+            if isinstance(entry, list) and entry and plain_text(entry[0]) == power]
     if len(maps) != 1 or len(maps[0]) != 2:
         raise HeaderError(path, f"voltage_map({power})", "missing" if not maps else "garbled")
     try:
-        stated.append((f"voltage_map({power})", float(_text(maps[0][1])), "supply"))
+        stated.append((f"voltage_map({power})", float(plain_text(maps[0][1])), "supply"))
     except ValueError:
         raise HeaderError(path, f"voltage_map({power})", "garbled") from None
     return stated

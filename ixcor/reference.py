@@ -8,6 +8,7 @@ from string import Template
 
 from . import cache, decks
 from .binding import bound_lines, model_text
+from .clock import table_timing
 from . import characterise as chz
 from .ladder import ladders, line_level
 from .measure import MeasureError, crossing, final_transition, last_crossing, transition
@@ -20,10 +21,21 @@ from .run import SimulationError, run_deck
 WARM_NS = 2.0
 # gear at ngspice's default tolerances, with KLU for the flat macro
 OPTIONS = "method=gear klu"
+# step limit of a full read, in ns
+FULL_STEP = 0.01
 
 
 class ReferenceError(Exception):
     pass
+
+
+def full_timing(plan, name, max_step=FULL_STEP):
+    """The clock plan of a corner's full runs: its reference clock with the hardest legal start, never the
+    committed clock, so that a committed clock that moves within the reference clock keeps the cache."""
+    reference = plan[name]["reference"]
+    if reference is None:
+        raise ReferenceError(f"corners.toml: [[corner]] {name} has no reference clock for full runs")
+    return replace(table_timing(reference["high"], reference["low"], max_step), warm=WARM_NS)
 
 
 def macro_ports():
@@ -349,3 +361,49 @@ def store_run(folder, result, bit, kind, run, cache_folder=None):
     key = cache.deck_key((Path(folder) / "deck.sp").read_text(), stimulus)
     return cache.store(key, stimulus, result.figures, run, result.points, result.core_seconds, result.peak_mb,
                        cache_folder)
+
+
+def parting_time(time_a, values_a, time_b, values_b, tolerance, start, end):
+    """First time between `start` and `end` (ns) at which two waveforms differ by more than `tolerance`,
+    on the samples of both; None when they never do."""
+    grid = np.union1d(time_a, time_b)
+    grid = grid[(grid >= start) & (grid <= end)]
+    if grid.size == 0:
+        raise ReferenceError(f"no sample of either waveform between {start:g} and {end:g} ns")
+    apart = np.abs(np.interp(grid, time_a, values_a) - np.interp(grid, time_b, values_b)) > tolerance
+    return float(grid[apart.argmax()]) if apart.any() else None
+
+
+def first_parting(raw_a, raw_b, nets, tolerance, start, end):
+    """The net whose waveforms in two raw files part first, with the time; None when none parts. Every net
+    must be in both files."""
+    times = {}
+    for net in nets:
+        name = f"v({net})"
+        for raw in (raw_a, raw_b):
+            if name not in raw:
+                raise ReferenceError(f"{raw.path}: no waveform of {net} to compare")
+        at = parting_time(raw_a.time * 1e9, raw_a[name], raw_b.time * 1e9, raw_b[name], tolerance, start, end)
+        if at is not None:
+            times[net] = at
+    if not times:
+        return None
+    net = min(times, key=lambda item: (times[item], item))
+    return net, times[net]
+
+
+def largest_difference(rows):
+    """The compared figure whose difference is largest in relative terms; `rows` holds (name, first, second)."""
+    if not rows:
+        raise ReferenceError("no figure to compare")
+    return max(rows, key=lambda row: abs(row[2] - row[1]) / abs(row[1]) if row[1] else float("inf"))
+
+
+def deck_key_of(bit, corner, slew, load, timing, model, kind, stop=None):
+    """The cache key of a full run as the deck that ixcor reference writes today would give it, without
+    running its operating point: the start voltages are left out of the key."""
+    start = {spice_name(n): 0.0 for d in decks.macro_devices() for n in d.nodes}
+    text, timing = full_deck(bit, corner, slew, load, timing, model, start=start, stop=stop)
+    stimulus = dict(corner=corner.name, slew=slew, load=load, port=bit.port, pin=f"dout{bit.port}", edge=kind,
+                    clock=[timing.high, timing.low])
+    return cache.deck_key(text, stimulus), stimulus

@@ -84,7 +84,11 @@ def test_project_plan_reads():
     assert plan["TT_1p5V_n40C"]["sample"] == "none"
     assert plan["TT_1p8V_100C"]["clock"]["high"] > plan["TT_1p8V_100C"]["clock"]["time4"]
     assert plan["TT_1p2V_n40C"] == {"sample": [[2, 2]], "ports": [0], "far_only": True, "leave_out_reset": [],
-                                    "leave_out_rise": [], "clock": None}
+                                    "leave_out_rise": [], "clock": None, "reference": None}
+    # the gate corner's full runs use its reference clock, at least as long as the committed one
+    reference = plan["TT_1p8V_100C"]["reference"]
+    assert reference["high"] >= plan["TT_1p8V_100C"]["clock"]["high"]
+    assert reference["low"] >= plan["TT_1p8V_100C"]["clock"]["low"]
     assert plan["TT_1p8V_100C"]["far_only"] is False and plan["TT_1p8V_100C"]["ports"] == [0, 1]
 
 
@@ -92,13 +96,36 @@ def test_full_entry_reads(tmp_path):
     plan = corner_plan(plan_file(tmp_path, "[[corner]]\n" + GOOD))
     assert plan == {"TT_1p8V_100C": {"sample": [[2, 2]], "ports": [0], "far_only": True,
                                      "leave_out_reset": ["dout0"], "leave_out_rise": ["dout1"],
-                                     "clock": None}}
+                                     "clock": None, "reference": None}}
 
 
 def test_defaults(tmp_path):
     plan = corner_plan(plan_file(tmp_path, '[[corner]]\nname = "TT_1p8V_25C"\n'))
     assert plan == {"TT_1p8V_25C": {"sample": "all", "ports": [0, 1], "far_only": False, "leave_out_reset": [],
-                                    "leave_out_rise": [], "clock": None}}
+                                    "leave_out_rise": [], "clock": None, "reference": None}}
+
+
+CLOCKED = ('[[corner]]\nname = "TT_1p8V_100C"\n'
+           'clock = { high = 4.9, low = 5, time4 = 1.1, time4_port = 1, run = "TT_1p8V_100C-20261221" }\n')
+
+
+def test_a_reference_clock_reads(tmp_path):
+    plan = corner_plan(plan_file(tmp_path, CLOCKED + "reference = { high = 5, low = 5 }\n"))
+    assert plan["TT_1p8V_100C"]["reference"] == {"high": 5.0, "low": 5.0}
+
+
+@pytest.mark.parametrize("reference, words", [
+    ("{ high = 4, low = 5 }", "committed high phase of 4.9 ns outgrew"),
+    ("{ high = 5, low = 4 }", "committed low phase of 5 ns outgrew"),
+    ("{ high = 5.5, low = 6 }", "'reference.high' must be a positive whole number"),
+    ("{ high = 5, low = -6 }", "'reference.low' must be a positive whole number"),
+    ("{ high = 5 }", "key 'reference' must be a table"),
+    ("{ high = 5, low = 5, run = 1 }", "key 'reference' must be a table"),
+    ('"5"', "key 'reference' must be a table"),
+])
+def test_a_wrong_reference_clock_fails(tmp_path, reference, words):
+    with pytest.raises(UsageError, match=re.escape(words)):
+        corner_plan(plan_file(tmp_path, CLOCKED + f"reference = {reference}\n"))
 
 
 @pytest.mark.parametrize("key, value", [

@@ -1,12 +1,14 @@
 import json
 
+import numpy as np
 import pytest
 
 from ixcor import characterise as chz
 from ixcor import decks, reference
 from ixcor.corners import Corner
 from ixcor.raw import RawError
-from synthetic import clock_wave, level, write_waves
+from ixcor.raw import read_raw
+from synthetic import clock_wave, level, write_raw, write_waves
 
 CORNER = Corner("TT", 1.8, 100)
 VDD = 1.8
@@ -192,3 +194,42 @@ def test_a_run_without_figures_is_not_cached(tmp_path):
     with pytest.raises(reference.ReferenceError, match="no figures to cache"):
         reference.store_run(tmp_path, result, BIT, "reset", "run", tmp_path / "cache")
     assert not (tmp_path / "cache").exists()
+
+
+def _pair(tmp_path, part_a, part_b):
+    """Two raw files of nets a and b that agree until `part_a` and `part_b` ns and then move 0.1 V apart."""
+    time = np.linspace(0.0, 10.0, 101)
+    first = {"time": time * 1e-9, "v(a)": np.zeros_like(time), "v(b)": np.ones_like(time)}
+    second = {"time": time * 1e-9, "v(a)": np.where(time > part_a, 0.1, 0.0),
+              "v(b)": np.where(time > part_b, 0.9, 1.0)}
+    return (read_raw(write_raw(tmp_path / "first.raw", first)), read_raw(write_raw(tmp_path / "second.raw", second)))
+
+
+@pytest.mark.parametrize("part_a, part_b, net, at", [(3.0, 6.0, "a", 3.1), (6.0, 3.0, "b", 3.1)])
+def test_the_first_parting_net_is_named_in_both_orders(tmp_path, part_a, part_b, net, at):
+    first, second = _pair(tmp_path, part_a, part_b)
+    assert reference.first_parting(first, second, ["a", "b"], 0.02, 0.0, 10.0) == (net, pytest.approx(at))
+    assert reference.first_parting(second, first, ["b", "a"], 0.02, 0.0, 10.0) == (net, pytest.approx(at))
+
+
+def test_waveforms_within_the_tolerance_do_not_part(tmp_path):
+    first, second = _pair(tmp_path, 3.0, 6.0)
+    assert reference.first_parting(first, second, ["a", "b"], 0.11, 0.0, 10.0) is None
+    assert reference.first_parting(first, second, ["a", "b"], 0.02, 0.0, 2.5) is None
+
+
+def test_a_net_missing_from_one_file_fails(tmp_path):
+    first, second = _pair(tmp_path, 3.0, 6.0)
+    with pytest.raises(reference.ReferenceError, match="no waveform of c"):
+        reference.first_parting(first, second, ["a", "c"], 0.02, 0.0, 10.0)
+
+
+@pytest.mark.parametrize("rows", [[("access", 3.0, 3.1), ("rise_transition", 0.8, 0.6)],
+                                  [("rise_transition", 0.8, 0.6), ("access", 3.0, 3.1)]])
+def test_the_largest_difference_is_picked_in_both_orders(rows):
+    assert reference.largest_difference(rows)[0] == "rise_transition"
+
+
+def test_no_figure_to_compare_fails():
+    with pytest.raises(reference.ReferenceError, match="no figure"):
+        reference.largest_difference([])

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -100,3 +101,21 @@ def test_port_1_deck_drives_port_1_and_holds_port_0_idle():
     assert "xsa_d0.x1008" in text and "xport_data1" in text
     assert "xbank0.wl_0_" not in text
     assert "cload dout1_0 0 0.00689p" in text
+
+
+def test_nets_saved_for_a_comparison_are_added_once_and_only_where_they_are_nodes():
+    from ixcor import reference
+
+    bit = decks.Bit(127, 63)
+    corner = Corner("TT", 1.8, 100)
+    lines = decks.reduced_lines(bit)[0]
+    own = decks.read_deck(bit, corner, 0.005, 0.00689, decks.Timing(), lines=lines)
+    more = decks.read_deck(bit, corner, 0.005, 0.00689, decks.Timing(), lines=lines,
+                           saved=reference.full_saved(bit) + ["no_such_net"])
+    saved = re.search(r"^\.save (.*)$", more, re.MULTILINE)[1].split()
+    assert len(saved) == len(set(saved))
+    assert "v(xbank0.xport_data0.xsense_amp_array0.xsa_d31.dint_bar)" in saved and "v(xbank0.sel0_1)" in saved
+    # port 1 is tied idle in the read deck of port 0, so its selects are no nodes there
+    assert "v(xbank0.sel1_0)" not in saved and "v(no_such_net)" not in saved
+    assert own.replace(re.search(r"^\.save .*$", own, re.MULTILINE)[0], "") == \
+        more.replace(re.search(r"^\.save .*$", more, re.MULTILINE)[0], "")

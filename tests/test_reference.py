@@ -144,7 +144,7 @@ def test_the_command_writes_the_deck_and_runs_nothing(tmp_path, capsys):
     from ixcor import cli
 
     deck = tmp_path / "full.sp"
-    assert cli.main(["reference", "TT_1p8V_25C", "--deck", str(deck), "--build", str(tmp_path / "runs")]) == 0
+    assert cli.main(["reference", "TT_1p8V_100C", "--deck", str(deck), "--build", str(tmp_path / "runs")]) == 0
     text = deck.read_text()
     assert text.startswith("* ixcor full netlist of the macro, port 0 reads of bit cell p0_r127_c63")
     assert "\n.op\n" in text
@@ -155,3 +155,37 @@ def test_the_command_refuses_a_garbled_corner(tmp_path):
     from ixcor import cli
 
     assert cli.main(["reference", "TT_1p8V_nokit", "--deck", str(tmp_path / "full.sp")]) == 2
+
+
+def test_full_runs_take_the_reference_clock_whatever_the_committed_clock(tmp_path):
+    from ixcor.corners import corner_plan
+
+    entry = ('[[corner]]\nname = "TT_1p8V_100C"\nreference = { high = 5, low = 5 }\n'
+             'clock = { high = HIGH, low = 5, time4 = 1.1, time4_port = 1, run = "TT_1p8V_100C-20261221" }\n')
+    timings = []
+    for high in ("4.9", "5"):
+        path = tmp_path / f"corners_{high}.toml"
+        path.write_text(entry.replace("HIGH", high))
+        timings.append(reference.full_timing(corner_plan(path), "TT_1p8V_100C"))
+    assert timings[0] == timings[1]
+    assert (timings[0].high, timings[0].low, timings[0].warm, timings[0].max_step) == (5.0, 5.0, 2.0, 0.01)
+
+
+def test_a_corner_without_a_reference_clock_has_no_full_run(tmp_path):
+    from ixcor import cli
+
+    plan = tmp_path / "corners.toml"
+    plan.write_text('[[corner]]\nname = "TT_1p8V_25C"\n')
+    assert cli.main(["reference", "TT_1p8V_25C", "--corners", str(plan), "--build", str(tmp_path / "runs")]) == 2
+    assert not (tmp_path / "runs").exists()
+
+
+def test_the_cache_key_of_a_deck_does_not_need_its_operating_point(transient_deck):
+    from ixcor import cache
+
+    timing = read_timing(CORNER)
+    key, stimulus = reference.deck_key_of(BIT, CORNER, 0.04, 0.02756, timing, array_model.current(), "table")
+    assert stimulus["clock"] == [timing.high, timing.low] and stimulus["pin"] == "dout0"
+    # the fixture's deck starts from other voltages
+    assert cache.deck_key(transient_deck, stimulus) == key
+    assert cache.deck_key(transient_deck.replace(".tran", ".tran ", 1), stimulus) != key

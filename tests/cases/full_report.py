@@ -12,13 +12,16 @@ from ixcor import characterise as chz
 from ixcor import cycle, decks, reference
 from ixcor.corners import parse_corner
 from ixcor.header import read_header
-from ixcor.run import run_all
+from ixcor.raw import read_raw
+from ixcor.run import run_all, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "reports" / "full_netlist.txt"
 FIGURES = ("access", "rise_transition", "fall_delay", "fall_transition")
 BOUND_PCT = 5.0
 BOUND_PS = 2.0
+LEVEL_MV = 20.0
+HALF_PCT = 1.0
 
 
 def bit_of(label):
@@ -40,6 +43,58 @@ def reduced_table(run, folder, header):
     return figures, outcome.core_seconds
 
 
+def reduced_reset(run, folder, header):
+    """The reduced deck on the full run's clock, saving the full run's nets, measured as the full run is."""
+    corner = parse_corner(run["corner"])
+    bit = bit_of(run["bit"])
+    timing = replace(decks.Timing(**run["timing"]), max_step=cycle.table_timing(1.0, 1.0).max_step)
+    lines = decks.reduced_lines(bit)[0]
+    text = decks.read_deck(bit, corner, run["slew"], run["load"], timing, lines=lines, saved=reference.full_saved(bit))
+    outcome = run_deck(text, folder)
+    figures = reference.measure_through_reset(outcome.raw, bit, corner, run["slew"], timing, header)
+    return figures, outcome.core_seconds, outcome.raw
+
+
+def reset_lines(run, figures, raw_path, full_folder, misses):
+    """The comparison of one full run cut after its reset with the reduced deck on the same clock."""
+    vdd = parse_corner(run["corner"]).vdd
+    bit = bit_of(run["bit"])
+    lines = ["  figure            full netlist   reduced deck   difference"]
+    rows = []
+    for name in FIGURES + ("time3",):
+        full, own = run["figures"][name], figures[name]
+        difference = own - full
+        percent = 100 * difference / full
+        missed = abs(percent) > BOUND_PCT and abs(difference) * 1000 > BOUND_PS
+        rows.append((name, full, own))
+        lines.append(f"  {name:17} {full:.4f} ns     {own:.4f} ns     {1000 * difference:+.1f} ps "
+                     f"({percent:+.2f} %){'  misses' if missed else ''}")
+        if missed:
+            misses.append(f"{run['bit']} {name} {percent:+.2f} %")
+    lines.append(f"  largest difference: {reference.largest_difference(rows)[0]}")
+    lines.append(f"  at the measured read's falling edge (bound {LEVEL_MV:g} mV):")
+    for name, full in run["figures"]["levels_at_fall"].items():
+        own = figures["levels_at_fall"][name]
+        apart = abs(own - full) * 1000 > LEVEL_MV
+        lines.append(f"    {name:9} {full:.3f} V   {own:.3f} V   {1000 * (own - full):+.1f} mV{'  apart' if apart else ''}")
+    lines.append(f"  50 % times after the falling edge (bound {HALF_PCT:g} %):")
+    for name, full in run["figures"]["half_times"].items():
+        own = figures["half_times"][name]
+        percent = 100 * (own - full) / full
+        lines.append(f"    {name:9} {full:.4f} ns   {own:.4f} ns   {percent:+.2f} %"
+                     f"{'  apart' if abs(percent) > HALF_PCT else ''}")
+    full_raw, own_raw = read_raw(Path(full_folder) / "deck.raw"), read_raw(raw_path)
+    nets = [net for net in reference.full_saved(bit) if f"v({net})" in full_raw and f"v({net})" in own_raw]
+    left = [net for net in reference.full_saved(bit) if net not in nets]
+    end = min(float(full_raw.time[-1]), float(own_raw.time[-1])) * 1e9
+    parted = reference.first_parting(full_raw, own_raw, nets, LEVEL_MV / 1000, 0.0, end)
+    lines.append(f"  first net that parts by more than {LEVEL_MV:g} mV: "
+                 + (f"{parted[0]} at {parted[1]:.3f} ns" if parted else "none"))
+    if left:
+        lines.append(f"  not compared, no node of the reduced deck: {', '.join(left)}")
+    return lines
+
+
 def reduced_verdict(run, folder):
     corner = parse_corner(run["corner"])
     bit = bit_of(run["bit"])
@@ -51,9 +106,12 @@ def reduced_verdict(run, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="*", help="full_run.json files of ixcor reference")
+    parser.add_argument("runs", nargs="*", help="full_run.json files of finished runs of ixcor reference")
     parser.add_argument("--unfinished", nargs="*", default=[],
                         help="folders of runs of ixcor reference that did not finish")
+    parser.add_argument("--starts", nargs="*", default=[],
+                        help="folders of runs of ixcor reference whose cost to --start-ns is compared")
+    parser.add_argument("--start-ns", type=float, default=5.0)
     parser.add_argument("--build", default=str(ROOT / "build" / "full_report"))
     parser.add_argument("--run-id", required=True)
     args = parser.parse_args()
@@ -66,7 +124,12 @@ def main():
         # the table's clock plan has the long first low phase, the map's has none
         return run["timing"]["first_low"] is not None
 
+    def reset(run):
+        return run["figures"] is not None and "levels_at_fall" in run["figures"]
+
     def job(index, run):
+        if reset(run):
+            return lambda: reduced_reset(run, folder / f"reset_{index}", header)
         if table(run):
             return lambda: reduced_table(run, folder / f"table_{index}", header)
         return lambda: reduced_verdict(run, folder / f"verdict_{index}")
@@ -82,7 +145,7 @@ def main():
              "named port reads 0 (its partner), 1 and 0; a run cut after the reset of the read of 1 ends there.",
              ""]
     misses = []
-    for run, (figures, cost) in zip(runs, reduced):
+    for path, run, (figures, cost, *raw) in zip(args.runs, runs, reduced):
         timing = run["timing"]
         lines.append(f"{run['corner']}, slew {run['slew']:g} ns, load {run['load']:g} pF, high phase "
                      f"{timing['high']:g} ns, low phase {timing['low']:g} ns, step limit {timing['max_step']:g} ns, "
@@ -104,6 +167,13 @@ def main():
             misses.append(f"{run['corner']} read")
             lines.append("")
             continue
+        if reset(run):
+            lines.append(f"  cut after the reset of the read of 1 at {run['stop_ns']:g} ns; "
+                         f"{sum(1 for line in (Path(path).parent / 'deck.sp').open() if line.startswith('RW'))} "
+                         "wire sections")
+            lines += reset_lines(run, figures, raw[0], Path(path).parent, misses)
+            lines.append("")
+            continue
         lines.append("  figure            full netlist   reduced deck   difference")
         for name in FIGURES:
             full, own = run["figures"][name], figures[name]
@@ -117,6 +187,16 @@ def main():
         lines.append("")
     for folder in args.unfinished:
         lines.append(reference.unfinished_line(folder))
+    if args.starts:
+        lines.append(f"Starts compared, side by side on one machine: core-seconds to {args.start_ns:g} ns of simulated time")
+        for folder in args.starts:
+            progress = reference.read_progress(folder)
+            kind = "nodeset" if "\n.nodeset " in (Path(folder) / "deck.sp").read_text() else "uic"
+            spent = reference.cost_at(progress, args.start_ns)
+            point = progress["operating_point_seconds"]
+            lines.append(f"  {Path(folder).name}: start {kind}, operating point without sections {point:.0f} s, "
+                         + (f"{spent:.0f} core-seconds to {args.start_ns:g} ns" if spent is not None else
+                            f"did not reach {args.start_ns:g} ns ({progress['state']})"))
     if args.unfinished:
         lines.append("")
     if not runs:
