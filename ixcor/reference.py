@@ -363,18 +363,27 @@ def store_run(folder, result, bit, kind, run, cache_folder=None):
                        cache_folder)
 
 
-def parting_time(time_a, values_a, time_b, values_b, tolerance, start, end):
-    """First time between `start` and `end` (ns) at which two waveforms differ by more than `tolerance`,
-    on the samples of both; None when they never do."""
+def parting_time(time_a, values_a, time_b, values_b, tolerance, start, end, hold=0.0):
+    """First time between `start` and `end` (ns) from which two waveforms differ by more than `tolerance`
+    for at least `hold` ns, on the samples of both; None when they never do. A difference shorter than
+    `hold`, such as one edge a few ps earlier than the other, is no parting."""
     grid = np.union1d(time_a, time_b)
     grid = grid[(grid >= start) & (grid <= end)]
     if grid.size == 0:
         raise ReferenceError(f"no sample of either waveform between {start:g} and {end:g} ns")
     apart = np.abs(np.interp(grid, time_a, values_a) - np.interp(grid, time_b, values_b)) > tolerance
-    return float(grid[apart.argmax()]) if apart.any() else None
+    begin = None
+    for at, differs in zip(grid, apart):
+        if not differs:
+            begin = None
+            continue
+        begin = at if begin is None else begin
+        if at - begin >= hold:
+            return float(begin)
+    return None
 
 
-def first_parting(raw_a, raw_b, nets, tolerance, start, end):
+def first_parting(raw_a, raw_b, nets, tolerance, start, end, hold=0.0):
     """The net whose waveforms in two raw files part first, with the time; None when none parts. Every net
     must be in both files."""
     times = {}
@@ -383,7 +392,7 @@ def first_parting(raw_a, raw_b, nets, tolerance, start, end):
         for raw in (raw_a, raw_b):
             if name not in raw:
                 raise ReferenceError(f"{raw.path}: no waveform of {net} to compare")
-        at = parting_time(raw_a.time * 1e9, raw_a[name], raw_b.time * 1e9, raw_b[name], tolerance, start, end)
+        at = parting_time(raw_a.time * 1e9, raw_a[name], raw_b.time * 1e9, raw_b[name], tolerance, start, end, hold)
         if at is not None:
             times[net] = at
     if not times:

@@ -233,3 +233,13 @@ def test_the_largest_difference_is_picked_in_both_orders(rows):
 def test_no_figure_to_compare_fails():
     with pytest.raises(reference.ReferenceError, match="no figure"):
         reference.largest_difference([])
+
+
+def test_a_difference_shorter_than_the_hold_is_no_parting():
+    time = np.linspace(0.0, 10.0, 1001)
+    first = np.zeros_like(time)
+    # a 50 ps spike at 2 ns, then a lasting step at 6 ns
+    second = np.where((time > 2.0) & (time < 2.05), 0.5, 0.0) + np.where(time > 6.0, 0.5, 0.0)
+    assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0) == pytest.approx(2.01)
+    assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0, hold=0.1) == pytest.approx(6.01)
+    assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0, hold=20.0) is None

@@ -22,6 +22,9 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 LEVEL_MV = 20.0
 HALF_PCT = 1.0
+# a net parts when it stays 5 % of the supply away from the other deck's for 0.1 ns
+PART_SHARE = 0.05
+PART_HOLD_NS = 0.1
 
 
 def bit_of(label):
@@ -87,8 +90,8 @@ def reset_lines(run, figures, raw_path, full_folder, misses):
     nets = [net for net in reference.full_saved(bit) if f"v({net})" in full_raw and f"v({net})" in own_raw]
     left = [net for net in reference.full_saved(bit) if net not in nets]
     end = min(float(full_raw.time[-1]), float(own_raw.time[-1])) * 1e9
-    parted = reference.first_parting(full_raw, own_raw, nets, LEVEL_MV / 1000, 0.0, end)
-    lines.append(f"  first net that parts by more than {LEVEL_MV:g} mV: "
+    parted = reference.first_parting(full_raw, own_raw, nets, PART_SHARE * vdd, 0.0, end, PART_HOLD_NS)
+    lines.append(f"  first net that stays {1000 * PART_SHARE * vdd:g} mV apart for {PART_HOLD_NS:g} ns: "
                  + (f"{parted[0]} at {parted[1]:.3f} ns" if parted else "none"))
     if left:
         lines.append(f"  not compared, no node of the reduced deck: {', '.join(left)}")
@@ -114,6 +117,7 @@ def main():
     parser.add_argument("--start-ns", type=float, default=5.0)
     parser.add_argument("--build", default=str(ROOT / "build" / "full_report"))
     parser.add_argument("--run-id", required=True)
+    parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args()
 
     header = read_header(chz.shipped_liberty())
@@ -207,7 +211,7 @@ def main():
         verdict = "every figure and verdict of the finished runs within it"
     lines.append(f"bound: {BOUND_PCT:g} % or {BOUND_PS:g} ps, whichever is larger; {verdict}")
     text = "\n".join(lines) + "\n"
-    REPORT.write_text(text)
+    Path(args.report).write_text(text)
     print(text)
     return 0
 
