@@ -28,7 +28,7 @@ key is removed.
      - high
      - No bound is eased. The shipped corner is characterised and compared on
        every CI run, left out of the library while it misses, and listed with
-       its measured median. Run ``TT_1p8V_25C-session6`` gave 1966.3 %. CI
+       its measured median. Run ``TT_1p8V_25C-20261221`` gave 1966.3 %. CI
        recomputes the median on port 0's far cell into ``build/reports`` and
        ``ixcor check`` fails unless it misses; the committed report is that of
        the whole corner.
@@ -124,9 +124,10 @@ key is removed.
    * - R12
      - The clock scan (nine phases to 256 ns and a bisection) and Time1 to
        Time3 do not fit CI. The clock measurements of TT 1.8 V 100 C and
-       25 C took 2,075 and 2,067 core-seconds (runs ``TT_1p8V_100C-session6``
-       and ``TT_1p8V_25C-session6``), 69 core-minutes together, on top of
-       the sample.
+       25 C took 3,413 and 3,443 core-seconds on a loaded machine (runs
+       ``TT_1p8V_100C-20261221`` and ``TT_1p8V_25C-20261221``,
+       ``reports/benchmark.txt``), 114 core-minutes together, on top of the
+       sample.
      - high
      - The scan and the bisection run outside CI (``ixcor corner``) with a
        coarse step limit of 0.05 ns, and every phase next to a change of
@@ -181,7 +182,7 @@ key is removed.
        and runs the functional run at the committed period with 50 % duty.
      - ``tests/test_hardest_start.py``, ``ixcor clock`` in ``.ci/run``,
        ``reports/clock_check_TT_1p8V_100C.txt`` (run
-       ``TT_1p8V_100C-clock-20261221``)
+       ``TT_1p8V_100C-clockcheck-20261221``)
    * - R17
      - A committed clock that moves by one step of the bisection changes the
        full deck's text and empties the cache of full runs.

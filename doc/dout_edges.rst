@@ -25,7 +25,7 @@ What the runs showed
    * - corner and run
      - rise of dout
      - fall of dout
-   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-session6``, 36 reads of both ports
+   * - TT 1.8 V 25 C, run ``TT_1p8V_25C-20261221``, 36 reads of both ports
      - after the falling edge, in every read
      - after the rising edge (reset), in every read; the bus tables run from
        2.027 to 2.546 ns after it (``reports/kit_median_TT_1p8V_25C.txt``)

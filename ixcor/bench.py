@@ -25,6 +25,10 @@ def summary(result):
 
 def main(args):
     total = 0.0
+    machine = getattr(args, "machine", None)
+    print("Written by 'ixcor bench' from the results.json, clock.json and clock_check.json of the runs named in its "
+          "rows." + (f" {machine}" if machine else ""))
+    print()
     print("| corner | run | deck devices (full + stubs) | read runs | failed | core-s a read (mean, largest) "
           "| corner core-s | peak MB |")
     print("| --- | --- | --- | --- | --- | --- | --- | --- |")
@@ -42,16 +46,19 @@ def main(args):
         try:
             data = json.loads(Path(path).read_text())
             kind = "check of the committed clock" if "problems" in data else "clock measurement"
-            clocks.append((data["corner"], kind, data["runs"], data["core_seconds"], data.get("scan_runs"),
-                           data.get("scan_core_seconds")))
+            # a clock measurement is part of its corner's run, whose results.json lies beside it
+            run = data["run"] if "run" in data or kind != "clock measurement" else \
+                CornerResult.load(Path(path).parent / "results.json").run_id
+            clocks.append((data["corner"], run, kind, data["runs"], data["core_seconds"],
+                           data.get("scan_runs"), data.get("scan_core_seconds")))
         except (OSError, ValueError, KeyError) as error:
             raise CharacterisationError(f"{path}: cannot read clock figures ({error})") from error
     if clocks:
-        print("\n| corner | clock | runs | core-s | of which the Time4 scan and bisection |")
-        print("| --- | --- | --- | --- | --- |")
-        for corner, kind, runs, seconds, scan_runs, scan_seconds in clocks:
+        print("\n| corner | run | clock | runs | core-s | of which the Time4 scan and bisection |")
+        print("| --- | --- | --- | --- | --- | --- |")
+        for corner, run, kind, runs, seconds, scan_runs, scan_seconds in clocks:
             scan = "" if scan_runs is None else f"{scan_runs} runs, {scan_seconds:.0f} core-s"
-            print(f"| {corner} | {kind} | {runs} | {seconds:.0f} | {scan} |")
+            print(f"| {corner} | {run} | {kind} | {runs} | {seconds:.0f} | {scan} |")
             total += seconds
     print(f"\nall corners: {total:.0f} core-seconds, {total / 2 / 60:.1f} minutes on 2 cores")
     return 0

@@ -103,7 +103,7 @@ def command_corner(args):
             text = cycle.clock_report(clock, run_id, slew, load)
             Path(args.reports).mkdir(parents=True, exist_ok=True)
             (Path(args.reports) / f"clock_{corner.name}.txt").write_text(text)
-            cycle.save_clock(clock, folder / "clock.json")
+            cycle.save_clock(clock, folder / "clock.json", run_id)
             print(text, flush=True)
             if clock.void:
                 return _void(corner.name, clock.void, status_path)
@@ -151,7 +151,8 @@ def command_clock(args):
     Path(args.reports).mkdir(parents=True, exist_ok=True)
     (Path(args.reports) / f"clock_check_{corner.name}.txt").write_text(text)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "clock_check.json").write_text(json.dumps({"corner": corner.name, "runs": result.runs,
+    (folder / "clock_check.json").write_text(json.dumps({"corner": corner.name, "run": args.run_id or "unnamed",
+                                                         "runs": result.runs,
                                                          "core_seconds": result.core_seconds,
                                                          "problems": result.problems}, indent=1) + "\n")
     print(text, flush=True)
@@ -423,6 +424,7 @@ def main(argv=None):
     bench = sub.add_parser("bench", help="deck sizes, run counts, core-seconds and peak memory of corners")
     bench.add_argument("results", nargs="+", help="results.json files of characterised corners")
     bench.add_argument("--clocks", nargs="*", help="clock.json and clock_check.json files of the same runs")
+    bench.add_argument("--machine", default=None, help="a sentence on the machine the runs shared, for the header")
     bench.set_defaults(func=command_bench)
 
     between = sub.add_parser("offgrid", help="compare a written Liberty with read decks between its grid points")

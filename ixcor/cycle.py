@@ -663,14 +663,14 @@ def check_report(result, run_id):
     return "\n".join(lines) + "\n"
 
 
-def save_clock(clock, path):
+def save_clock(clock, path, run_id=None):
     """The clock measurement's figures and costs as JSON, for the benchmark."""
     scans = {str(port): {"bit": scan.bit, "verdicts": {f"{p:g}": v for p, v in scan.verdicts.items()},
                          "fine": {f"{p:g}": v for p, v in scan.fine.items()}, "time4": scan.time4,
                          "trials": scan.trials, "void": scan.void, "runs": scan.runs,
                          "core_seconds": scan.core_seconds}
              for port, scan in clock.scans.items()}
-    data = {"corner": clock.corner, "scans": scans, "rounds": clock.rounds, "phase": clock.phase,
+    data = {"corner": clock.corner, "run": run_id or "unnamed", "scans": scans, "rounds": clock.rounds, "phase": clock.phase,
             "functional": clock.functional, "void": clock.void, "runs": clock.runs,
             "core_seconds": clock.core_seconds,
             "scan_runs": sum(s["runs"] for s in scans.values()),

@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-session6";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-20261221";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

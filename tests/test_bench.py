@@ -50,17 +50,18 @@ def test_garbled_results_fail(tmp_path):
 
 def test_clock_costs_are_printed_and_added(tmp_path, capsys):
     scan = tmp_path / "clock.json"
-    scan.write_text(json.dumps({"corner": "TT_1p8V_100C", "runs": 30, "core_seconds": 2000.0, "scan_runs": 20,
-                                "scan_core_seconds": 1500.0}))
+    scan.write_text(json.dumps({"corner": "TT_1p8V_100C", "run": "TT_1p8V_100C-20261221", "runs": 30,
+                                "core_seconds": 2000.0, "scan_runs": 20, "scan_core_seconds": 1500.0}))
     check = tmp_path / "clock_check.json"
-    check.write_text(json.dumps({"corner": "TT_1p8V_100C", "runs": 9, "core_seconds": 700.0, "problems": []}))
+    check.write_text(json.dumps({"corner": "TT_1p8V_100C", "run": "TT_1p8V_100C-clock-20261221", "runs": 9,
+                                 "core_seconds": 700.0, "problems": []}))
     results = tmp_path / "results.json"
     CornerResult("TT_1p8V_100C", 1.8, 100.0, "r", [0.005], [0.0017], ["p0_r127_c63"],
                  reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
     assert bench.main(SimpleNamespace(results=[results], clocks=[scan, check])) == 0
     text = capsys.readouterr().out
-    assert "| TT_1p8V_100C | clock measurement | 30 | 2000 | 20 runs, 1500 core-s |" in text
-    assert "| TT_1p8V_100C | check of the committed clock | 9 | 700 |  |" in text
+    assert "| TT_1p8V_100C | TT_1p8V_100C-20261221 | clock measurement | 30 | 2000 | 20 runs, 1500 core-s |" in text
+    assert "| TT_1p8V_100C | TT_1p8V_100C-clock-20261221 | check of the committed clock | 9 | 700 |  |" in text
     assert "all corners: 2800 core-seconds" in text
 
 
@@ -72,3 +73,27 @@ def test_garbled_clock_figures_fail(tmp_path):
     garbled.write_text('{"corner": "TT_1p8V_100C", "runs": 3')
     with pytest.raises(CharacterisationError):
         bench.main(SimpleNamespace(results=[results], clocks=[garbled]))
+
+
+def test_clock_figures_without_their_run_fail(tmp_path):
+    results = tmp_path / "results.json"
+    CornerResult("TT_1p8V_100C", 1.8, 100.0, "r", [0.005], [0.0017], ["p0_r127_c63"],
+                 reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
+    unnamed = tmp_path / "clock_check.json"
+    unnamed.write_text(json.dumps({"corner": "TT_1p8V_100C", "runs": 9, "core_seconds": 700.0, "problems": []}))
+    with pytest.raises(CharacterisationError, match="clock_check.json: cannot read clock figures"):
+        bench.main(SimpleNamespace(results=[results], clocks=[unnamed]))
+
+
+def test_a_clock_measurement_takes_its_run_from_the_corner_beside_it(tmp_path, capsys):
+    results = tmp_path / "results.json"
+    CornerResult("TT_1p8V_25C", 1.8, 25.0, "TT_1p8V_25C-20261221", [0.005], [0.0017], ["p0_r127_c63"],
+                 reads=[{"core_seconds": 90.0, "points": 10}], core_seconds=100.0).save(results)
+    scan = tmp_path / "clock.json"
+    scan.write_text(json.dumps({"corner": "TT_1p8V_25C", "runs": 30, "core_seconds": 2000.0, "scan_runs": 20,
+                                "scan_core_seconds": 1500.0}))
+    assert bench.main(SimpleNamespace(results=[results], clocks=[scan])) == 0
+    assert "| TT_1p8V_25C | TT_1p8V_25C-20261221 | clock measurement |" in capsys.readouterr().out
+    results.unlink()
+    with pytest.raises(CharacterisationError, match="results.json"):
+        bench.main(SimpleNamespace(results=[], clocks=[scan]))

@@ -95,14 +95,14 @@ The tests:
 
 | corner | clock (high and low phase) and what limits it | outcome | run |
 | --- | --- | --- | --- |
-| TT 1.8 V 100 C | 5 ns; Time3 of port 1, 4.093 ns, gives `minimum_period` 9.824 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out while it misses the macro model's read bench: the access agrees within 4.5 % and 4.9 %, but the rise transitions lie 39.8 % and 54.6 % apart, and an access is not written without its transition, and the resets 18.3 to 88.2 % (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`) | `TT_1p8V_100C-session6` |
-| TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-session6` |
+| TT 1.8 V 100 C | 5 ns; Time3 of port 1, 4.093 ns, gives `minimum_period` 9.824 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out while it misses the macro model's read bench: the access agrees within 4.5 % and 4.9 %, but the rise transitions lie 39.8 % and 54.6 % apart, and an access is not written without its transition, and the resets 18.3 to 88.2 % (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`) | `TT_1p8V_100C-20261221` |
+| TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-20261221` |
 | TT 1.5 V -40 C | not measured on today's decks; in the span's map, on the decks without wire, the read fails from 1 to 128 ns and passes at 256 ns on both ports (`reports/span_TT.txt`) | not characterised (listed as `corner:TT_1p5V_n40C/present`) | none |
 | TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); CI reads port 0 again at 256 ns on today's decks and fails unless that read fails too | void | `TT_1p2V_n40C-session5` |
 
 A corner is written only when its clock holds (a Time4 scan that passes from some phase on, and a functional run at the committed period), every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out keeps its `[[corner]]` in `signoff/ixcor.toml` without `lib` and stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner stands there as `arc:CORNER/PIN/reset` or `arc:CORNER/PIN/rise`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out. A corner whose `sample` is `"none"` in `corners.toml` is characterised outside CI only, and `ixcor check` takes its committed Liberty as its outcome.
 
-The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage (runs `TT_1p8V_100C-session6` and `TT_1p8V_25C-session6`). The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
+The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage (runs `TT_1p8V_100C-20261221` and `TT_1p8V_25C-20261221`). The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
 
 Runs are named by the corner and the date (`--run-id`, for example `TT_1p8V_100C-20261221`). A committed report keeps the name of the run that wrote it until it is taken again.
 
@@ -123,23 +123,24 @@ The project needs the `signoff` command, run from the root as `signoff run signo
 
 signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks between its grid points; while `corners.toml` leaves every `dout` table of the corner out, as it does for TT 1.8 V 100 C, it reports N/A with that reason and runs no deck, and it still fails on a table that the Liberty lacks without its being left out.
 
-CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the far cells' reads at the largest slew and load of run `TT_1p8V_100C-20261221` (`ixcor corner TT_1p8V_100C --committed-clock --points 2,2 --far-only`), as CI takes them from its sample, the check ran 7 decks in 766 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clock-20261221`). The `min_pulse_width` definition is declared to signoff under `[models] differs`.
+CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). The `min_pulse_width` definition is declared to signoff under `[models] differs`.
 
 Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a row that port 1 read last. A port 1 read left open with `clk1` held low keeps its word line up, and in the macro model port 0's writes to that row then did not flip its cells (`reports/signoff_logic_TT_1p8V_100C.txt`). The kit's Verilog model does not show this, and the vectors in `signoff/ixcor.toml` raise `clk1` with the first write of each round.
 
 ## Benchmark
 
-`ixcor bench` prints, from the results of characterised corners and their clock measurements, the deck sizes, run counts, core-seconds and peak memory. From the runs named in the corner table (`reports/benchmark.txt`), on a machine that ran up to 17 ngspice runs on 5 to 7 cores, so the core-seconds are high:
+`ixcor bench` prints, from the results of characterised corners and their clock measurements and checks, the deck sizes, run counts, core-seconds and peak memory. From the runs named in the corner table (`reports/benchmark.txt`), which shared the machine's 8 cores with other simulations at a load average of 7 to 9, so the core-seconds are high:
 
 | corner | deck devices (full + stubs) | read runs | core-seconds a read (mean, largest) | corner core-seconds | peak MB |
 | --- | --- | --- | --- | --- | --- |
-| TT_1p8V_100C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 74, 86 | 2656 | 206 |
-| TT_1p8V_25C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 77, 87 | 2755 | 208 |
+| TT_1p8V_100C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 126, 143 | 4536 | 208 |
+| TT_1p8V_25C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 130, 147 | 4683 | 208 |
 
 | corner | clock | runs | core-seconds | of which the Time4 scan and bisection |
 | --- | --- | --- | --- | --- |
-| TT_1p8V_100C | measurement | 44 | 2075 | 35 runs, 1328 |
-| TT_1p8V_25C | measurement | 43 | 2067 | 34 runs, 1288 |
+| TT_1p8V_100C | measurement | 44 | 3413 | 35 runs, 2115 |
+| TT_1p8V_25C | measurement | 43 | 3443 | 34 runs, 2119 |
+| TT_1p8V_100C | check of the committed clock (run `TT_1p8V_100C-clockcheck-20261221`) | 7 | 770 | none |
 
 Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`).
 
