@@ -198,8 +198,10 @@ def main():
             kind = "nodeset" if "\n.nodeset " in (Path(folder) / "deck.sp").read_text() else "uic"
             spent = reference.cost_at(progress, args.start_ns)
             point = progress["operating_point_seconds"]
+            before = reference.cost_at(progress, 0.0)
             lines.append(f"  {Path(folder).name}: start {kind}, operating point without sections {point:.0f} s, "
-                         + (f"{spent:.0f} core-seconds to {args.start_ns:g} ns" if spent is not None else
+                         + (f"{spent:.0f} core-seconds to {args.start_ns:g} ns, of which {before:.0f} before the "
+                            "first progress entry of its transient" if spent is not None else
                             f"did not reach {args.start_ns:g} ns ({progress['state']})"))
     if args.unfinished:
         lines.append("")
