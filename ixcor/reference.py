@@ -334,6 +334,16 @@ def cost_at(progress, at_ns):
     return None
 
 
+def deck_size(folder):
+    """The transistors and wire sections of a full run's deck, as a phrase for a report."""
+    transistors = sections = 0
+    with open(Path(folder) / "deck.sp") as deck:
+        for line in deck:
+            transistors += line.startswith("M")
+            sections += line.startswith("RW")
+    return f"{transistors} transistors and {sections} wire sections; "
+
+
 def unfinished_line(folder):
     """One report line for a full run that did not finish: how far it got and at what cost."""
     progress = read_progress(folder)
@@ -343,7 +353,8 @@ def unfinished_line(folder):
     point = progress["operating_point_seconds"]
     start = f"operating point without sections {point:.0f} s; " if point is not None else ""
     state = "failed" if progress["state"] == "failed" else "unfinished"
-    return (f"{Path(folder).name}: {state}; {start}{reached} of {progress['stop_ns']:.1f} ns simulated after "
+    size = deck_size(folder)
+    return (f"{Path(folder).name}: {state}; {size}{start}{reached} of {progress['stop_ns']:.1f} ns simulated after "
             f"{progress['core_seconds']:.0f} core-seconds, peak {progress['peak_mb']:.0f} MB, so no figure or verdict")
 
 
