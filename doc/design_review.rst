@@ -7,7 +7,8 @@ its review of the full-netlist reference. Cases S1 to S4 come from a second pass
 architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
-device models, the array model and the full netlist F12 to F17, and its integration F18. Each row gives
+device models, the array model and the full netlist F12 to F17, its integration F18 and the rise
+transition's two regimes F19. Each row gives
 the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
@@ -491,3 +492,16 @@ key is removed.
        2,109 for the settings that break the rule).
      - ``reports/full_settings.txt`` (run ``full-settings-20261221``),
        ``tests/test_full_settings.py``
+   * - F19
+     - At TT 1.8 V 25 C the rise transition of port 0's far cell jumps from
+       0.072 ns at 2.5 fF to 0.748 ns at 3.5 fF (slew 0.005 ns), while the
+       access moves 5 ps, because the last 10 % passage of ``dout`` moves
+       from just after the sense enable's rise to the drift before it. A
+       timer interpolating between the grid's 1.72 and 6.89 fF gets neither.
+     - medium
+     - None yet. The corner is left out for its kit median; grid points at
+       the jump, or the table left out with its error between them, are to
+       come.
+     - ``reports/rise_regime_TT_1p8V_25C.txt`` (run
+       ``TT_1p8V_25C-rise-20261221``), ``tests/test_rise_regime.py``,
+       pending ``review:rise_regime``
