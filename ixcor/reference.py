@@ -247,7 +247,8 @@ PROGRESS_SECONDS = 60.0
 def run_full(bit, corner, slew, load, timing, folder, kind="table", options=None, stop=None, start_kind="nodeset"):
     """Writes, runs and measures one full-netlist read. `kind` "table" takes the read's figures, "reset"
     those of a deck that `stop` ends after the reset of the read of 1, "verdict" only whether the three
-    reads gave the right data, "progress" nothing (a cost comparison). The run writes progress.json in its folder while it runs."""
+    reads gave the right data, "progress" nothing (a cost comparison). The run writes progress.json in its
+    folder while it runs."""
     from . import array_model
 
     folder = Path(folder)
