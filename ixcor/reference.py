@@ -353,7 +353,7 @@ def unfinished_line(folder):
     reached = "no transient time" if progress["reached_ns"] is None else f"{progress['reached_ns']:.1f} ns"
     point = progress["operating_point_seconds"]
     start = f"operating point without sections {point:.0f} s; " if point is not None else ""
-    state = "failed" if progress["state"] == "failed" else "unfinished"
+    state = "ended before its stop time" if progress["state"] == "failed" else "still running when this was written"
     size = deck_size(folder)
     return (f"{Path(folder).name}: {state}; {size}{start}{reached} of {progress['stop_ns']:.1f} ns simulated after "
             f"{progress['core_seconds']:.0f} core-seconds, peak {progress['peak_mb']:.0f} MB, so no figure or verdict")

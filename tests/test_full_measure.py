@@ -139,8 +139,14 @@ def test_an_unfinished_run_is_reported_at_its_last_time_and_cost(tmp_path):
     _progress(tmp_path)
     (tmp_path / "deck.sp").write_text("* full\nM1 a b c d card\nM2 a b c d card\nRW0_0 a b 1\nCW0_0 a 0 1f\n.end\n")
     line = reference.unfinished_line(tmp_path)
-    assert "unfinished" in line and "3.0 ns of 30.0 ns" in line and "170 core-seconds" in line
+    assert "still running" in line and "3.0 ns of 30.0 ns" in line and "170 core-seconds" in line
     assert "2 transistors and 1 wire sections" in line
+
+
+def test_a_run_that_ended_early_says_so(tmp_path):
+    _progress(tmp_path, state="failed")
+    (tmp_path / "deck.sp").write_text("* full\n.end\n")
+    assert "ended before its stop time" in reference.unfinished_line(tmp_path)
 
 
 def test_a_finished_run_is_not_reported_as_unfinished(tmp_path):
