@@ -77,7 +77,9 @@ The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, th
 
 A full run takes hours, so `ixcor reference` writes `progress.json` in its run folder every minute (state, simulated time, core-seconds and peak memory, with every earlier entry), and a run that does not finish is reported at its last simulated time and cost. A finished run's figures are measured again from its folder, and its entry in `reference/` is keyed by the SHA-256 of the deck's text without its start voltages and of the stimulus (corner, slew, load, port, pin, edge and clock). A missing entry fails with the command that fills it. `tests/cases/full_report.py` writes `reports/full_netlist.txt` from the runs' records and the reduced decks on the same clock.
 
-No reduced-deck figure or verdict has been compared with a finished full run yet, so the reduction's error, and the reset arcs' miss against the macro model's bench, stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`).
+The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), were run as `TT_1p8V_100C-reset-20261221`, and neither finished. Port 1's was stopped at 20.1 ns of 30.0 ns after 12,586 core-seconds to leave the machine to port 0's, and port 0's at 23.4 ns after 14,166 core-seconds, when it could no longer reach the end in the time left (`reports/full_netlist.txt`), so they delivered nothing. No reduced-deck figure or verdict is compared with the full netlist yet, and the reduction's error and the reset and rise arcs' misses stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`).
+
+Run side by side over the first 5 ns, the `.nodeset` start took 3,847 core-seconds, 1,312 of them before its transient's first progress entry, and the `uic` start 2,834 (`reports/full_netlist.txt`).
 
 ## Set-up
 
