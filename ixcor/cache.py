@@ -30,8 +30,9 @@ def deck_key(deck_text, stimulus):
 
 def fill_command(stimulus):
     clock = stimulus["clock"]
+    cut = " --through-reset" if stimulus["edge"] == "reset" else ""
     return (f"ixcor reference {stimulus['corner']} --port {stimulus['port']} --slew {stimulus['slew']:g} "
-            f"--load {stimulus['load']:g} --clock {clock[0]:g} {clock[1]:g} --through-reset")
+            f"--load {stimulus['load']:g} --clock {clock[0]:g} {clock[1]:g}{cut}")
 
 
 def store(key, stimulus, figures, run, points, core_seconds, peak_mb, folder=None):

@@ -156,12 +156,9 @@ def full_deck(bit, corner, slew, load, timing, model, options=None, start=None, 
         far_end = found[f"xbank0.wl_{bit.port}_{bit.row}"].taps[-1]
         saved = " ".join(f"v({net})" for net in full_saved(bit) + [spice_name(far_end)])
         end = timing.edges(slew)[-1] if stop is None else stop
-        if start_kind == "uic":
-            analysis = "\n".join([_node_lines(".ic", levels), f".save {saved} i(vvdd)",
-                                   f".tran {timing.max_step / 10:g}n {end:.6g}n 0 {timing.max_step:g}n uic"])
-        else:
-            analysis = "\n".join([_node_lines(".nodeset", levels), f".save {saved} i(vvdd)",
-                                   f".tran {timing.max_step / 10:g}n {end:.6g}n 0 {timing.max_step:g}n"])
+        card, suffix = (".ic", " uic") if start_kind == "uic" else (".nodeset", "")
+        analysis = "\n".join([_node_lines(card, levels), f".save {saved} i(vvdd)",
+                               f".tran {timing.max_step / 10:g}n {end:.6g}n 0 {timing.max_step:g}n{suffix}"])
     template = Template((decks.DECK_DIR / "full.sp").read_text())
     text = template.substitute(
         port=bit.port, cell=bit.label, bit=bit.bit, corner=corner.name, models=model_text(cards, library),
@@ -359,10 +356,15 @@ def unfinished_line(folder):
             f"{progress['core_seconds']:.0f} core-seconds, peak {progress['peak_mb']:.0f} MB, so no figure or verdict")
 
 
+def stimulus(corner_name, slew, load, bit, kind, high, low):
+    """The stimulus parameters of a full run, as the cache keys them."""
+    return dict(corner=corner_name, slew=slew, load=load, port=bit.port, pin=f"dout{bit.port}", edge=kind,
+                clock=[high, low])
+
+
 def stimulus_of(result, bit, kind):
-    """The stimulus parameters of a full run, as the cache keys them; the clock is the run's own."""
-    return dict(corner=result.corner, slew=result.slew, load=result.load, port=bit.port, pin=f"dout{bit.port}",
-                edge=kind, clock=[result.timing["high"], result.timing["low"]])
+    """The stimulus parameters of a finished full run; the clock is the run's own."""
+    return stimulus(result.corner, result.slew, result.load, bit, kind, result.timing["high"], result.timing["low"])
 
 
 def store_run(folder, result, bit, kind, run, cache_folder=None):
@@ -425,6 +427,5 @@ def deck_key_of(bit, corner, slew, load, timing, model, kind, stop=None):
     running its operating point: the start voltages are left out of the key."""
     start = {spice_name(n): 0.0 for d in decks.macro_devices() for n in d.nodes}
     text, timing = full_deck(bit, corner, slew, load, timing, model, start=start, stop=stop)
-    stimulus = dict(corner=corner.name, slew=slew, load=load, port=bit.port, pin=f"dout{bit.port}", edge=kind,
-                    clock=[timing.high, timing.low])
-    return cache.deck_key(text, stimulus), stimulus
+    parameters = stimulus(corner.name, slew, load, bit, kind, timing.high, timing.low)
+    return cache.deck_key(text, parameters), parameters

@@ -69,3 +69,10 @@ def test_an_entry_without_figures_fails(tmp_path):
     cache.store(key, STIMULUS, {}, "run", 1, 1.0, 1.0, tmp_path)
     with pytest.raises(cache.CacheError, match="no figures"):
         cache.lookup(key, STIMULUS, tmp_path)
+
+
+def test_the_fill_command_cuts_the_deck_only_for_a_reset_entry(tmp_path):
+    table = STIMULUS | {"edge": "table"}
+    with pytest.raises(cache.CacheMiss) as missed:
+        cache.lookup(cache.deck_key(DECK, table), table, tmp_path)
+    assert str(missed.value).endswith("--clock 5 5")
