@@ -359,8 +359,7 @@ def command_reference(args):
             timing = replace(timing, max_step=args.max_step)
         kind = "table"
         if args.through_reset:
-            # the deck ends with the high phase after the read of 1, which holds its reset
-            kind, stop = "reset", replace(timing, warm=reference.WARM_NS).edges(slew)[5]
+            kind, stop = "reset", reference.reset_stop(timing, slew)
     if args.stop is not None:
         kind, stop = "progress", args.stop
     if args.deck:

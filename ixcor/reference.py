@@ -25,8 +25,24 @@ OPTIONS = "method=gear klu"
 FULL_STEP = 0.01
 
 
+# ns after the rising edge that ends the read of 1 at which a deck cut after the reset stops: the reset
+# fall of TT 1.8 V 100 C ends about 2.1 ns after that edge in the read deck (1.76 ns delay, 0.38 ns
+# transition, reports/read_bench_TT_1p8V_100C.txt)
+RESET_NS = 3.0
+
+
 class ReferenceError(Exception):
     pass
+
+
+def reset_stop(timing, slew):
+    """The stop time of a deck cut after the reset of the read of 1: RESET_NS after the rising edge that
+    ends that read, before the next falling edge."""
+    edges = replace(timing, warm=WARM_NS).edges(slew)
+    if RESET_NS >= edges[5] - edges[4]:
+        raise ReferenceError(f"a high phase of {edges[5] - edges[4]:.3f} ns is shorter than the {RESET_NS:g} ns "
+                             "that a deck cut after the reset needs")
+    return edges[4] + RESET_NS
 
 
 def full_timing(plan, name, max_step=FULL_STEP):

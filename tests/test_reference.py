@@ -189,3 +189,17 @@ def test_the_cache_key_of_a_deck_does_not_need_its_operating_point(transient_dec
     # the fixture's deck starts from other voltages
     assert cache.deck_key(transient_deck, stimulus) == key
     assert cache.deck_key(transient_deck.replace(".tran", ".tran ", 1), stimulus) != key
+
+
+def test_a_deck_cut_after_the_reset_stops_3_ns_after_the_rising_edge_of_the_read_of_1():
+    timing = read_timing(Corner("TT", 1.8, 100))
+    edges = reference.replace(timing, warm=reference.WARM_NS).edges(0.005)
+    assert reference.reset_stop(timing, 0.005) == pytest.approx(edges[4] + 3.0)
+    assert reference.reset_stop(timing, 0.005) < edges[5]
+
+
+def test_a_high_phase_too_short_for_the_reset_fails():
+    timing = reference.replace(read_timing(Corner("TT", 1.8, 100)), high=2.99)
+    with pytest.raises(reference.ReferenceError, match="shorter than the 3 ns"):
+        reference.reset_stop(timing, 0.005)
+    assert reference.reset_stop(reference.replace(timing, high=3.01), 0.005) > 0

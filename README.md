@@ -73,7 +73,7 @@ The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, th
 
 ### Full netlist
 
-`ixcor reference CORNER` runs one read of a port's far cell on the whole macro, flat on bound cards with the read decks' wire sections on every word and bit line and on the replica columns' bit lines (143,910 devices, 6,792 sections), both clocks running and the other port deselected. A read runs on the corner's reference clock in `corners.toml` (`reference = { high = 5, low = 5 }` for TT 1.8 V 100 C), whose phases are whole ns and at least the committed ones, with the hardest legal start and a 10 ps step limit, so that a committed clock that moves within it leaves the cached runs valid; a committed phase that outgrows it stops every command that reads `corners.toml`. `--clock HIGH LOW` sets other phases, `--through-reset` ends the deck with the high phase after the read of 1, `--deck FILE` writes the deck and runs nothing and `--phase` takes a high phase of the span's map and judges the levels only. ngspice finds no operating point of the macro with its wire sections unaided, so each run takes two steps. The operating point of the macro without the sections gives every node's voltage. The deck with the sections then finds its own operating point with `.nodeset` on those voltages, on every section node at its line's level and on every storage node at the level that the read deck's reduction states (the far cell 1, its partner 0, the far column's other cells against the read), and the transient starts from it. `--start uic` instead forces the same levels with `.ic` and starts with `uic`. The clock rises 2 ns after the start. The full netlist integrates with gear at the default tolerances and KLU.
+`ixcor reference CORNER` runs one read of a port's far cell on the whole macro, flat on bound cards with the read decks' wire sections on every word and bit line and on the replica columns' bit lines (143,910 devices, 6,792 sections), both clocks running and the other port deselected. A read runs on the corner's reference clock in `corners.toml` (`reference = { high = 5, low = 5 }` for TT 1.8 V 100 C), whose phases are whole ns and at least the committed ones, with the hardest legal start and a 10 ps step limit, so that a committed clock that moves within it leaves the cached runs valid; a committed phase that outgrows it stops every command that reads `corners.toml`. `--clock HIGH LOW` sets other phases, `--through-reset` ends the deck 3 ns after the rising edge that ends the read of 1, once its reset has fallen, `--deck FILE` writes the deck and runs nothing and `--phase` takes a high phase of the span's map and judges the levels only. ngspice finds no operating point of the macro with its wire sections unaided, so each run takes two steps. The operating point of the macro without the sections gives every node's voltage. The deck with the sections then finds its own operating point with `.nodeset` on those voltages, on every section node at its line's level and on every storage node at the level that the read deck's reduction states (the far cell 1, its partner 0, the far column's other cells against the read), and the transient starts from it. `--start uic` instead forces the same levels with `.ic` and starts with `uic`. The clock rises 2 ns after the start. The full netlist integrates with gear at the default tolerances and KLU.
 
 A full run takes hours, so `ixcor reference` writes `progress.json` in its run folder every minute (state, simulated time, core-seconds and peak memory, with every earlier entry), and a run that does not finish is reported at its last simulated time and cost. A finished run's figures are measured again from its folder, and its entry in `reference/` is keyed by the SHA-256 of the deck's text without its start voltages and of the stimulus (corner, slew, load, port, pin, edge and clock). A missing entry fails with the command that fills it. `tests/cases/full_report.py` writes `reports/full_netlist.txt` from the runs' records and the reduced decks on the same clock.
 
