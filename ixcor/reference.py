@@ -190,11 +190,11 @@ def measure_through_reset(raw_path, bit, corner, slew, timing, header):
     that the first read gave 0, the read of 1 gave 1, the reset returned dout to 0 and both cells kept
     their data. The deck ends before any later sense enable, so the fall is on the rising edge. The far
     bit's lines and latch at the measured read's falling edge and the 50% times of br and s_en come with
-    the figures."""
-    raw = read_raw(raw_path)
+    the figures. `raw_path` may also be a raw file already read, or a view of one that renames its nets."""
+    raw = read_raw(raw_path) if isinstance(raw_path, (str, Path)) else raw_path
     t = raw.time * 1e9
     vdd = corner.vdd
-    deck = str(raw_path)
+    deck = str(raw.path)
     dout = raw[decks.pin_name(f"dout{bit.port}[{bit.bit}]")]
     clock = raw[f"clk{bit.port}"]
     thresholds, derate = header.thresholds, header.slew_derate

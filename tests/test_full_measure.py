@@ -252,3 +252,23 @@ def test_a_difference_shorter_than_the_hold_is_no_parting():
     assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0) == pytest.approx(2.01)
     assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0, hold=0.1) == pytest.approx(6.01)
     assert reference.parting_time(time, first, time, second, 0.1, 0.0, 10.0, hold=20.0) is None
+
+
+def test_a_bench_run_is_measured_through_its_renamed_nets(tmp_path, header):
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("bench_reference", Path(__file__).parent / "cases" / "bench_reference.py")
+    bench_reference = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench_reference)
+
+    stop, signals = waves()
+    plain = reference.measure_through_reset(write_waves(tmp_path / "deck.raw", signals, stop), BIT, CORNER, SLEW,
+                                            TIMING, header)
+    inner = {name if name in ("v(clk0)", "v(dout0_31)") else name.replace("v(", "v(x0.", 1): wave
+             for name, wave in signals.items()}
+    view = bench_reference.Renamed(read_raw(write_waves(tmp_path / "bench.raw", inner, stop)))
+    assert reference.measure_through_reset(view, BIT, CORNER, SLEW, TIMING, header) == plain
+    del inner["v(x0.s_en0)"]
+    view = bench_reference.Renamed(read_raw(write_waves(tmp_path / "short.raw", inner, stop)))
+    with pytest.raises(RawError, match="s_en0"):
+        reference.measure_through_reset(view, BIT, CORNER, SLEW, TIMING, header)

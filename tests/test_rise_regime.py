@@ -22,3 +22,17 @@ def test_the_largest_step_is_found_in_either_direction(transitions, pair):
 def test_unpaired_or_single_points_fail(loads, transitions):
     with pytest.raises(ValueError):
         rise_regime.largest_step(loads, transitions)
+
+
+def test_the_grid_error_is_the_straight_line_between_the_ends_against_each_measured_value():
+    errors = rise_regime.grid_errors([1.0, 2.0, 4.0, 5.0], [0.1, 0.1, 0.8, 0.9])
+    assert errors == pytest.approx([100 * (0.3 - 0.1) / 0.1, 100 * (0.7 - 0.8) / 0.8])
+
+
+def test_the_grid_error_needs_a_load_between_the_ends_and_positive_values():
+    with pytest.raises(ValueError):
+        rise_regime.grid_errors([1.0, 2.0], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        rise_regime.grid_errors([1.0, 2.0, 3.0], [0.1, 0.0, 0.2])
+    with pytest.raises(ValueError):
+        rise_regime.grid_errors([1.0, 2.0, 3.0], [0.1, 0.2])

@@ -1,8 +1,8 @@
-"""The rise of dout between two loads of the grid at TT 1.8 V 25 C, where its transition jumps, run outside CI.
+"""The rise of dout between two loads of the grid, where its transition can jump, run outside CI.
 
 Reads port 0's far cell on the corner's committed clock with the hardest legal start at loads between the grid's
-first two, and gives for each the access, the rise transition and where its 10 % passage lies against the
-sense enable's rise."""
+first two, and gives for each the access, the rise transition, where its 10 % passage lies against the sense
+enable's rise, and the error of a table that holds only the grid's two loads."""
 import argparse
 from pathlib import Path
 
@@ -10,14 +10,12 @@ import numpy as np
 
 from ixcor import characterise as chz
 from ixcor import decks
-from ixcor.corners import Corner
+from ixcor.corners import parse_corner
 from ixcor.measure import crossing, last_crossing
 from ixcor.raw import read_raw
 from ixcor.run import run_all, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
-REPORT = ROOT / "reports" / "rise_regime_TT_1p8V_25C.txt"
-CORNER = Corner("TT", 1.8, 25)
 BIT = decks.Bit(127, 63)
 SLEW = 0.005
 LOADS = (0.0017225, 0.0025, 0.0035, 0.0045, 0.0055, 0.00689)
@@ -45,30 +43,48 @@ def largest_step(loads, transitions):
     return loads[worst], loads[worst + 1], float(steps[worst])
 
 
+def grid_errors(loads, values):
+    """Error in percent of the value interpolated linearly between the first and the last load against the value
+    measured at each load between them."""
+    if len(loads) != len(values) or len(loads) < 3:
+        raise ValueError("the loads and values must pair up, with at least one load between the ends")
+    if any(value <= 0 for value in values):
+        raise ValueError("every measured value must be positive")
+    first, last = loads[0], loads[-1]
+    errors = []
+    for load, value in zip(loads[1:-1], values[1:-1]):
+        share = (load - first) / (last - first)
+        table = values[0] + share * (values[-1] - values[0])
+        errors.append(100 * (table - value) / value)
+    return errors
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(ROOT / "build" / "rise_regime"))
     parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--corner", default="TT_1p8V_25C")
     parser.add_argument("--run-id", required=True)
     args = parser.parse_args()
+    corner = parse_corner(args.corner)
 
     header = chz.read_header(chz.shipped_liberty())
-    timing = chz.read_timing(CORNER)
+    timing = chz.read_timing(corner)
     lines = decks.reduced_lines(BIT)[0]
     folder = Path(args.build)
 
     def job(load):
         def run():
-            text = decks.read_deck(BIT, CORNER, SLEW, load, timing, lines=lines)
+            text = decks.read_deck(BIT, corner, SLEW, load, timing, lines=lines)
             outcome = run_deck(text, folder / f"c{load:g}")
-            figures = chz.measure_read(outcome.raw, BIT, CORNER, SLEW, load, timing, header)
-            low, sense = passage(outcome.raw, timing, CORNER.vdd)
+            figures = chz.measure_read(outcome.raw, BIT, corner, SLEW, load, timing, header)
+            low, sense = passage(outcome.raw, timing, corner.vdd)
             outcome.raw.unlink()
             return figures, low, sense, outcome.core_seconds
         return run
 
     outcomes = run_all([job(load) for load in LOADS], chz.PER_RUN_MB, args.workers, label="read decks")
-    text = [f"Rise of dout between loads at TT_1p8V_25C, run {args.run_id}",
+    text = [f"Rise of dout between loads at {corner.name}, run {args.run_id}",
             "Written by tests/cases/rise_regime.py. Far cell p0_r127_c63, slew 0.005 ns, on the committed clock of "
             f"{timing.high:g} ns with the hardest legal start; times in ns after the falling clock edge.", "",
             "load (fF)   access    rise transition   last 10 % passage   s_en 50 %   core-s"]
@@ -77,8 +93,15 @@ def main():
                     f"            {low:.4f}              {sense:.4f}      {cost:.0f}")
     first, second, step = largest_step(LOADS, [figures["rise_transition"] for figures, *_ in outcomes])
     text += ["", f"largest step between neighbouring loads: {step:.4f} ns, between {first * 1000:g} and "
-                 f"{second * 1000:g} fF"]
-    REPORT.write_text("\n".join(text) + "\n")
+                 f"{second * 1000:g} fF", "",
+             f"a table holding only {LOADS[0] * 1000:g} and {LOADS[-1] * 1000:g} fF, interpolated linearly, against "
+             "the measured values:"]
+    for name in ("access", "rise_transition"):
+        errors = grid_errors(LOADS, [figures[name] for figures, *_ in outcomes])
+        text.append(f"  {name:16} " + "  ".join(f"{load * 1000:g} fF {error:+.1f} %"
+                                              for load, error in zip(LOADS[1:-1], errors)))
+    report = ROOT / "reports" / f"rise_regime_{corner.name}.txt"
+    report.write_text("\n".join(text) + "\n")
     print("\n".join(text))
     return 0
 
