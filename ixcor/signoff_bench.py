@@ -61,12 +61,23 @@ def bench_timing(corner):
     return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP, first_low=timing.first_low)
 
 
-def section_nodes(netlist):
-    """Nodes of the wire sections in the macro model, from its resistor lines."""
-    nodes = set()
-    for line in Path(netlist).read_text().splitlines():
+def _section_lines(netlist, depth=0):
+    netlist = Path(netlist)
+    for line in netlist.read_text().splitlines():
+        words = line.split()
         if line[:2].upper() == "RW":
-            nodes.update(word for word in line.split()[1:3] if section_line(word))
+            yield words
+        elif len(words) == 2 and words[0].lower() == ".include" and depth < 4:
+            included = Path(words[1].strip("\"'"))
+            yield from _section_lines(included if included.is_absolute() else netlist.parent / included, depth + 1)
+
+
+def section_nodes(netlist):
+    """Nodes of the wire sections in the macro model, from its resistor lines, following .include lines:
+    signoff hands the bench a netlist that only includes the macro model."""
+    nodes = {word for words in _section_lines(netlist) for word in words[1:3] if section_line(word)}
+    if not nodes:
+        raise BenchError(f"{netlist}: no wire section, so the bench cannot start its lines at their levels")
     return sorted(nodes)
 
 

@@ -1,5 +1,6 @@
 import re
 from functools import lru_cache
+from pathlib import Path
 from string import Template
 
 from . import decks
@@ -133,11 +134,12 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
 
 
 def measure_write(raw_path, bit, corner, slew, timing):
-    """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data."""
-    raw = read_raw(raw_path)
+    """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data.
+    `raw_path` may also be a raw file already read, or a view of one that renames its nets."""
+    raw = read_raw(raw_path) if isinstance(raw_path, (str, Path)) else raw_path
     t = raw.time * 1e9
     vdd = corner.vdd
-    deck = str(raw_path)
+    deck = str(raw.path)
     clock = raw[f"clk{bit.port}"]
     cell = raw[decks.storage_node(bit)]
     others = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in row_cells(bit)]

@@ -342,3 +342,24 @@ def test_section_nodes_start_at_their_lines_level(tmp_path):
     initial = dict(entry.split("=") for entry in text.split("\n.ic ")[1].split("\n")[0].split())
     assert {node: initial[f"v(x0.{node})"] for node in signoff_bench.section_nodes(netlist)} == {
         "rbl_bl0_s1": "1.5", "xbank0.bl_0_5_s1": "1.5", "xbank0.wl_0_127_s1": "0", "xbank0.wl_1_0_s1": "0"}
+
+
+def test_section_nodes_follow_an_include(tmp_path):
+    # signoff's cells.spice only includes the macro model, whose sections must still start at their levels
+    macro = tmp_path / "macro.sp"
+    macro.write_text("RW0_0 xbank0.bl_0_5 xbank0.bl_0_5_s1 87.8\nRW2_0 xbank0.wl_0_127 xbank0.wl_0_127_s1 100\n")
+    cells = tmp_path / "run" / "cells.spice"
+    cells.parent.mkdir()
+    cells.write_text(f'* the cells of bench read\n.include "{macro}"\n')
+    assert signoff_bench.section_nodes(cells) == ["xbank0.bl_0_5_s1", "xbank0.wl_0_127_s1"]
+    text = signoff_bench.deck_text(Corner("TT", 1.8, 100), "header.sp", cells, ["clk0"], TIMING[0])
+    assert "v(x0.xbank0.bl_0_5_s1)=1.8" in text and "v(x0.xbank0.wl_0_127_s1)=0" in text
+
+
+def test_a_netlist_without_wire_sections_fails(tmp_path):
+    macro = tmp_path / "macro.sp"
+    macro.write_text("XF0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".include {macro}\n")
+    with pytest.raises(signoff_bench.BenchError, match="no wire section"):
+        signoff_bench.section_nodes(cells)
