@@ -413,16 +413,17 @@ def parting_time(time_a, values_a, time_b, values_b, tolerance, start, end, hold
     return None
 
 
-def first_parting(raw_a, raw_b, nets, tolerance, start, end, hold=0.0):
+def first_parting(raw_a, raw_b, nets, tolerance, start, end, hold=0.0, shift_b=0.0):
     """The net whose waveforms in two raw files part first, with the time; None when none parts. Every net
-    must be in both files."""
+    must be in both files. The second file's clock runs `shift_b` ns later, and times are the first's."""
     times = {}
     for net in nets:
         name = f"v({net})"
         for raw in (raw_a, raw_b):
             if name not in raw:
                 raise ReferenceError(f"{raw.path}: no waveform of {net} to compare")
-        at = parting_time(raw_a.time * 1e9, raw_a[name], raw_b.time * 1e9, raw_b[name], tolerance, start, end, hold)
+        at = parting_time(raw_a.time * 1e9, raw_a[name], raw_b.time * 1e9 - shift_b, raw_b[name], tolerance, start,
+                          end, hold)
         if at is not None:
             times[net] = at
     if not times:

@@ -272,3 +272,13 @@ def test_a_bench_run_is_measured_through_its_renamed_nets(tmp_path, header):
     view = bench_reference.Renamed(read_raw(write_waves(tmp_path / "short.raw", inner, stop)))
     with pytest.raises(RawError, match="s_en0"):
         reference.measure_through_reset(view, BIT, CORNER, SLEW, TIMING, header)
+
+
+def test_a_second_file_on_a_later_clock_is_shifted_back(tmp_path):
+    time = np.linspace(0.0, 10.0, 101)
+    first = {"time": time * 1e-9, "v(a)": np.where(time > 3.0, 1.0, 0.0)}
+    later = {"time": time * 1e-9, "v(a)": np.where(time > 4.0, 1.0, 0.0)}
+    first, later = (read_raw(write_raw(tmp_path / "first.raw", first)), read_raw(write_raw(tmp_path / "later.raw", later)))
+    assert reference.first_parting(first, later, ["a"], 0.02, 0.0, 9.0, shift_b=1.0) is None
+    assert reference.first_parting(first, later, ["a"], 0.02, 0.0, 9.0, shift_b=0.9)[0] == "a"
+    assert reference.first_parting(first, later, ["a"], 0.02, 0.0, 9.0)[1] == pytest.approx(3.0, abs=0.11)

@@ -3,6 +3,7 @@
 Reads the full_run.json of each finished run of `ixcor reference` and the progress.json of each unfinished one,
 runs the reduced deck of each finished point and writes the report."""
 import argparse
+import importlib.util
 import json
 import re
 from dataclasses import replace
@@ -16,6 +17,10 @@ from ixcor.raw import read_raw
 from ixcor.run import run_all, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
+
+spec = importlib.util.spec_from_file_location("bench_reference", Path(__file__).parent / "bench_reference.py")
+bench_reference = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench_reference)
 REPORT = ROOT / "reports" / "full_netlist.txt"
 FIGURES = ("access", "rise_transition", "fall_delay", "fall_transition")
 BOUND_PCT = 5.0
@@ -58,43 +63,60 @@ def reduced_reset(run, folder, header):
     return figures, outcome.core_seconds, outcome.raw
 
 
-def reset_lines(run, figures, raw_path, full_folder, misses):
-    """The comparison of one full run cut after its reset with the reduced deck on the same clock."""
+def reset_lines(run, figures, raw_path, full_folder, misses, bench=None):
+    """The comparison of one full run cut after its reset with the reduced deck on the same clock, and with the
+    macro model's bench on that clock where `bench` (its bench_run.json and raw file) is given."""
     vdd = parse_corner(run["corner"]).vdd
     bit = bit_of(run["bit"])
-    lines = ["  figure            full netlist   reduced deck   difference"]
-    rows = []
+    decks_compared = [("reduced deck", figures, read_raw(raw_path), 0.0)]
+    if bench is not None:
+        found, bench_raw = bench
+        if run["bit"] not in found["ports"]:
+            raise SystemExit(f"the bench run {found['run']} holds no figures of {run['bit']}")
+        decks_compared.append(("macro model", found["ports"][run["bit"]], bench_raw, found["shift_ns"]))
+    names = "".join(f"   {name:14}  difference        " for name, *_ in decks_compared)
+    lines = [f"  figure            full netlist{names}"]
     for name in FIGURES + ("time3",):
-        full, own = run["figures"][name], figures[name]
-        difference = own - full
-        percent = 100 * difference / full
-        missed = abs(percent) > BOUND_PCT and abs(difference) * 1000 > BOUND_PS
-        rows.append((name, full, own))
-        lines.append(f"  {name:17} {full:.4f} ns     {own:.4f} ns     {1000 * difference:+.1f} ps "
-                     f"({percent:+.2f} %){'  misses' if missed else ''}")
-        if missed:
-            misses.append(f"{run['bit']} {name} {percent:+.2f} %")
-    lines.append(f"  largest difference: {reference.largest_difference(rows)[0]}")
-    lines.append(f"  at the measured read's falling edge (bound {LEVEL_MV:g} mV):")
+        full = run["figures"][name]
+        line = f"  {name:17} {full:.4f} ns   "
+        for label, found, *_ in decks_compared:
+            own = found[name]
+            difference = own - full
+            percent = 100 * difference / full
+            missed = abs(percent) > BOUND_PCT and abs(difference) * 1000 > BOUND_PS
+            line += f"  {own:.4f} ns       {1000 * difference:+7.1f} ps {percent:+6.2f} %{' !' if missed else '  '}"
+            if missed:
+                misses.append(f"{run['bit']} {label} {name} {percent:+.2f} %")
+        lines.append(line)
+    for label, found, *_ in decks_compared:
+        rows = [(name, run["figures"][name], found[name]) for name in FIGURES + ("time3",)]
+        lines.append(f"  largest difference of the {label}: {reference.largest_difference(rows)[0]}")
+    lines.append(f"  at the measured read's falling edge (bound {LEVEL_MV:g} mV), full netlist then each deck:")
     for name, full in run["figures"]["levels_at_fall"].items():
-        own = figures["levels_at_fall"][name]
-        apart = abs(own - full) * 1000 > LEVEL_MV
-        lines.append(f"    {name:9} {full:.3f} V   {own:.3f} V   {1000 * (own - full):+.1f} mV{'  apart' if apart else ''}")
-    lines.append(f"  50 % times after the falling edge (bound {HALF_PCT:g} %):")
+        line = f"    {name:9} {full:.3f} V"
+        for _, found, *_ in decks_compared:
+            own = found["levels_at_fall"][name]
+            apart = abs(own - full) * 1000 > LEVEL_MV
+            line += f"   {own:.3f} V {1000 * (own - full):+7.1f} mV{' apart' if apart else '      '}"
+        lines.append(line)
+    lines.append(f"  50 % times after the falling edge (bound {HALF_PCT:g} %), full netlist then each deck:")
     for name, full in run["figures"]["half_times"].items():
-        own = figures["half_times"][name]
-        percent = 100 * (own - full) / full
-        lines.append(f"    {name:9} {full:.4f} ns   {own:.4f} ns   {percent:+.2f} %"
-                     f"{'  apart' if abs(percent) > HALF_PCT else ''}")
-    full_raw, own_raw = read_raw(Path(full_folder) / "deck.raw"), read_raw(raw_path)
-    nets = [net for net in reference.full_saved(bit) if f"v({net})" in full_raw and f"v({net})" in own_raw]
-    left = [net for net in reference.full_saved(bit) if net not in nets]
-    end = min(float(full_raw.time[-1]), float(own_raw.time[-1])) * 1e9
-    parted = reference.first_parting(full_raw, own_raw, nets, PART_SHARE * vdd, 0.0, end, PART_HOLD_NS)
-    lines.append(f"  first net that stays {1000 * PART_SHARE * vdd:g} mV apart for {PART_HOLD_NS:g} ns: "
-                 + (f"{parted[0]} at {parted[1]:.3f} ns" if parted else "none"))
-    if left:
-        lines.append(f"  not compared, no node of the reduced deck: {', '.join(left)}")
+        line = f"    {name:9} {full:.4f} ns"
+        for _, found, *_ in decks_compared:
+            own = found["half_times"][name]
+            percent = 100 * (own - full) / full
+            line += f"   {own:.4f} ns {percent:+6.2f} %{' apart' if abs(percent) > HALF_PCT else '      '}"
+        lines.append(line)
+    full_raw = read_raw(Path(full_folder) / "deck.raw")
+    for label, _, own_raw, shift in decks_compared:
+        nets = [net for net in reference.full_saved(bit) if f"v({net})" in full_raw and f"v({net})" in own_raw]
+        left = [net for net in reference.full_saved(bit) if net not in nets]
+        end = min(float(full_raw.time[-1]) * 1e9, float(own_raw.time[-1]) * 1e9 - shift)
+        parted = reference.first_parting(full_raw, own_raw, nets, PART_SHARE * vdd, 0.0, end, PART_HOLD_NS, shift)
+        lines.append(f"  {label}: first net that stays {1000 * PART_SHARE * vdd:g} mV apart from the full netlist's for "
+                     f"{PART_HOLD_NS:g} ns: " + (f"{parted[0]} at {parted[1]:.3f} ns" if parted else "none"))
+        if left:
+            lines.append(f"    not compared, no node of the {label}: {', '.join(left)}")
     return lines
 
 
@@ -115,6 +137,7 @@ def main():
     parser.add_argument("--starts", nargs="*", default=[],
                         help="folders of runs of ixcor reference whose cost to --start-ns is compared")
     parser.add_argument("--start-ns", type=float, default=5.0)
+    parser.add_argument("--bench", help="folder of a run of tests/cases/bench_reference.py on the same clock")
     parser.add_argument("--build", default=str(ROOT / "build" / "full_report"))
     parser.add_argument("--run-id", required=True)
     parser.add_argument("--report", default=str(REPORT))
@@ -122,6 +145,10 @@ def main():
 
     header = read_header(chz.shipped_liberty())
     runs = [json.loads(Path(path).read_text()) for path in args.runs]
+    bench = None
+    if args.bench:
+        found = json.loads((Path(args.bench) / "bench_run.json").read_text())
+        bench = found, bench_reference.Renamed(read_raw(Path(args.bench) / "read.raw"))
     folder = Path(args.build)
 
     def table(run):
@@ -175,7 +202,12 @@ def main():
             lines.append(f"  cut after the reset of the read of 1 at {run['stop_ns']:g} ns; "
                          f"{sum(1 for line in (Path(path).parent / 'deck.sp').open() if line.startswith('RW'))} "
                          "wire sections")
-            lines += reset_lines(run, figures, raw[0], Path(path).parent, misses)
+            if bench is not None:
+                found = bench[0]
+                lines.append(f"  macro model: run {found['run']}, {found['points']} points, "
+                             f"{found['core_seconds']:.0f} core-seconds, peak {found['peak_mb']:.0f} MB, its clock "
+                             f"{found['shift_ns']:g} ns later")
+            lines += reset_lines(run, figures, raw[0], Path(path).parent, misses, bench)
             lines.append("")
             continue
         lines.append("  figure            full netlist   reduced deck   difference")
