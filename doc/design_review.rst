@@ -7,9 +7,8 @@ its review of the full-netlist reference. Cases S1 to S4 come from a second pass
 architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
-device models, the array model and the full netlist F12 to F17, its integration F18 and the rise
-transition's two regimes F19. Each row gives
-the failing case, its severity, the fix or the reason there is none, and what
+device models, the array model and the full netlist F12 to F17, its integration F18, the rise
+transition's two regimes F19 and the bench's start under signoff F20. Each row gives the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
 
@@ -505,3 +504,22 @@ key is removed.
      - ``reports/rise_regime_TT_1p8V_25C.txt`` (run
        ``TT_1p8V_25C-rise-20261221``), ``tests/test_rise_regime.py``,
        pending ``review:rise_regime``
+   * - F20
+     - Under signoff the read bench is handed a file that only includes the
+       macro model, and the bench looked for the wire sections in that file
+       alone, so every section node still started at 0 V in CI and F17's
+       figures were taken from discharged lines. With every section at its
+       line's level, on the same 5 ns clock, the bench gives port 0 an
+       access of 3.0706 ns and a rise transition of 0.8404 ns and port 1
+       3.2239 ns and 0.5756 ns, against the read decks' 3.1778, 0.8152,
+       3.3010 and 0.9010 ns. Port 0's rise transition now agrees within
+       3.0 %, port 1's still lies 56.5 % apart, and the resets (1.4834 and
+       1.4359 ns) did not move.
+     - high
+     - The bench follows ``.include`` lines to the wire sections, as it
+       already did for the macro's ports, and fails on a netlist with no
+       section.
+     - ``tests/test_signoff_bench.py``
+       (``test_section_nodes_follow_an_include``),
+       ``reports/bench_reference_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-benchref-20261221``)

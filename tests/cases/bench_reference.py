@@ -49,15 +49,46 @@ def bench_deck(corner, header, netlist, timing, stop):
         raise SystemExit("the bench's deck has no .save or .tran line to extend")
     return text
 
+def report_text(result):
+    """The bench's figures of both far bits as a short report."""
+    timing = result["timing"]
+    lines = [f"Read bench of the macro model on the reference clock at {result['corner']}, run {result['run']}",
+             f"Written by tests/cases/bench_reference.py. The bench that signoff runs, with every wire section "
+             f"starting at its line's level, on {timing['high']:g} ns high and {timing['low']:g} ns low phases "
+             f"({result['shift_ns']:g} ns later than the full runs' clock), cut at {result['stop_ns']:g} ns after the "
+             f"reset of the read of 1; {result['points']} points, {result['core_seconds']:.0f} core-seconds, peak "
+             f"{result['peak_mb']:.0f} MB. Times in ns after the clock edge, levels in V at the falling edge of the "
+             "read of 1.", "",
+             "bit            access   rise_transition  fall_delay  fall_transition  time3    bl     br     dint   dint_bar"]
+    for label, figures in result["ports"].items():
+        levels = figures["levels_at_fall"]
+        lines.append(f"{label:14} {figures['access']:.4f}   {figures['rise_transition']:.4f}           "
+                     f"{figures['fall_delay']:.4f}      {figures['fall_transition']:.4f}           "
+                     f"{figures['time3']:.4f}   {levels['bl']:.3f}  {levels['br']:.3f}  {levels['dint']:.3f}  "
+                     f"{levels['dint_bar']:.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="TT_1p8V_100C")
-    parser.add_argument("--header", required=True, help="header.spice that signoff wrote for the read bench")
+    parser.add_argument("--header", help="header.spice that signoff wrote for the read bench")
     parser.add_argument("--netlist", default=str(ROOT / "build" / "macro" / f"{decks.MACRO}.sp"),
                         help="the macro model, written by python3 -m ixcor.macro")
     parser.add_argument("--build", default=str(ROOT / "build" / "bench_reference"))
-    parser.add_argument("--run-id", required=True)
+    parser.add_argument("--run-id", help="name of a new run")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the bench_run.json in --build and run nothing")
     args = parser.parse_args()
+    folder = Path(args.build)
+    if args.report_only:
+        result = json.loads((folder / "bench_run.json").read_text())
+        report = ROOT / "reports" / f"bench_reference_{result['corner']}.txt"
+        report.write_text(report_text(result))
+        print(report.read_text())
+        return 0
+    if not (args.run_id and args.header):
+        raise SystemExit("a new run needs --run-id and --header")
 
     corner = parse_corner(args.corner)
     reference_clock = reference.full_timing(corner_plan(), corner.name)
@@ -66,7 +97,6 @@ def main():
     timing = replace(reference_clock, warm=committed.warm, max_step=committed.max_step)
     shift = timing.warm - reference.WARM_NS
     stop = reference.reset_stop(reference_clock, signoff_bench.SLEW) + shift
-    folder = Path(args.build)
     outcome = run_deck(bench_deck(corner, Path(args.header).resolve(), Path(args.netlist).resolve(), timing, stop),
                        folder, "read")
     header = read_header(chz.shipped_liberty())
@@ -77,7 +107,8 @@ def main():
         figures = reference.measure_through_reset(raw, bit, corner, signoff_bench.SLEW, timing, header)
         result["ports"][bit.label] = figures
     (folder / "bench_run.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
-    print(json.dumps(result, indent=1, default=float))
+    (ROOT / "reports" / f"bench_reference_{corner.name}.txt").write_text(report_text(result))
+    print(report_text(result))
     return 0
 
 if __name__ == "__main__":
