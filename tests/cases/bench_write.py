@@ -75,7 +75,9 @@ def bench_write_deck(corner, header, netlist, timing):
             for line in ("bl", "br"):
                 initial[f"x0.xbank0.{line}_{port}_{column}"] = vdd
     lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in initial.items()))
-    saved = ["v(clk0)"] + [f"v(x0.{node})" for node in (decks.storage_node(BIT), decks.storage_node(BIT.partner))]
+    # every cell that the write deck checks is saved, so that both are judged alike
+    cells = [decks.storage_node(BIT)] + [node for _, node, _ in write.row_cells(BIT)]
+    saved = ["v(clk0)"] + [f"v(x0.{node})" for node in cells]
     saved += [f"v(x0.{decks.bitline(cell, line)})" for cell in (BIT, BIT.partner) for line in ("bl", "br")]
     lines += [".save " + " ".join(saved), ".options method=gear",
               f".tran {timing.max_step / 10:g}n {stop:.6g}n 0 {timing.max_step:g}n uic", ".end"]
