@@ -7,6 +7,7 @@ from . import array_model, ladder
 from .binding import ModelLibrary, bound_lines, model_text
 from .kit import KIT, MACRO, Bit, DeckError, kit_root
 from .netlist import Reduction, read_netlist, spice_name
+from .slices import Fold
 
 COLUMNS = 64
 ROWS = 128
@@ -76,9 +77,18 @@ def _cell_prefixes(devices, pattern, nets):
     return sorted(found)
 
 
-def read_reduction(bit):
+# bands of the word line by which the other columns of the accessed row are merged, chosen against the
+# deck of every column in full (reports/column_slices.txt)
+BANDS = 4
+
+
+def read_reduction(bit, bands=BANDS, slices=True):
     """Reads of `bit` (holding 1) and its partner (holding 0) through one port: the path in full,
-    loads as stubs, the other port idle with its word lines low and its bit lines precharged."""
+    loads as stubs, the other port idle with its word lines low and its bit lines precharged.
+
+    With `slices` the other columns of the accessed row switch as well: their cells on the row, their
+    bit lines, precharge, column mux and sense amplifier, merged into classes within `bands` bands of
+    the word line, or each kept in full when `bands` is None. Without it they are static stubs."""
     devices = macro_devices()
     row, one, zero, port = bit.row, bit.column, bit.partner.column, bit.port
     other = 1 - port
@@ -86,6 +96,7 @@ def read_reduction(bit):
     replica_lines = {f"rbl_bl{port}", f"xbank0.rbl_br_{port}_{port}"}
     wordlines = {f"xbank0.wl_{port}_{row}", f"xbank0.rbl_wl{port}"}
     address = f"xbank0.xport_address{port}"
+    data = f"xbank0.xport_data{port}"
     keep = [
         f"xcontrol{port}.*",
         f"xrow_address{port}.*",
@@ -104,6 +115,12 @@ def read_reduction(bit):
     keep += _cell_prefixes(devices, rf"xbank0\.xbitcell_array\.xreplica_col_{port}\.", wordlines)
     keep += _cell_prefixes(devices, rf"xbank0\.xport_data{port}\.x(precharge|column_mux)_array",
                            bitlines | replica_lines)
+    if slices:
+        keep += [f"xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c*.*",
+                 "xbank0.xbitcell_array.xdummy_row_*.xbit_r0_c*.*",
+                 f"{data}.xsense_amp_array{port}.*",
+                 f"{data}.xprecharge_array{port}.*",
+                 f"{data}.xcolumn_mux_array{port}.*"]
     # the other cells of each read column store the value that leaks against the read
     levels = [
         (rf".*\.xbit_r\d+_c{one}\.q", "0"),
@@ -124,7 +141,8 @@ def read_reduction(bit):
         (rf"xbank0\.rbl_(bl|br)_{other}_\d+", "vdd"),
         (rf"rbl_bl{other}", "vdd"),
     ]
-    return Reduction(keep=keep, levels=levels, ties=ties)
+    fold = Fold(port, row, bit.bit, bands) if slices and bands is not None else None
+    return Reduction(keep=keep, levels=levels, ties=ties, fold=fold)
 
 
 def bitline(bit, line):
@@ -243,6 +261,29 @@ def read_initial(bit, vdd):
     return initial
 
 
+def slice_initial(bit, nodes, vdd):
+    """Stated levels of the slices' nodes among `nodes`: their cells on the accessed row as the reduction
+    states them, their latches as the read's latch and their bit lines precharged."""
+    port, row = bit.port, bit.row
+    rules = [(re.compile(pattern), level) for pattern, level in read_reduction(bit, slices=False).levels]
+    read = {bit.column, bit.partner.column}
+    cell = re.compile(rf"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r{row}_c(\d+)\.q(_bar)?")
+    latch = re.compile(rf"xbank0\.xport_data{port}\.xsense_amp_array{port}\.xsa_d(\d+)\.dint(_bar)?")
+    line = re.compile(rf"xbank0\.(bl|br)_{port}_(\d+)")
+    initial = {}
+    for node in sorted(nodes):
+        if (match := cell.fullmatch(node)) and int(match[1]) not in read:
+            level = next((value for pattern, value in rules if pattern.fullmatch(node)), None)
+            if level is None:
+                raise DeckError(f"no stated level of {node}")
+            initial[node] = vdd if level == "vdd" else 0.0
+        elif (match := latch.fullmatch(node)) and int(match[1]) != bit.bit:
+            initial[node] = vdd if match[2] else 0.0
+        elif (match := line.fullmatch(node)) and int(match[2]) not in read:
+            initial[node] = vdd
+    return initial
+
+
 def read_saved(bit):
     one, zero = storage_node(bit), storage_node(bit.partner)
     nets = [f"clk{bit.port}", pin_name(f"dout{bit.port}[{bit.bit}]"), f"s_en{bit.port}", one, zero]
@@ -260,9 +301,9 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     stop = timing.edges(slew)[-1]
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
-    initial = read_initial(bit, vdd)
     models, devices = device_text(lines, corner)
     nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
+    initial = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd)
     extra = "".join(f" v({net})" for net in saved if net in nodes and net not in read_saved(bit))
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(

@@ -149,6 +149,8 @@ def reduce_on_ladders(devices, reduction, model, group=1, sides=None, ground="0"
     kept = {n for d in devices if matches(d.path, reduction.keep) for n in d.nodes[:3]}
     nets = {n for n in kept if line_of(n) and not _tied(n, reduction)}
     moved, found = ladders(devices, model, nets, group, sides)
+    if reduction.fold is not None:
+        moved, found = reduction.fold(moved, found, reduction)
     taps = {tap for ladder in found.values() for tap in ladder.taps}
     full, stubs = reduce(moved, reduction, taps)
     elements = [line for number, net in enumerate(sorted(found)) for line in found[net].elements(number, ground)]

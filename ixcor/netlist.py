@@ -1,6 +1,7 @@
 import fnmatch
 import re
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 
@@ -155,8 +156,13 @@ class Netlist:
                 raise NetlistError(f"{self.source}: {path} uses {instance.cell}, which is neither defined nor a kit device")
 
 
+@lru_cache(maxsize=64)
+def _any_of(patterns):
+    return re.compile("|".join(f"(?:{fnmatch.translate(pattern)})" for pattern in patterns))
+
+
 def matches(path, patterns):
-    return any(fnmatch.fnmatchcase(path, p) for p in patterns)
+    return bool(patterns) and _any_of(tuple(patterns)).match(path) is not None
 
 
 _UNSAFE = re.compile(r"[^A-Za-z0-9_./]")
@@ -170,11 +176,13 @@ def spice_name(net):
 
 @dataclass
 class Reduction:
-    """A deck's reduction: devices kept in full, and the levels of the nets that stubs are tied to."""
+    """A deck's reduction: devices kept in full, and the levels of the nets that stubs are tied to. `fold`,
+    when given, merges kept devices on the wire sections before the stubs are formed (the column slices)."""
     keep: list
     levels: list = field(default_factory=list)
     ties: list = field(default_factory=list)
     supplies: dict = field(default_factory=lambda: {"vccd1": "vdd", "vssd1": "0"})
+    fold: object = None
 
 
 def reduce(devices, reduction, live_nets=()):
