@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 from functools import lru_cache
 from string import Template
 
@@ -7,6 +8,7 @@ from .characterise import CharacterisationError, check_level, check_run_down, ru
 from .measure import crossing
 from .netlist import Reduction, matches, spice_name
 from .raw import read_raw
+from .slices import columns_of
 
 ARRAY = "xbank0.xbitcell_array."
 
@@ -25,21 +27,27 @@ def _instances(devices, pattern, net):
 
 
 @lru_cache(maxsize=None)
-def write_reduction(bit):
+def write_reduction(bit, bands=decks.BANDS):
     """The read reduction of `bit` with the write path of its data bit in full: the data and write-mask
-    registers, the mask AND gate of its byte and the write driver of its column pair."""
+    registers, the mask AND gate of its byte and the write driver of its column pair. With `bands`, every
+    other data bit's register and write driver, every mask register and AND gate are kept too, and the
+    other columns of the row are merged into classes as in the read deck, of equal data only, because a
+    write driver is not symmetric in bl and br; None keeps each column in full."""
     if bit.port != 0:
         raise decks.DeckError(f"{bit.label}: only port 0 writes")
     devices = decks.macro_devices()
     byte = bit.bit // 8
-    read = decks.read_reduction(bit)
+    read = decks.read_reduction(bit, bands)
     keep = list(read.keep)
     keep += _instances(devices, r"xdata_dff0\.xdff_r\d+_c\d+", f"din0[{bit.bit}]")
     keep += _instances(devices, r"xwmask_dff0\.xdff_r\d+_c\d+", f"wmask0[{byte}]")
     keep += _instances(devices, r"xbank0\.xport_data0\.xwrite_mask_and_array0\.xand2_\d+", f"bank_wmask0[{byte}]")
     keep += _instances(devices, r"xbank0\.xport_data0\.xwrite_driver_array0\.xwrite_driver\d+",
                        f"xbank0.xport_data0.bl_out_{bit.bit}")
-    return Reduction(keep=keep, levels=list(read.levels), ties=list(read.ties))
+    keep += ["xdata_dff0.*", "xwmask_dff0.*", "xbank0.xport_data0.xwrite_mask_and_array0.*",
+             "xbank0.xport_data0.xwrite_driver_array0.*"]
+    fold = replace(read.fold, swap=False) if read.fold is not None else None
+    return Reduction(keep=keep, levels=list(read.levels), ties=list(read.ties), fold=fold)
 
 
 def write_lines(bit):
@@ -52,9 +60,32 @@ def _cell(bit):
 
 
 @lru_cache(maxsize=None)
+def write_classes(bit):
+    """The slices of the write deck and their classes."""
+    reduction = write_reduction(bit)
+    return reduction.fold.classes(decks.macro_devices(), reduction)
+
+
+@lru_cache(maxsize=None)
+def slice_cells(bit):
+    """The classes' cells on the accessed row, as (cell, storage node, stated level, written): the one on the
+    select line of `bit`'s column is written with it, the other is read."""
+    slices, classes = write_classes(bit)
+    side = columns_of(bit.bit).index(bit.column)
+    found = []
+    for group in classes:
+        piece = slices[group.representative]
+        for index, column in enumerate(piece.columns):
+            cell = f"xbitcell_array.xbit_r{bit.row}_c{column}"
+            level = "vdd" if piece.data[index] else "0"
+            found.append((cell, spice_name(f"{ARRAY}{cell}.q"), level, index == side))
+    return tuple(found)
+
+
+@lru_cache(maxsize=None)
 def row_cells(bit):
-    """The other cells kept in full on the accessed row, as (cell, storage node, level): the partner
-    holds 1, and every other cell holds the level that the reduction states for its storage node."""
+    """The other cells kept in full on the accessed row that keep their data, as (cell, storage node, level):
+    the partner holds 1, and every other cell the level that the reduction states for its storage node."""
     reduction = write_reduction(bit)
     wordline = f"xbank0.wl_{bit.port}_{bit.row}"
     cells = {device.path.rsplit(".", 1)[0] for device in decks.macro_devices()
@@ -64,13 +95,23 @@ def row_cells(bit):
     if _cell(bit.partner) not in cells:
         raise decks.DeckError(f"{bit.label}: partner {bit.partner.label} is not kept in full")
     found = [(bit.partner.label, decks.storage_node(bit.partner), "vdd")]
-    for cell in sorted(cells - {_cell(bit.partner)}):
+    sliced = {f"{ARRAY}xbitcell_array.xbit_r{bit.row}_c{column}" for column in range(decks.COLUMNS)}
+    for cell in sorted(cells - {_cell(bit.partner)} - sliced):
         node = f"{cell}.q"
         level = next((value for pattern, value in reduction.levels if re.fullmatch(pattern, node)), None)
         if level is None:
             raise decks.DeckError(f"{bit.label}: no stated level for {node}")
         found.append((cell.removeprefix(ARRAY), spice_name(node), level))
+    if reduction.fold is not None:
+        found += [(cell, node, level) for cell, node, level, written in slice_cells(bit) if not written]
     return tuple(found)
+
+
+def written_cells(bit):
+    """The classes' cells that the write of `bit` writes too, as (cell, storage node, stated level)."""
+    if write_reduction(bit).fold is None:
+        return ()
+    return tuple((cell, node, level) for cell, node, level, written in slice_cells(bit) if written)
 
 
 def switch_times(timing, slew):
@@ -101,6 +142,13 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         f"vdin {decks.pin_name(f'din0[{bit.bit}]')} 0 {steps(0.0, vdd, 0.0)}",
         f"vwmask {decks.pin_name(f'wmask0[{byte}]')} 0 {vdd:g}",
     ]
+    # every mask bit is set, and each class writes the far bit's data
+    if write_reduction(bit).fold is not None:
+        _, classes = write_classes(bit)
+        controls += [f"vdin{group.representative} {decks.pin_name(f'din0[{group.representative}]')} 0 "
+                     f"{steps(0.0, vdd, 0.0)}" for group in classes]
+        controls += [f"vwmask{index} {decks.pin_name(f'wmask0[{index}]')} 0 {vdd:g}"
+                     for index in range(decks.WORD // 8) if index != byte]
     for index in range(8):
         level = vdd if (bit.address >> index) & 1 else 0.0
         controls.append(f"vaddr{index} {decks.pin_name(f'addr0[{index}]')} 0 {level:g}")
@@ -118,9 +166,11 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
     for column in (bit.column, bit.partner.column):
         initial[f"xbank0.bl_0_{column}"] = vdd
         initial[f"xbank0.br_0_{column}"] = vdd
-    saved = [cell] + [node for _, node, _ in row_cells(bit)]
+    saved = [cell] + [node for _, node, _ in row_cells(bit) + written_cells(bit)]
 
     models, devices = decks.device_text(lines, corner)
+    nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
+    initial |= decks.slice_initial(bit, nodes, vdd)
     template = Template((decks.DECK_DIR / "write.sp").read_text())
     return template.substitute(
         cell=bit.label, partner=bit.partner.label, bit=bit.bit, corner=corner.name, models=models,
@@ -141,14 +191,19 @@ def measure_write(raw_path, bit, corner, slew, timing):
     clock = raw[f"clk{bit.port}"]
     cell = raw[decks.storage_node(bit)]
     others = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in row_cells(bit)]
+
+    written = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in written_cells(bit)]
     _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
 
-    # function: 0, 1 and 0 in the cell, the row's other cells kept
+    # function: 0, 1 and 0 in the cell, the cells written with it follow from their stated data, the
+    # row's other cells kept
     for at, expect, after in ((rise_1, 0.0, "the read of 0"), (rise_2, vdd, "the write of 1"),
                               (stop, 0.0, "the write of 0")):
         check_level(t, cell, at, expect, vdd, f"cell {bit.label} after {after}", deck)
         for label, values, level in others:
             check_level(t, values, at, level, vdd, f"cell {label} after {after}", deck)
+        for label, values, level in written:
+            check_level(t, values, at, level if at == rise_1 else expect, vdd, f"cell {label} after {after}", deck)
     if timing.first_low is not None:
         check_run_down(t, raw, bit, vdd, rise_1, deck)
 

@@ -40,8 +40,17 @@ def cell_wave(time1=2.5, time2=2.0, start=0.0, top=VDD, bottom=0.0):
     return [(0.0, start), (up, start), (up + EDGE, top), (down, top), (down + EDGE, bottom), (STOP, bottom)]
 
 
-def raw_file(path, cell=None, partner=None, replica=None, without=()):
+def written_wave(time2=2.0, bottom=0.0):
+    """A cell that the write deck writes with the far cell: it holds its stated 1 and falls in the write of 0."""
+    down = CLOCK_FALL_2 + time2 - 0.9 * EDGE
+    return [(0.0, VDD), (down, VDD), (down + EDGE, bottom), (STOP, bottom)]
+
+
+def raw_file(path, cell=None, partner=None, replica=None, without=(), slices=None):
     cells = {CELL: cell or cell_wave(), PARTNER: partner or level(VDD), REPLICA: replica or level(0.0)}
+    cells.update({node: level(VDD) for _, node, _ in write.row_cells(BIT)[2:]})
+    cells.update({node: written_wave() for _, node, _ in write.written_cells(BIT)})
+    cells.update(slices or {})
     for node in without:
         del cells[node]
     return synthetic.write_write_raw(path, BIT, TIMING, SLEW, VDD, cells)
@@ -53,21 +62,44 @@ def measured(path):
 
 # deck
 
-def test_row_cells_are_the_partner_and_the_replica_cell():
-    assert write.row_cells(BIT) == (("p0_r127_c62", PARTNER, "vdd"), ("xreplica_col_0.xrbc_129", REPLICA, "0"))
+def test_row_cells_are_the_partner_the_replica_cell_and_each_class_s_read_cell():
+    _, classes = write.write_classes(BIT)
+    assert write.row_cells(BIT)[:2] == (("p0_r127_c62", PARTNER, "vdd"), ("xreplica_col_0.xrbc_129", REPLICA, "0"))
+    # the far cell is on the second select line, so each class reads its first column and writes its second
+    assert [cell for cell, _, _ in write.row_cells(BIT)[2:]] == [
+        f"xbitcell_array.xbit_r127_c{2 * group.representative}" for group in classes]
+    assert [cell for cell, _, _ in write.written_cells(BIT)] == [
+        f"xbitcell_array.xbit_r127_c{2 * group.representative + 1}" for group in classes]
+    assert {level for *_, level in write.row_cells(BIT)[2:] + write.written_cells(BIT)} == {"vdd"}
 
 
-def test_write_deck_adds_the_write_path_of_the_data_bit():
+def test_write_deck_adds_the_write_path_of_every_data_bit():
     lines, full, stubs = write.write_lines(BIT)
     _, read_full, _ = decks.reduced_lines(BIT)
-    # a register is 22 devices, the mask AND gate 6 and the write driver 16
-    assert full - read_full == 22 + 22 + 6 + 16
+    _, classes = write.write_classes(BIT)
+    # a register is 22 devices, the mask AND gate 6 and the write driver 16: the far bit's path, the other
+    # three bytes' mask registers and AND gates, and one data register and write driver a class
+    assert full - read_full == 22 + 22 + 6 + 16 + 3 * (22 + 6) + len(classes) * (22 + 16)
     kept = " ".join(device.path for device in lines.full)
     for path in ("xdata_dff0.xdff_r0_c31.", "xwmask_dff0.xdff_r0_c3.", "xwrite_mask_and_array0.xand2_3.",
-                 "xwrite_driver_array0.xwrite_driver62."):
+                 "xwrite_driver_array0.xwrite_driver62.", "xwmask_dff0.xdff_r0_c0.", "xand2_0."):
         assert path in kept
-    assert "xwrite_driver60." not in kept and "xand2_2." not in kept
     assert len(lines.full) == full and len(lines.stubs) == stubs
+
+
+def test_write_deck_keeps_every_enabled_write_driver():
+    lines, _, _ = write.write_lines(BIT)
+    pulldowns = [device for device in lines.full if "xwrite_driver_array0." in device.path
+                 and device.path.endswith(".x_15")]
+    # every mask bit is set, so all 32 drivers write: the far bit's alone, the others merged by class
+    assert sum(float(device.params["m"]) for device in pulldowns) == 32
+    _, classes = write.write_classes(BIT)
+    assert sorted(float(device.params["m"]) for device in pulldowns) == sorted(
+        [1.0] + [float(len(group.members)) for group in classes])
+    text = write.write_deck(BIT, CORNER, SLEW, TIMING, lines=decks.Reduced([], []))
+    assert all(f"wmask0_{index} 0 1.8\n" in text for index in range(4))
+    for group in classes:
+        assert f"vdin{group.representative} din0_{group.representative} 0 pwl(" in text
 
 
 def test_write_deck_switches_inputs_in_the_middle_of_the_low_phases():
@@ -79,7 +111,8 @@ def test_write_deck_switches_inputs_in_the_middle_of_the_low_phases():
             f"{second + 0.05:.6g}n 0)\n") in text
     assert "vcsb csb0 0 0\n" in text and "vwmask wmask0_3 0 1.8\n" in text
     assert "vaddr7 addr0_7 0 1.8\n" in text and "clk1" not in text
-    assert f".save v(clk0) v({CELL}) v({PARTNER}) v({REPLICA}) i(vvdd)\n" in text
+    others = " ".join(f"v({node})" for _, node, _ in write.row_cells(BIT)[2:] + write.written_cells(BIT))
+    assert f".save v(clk0) v({CELL}) v({PARTNER}) v({REPLICA}) {others} i(vvdd)\n" in text
     assert f".options {decks.READ_OPTIONS}\n" in text
 
 
@@ -118,7 +151,11 @@ def test_clock_without_the_fall_of_cycle_1_cannot_be_measured(tmp_path):
     path = synthetic.write_waves(tmp_path / "write.raw", {"v(clk0)": clock, f"v({CELL})": cell_wave(),
                                                           f"v({PARTNER})": level(VDD), f"v({REPLICA})": level(0.0),
                                                           f"v({decks.bitline(BIT, 'bl')})": level(0.0),
-                                                          f"v({decks.bitline(BIT, 'br')})": level(VDD)},
+                                                          f"v({decks.bitline(BIT, 'br')})": level(VDD),
+                                                          **{f"v({node})": level(VDD) for _, node, _ in
+                                                             write.row_cells(BIT)[2:]},
+                                                          **{f"v({node})": written_wave() for _, node, _ in
+                                                             write.written_cells(BIT)}},
                                  STOP)
     with pytest.raises(MeasureError, match="no fall crossing"):
         measured(path)
@@ -157,6 +194,28 @@ def test_replica_cell_losing_its_0_fails(tmp_path):
     lost = [(0.0, 0.0), (CLOCK_FALL_2 + 2.0, 0.0), (CLOCK_FALL_2 + 2.4, VDD), (STOP, VDD)]
     path = raw_file(tmp_path / "write.raw", replica=lost)
     with pytest.raises(FunctionError, match=r"cell xreplica_col_0\.xrbc_129 after the write of 0 is 1\.800 V"):
+        measured(path)
+
+
+def test_written_cell_not_taking_the_0_fails(tmp_path):
+    cell, node, _ = write.written_cells(BIT)[0]
+    path = raw_file(tmp_path / "write.raw", slices={node: level(VDD)})
+    with pytest.raises(FunctionError, match=rf"cell {cell} after the write of 0 is 1\.800 V"):
+        measured(path)
+
+
+def test_written_cell_losing_its_1_in_the_read_fails(tmp_path):
+    cell, node, _ = write.written_cells(BIT)[-1]
+    lost = [(0.0, VDD), (FALL_0 + 2.0, VDD), (FALL_0 + 2.4, 0.0), (STOP, 0.0)]
+    path = raw_file(tmp_path / "write.raw", slices={node: lost})
+    with pytest.raises(FunctionError, match=rf"cell {cell} after the read of 0 is 0\.000 V"):
+        measured(path)
+
+
+def test_read_cell_of_a_class_taking_the_write_fails(tmp_path):
+    cell, node, _ = write.row_cells(BIT)[2]
+    path = raw_file(tmp_path / "write.raw", slices={node: written_wave()})
+    with pytest.raises(FunctionError, match=rf"cell {cell} after the write of 0 is 0\.000 V"):
         measured(path)
 
 
