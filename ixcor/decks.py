@@ -79,7 +79,7 @@ def _cell_prefixes(devices, pattern, nets):
 
 # bands of the word line by which the other columns of the accessed row are merged, chosen against the
 # deck of every column in full (reports/column_slices.txt)
-BANDS = 4
+BANDS = 1
 
 
 def read_reduction(bit, bands=BANDS, slices=True):
