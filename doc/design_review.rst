@@ -71,8 +71,9 @@ key is removed.
      - high
      - Only the two read cells are kept in full, the other cells of their
        columns are merged stubs, and the replica column keeps its active
-       cells. A port 0 read deck holds 674 devices, 171 merged stubs and the
-       wire sections of its kept lines (F13). On bound cards (F12) a read
+       cells. A port 0 read deck held 674 devices, 171 merged stubs and the
+       wire sections of its kept lines (F13), and holds 773 devices and 208
+       stubs with the column slices (R22). On bound cards (F12) a read
        cost 80.2 core-seconds at TT 1.8 V 100 C, on a machine running more
        simulations than cores (``reports/bound_read.txt``), over the budget
        of 60. The reset arcs of
@@ -227,9 +228,24 @@ key is removed.
        as static stubs, their sense amplifiers too, and the write deck keeps
        one of the 32 enabled write drivers.
      - high
-     - Not built: the column slices merged into classes, and every enabled
-       write driver with the cell it writes.
-     - pending ``plan:column_slices``
+     - The other 31 data bits of the row are column slices (cells on the
+       row, bit lines with their sections, dummy cells, precharge, column mux
+       and sense amplifier), merged into classes by the select lines and
+       enables they reach, their data after a swap of ``bl`` and ``br`` and
+       one band of the word line, with ``m``, R/m and C*m and the cells at
+       the class's centroid. At TT 1.8 V 100 C every figure of both ports'
+       far cells lies within 0.18 ps of the deck of every column in full,
+       which costs five to six times as much (run
+       ``TT_1p8V_100C-slices-20261221``). Against the macro model's bench
+       the resets come within 4.1 and 0.6 %, the select lines follow it
+       within 17 mV, and the far bit's latch still does not. The write deck
+       sets every mask bit and keeps every data register and write driver
+       with its cells, merged by byte. The write is not compared with the
+       macro model, and the corner is not taken again on the merged decks.
+     - ``tests/test_slices.py``, ``tests/test_write.py``
+       (``test_write_deck_keeps_every_enabled_write_driver``),
+       ``tests/test_column_slices.py``, ``reports/column_slices.txt``,
+       pending ``plan:column_slices``
    * - R26
      - The cause-finding nets left out the column selects and precharge
        enables.

@@ -77,9 +77,15 @@ def test_write_deck_adds_the_write_path_of_every_data_bit():
     lines, full, stubs = write.write_lines(BIT)
     _, read_full, _ = decks.reduced_lines(BIT)
     _, classes = write.write_classes(BIT)
+    reduction = decks.read_reduction(BIT)
+    _, read_classes = reduction.fold.classes(decks.macro_devices(), reduction)
     # a register is 22 devices, the mask AND gate 6 and the write driver 16: the far bit's path, the other
-    # three bytes' mask registers and AND gates, and one data register and write driver a class
-    assert full - read_full == 22 + 22 + 6 + 16 + 3 * (22 + 6) + len(classes) * (22 + 16)
+    # three bytes' mask registers and AND gates, and one data register and write driver a class. Each byte
+    # has its own driver enable, so the write deck has a class a byte, and a slice is 99 devices: two cells
+    # of 16, four dummy cells of 12, two precharges of 3, two halves of the mux of 2 and a sense amplifier of 9.
+    assert len(classes) == 4
+    assert full - read_full == (22 + 22 + 6 + 16 + 3 * (22 + 6) + len(classes) * (22 + 16)
+                                + (len(classes) - len(read_classes)) * 99)
     kept = " ".join(device.path for device in lines.full)
     for path in ("xdata_dff0.xdff_r0_c31.", "xwmask_dff0.xdff_r0_c3.", "xwrite_mask_and_array0.xand2_3.",
                  "xwrite_driver_array0.xwrite_driver62.", "xwmask_dff0.xdff_r0_c0.", "xand2_0."):

@@ -6,13 +6,15 @@ ixcor characterises the sky130A SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8` (
 
 The kit netlist is flattened into 143,910 devices. A read deck keeps in full the path of one read through one port, here port 0: the clock buffers and control logic with the replica column's active cells and the delay chain, the address registers, the predecoders, the accessed row's decoder and word-line driver, the two bit cells of one data bit on the accessed row (one holding 1, its partner on the other column-mux input holding 0), the dummy cells of their columns, their precharge and column mux and the sense amplifier. Every other device on a net of that path is a stub whose other terminals are tied to the net's static level, and identical stubs are merged. A stub that could conduct from the path into a node without a stated level is refused. Port 1's deck is the mirror, with port 0 idle.
 
+A read opens every cell of the accessed row, so every column discharges one of its bit lines and the precharge restores it, and these lines couple through the column mux into the select lines and through the precharge into its enable. The other 31 data bits of the row are therefore kept switching as column slices: the data bit's two cells on the row, their bit lines on their wire sections with the other rows' access devices as stubs, the dummy cells, the precharge and column mux of both columns and the sense amplifier, with the write driver's output devices as stubs. Slices that reach the same select lines and enables, hold the same data on the row (after a swap of `bl` and `br`, under which only the cell's drain-only devices and the sense amplifier's output inverter change sides, and these then stay apart) and lie in the same band of the word line form one class. A class is its first slice with `m` equal to the class size on every device, R divided and C multiplied by the class size on its bit lines, and its cells on the word-line section nearest the class's centroid, which keeps the far cell's word-line delay. The cells keep the data that the reduction states, 1 in every column but the two read ones, and the other port's lines stay tied. One band is used: at TT 1.8 V 100 C every figure of both ports' far cells lies within 0.18 ps of the same deck with each of the 62 columns in full, and within 0.06 ps with 8 bands (`reports/column_slices.txt`, run `TT_1p8V_100C-slices-20261221`). Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column rises to 1.675 V 1 ns after the rising edge before the read of 1 and overshoots the supply as in the bench (1.659 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The bench differs from the decks in reading both ports at once, holding 0 in the even columns of the row, starting with `uic` and in its 64-cell sections, and which of these moves the latch was not measured.
+
 Every transistor of a deck is a plain MOSFET on a top-level model card. Each distinct device of the macro (5 kinds in 21 sizes) is bound once per process section: the card of the bin that its W and L select in the kit's own library, read at run time from `$PDK_ROOT`, with every expression of the kit's wrapper evaluated, and the instance parameters that the wrapper sets (`nrd` and `nrs` of 0.14/W, `delvto`) on each instance line. The kit's `scale` option comes with the cards. The binding is checked against the wrappers in every test run: the drain current of each of the 47 device variants of the macro (kind, size and multiplier) at (Vgs, Vds) of (1.8, 1.8), (0.9, 1.8), (1.8, 0.1) and (0.6, 0.6) V at -40 C and 125 C must agree within a relative 1e-6 (the largest difference is 3.1e-10), and the bit cell's read, the sense amplifier's output inverter and a flip-flop within 0.5 % or 0.2 ps. The netlist that signoff simulates keeps the kit's device names.
 
-Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 674 devices in full, 171 merged stubs and 229 wire elements. With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
+Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 773 devices in full, 208 merged stubs and 369 wire elements (674, 171 and 229 with the other columns as static stubs). With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
 
 Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
 
-The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of the far cell's data bit in full: its data register, the write-mask register and AND gate of its byte and its write driver, 740 devices, 171 stubs and 229 wire elements. It reads the far cell while it holds 0, writes 1 over it and then 0, and checks that the cell flips both ways while the partner and the replica cell on the row keep their data.
+The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of every data bit in full, because a write with every mask bit set drives one bit line of each selected column: every write-mask register and AND gate, and each data bit's register and write driver, merged with its slice. A write driver is not symmetric in `bl` and `br`, so the write deck merges only slices of equal data, and since each byte has its own driver enable its classes are the four bytes: 1,372 devices, 392 stubs and 789 wire elements. It reads the far cell while it holds 0, then every data bit writes 1 and then 0. It checks that the far cell flips both ways, that each class's cell on the far cell's select line holds its 1 and takes the 0, and that the partner, the replica cell on the row and each class's other cell keep their data.
 
 ### Cycle timing
 
@@ -45,6 +47,7 @@ A read that returns wrong data voids its corner, and its reads are listed in `re
 | the binding against the kit's wrappers | `ixcor/fidelity.py` |
 | per-cell R and C of word and bit lines (Magic) | `ixcor/array_model.py` |
 | pi sections on word and bit lines | `ixcor/ladder.py` |
+| column slices of the accessed row and their classes | `ixcor/slices.py` |
 | flat full netlist and its runs (`decks/full.sp`) | `ixcor/reference.py` |
 | full-netlist cache in `reference/` | `ixcor/cache.py` |
 | kit root, the macro's name, bit cells | `ixcor/kit.py` |
