@@ -166,8 +166,8 @@ def find_slices(devices, kept, levels, port, row, read_bit):
                     on_word_line = line is not None and f"xbank0.{line[1]}_{line[2]}_{line[3]}" == word_line
                     if not (own or on_word_line or net in SUPPLIES):
                         shared.add(net)
-        slices[bit] = Slice(bit, columns, tuple(sorted(pieces.items(), key=lambda item: (item[0][0], -1 if item[0][1] is None else item[0][1]))),
-                            tuple(data), frozenset(shared))
+        ordered = sorted(pieces.items(), key=lambda item: (item[0][0], -1 if item[0][1] is None else item[0][1]))
+        slices[bit] = Slice(bit, columns, tuple(ordered), tuple(data), frozenset(shared))
     return slices
 
 
@@ -289,12 +289,12 @@ class Fold:
             return net
 
         def placed(device, prefix):
-            names = [translate(net) for net in device.nodes]
+            moved = [translate(net) for net in device.nodes]
             if prefix in tap_of:
-                names = [tap_of[prefix] if net in position else net for net in names]
-            if names == device.nodes:
+                moved = [tap_of[prefix] if net in position else net for net in moved]
+            if moved == device.nodes:
                 return device
-            return Device(device.path, names, device.model, device.params)
+            return Device(device.path, moved, device.model, device.params)
 
         # the representatives' devices and every other device first, then each member onto its twin
         targets = {target for target, _ in members.values()}
@@ -322,7 +322,8 @@ class Fold:
                     raise SliceError(f"{moved.path} has no twin in {target}")
                 result.append(moved)
                 continue
-            counts[index] = counts.get(index, float(result[index].params.get("m", 1))) + float(moved.params.get("m", 1))
+            before = counts.get(index, float(result[index].params.get("m", 1)))
+            counts[index] = before + float(moved.params.get("m", 1))
         for index, count in counts.items():
             result[index] = _with_m(result[index], count)
 

@@ -40,7 +40,8 @@ def test_a_missing_figure_fails():
         column_slices.differences(READ, partial)
 
 
-@pytest.mark.parametrize("first, second", [(("access", 0.1), ("fall_delay", -0.3)), (("fall_delay", -0.3), ("access", 0.1))])
+@pytest.mark.parametrize("first, second", [(("access", 0.1), ("fall_delay", -0.3)),
+                                           (("fall_delay", -0.3), ("access", 0.1))])
 def test_the_largest_difference_is_picked_in_either_order(first, second):
     moved = dict([first, second])
     assert column_slices.largest(moved) == ("fall_delay", -0.3)
