@@ -71,7 +71,7 @@ def main():
     text = [f"Read figures of CI's sample of {corner.name} on the merged column slices, run {args.run_id}",
             f"Written by tests/cases/slice_sample.py. Far and near cells of both ports on the committed clock of "
             f"{timing.high:g} ns with the hardest legal start, on the decks with static stubs and on the merged decks "
-            f"of {decks.BANDS} bands; bus values (slowest rise, fastest reset) in ns.", "",
+            f"of {decks.BANDS} band{'s' if decks.BANDS != 1 else ''}; bus values (slowest rise, fastest reset) in ns.", "",
             "port  slew ns  load pF    table             static    merged    change"]
     for slew, load in points(header):
         for port in (0, 1):
