@@ -6,13 +6,17 @@ ixcor characterises the sky130A SRAM macro `sky130_sram_1kbyte_1rw1r_32x256_8` (
 
 The kit netlist is flattened into 143,910 devices. A read deck keeps in full the path of one read through one port, here port 0: the clock buffers and control logic with the replica column's active cells and the delay chain, the address registers, the predecoders, the accessed row's decoder and word-line driver, the two bit cells of one data bit on the accessed row (one holding 1, its partner on the other column-mux input holding 0), the dummy cells of their columns, their precharge and column mux and the sense amplifier. Every other device on a net of that path is a stub whose other terminals are tied to the net's static level, and identical stubs are merged. A stub that could conduct from the path into a node without a stated level is refused. Port 1's deck is the mirror, with port 0 idle.
 
+A read opens every cell of the accessed row, so every column discharges one of its bit lines and the precharge restores it, and these lines couple through the column mux into the select lines and through the precharge into its enable. The other 31 data bits of the row are therefore kept switching as column slices: the data bit's two cells on the row, their bit lines on their wire sections with the other rows' access devices as stubs, the dummy cells, the precharge and column mux of both columns and the sense amplifier, with the write driver's output devices as stubs. Slices that reach the same select lines and enables, hold the same data on the row (after a swap of `bl` and `br`, under which only the cell's drain-only devices and the sense amplifier's output inverter change sides, and these then stay apart) and lie in the same band of the word line form one class. A class is its first slice with `m` equal to the class size on every device, R divided and C multiplied by the class size on its bit lines, and its cells on the word-line section nearest the class's centroid, which keeps the far cell's word-line delay. The cells keep the data that the reduction states, 1 in every column but the two read ones, and the other port's lines stay tied. One band is used: at TT 1.8 V 100 C every figure of both ports' far cells lies within 0.18 ps of the same deck with each of the 62 columns in full, and within 0.06 ps with 8 bands (`reports/column_slices.txt`, run `TT_1p8V_100C-slices-20261221`).
+
+Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column stands at 1.675 and 1.825 V 1 and 2 ns after the rising edge before the read of 1, above the supply as in the bench (1.659 and 1.819 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The bench differs from the decks in reading both ports at once, holding 0 in the even columns of the row, starting with `uic` and in its 64-cell sections, and which of these moves the latch was not measured. The bench deck as the code builds it today gives the far bits an access of 3.071 and 3.224 ns and rise transitions of 0.840 and 0.576 ns (ports 0 and 1), against 3.041, 3.147, 0.583 and 0.583 ns in run `bench-session6`, whose figures the corner table quotes; its resets agree with that run within 3.4 ps, and the cause of the difference was not looked for.
+
 Every transistor of a deck is a plain MOSFET on a top-level model card. Each distinct device of the macro (5 kinds in 21 sizes) is bound once per process section: the card of the bin that its W and L select in the kit's own library, read at run time from `$PDK_ROOT`, with every expression of the kit's wrapper evaluated, and the instance parameters that the wrapper sets (`nrd` and `nrs` of 0.14/W, `delvto`) on each instance line. The kit's `scale` option comes with the cards. The binding is checked against the wrappers in every test run: the drain current of each of the 47 device variants of the macro (kind, size and multiplier) at (Vgs, Vds) of (1.8, 1.8), (0.9, 1.8), (1.8, 0.1) and (0.6, 0.6) V at -40 C and 125 C must agree within a relative 1e-6 (the largest difference is 3.1e-10), and the bit cell's read, the sense amplifier's output inverter and a flip-flop within 0.5 % or 0.2 ps. The netlist that signoff simulates keeps the kit's device names.
 
-Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 674 devices in full, 171 merged stubs and 229 wire elements. With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
+Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 773 devices in full, 208 merged stubs and 369 wire elements (674, 171 and 229 with the other columns as static stubs). With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
 
 Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
 
-The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of the far cell's data bit in full: its data register, the write-mask register and AND gate of its byte and its write driver, 740 devices, 171 stubs and 229 wire elements. It reads the far cell while it holds 0, writes 1 over it and then 0, and checks that the cell flips both ways while the partner and the replica cell on the row keep their data.
+The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of every data bit in full, because a write with every mask bit set drives one bit line of each selected column: every write-mask register and AND gate, and each data bit's register and write driver, merged with its slice. A write driver is not symmetric in `bl` and `br`, so the write deck merges only slices of equal data, and since each byte has its own driver enable its classes are the four bytes: 1,372 devices, 392 stubs and 789 wire elements. It reads the far cell while it holds 0, then every data bit writes 1 and then 0. It checks that the far cell flips both ways, that each class's cell on the far cell's select line holds its 1 and takes the 0, and that the partner, the replica cell on the row and each class's other cell keep their data.
 
 ### Cycle timing
 
@@ -45,6 +49,7 @@ A read that returns wrong data voids its corner, and its reads are listed in `re
 | the binding against the kit's wrappers | `ixcor/fidelity.py` |
 | per-cell R and C of word and bit lines (Magic) | `ixcor/array_model.py` |
 | pi sections on word and bit lines | `ixcor/ladder.py` |
+| column slices of the accessed row and their classes | `ixcor/slices.py` |
 | flat full netlist and its runs (`decks/full.sp`) | `ixcor/reference.py` |
 | full-netlist cache in `reference/` | `ixcor/cache.py` |
 | kit root, the macro's name, bit cells | `ixcor/kit.py` |
@@ -125,7 +130,7 @@ The project needs the `signoff` command, run from the root as `signoff run signo
 
 signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks between its grid points; while `corners.toml` leaves every `dout` table of the corner out, as it does for TT 1.8 V 100 C, it reports N/A with that reason and runs no deck, and it still fails on a table that the Liberty lacks without its being left out.
 
-CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). The `min_pulse_width` definition is declared to signoff under `[models] differs`.
+CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). On the merged column slices the same check found two: the read 1 % below the committed Time4 passes, and the read after a long high phase is not faster than the table's start (3.681 ns both), so the clock of TT 1.8 V 100 C must be measured again on these decks (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`, 9 decks in 1,547 core-seconds). The `min_pulse_width` definition is declared to signoff under `[models] differs`.
 
 Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a row that port 1 read last. A port 1 read left open with `clk1` held low keeps its word line up, and in the macro model port 0's writes to that row then did not flip its cells (`reports/signoff_logic_TT_1p8V_100C.txt`). The kit's Verilog model does not show this, and the vectors in `signoff/ixcor.toml` raise `clk1` with the first write of each round.
 
@@ -144,6 +149,6 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 | TT_1p8V_25C | measurement | 43 | 3443 | 34 runs, 2119 |
 | TT_1p8V_100C | check of the committed clock (run `TT_1p8V_100C-clockcheck-20261221`) | 7 | 770 | none |
 
-Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`).
+Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`). The tables and clocks above were taken on the decks with static stubs. On the merged column slices 20 reads of CI's sample of TT 1.8 V 100 C (the far and near cells of both ports at the grid's four corners and at the bench's point) cost 144 core-seconds on average and 180 at most, against 124 and 153 on the decks with static stubs in the same run, at the same peak of 213 MB, and the deck of every column in full cost five to six times a merged read (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`; `reports/column_slices.txt`).
 
 The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C. `ixcor offgrid` runs no deck there while every `dout` table of TT 1.8 V 100 C is left out. The whole run's time on 2 cores is given with each landing.
