@@ -183,18 +183,20 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
 
 
-def measure_write(raw_path, bit, corner, slew, timing):
+def measure_write(raw_path, bit, corner, slew, timing, cells=None):
     """Time1 and Time2 of one write deck in ns, after checking that both writes gave the right data.
-    `raw_path` may also be a raw file already read, or a view of one that renames its nets."""
+    `raw_path` may also be a raw file already read, or a view of one that renames its nets. `cells` gives
+    the row's cells that keep their data and those written with the bit, as (cell, storage node, stated
+    level) lists, for a netlist other than the write deck's."""
     raw = read_raw(raw_path) if isinstance(raw_path, (str, Path)) else raw_path
     t = raw.time * 1e9
     vdd = corner.vdd
     deck = str(raw.path)
     clock = raw[f"clk{bit.port}"]
     cell = raw[decks.storage_node(bit)]
-    others = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in row_cells(bit)]
-
-    written = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in written_cells(bit)]
+    kept, also = cells if cells is not None else (row_cells(bit), written_cells(bit))
+    others = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in kept]
+    written = [(label, raw[node], vdd if level == "vdd" else 0.0) for label, node, level in also]
     _, _, rise_1, _, rise_2, _, stop = timing.edges(slew)
 
     # function: 0, 1 and 0 in the cell, the cells written with it follow from their stated data, the

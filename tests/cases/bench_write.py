@@ -35,6 +35,18 @@ def steps(levels, times, vdd):
     return f"pwl({' '.join(points)})"
 
 
+def row_cells():
+    """The accessed row's cells of the macro model other than the far cell: those of the other address, which
+    keep their 1, and those written with the far cell, which hold 1 before the writes."""
+    kept, written = [], []
+    for column in range(64):
+        if column == BIT.column:
+            continue
+        node = f"xbank0.xbitcell_array.xbitcell_array.xbit_r{BIT.row}_c{column}.q"
+        (written if column % 2 == BIT.column % 2 else kept).append((f"r{BIT.row}_c{column}", node, "vdd"))
+    return kept, written
+
+
 def bench_write_deck(corner, header, netlist, timing):
     """Port 0 reads the far cell's address, then writes 1 and 0 into all its 32 bits; port 1 is deselected."""
     vdd = corner.vdd
@@ -75,8 +87,8 @@ def bench_write_deck(corner, header, netlist, timing):
             for line in ("bl", "br"):
                 initial[f"x0.xbank0.{line}_{port}_{column}"] = vdd
     lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in initial.items()))
-    # every cell that the write deck checks is saved, so that both are judged alike
-    cells = [decks.storage_node(BIT)] + [node for _, node, _ in write.row_cells(BIT)]
+    kept, written = row_cells()
+    cells = [decks.storage_node(BIT)] + [node for _, node, _ in kept + written]
     saved = ["v(clk0)"] + [f"v(x0.{node})" for node in cells]
     saved += [f"v(x0.{decks.bitline(cell, line)})" for cell in (BIT, BIT.partner) for line in ("bl", "br")]
     lines += [".save " + " ".join(saved), ".options method=gear",
@@ -106,7 +118,8 @@ def main():
         text = bench_write_deck(corner, Path(args.header).resolve(), Path(args.netlist).resolve(), bench)
         outcome = run_deck(text, folder / "bench", "write")
         raw = bench_reference.Renamed(read_raw(outcome.raw))
-        return write.measure_write(raw, BIT, corner, SLEW, bench), outcome.core_seconds, outcome.peak_mb
+        figures = write.measure_write(raw, BIT, corner, SLEW, bench, cells=row_cells())
+        return figures, outcome.core_seconds, outcome.peak_mb
 
     def deck_job():
         outcome = run_deck(write.write_deck(BIT, corner, SLEW, own), folder / "deck")
