@@ -123,6 +123,10 @@ def write_raw(path, low=None, without=None):
             (FALL_2 + 1.0 + ramp, 0.0), (STOP, 0.0)]
     cells = {WRITE_CELL: cell, decks.storage_node(BIT.partner): synthetic.level(VDD, STOP),
              "xbank0.xbitcell_array.xreplica_col_0.xrbc_129.q": synthetic.level(0.0, STOP)}
+    # the classes' cells: the read ones keep their 1, the written ones take the 0 with the far cell
+    cells.update({node: synthetic.level(VDD, STOP) for _, node, _ in write.row_cells(BIT)[2:]})
+    cells.update({node: [(0.0, VDD), (FALL_2 + 1.0, VDD), (FALL_2 + 1.0 + ramp, 0.0), (STOP, 0.0)]
+                  for _, node, _ in write.written_cells(BIT)})
     if low is not None:
         cells[WRITE_LINE] = [(0.0, VDD), (FALL_0 + 0.5, VDD), (FALL_0 + 2.0, low), (RISE_1 + 0.5, low),
                              (RISE_1 + 1.0, VDD), (STOP, VDD)]
