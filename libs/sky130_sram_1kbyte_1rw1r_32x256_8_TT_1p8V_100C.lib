@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-20261221";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-merged-20261221";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -158,20 +158,20 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
         related_pin : "clk0";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("5");
+          values ("4.9");
         }
         fall_constraint (scalar) {
-          values ("5");
+          values ("4.9");
         }
       }
       timing () {
         related_pin : "clk0";
         timing_type : minimum_period;
         rise_constraint (scalar) {
-          values ("10");
+          values ("9.8");
         }
         fall_constraint (scalar) {
-          values ("10");
+          values ("9.8");
         }
       }
     }
@@ -212,20 +212,20 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
         related_pin : "clk1";
         timing_type : min_pulse_width;
         rise_constraint (scalar) {
-          values ("5");
+          values ("4.9");
         }
         fall_constraint (scalar) {
-          values ("5");
+          values ("4.9");
         }
       }
       timing () {
         related_pin : "clk1";
         timing_type : minimum_period;
         rise_constraint (scalar) {
-          values ("10");
+          values ("9.8");
         }
         fall_constraint (scalar) {
-          values ("10");
+          values ("9.8");
         }
       }
     }

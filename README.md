@@ -8,7 +8,7 @@ The kit netlist is flattened into 143,910 devices. A read deck keeps in full the
 
 A read opens every cell of the accessed row, so every column discharges one of its bit lines and the precharge restores it, and these lines couple through the column mux into the select lines and through the precharge into its enable. The other 31 data bits of the row are therefore kept switching as column slices: the data bit's two cells on the row, their bit lines on their wire sections with the other rows' access devices as stubs, the dummy cells, the precharge and column mux of both columns and the sense amplifier, with the write driver's output devices as stubs. Slices that reach the same select lines and enables, hold the same data on the row (after a swap of `bl` and `br`, under which only the cell's drain-only devices and the sense amplifier's output inverter change sides, and these then stay apart) and lie in the same band of the word line form one class. A class is its first slice with `m` equal to the class size on every device, R divided and C multiplied by the class size on its bit lines, and its cells on the word-line section nearest the class's centroid, which keeps the far cell's word-line delay. The cells keep the data that the reduction states, 1 in every column but the two read ones, and the other port's lines stay tied. One band is used: at TT 1.8 V 100 C every figure of both ports' far cells lies within 0.18 ps of the same deck with each of the 62 columns in full, and within 0.06 ps with 8 bands (`reports/column_slices.txt`, run `TT_1p8V_100C-slices-20261221`).
 
-Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column stands at 1.675 and 1.825 V 1 and 2 ns after the rising edge before the read of 1, above the supply as in the bench (1.659 and 1.819 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The bench differs from the decks in reading both ports at once, holding 0 in the even columns of the row, starting with `uic` and in its 64-cell sections, and which of these moves the latch was not measured. The bench deck as the code builds it today gives the far bits an access of 3.071 and 3.224 ns and rise transitions of 0.840 and 0.576 ns (ports 0 and 1), against 3.041, 3.147, 0.583 and 0.583 ns in run `bench-session6`, whose figures the corner table quotes; its resets agree with that run within 3.4 ps, and the cause of the difference was not looked for.
+Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column stands at 1.675 and 1.825 V 1 and 2 ns after the rising edge before the read of 1, above the supply as in the bench (1.659 and 1.819 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The bench differs from the decks in reading both ports at once, holding 0 in the even columns of the row, starting with `uic` and in its 64-cell sections, and which of these moves the latch was not measured. Run `bench-session6`, whose figures the corner table quotes, ran the bench as signoff hands it a file that only includes the macro model, and the bench then found no wire section and started every section node at 0 V. With every section at its line's level the bench gives the far bits an access of 3.071 and 3.224 ns and rise transitions of 0.840 and 0.576 ns (ports 0 and 1), against 3.041, 3.147, 0.583 and 0.583 ns, while its resets agree within 3.4 ps (`reports/bench_reference_TT_1p8V_100C.txt`, run `TT_1p8V_100C-benchref-20261221`). The bench now follows the include.
 
 Every transistor of a deck is a plain MOSFET on a top-level model card. Each distinct device of the macro (5 kinds in 21 sizes) is bound once per process section: the card of the bin that its W and L select in the kit's own library, read at run time from `$PDK_ROOT`, with every expression of the kit's wrapper evaluated, and the instance parameters that the wrapper sets (`nrd` and `nrs` of 0.14/W, `delvto`) on each instance line. The kit's `scale` option comes with the cards. The binding is checked against the wrappers in every test run: the drain current of each of the 47 device variants of the macro (kind, size and multiplier) at (Vgs, Vds) of (1.8, 1.8), (0.9, 1.8), (1.8, 0.1) and (0.6, 0.6) V at -40 C and 125 C must agree within a relative 1e-6 (the largest difference is 3.1e-10), and the bit cell's read, the sense amplifier's output inverter and a flip-flop within 0.5 % or 0.2 ps. The netlist that signoff simulates keeps the kit's device names.
 
