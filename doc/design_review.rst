@@ -239,8 +239,10 @@ key is removed.
        the resets come within 4.1 and 0.6 %, the select lines follow it
        within 17 mV, and the far bit's latch still does not. The write deck
        sets every mask bit and keeps every data register and write driver
-       with its cells, merged by byte. The write is not compared with the
-       macro model, and the corner is not taken again on the merged decks.
+       with its cells, merged by byte. TT 1.8 V 100 C was taken again on the
+       merged decks (run ``TT_1p8V_100C-merged-20261221``: Time4 1.023 ns,
+       phases 4.9 ns). The write's comparison with the macro model is built
+       (``tests/cases/bench_write.py``) but has no committed run.
      - ``tests/test_slices.py``, ``tests/test_write.py``
        (``test_write_deck_keeps_every_enabled_write_driver``),
        ``tests/test_column_slices.py``, ``reports/column_slices.txt``,

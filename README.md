@@ -109,7 +109,7 @@ The tests:
 
 A corner is written only when its clock holds (a Time4 scan that passes from some phase on, and a functional run at the committed period), every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out keeps its `[[corner]]` in `signoff/ixcor.toml` without `lib` and stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner stands there as `arc:CORNER/PIN/reset` or `arc:CORNER/PIN/rise`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out. A corner whose `sample` is `"none"` in `corners.toml` is characterised outside CI only, and `ixcor check` takes its committed Liberty as its outcome.
 
-The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage (runs `TT_1p8V_100C-20261221` and `TT_1p8V_25C-20261221`). The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
+The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage, those of TT 1.8 V 100 C on the column slices (run `TT_1p8V_100C-merged-20261221`) and those of TT 1.8 V 25 C on the decks with the other columns as static stubs (run `TT_1p8V_25C-20261221`), which CI's sample of that corner no longer uses. The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
 
 Runs are named by the corner and the date (`--run-id`, for example `TT_1p8V_100C-20261221`). A committed report keeps the name of the run that wrote it until it is taken again.
 
