@@ -140,14 +140,14 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 
 | corner | deck devices (full + stubs) | read runs | core-seconds a read (mean, largest) | corner core-seconds | peak MB |
 | --- | --- | --- | --- | --- | --- |
-| TT_1p8V_100C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 126, 143 | 4536 | 208 |
-| TT_1p8V_25C | port 0: 674 + 171, port 1: 638 + 261 | 36 | 130, 147 | 4683 | 208 |
+| TT_1p8V_100C (column slices) | port 0: 773 + 208, port 1: 737 + 362 | 36 | 154, 173 | 5539 | 212 |
+| TT_1p8V_25C (static stubs) | port 0: 674 + 171, port 1: 638 + 261 | 36 | 130, 147 | 4683 | 208 |
 
 | corner | clock | runs | core-seconds | of which the Time4 scan and bisection |
 | --- | --- | --- | --- | --- |
-| TT_1p8V_100C | measurement | 44 | 3413 | 35 runs, 2115 |
+| TT_1p8V_100C (column slices) | measurement | 44 | 4359 | 35 runs, 2733 |
 | TT_1p8V_25C | measurement | 43 | 3443 | 34 runs, 2119 |
-| TT_1p8V_100C | check of the committed clock (run `TT_1p8V_100C-clockcheck-20261221`) | 7 | 770 | none |
+| TT_1p8V_100C (static stubs) | check of the committed clock (run `TT_1p8V_100C-clockcheck-20261221`) | 7 | 770 | none |
 
 Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`). The tables and clocks above were taken on the decks with static stubs. On the merged column slices 20 reads of CI's sample of TT 1.8 V 100 C (the far and near cells of both ports at the grid's four corners and at the bench's point) cost 144 core-seconds on average and 180 at most, against 124 and 153 on the decks with static stubs in the same run, at the same peak of 213 MB, and the deck of every column in full cost five to six times a merged read (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`; `reports/column_slices.txt`).
 
