@@ -8,7 +8,7 @@ architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
 device models, the array model and the full netlist F12 to F17, its integration F18, the rise
-transition's two regimes F19 and the bench's start under signoff F20. Each row gives the failing case, its severity, the fix or the reason there is none, and what
+transition's two regimes F19, the bench's start under signoff F20 and the hardest start on the column slices F21. Each row gives the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
 
@@ -541,3 +541,18 @@ key is removed.
        (``test_section_nodes_follow_an_include``),
        ``reports/bench_reference_TT_1p8V_100C.txt`` (run
        ``TT_1p8V_100C-benchref-20261221``)
+   * - F21
+     - On the column slices the table's start is no longer the hardest legal
+       start. At TT 1.8 V 100 C on the committed 4.9 ns clock the read of
+       port 0's far cell at the grid's largest slew and load is 0.520 ps
+       slower after a long high phase (9.8 ns) than after the table's start,
+       where the decks with static stubs read about 8 ps faster after it
+       (3.658 against 3.666 ns, run ``TT_1p8V_100C-clockcheck-20261221``).
+     - low
+     - None yet. CI's clock check still measures it and fails unless the
+       pending list names it, and every ``dout`` table of the corner is left
+       out. Taking each table entry after the slower of the two starts, or
+       a start that is hardest on the slices, is to come.
+     - ``reports/long_high_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-longhigh-20261221``), ``tests/test_clock_check.py``,
+       ``tests/test_listing.py``, pending ``start:TT_1p8V_100C``

@@ -135,7 +135,7 @@ def command_corner(args):
 
 
 def command_clock(args):
-    from . import cycle
+    from . import cycle, listing
     from .clock import committed_clock
 
     corner = parse_corner(args.name)
@@ -156,9 +156,17 @@ def command_clock(args):
                                                          "core_seconds": result.core_seconds,
                                                          "problems": result.problems}, indent=1) + "\n")
     print(text, flush=True)
-    for problem in result.problems:
+    # a slower long high phase that the pending list names is a listed finding, not a failure
+    pending = listing.read_pending(args.pending)
+    problems = [problem for problem in result.problems
+                if result.slower_start is None or "after a long high phase is slower" not in problem]
+    problems += listing.check_start(corner.name, result.slower_start, pending)
+    if result.slower_start is not None and listing.start_key(corner.name) in pending:
+        print(f"ixcor clock: {corner.name}: listed as {listing.start_key(corner.name)}: the read after a long high "
+              f"phase is {result.slower_start:.2f} ps slower than the table's start")
+    for problem in problems:
         print(f"ixcor clock: {corner.name}: {problem}")
-    return 1 if result.problems else 0
+    return 1 if problems else 0
 
 
 def report(result, header, args, leave_out=(), clock=None, timing=None, leave_out_rise=()):
@@ -418,6 +426,7 @@ def main(argv=None):
     clock.add_argument("--run-id", default=None)
     clock.add_argument("--results", default=None,
                        help="the corner's results.json, whose reads at the largest slew and load give Time3")
+    clock.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     clock.set_defaults(func=command_clock)
 
     bench = sub.add_parser("bench", help="deck sizes, run counts, core-seconds and peak memory of corners")

@@ -519,6 +519,8 @@ class ClockCheck:
     problems: list = field(default_factory=list)
     runs: int = 0
     core_seconds: float = 0.0
+    # ps by which the read after a long high phase is slower than the table's start, when it is
+    slower_start: float | None = None
 
 
 def long_high_timing(high, low, max_step=0.005):
@@ -623,6 +625,7 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1), r
         result.access["port 0 after a long high phase"] = figures["access"]
         hardest_access = result.access.get("port 0 after the committed high phase")
         if hardest_access is not None and figures["access"] > hardest_access:
+            result.slower_start = (figures["access"] - hardest_access) * 1000
             result.problems.append(f"the read after a long high phase is slower ({figures['access']:.4g} ns) than "
                                    f"the table's start ({hardest_access:.4g} ns)")
 

@@ -178,3 +178,19 @@ def check_arcs(left_out, pending):
         if match and (match.group(1), match.group(2), match.group(3)) not in left_out:
             problems.append(f"{key} is listed but corners.toml does not leave that {match.group(3)} out")
     return problems
+
+
+def start_key(corner):
+    return f"start:{corner}"
+
+
+def check_start(corner, slower_ps, pending):
+    """Whether the clock check's finding that a long high phase reads slower than the table's start and the
+    pending list agree: a finding that is listed leaves no problem, a listed corner without it does."""
+    key = start_key(corner)
+    if slower_ps is None:
+        return [f"{key} is listed but the read after a long high phase is not slower"] if key in pending else []
+    if key not in pending:
+        return [f"the read after a long high phase is {slower_ps:.2f} ps slower than the table's start at {corner} "
+                f"and {key} is not listed"]
+    return []

@@ -123,3 +123,28 @@ def test_results_without_the_far_read_fail(monkeypatch, tmp_path, header):
     reads = [dict(bit="p0_r127_c63", slew=slew, load=load, time3=2.5, access=2.0)]
     with pytest.raises(cycle.CycleError, match="p1_r0_c0"):
         cycle.check_clock(CORNER, COMMITTED, tmp_path / "check", header, workers=1, results=sample_results(reads))
+
+
+@pytest.mark.parametrize("access, slower", [((2.0, 2.001), 1.0), ((2.001, 2.0), None), ((2.0, 2.0), None)])
+def test_the_slower_long_high_phase_is_measured_in_ps(monkeypatch, tmp_path, header, access, slower):
+    fake_runs(monkeypatch, tmp_path, access=access)
+    found = checked(tmp_path, header).slower_start
+    assert found == (None if slower is None else pytest.approx(slower))
+
+
+@pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
+def test_the_command_passes_a_slower_long_high_phase_only_when_listed(monkeypatch, tmp_path, listed, status):
+    from ixcor import cli
+
+    def check(corner, committed, folder, header, workers=None, results=None):
+        return cycle.ClockCheck(corner.name, committed, problems=[
+            "the read after a long high phase is slower (3.682 ns) than the table's start (3.681 ns)"],
+            slower_start=0.52)
+
+    monkeypatch.setattr(cycle, "check_clock", check)
+    monkeypatch.setattr(cycle, "check_report", lambda result, run: "report\n")
+    pending = tmp_path / "pending"
+    pending.write_text("start:TT_1p8V_100C  the long high phase reads 0.52 ps slower\n" if listed else "")
+    argv = ["clock", "TT_1p8V_100C", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports"),
+            "--pending", str(pending)]
+    assert cli.main(argv) == status

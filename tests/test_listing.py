@@ -272,3 +272,13 @@ def test_empty_or_garbled_liberty_fails(tmp_path, shipped, text, problem):
 def test_missing_liberty_fails_with_its_name(tmp_path, shipped):
     path = tmp_path / "absent.lib"
     assert liberty_problems(path, OUTSIDE, shipped) == [f"{path}: cannot read (No such file or directory) file"]
+
+
+def test_a_slower_long_high_phase_must_be_listed():
+    from ixcor.listing import check_start
+    listed = {"start:TT_1p8V_100C": "the long high phase reads 0.52 ps slower"}
+    assert check_start("TT_1p8V_100C", 0.52, listed) == []
+    assert "start:TT_1p8V_100C is not listed" in check_start("TT_1p8V_100C", 0.52, {})[0]
+    assert check_start("TT_1p8V_100C", None, {}) == []
+    assert "is listed but" in check_start("TT_1p8V_100C", None, listed)[0]
+    assert "is not listed" in check_start("TT_1p8V_25C", 0.52, listed)[0]
