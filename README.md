@@ -82,7 +82,7 @@ The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, th
 
 A full run takes hours, so `ixcor reference` writes `progress.json` in its run folder every minute (state, simulated time, core-seconds and peak memory, with every earlier entry), and a run that does not finish is reported at its last simulated time and cost. A finished run's figures are measured again from its folder, and its entry in `reference/` is keyed by the SHA-256 of the deck's text without its start voltages and of the stimulus (corner, slew, load, port, pin, edge and clock). A missing entry fails with the command that fills it. `tests/cases/full_report.py` writes `reports/full_netlist.txt` from the runs' records and the reduced decks on the same clock.
 
-The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), were run as `TT_1p8V_100C-reset-20261221`, and neither finished. Port 1's was stopped at 20.1 ns of 30.0 ns after 12,586 core-seconds to leave the machine to port 0's, and port 0's at 23.4 ns after 14,166 core-seconds, when it could no longer reach the end in the time left (`reports/full_netlist.txt`), so they delivered nothing. No reduced-deck figure or verdict is compared with the full netlist yet, and the reduction's error and the reset and rise arcs' misses stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`).
+The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), were first run as `TT_1p8V_100C-reset-20261221` and stopped unfinished at 23.4 and 20.1 ns of 30.0 ns after 14,166 and 12,586 core-seconds. They were run again, cut 3 ns after the rising edge that ends the read of 1, as `TT_1p8V_100C-reset28-20261221`, each pinned to a core of its own, and when `reports/full_netlist.txt` was written both were still running at 23.6 ns of 28.0 ns after about 14,900 core-seconds, so they have delivered nothing yet. No reduced-deck figure or verdict is compared with the full netlist, and the reduction's error and the reset and rise arcs' misses stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`). `tests/cases/full_report.py --bench` sets the macro model's bench on the same clock (`tests/cases/bench_reference.py`) beside the reduced deck, each with the first net that parts from the full netlist's.
 
 Run side by side over the first 5 ns, the `.nodeset` start took 3,847 core-seconds, 1,312 of them before its transient's first progress entry, and the `uic` start 2,834 (`reports/full_netlist.txt`).
 
