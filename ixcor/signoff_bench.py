@@ -81,6 +81,27 @@ def section_nodes(netlist):
     return sorted(nodes)
 
 
+def start_levels(netlist, vdd, data):
+    """The bench's stated levels: the cells of `data` ((row, column) -> holds 1), every wire section at its line's
+    level, the bit lines precharged and every sense amplifier's latch reset."""
+    initial = {}
+    for (row, column), one in data.items():
+        node = f"x0.xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{column}"
+        initial[f"{node}.q"] = vdd if one else 0.0
+        initial[f"{node}.q_bar"] = 0.0 if one else vdd
+    for node in section_nodes(netlist):
+        initial[f"x0.{node}"] = line_level(node, vdd)
+    for port in (0, 1):
+        for bit in range(32):
+            sense = f"x0.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
+            initial[f"{sense}.dint"] = 0.0
+            initial[f"{sense}.dint_bar"] = vdd
+        for column in range(64):
+            for line in ("bl", "br"):
+                initial[f"x0.xbank0.{line}_{port}_{column}"] = vdd
+    return initial
+
+
 def deck_text(corner, header, netlist, ports, timing):
     """Port 0 reads addresses 254, 255 and 254, and port 1 reads 1, 0 and 1, from data set by .ic."""
     vdd = corner.vdd
@@ -103,25 +124,8 @@ def deck_text(corner, header, netlist, ports, timing):
     lines.append(f"x0 {' '.join(decks.pin_name(p) for p in ports)} {decks.MACRO}")
 
     # rows 127 and 0 hold 1 at the odd and even columns, which ports 0 and 1 read second
-    initial = {}
-    for row, ones in ((127, 1), (0, 0)):
-        for column in range(64):
-            node = f"x0.xbank0.xbitcell_array.xbitcell_array.xbit_r{row}_c{column}"
-            one = column % 2 == ones
-            initial[f"{node}.q"] = vdd if one else 0.0
-            initial[f"{node}.q_bar"] = 0.0 if one else vdd
-    # the wire sections' nodes start at their line's level, the bit lines precharged and the word lines low
-    for node in section_nodes(netlist):
-        initial[f"x0.{node}"] = line_level(node, vdd)
-    for port in (0, 1):
-        for bit in range(32):
-            sense = f"x0.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
-            initial[f"{sense}.dint"] = 0.0
-            initial[f"{sense}.dint_bar"] = vdd
-        for column in range(64):
-            for line in ("bl", "br"):
-                initial[f"x0.xbank0.{line}_{port}_{column}"] = vdd
-    lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in initial.items()))
+    data = {(row, column): column % 2 == ones for row, ones in ((127, 1), (0, 0)) for column in range(64)}
+    lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in start_levels(netlist, vdd, data).items()))
     saved = ["v(clk0)", "v(clk1)"] + [f"v(dout{p}_{b})" for p in (0, 1) for b in range(32)]
     # the operating point of the whole macro model takes longer than the reads, so the run starts
     # from these levels and every other node at 0 V, and the first low phase lets the logic settle

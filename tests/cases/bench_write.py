@@ -11,7 +11,6 @@ from pathlib import Path
 from ixcor import decks, reference, signoff_bench, write
 from ixcor.clock import table_timing
 from ixcor.corners import corner_plan, parse_corner
-from ixcor.ladder import line_level
 from ixcor.raw import read_raw
 from ixcor.run import run_all, run_deck
 
@@ -70,22 +69,8 @@ def bench_write_deck(corner, header, netlist, timing):
     lines.append(f"x0 {' '.join(decks.pin_name(p) for p in ports)} {decks.MACRO}")
 
     # the accessed row holds 1 but for the far cell, as the write deck's reduction states it
-    initial = {}
-    for column in range(64):
-        node = f"x0.xbank0.xbitcell_array.xbitcell_array.xbit_r{BIT.row}_c{column}"
-        one = column != BIT.column
-        initial[f"{node}.q"] = vdd if one else 0.0
-        initial[f"{node}.q_bar"] = 0.0 if one else vdd
-    for node in signoff_bench.section_nodes(netlist):
-        initial[f"x0.{node}"] = line_level(node, vdd)
-    for port in (0, 1):
-        for bit in range(32):
-            sense = f"x0.xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit}"
-            initial[f"{sense}.dint"] = 0.0
-            initial[f"{sense}.dint_bar"] = vdd
-        for column in range(64):
-            for line in ("bl", "br"):
-                initial[f"x0.xbank0.{line}_{port}_{column}"] = vdd
+    data = {(BIT.row, column): column != BIT.column for column in range(64)}
+    initial = signoff_bench.start_levels(netlist, vdd, data)
     lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in initial.items()))
     kept, written = row_cells()
     cells = [decks.storage_node(BIT)] + [node for _, node, _ in kept + written]
