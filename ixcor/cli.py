@@ -158,8 +158,7 @@ def command_clock(args):
     print(text, flush=True)
     # a slower long high phase that the pending list names is a listed finding, not a failure
     pending = listing.read_pending(args.pending)
-    problems = [problem for problem in result.problems
-                if result.slower_start is None or "after a long high phase is slower" not in problem]
+    problems = [problem for problem in result.problems if problem != result.start_problem]
     problems += listing.check_start(corner.name, result.slower_start, pending)
     if result.slower_start is not None and listing.start_key(corner.name) in pending:
         print(f"ixcor clock: {corner.name}: listed as {listing.start_key(corner.name)}: the read after a long high "

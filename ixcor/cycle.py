@@ -519,8 +519,9 @@ class ClockCheck:
     problems: list = field(default_factory=list)
     runs: int = 0
     core_seconds: float = 0.0
-    # ps by which the read after a long high phase is slower than the table's start, when it is
+    # ps by which the read after a long high phase is slower than the table's start, when it is, and its problem
     slower_start: float | None = None
+    start_problem: str | None = None
 
 
 def long_high_timing(high, low, max_step=0.005):
@@ -626,8 +627,9 @@ def check_clock(corner, committed, folder, header, workers=None, ports=(0, 1), r
         hardest_access = result.access.get("port 0 after the committed high phase")
         if hardest_access is not None and figures["access"] > hardest_access:
             result.slower_start = (figures["access"] - hardest_access) * 1000
-            result.problems.append(f"the read after a long high phase is slower ({figures['access']:.4g} ns) than "
-                                   f"the table's start ({hardest_access:.4g} ns)")
+            result.start_problem = (f"the read after a long high phase is slower ({figures['access']:.4g} ns) than "
+                                    f"the table's start ({hardest_access:.4g} ns)")
+            result.problems.append(result.start_problem)
 
     result.functional = [value[1] for name, value in found.items() if name.startswith("functional_p") and not value[0]]
     wrong = found.get("functional_write_p0", (None, None))[1]

@@ -128,8 +128,9 @@ def test_results_without_the_far_read_fail(monkeypatch, tmp_path, header):
 @pytest.mark.parametrize("access, slower", [((2.0, 2.001), 1.0), ((2.001, 2.0), None), ((2.0, 2.0), None)])
 def test_the_slower_long_high_phase_is_measured_in_ps(monkeypatch, tmp_path, header, access, slower):
     fake_runs(monkeypatch, tmp_path, access=access)
-    found = checked(tmp_path, header).slower_start
-    assert found == (None if slower is None else pytest.approx(slower))
+    result = checked(tmp_path, header)
+    assert result.slower_start == (None if slower is None else pytest.approx(slower))
+    assert (result.start_problem in result.problems) == (slower is not None)
 
 
 @pytest.mark.parametrize("listed, status", [(True, 0), (False, 1)])
@@ -137,9 +138,8 @@ def test_the_command_passes_a_slower_long_high_phase_only_when_listed(monkeypatc
     from ixcor import cli
 
     def check(corner, committed, folder, header, workers=None, results=None):
-        return cycle.ClockCheck(corner.name, committed, problems=[
-            "the read after a long high phase is slower (3.682 ns) than the table's start (3.681 ns)"],
-            slower_start=0.52)
+        slower = "the read after a long high phase is slower (3.682 ns) than the table's start (3.681 ns)"
+        return cycle.ClockCheck(corner.name, committed, problems=[slower], slower_start=0.52, start_problem=slower)
 
     monkeypatch.setattr(cycle, "check_clock", check)
     monkeypatch.setattr(cycle, "check_report", lambda result, run: "report\n")
@@ -148,3 +148,20 @@ def test_the_command_passes_a_slower_long_high_phase_only_when_listed(monkeypatc
     argv = ["clock", "TT_1p8V_100C", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports"),
             "--pending", str(pending)]
     assert cli.main(argv) == status
+
+
+def test_a_listed_slower_start_leaves_every_other_problem_failing(monkeypatch, tmp_path):
+    from ixcor import cli
+
+    def check(corner, committed, folder, header, workers=None, results=None):
+        slower = "the read after a long high phase is slower (3.682 ns) than the table's start (3.681 ns)"
+        return cycle.ClockCheck(corner.name, committed, problems=[slower, "the functional run at 4.9 ns fails: x"],
+                                slower_start=0.52, start_problem=slower)
+
+    monkeypatch.setattr(cycle, "check_clock", check)
+    monkeypatch.setattr(cycle, "check_report", lambda result, run: "report\n")
+    pending = tmp_path / "pending"
+    pending.write_text("start:TT_1p8V_100C  the long high phase reads 0.52 ps slower\n")
+    argv = ["clock", "TT_1p8V_100C", "--build", str(tmp_path / "build"), "--reports", str(tmp_path / "reports"),
+            "--pending", str(pending)]
+    assert cli.main(argv) == 1
