@@ -241,12 +241,13 @@ key is removed.
        sets every mask bit and keeps every data register and write driver
        with its cells, merged by byte. TT 1.8 V 100 C was taken again on the
        merged decks (run ``TT_1p8V_100C-merged-20261221``: Time4 1.023 ns,
-       phases 4.9 ns). The write's comparison with the macro model is built
-       (``tests/cases/bench_write.py``) but has no committed run.
+       phases 4.9 ns). Time1 and Time2 of the write deck agree with the macro
+       model writing all 32 bits of the address within 0.26 % (6.3 and
+       5.9 ps) on a 5 ns clock (run ``TT_1p8V_100C-benchwrite-20261221``).
      - ``tests/test_slices.py``, ``tests/test_write.py``
        (``test_write_deck_keeps_every_enabled_write_driver``),
        ``tests/test_column_slices.py``, ``reports/column_slices.txt``,
-       pending ``plan:column_slices``
+       ``reports/bench_write_TT_1p8V_100C.txt``, pending ``plan:column_slices``
    * - R26
      - The cause-finding nets left out the column selects and precharge
        enables.
