@@ -102,8 +102,11 @@ def test_clock_check_fails_on_any_problem(tmp_path, monkeypatch, problems, code)
         return cycle.ClockCheck(NAME, committed, around={"above": (True, None), "below": (False, "wrong")},
                                 problems=list(problems), runs=9, core_seconds=90.0)
     monkeypatch.setattr(cycle, "check_clock", check)
+    # an empty pending list, so that no listed finding is missing from the check
+    pending = tmp_path / "pending"
+    pending.write_text("")
     assert cli.main(["clock", NAME, "--corners", str(tmp_path / "corners.toml"), "--build", str(tmp_path / "build"),
-                     "--reports", str(tmp_path / "reports")]) == code
+                     "--reports", str(tmp_path / "reports"), "--pending", str(pending)]) == code
     assert seen["time4_port"] == 1 and seen["high"] == 3.4
     figures = json.loads((tmp_path / "build" / NAME / "clock_check.json").read_text())
     assert (figures["runs"], figures["problems"]) == (9, problems)
