@@ -249,8 +249,8 @@ def read_initial(bit, vdd):
     """Stated levels of the read: both cells, the sense amplifier's latch and the precharged lines."""
     port = bit.port
     one, zero = storage_node(bit), storage_node(bit.partner)
-    # start precharged: a word line that the registers' power-up state opens before the
-    # first rising edge then gives a proper read
+    # the lines' stated level is the precharged one; the deck gives the lines and the latch to its
+    # operating point as .nodeset, as the full netlist does, so that no line is held there
     sense = spice_name(f"xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit.bit}")
     initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
                f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
@@ -284,6 +284,11 @@ def slice_initial(bit, nodes, vdd):
     return initial
 
 
+# a cell's storage node, held at its stated level in the read deck's operating point; a free cell could
+# settle there in the other state
+STORAGE = re.compile(r"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r\d+_c\d+\.q(_bar)?")
+
+
 def read_saved(bit):
     one, zero = storage_node(bit), storage_node(bit.partner)
     nets = [f"clk{bit.port}", pin_name(f"dout{bit.port}[{bit.bit}]"), f"s_en{bit.port}", one, zero]
@@ -303,7 +308,9 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     one, zero = storage_node(bit), storage_node(bit.partner)
     models, devices = device_text(lines, corner)
     nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
-    initial = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd)
+    stated = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd)
+    held = {node: level for node, level in stated.items() if STORAGE.fullmatch(node)}
+    initial = {node: level for node, level in stated.items() if node not in held}
     extra = "".join(f" v({net})" for net in saved if net in nodes and net not in read_saved(bit))
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
@@ -312,5 +319,6 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
         controls="\n".join(read_controls(bit, vdd, slew, timing)), dout=pin_name(f"dout{port}[{bit.bit}]"),
         load=f"{load:g}p", devices=devices, one=one, zero=zero,
         bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)) + extra,
+        held=" ".join(f"v({node})={level:g}" for node, level in held.items()),
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

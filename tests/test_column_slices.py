@@ -90,7 +90,7 @@ def test_the_merged_read_deck_keeps_the_reductions_levels_and_the_far_cells_data
     # the full netlist runs with these levels, so the slices must not change them
     assert decks.read_reduction(BIT).levels == decks.read_reduction(BIT, slices=False).levels
     text = decks.read_deck(BIT, Corner("TT", 1.8, 100), 0.005, 0.00689, decks.Timing())
-    initial = text.split("\n.ic ", 1)[1].split("\n", 1)[0]
+    initial = " ".join(line for line in text.splitlines() if line.startswith((".ic ", ".nodeset ")))
     assert "v(xbank0.xbitcell_array.xbitcell_array.xbit_r127_c63.q)=1.8" in initial
     assert "v(xbank0.xbitcell_array.xbitcell_array.xbit_r127_c62.q)=0" in initial
     assert "v(xbank0.xbitcell_array.xbitcell_array.xbit_r127_c0.q)=1.8" in initial

@@ -64,3 +64,22 @@ def test_a_bench_run_without_the_bit_fails(tmp_path, header):
     run = dict(corner=CORNER.name, bit=BIT.label, figures=full)
     with pytest.raises(SystemExit, match="holds no figures"):
         full_report.reset_lines(run, full, raw, tmp_path, [], (dict(run="bench", ports={}, shift_ns=1.0), raw))
+
+
+def test_a_further_deck_stands_beside_the_reduced_deck_with_its_own_misses(tmp_path, header):
+    stop, full_signals = waves()
+    full, full_raw = _figures(tmp_path / "deck.raw", full_signals, stop, header)
+    run = dict(corner=CORNER.name, bit=BIT.label, figures=full)
+    _, slow = waves(rise=(2.75, 4.00))
+    own, own_raw = _figures(tmp_path / "own.raw", slow, stop, header)
+    misses = []
+    # the further deck is the full netlist's own waveform, so it misses nothing; then the orders swap
+    lines = full_report.reset_lines(run, own, own_raw, tmp_path, misses, more=[("same settings", full, full_raw)])
+    text = "\n".join(lines)
+    assert "largest difference of the same settings" in text
+    assert not [miss for miss in misses if "same settings" in miss]
+    assert [miss for miss in misses if "reduced deck rise_transition" in miss]
+    misses = []
+    full_report.reset_lines(run, full, full_raw, tmp_path, misses, more=[("same settings", own, own_raw)])
+    assert [miss.rsplit(" ", 2)[0] for miss in misses] == [f"{BIT.label} same settings rise_transition",
+                                                            f"{BIT.label} same settings time3"]

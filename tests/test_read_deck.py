@@ -119,3 +119,18 @@ def test_nets_saved_for_a_comparison_are_added_once_and_only_where_they_are_node
     assert "v(xbank0.sel1_0)" not in saved and "v(no_such_net)" not in saved
     assert own.replace(re.search(r"^\.save .*$", own, re.MULTILINE)[0], "") == \
         more.replace(re.search(r"^\.save .*$", more, re.MULTILINE)[0], "")
+
+
+def test_read_deck_holds_the_cells_and_gives_the_lines_as_hints():
+    # the full netlist starts from an operating point with .nodeset on these levels; a held line would
+    # start the read deck from another history (architecture, full-netlist reference), and a free cell
+    # could settle in the other state
+    text = decks.read_deck(decks.Bit(127, 63, 0), CORNER, SLEW, LOAD)
+    hints = re.search(r"^\.nodeset (.*)$", text, re.MULTILINE)[1]
+    held = re.search(r"^\.ic (.*)$", text, re.MULTILINE)[1]
+    for line in ("bl_0_63", "br_0_63", "bl_0_62", "br_0_62"):
+        assert f"v(xbank0.{line})=1.8" in hints and f"xbank0.{line})" not in held
+    assert "v(rbl_bl0)=1.8" in hints and "xsa_d31.dint_bar)=1.8" in hints
+    assert "xbit_r127_c63.q)=1.8" in held and "xbit_r127_c63.q_bar)=0" in held
+    assert "xbit_r127_c62.q)=0" in held and "xbit_r127_c0.q)=1.8" in held
+    assert ".q" not in hints

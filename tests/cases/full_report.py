@@ -51,30 +51,40 @@ def reduced_table(run, folder, header):
     return figures, outcome.core_seconds
 
 
-def reduced_reset(run, folder, header):
-    """The reduced deck on the full run's clock, saving the full run's nets, measured as the full run is."""
+def reduced_reset(run, folder, header, full_settings=False):
+    """The reduced deck on the full run's clock, saving the full run's nets, measured as the full run is.
+
+    With `full_settings` the deck integrates with the full run's options and step limit instead of its own,
+    so that the comparison measures the reduction alone."""
     corner = parse_corner(run["corner"])
     bit = bit_of(run["bit"])
-    timing = replace(decks.Timing(**run["timing"]), max_step=cycle.table_timing(1.0, 1.0).max_step)
+    timing = decks.Timing(**run["timing"])
+    options = run["options"]
+    if not full_settings:
+        timing = replace(timing, max_step=cycle.table_timing(1.0, 1.0).max_step)
+        options = decks.READ_OPTIONS
     lines = decks.reduced_lines(bit)[0]
-    text = decks.read_deck(bit, corner, run["slew"], run["load"], timing, lines=lines, saved=reference.full_saved(bit))
+    text = decks.read_deck(bit, corner, run["slew"], run["load"], timing, lines=lines, options=options,
+                           saved=reference.full_saved(bit))
     outcome = run_deck(text, folder)
     figures = reference.measure_through_reset(outcome.raw, bit, corner, run["slew"], timing, header)
     return figures, outcome.core_seconds, outcome.raw
 
 
-def reset_lines(run, figures, raw_path, full_folder, misses, bench=None):
-    """The comparison of one full run cut after its reset with the reduced deck on the same clock, and with the
-    macro model's bench on that clock where `bench` (its bench_run.json and raw file) is given."""
+def reset_lines(run, figures, raw_path, full_folder, misses, bench=None, more=()):
+    """The comparison of one full run cut after its reset with the reduced deck on the same clock, with each
+    further deck of `more` (label, figures, raw file) on that clock, and with the macro model's bench on that
+    clock where `bench` (its bench_run.json and raw file) is given."""
     vdd = parse_corner(run["corner"]).vdd
     bit = bit_of(run["bit"])
     decks_compared = [("reduced deck", figures, read_raw(raw_path), 0.0)]
+    decks_compared += [(label, found, read_raw(path), 0.0) for label, found, path in more]
     if bench is not None:
         found, bench_raw = bench
         if run["bit"] not in found["ports"]:
             raise SystemExit(f"the bench run {found['run']} holds no figures of {run['bit']}")
         decks_compared.append(("macro model", found["ports"][run["bit"]], bench_raw, found["shift_ns"]))
-    names = "".join(f"   {name:14}  difference        " for name, *_ in decks_compared)
+    names = "".join(f"   {name[:14]:14}  difference        " for name, *_ in decks_compared)
     lines = [f"  figure            full netlist{names}"]
     for name in FIGURES + ("time3",):
         full = run["figures"][name]
@@ -165,8 +175,13 @@ def main():
             return lambda: reduced_table(run, folder / f"table_{index}", header)
         return lambda: reduced_verdict(run, folder / f"verdict_{index}")
 
-    reduced = run_all([job(i, r) for i, r in enumerate(runs)], chz.PER_RUN_MB, max(len(runs), 1),
-                      label="reduced decks") if runs else []
+    def same_settings(index, run):
+        return lambda: reduced_reset(run, folder / f"reset_{index}_full_settings", header, full_settings=True)
+
+    jobs = [job(i, r) for i, r in enumerate(runs)] + [same_settings(i, r) for i, r in enumerate(runs) if reset(r)]
+    done = run_all(jobs, chz.PER_RUN_MB, max(len(jobs), 1), label="reduced decks") if jobs else []
+    reduced, settled = done[:len(runs)], iter(done[len(runs):])
+    same = {i: next(settled) for i, r in enumerate(runs) if reset(r)}
     lines = [f"Full netlist of the macro against the reduced decks, run {args.run_id}",
              "Written by tests/cases/full_report.py from the runs of 'ixcor reference' named below. The full netlist is",
              "the whole macro flat on bound cards with the read decks' wire sections on every word and bit line. Each",
@@ -176,7 +191,7 @@ def main():
              "named port reads 0 (its partner), 1 and 0; a run cut after the reset of the read of 1 ends there.",
              ""]
     misses = []
-    for path, run, (figures, cost, *raw) in zip(args.runs, runs, reduced):
+    for index, (path, run, (figures, cost, *raw)) in enumerate(zip(args.runs, runs, reduced)):
         timing = run["timing"]
         lines.append(f"{run['corner']}, slew {run['slew']:g} ns, load {run['load']:g} pF, high phase "
                      f"{timing['high']:g} ns, low phase {timing['low']:g} ns, step limit {timing['max_step']:g} ns, "
@@ -207,7 +222,11 @@ def main():
                 lines.append(f"  macro model: run {found['run']}, {found['points']} points, "
                              f"{found['core_seconds']:.0f} core-seconds, peak {found['peak_mb']:.0f} MB, its clock "
                              f"{found['shift_ns']:g} ns later")
-            lines += reset_lines(run, figures, raw[0], Path(path).parent, misses, bench)
+            alike, alike_cost, alike_raw = same[index]
+            lines.append(f"  reduced deck on the full netlist's options and step limit (the reduction alone): "
+                         f"{alike_cost:.0f} core-seconds")
+            lines += reset_lines(run, figures, raw[0], Path(path).parent, misses, bench,
+                                 more=[("same settings", alike, alike_raw)])
             lines.append("")
             continue
         lines.append("  figure            full netlist   reduced deck   difference")
