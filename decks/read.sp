@@ -10,10 +10,7 @@ cload ${dout} 0 ${load}
 
 ${devices}
 
-* the operating point holds the cells' stated data and takes the other stated levels as hints, so that a
-* line without a driver settles to its leakage balance as in the full netlist's start
-.ic ${held}
-.nodeset ${initial}
+${start}
 .save v(clk${port}) v(${dout}) v(s_en${port}) v(${one}) v(${zero}) ${bitlines} i(vvdd)
 .tran ${step} ${stop} 0 ${max_step}
 .end

@@ -280,9 +280,9 @@ def run_measured(text, folder, measure):
     return figures, None, outcome
 
 
-def run_read(bit, corner, slew, load, timing, header, folder, lines=None):
+def run_read(bit, corner, slew, load, timing, header, folder, lines=None, start="held"):
     """One read deck run and measured, as run_measured gives it."""
-    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines)
+    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, start=start)
     return run_measured(text, folder, lambda raw: measure_read(raw, bit, corner, slew, load, timing, header))
 
 

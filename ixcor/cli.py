@@ -364,6 +364,8 @@ def command_reference(args):
             timing = reference.full_timing(corner_plan(args.corners), corner.name)
         if args.max_step is not None:
             timing = replace(timing, max_step=args.max_step)
+        if args.pre_read:
+            timing = replace(timing, pre_read=True)
         kind = "table"
         if args.through_reset:
             kind, stop = "reset", reference.reset_stop(timing, slew)
@@ -472,6 +474,8 @@ def main(argv=None):
     full.add_argument("--clock", type=float, nargs=2, default=None, metavar=("HIGH", "LOW"),
                       help="high and low phase in ns with the hardest legal start (default: the corner's reference "
                            "clock in corners.toml)")
+    full.add_argument("--pre-read", action="store_true",
+                      help="read the first cycle's address once before the first cycle, as a run of reads does")
     full.add_argument("--through-reset", action="store_true",
                       help="end the deck after the reset of the read of 1 and take the figures up to it")
     full.add_argument("--stop", type=float, default=None,

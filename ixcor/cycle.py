@@ -135,11 +135,11 @@ def scan_timing(high, step=SCAN_STEP):
     return decks.Timing(1.0, high, SCAN_LOW, step)
 
 
-def read_verdict(bit, corner, slew, load, timing, folder, lines=None, options=SCAN_OPTIONS):
+def read_verdict(bit, corner, slew, load, timing, folder, lines=None, options=SCAN_OPTIONS, start="held"):
     """Whether the reads of 0, 1 and 0 give the right levels on this clock: (passed, failure, core-seconds).
 
     Only wrong data is a fail; a deck that does not run or measure raises DeckFailure."""
-    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, options=options)
+    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, options=options, start=start)
 
     def levels(raw_path):
         chz.check_read_levels(read_raw(raw_path), bit, corner, slew, timing, str(raw_path))

@@ -175,21 +175,30 @@ def reduced_lines(bit, group=None):
 class Timing:
     """Clock plan of a deck in ns: the clock starts low, and three cycles follow (reads of 0, 1 and 0,
     or writes). `first_low`, when given, is the first cycle's low phase: a long one gives the hardest
-    legal start, in which the first read runs its bit line down before a high phase of `high`."""
+    legal start, in which the first read runs its bit line down before a high phase of `high`.
+    `pre_read` puts one more cycle of `high` and `low` before them, reading the first cycle's address, so
+    that its precharge leaves the lines where a run of reads leaves them before the first read."""
     warm: float = 1.0
     high: float = 3.0
     low: float = 4.0
     max_step: float = 0.005
     first_low: float | None = None
+    pre_read: bool = False
 
     @property
     def low_0(self):
         return self.low if self.first_low is None else self.first_low
 
+    def pre_edges(self, slew):
+        """The rising and falling edge of the cycle before the first, or none."""
+        if not self.pre_read:
+            return ()
+        return self.warm, self.warm + slew / 0.8 + self.high
+
     def edges(self, slew):
         """Each 10 to 90 percent ramp starts at the returned time; the clock stops at `stop`."""
         ramp = slew / 0.8
-        rise_0 = self.warm
+        rise_0 = self.warm + (2 * ramp + self.high + self.low if self.pre_read else 0.0)
         fall_0 = rise_0 + ramp + self.high
         rise_1 = fall_0 + ramp + self.low_0
         fall_1 = rise_1 + ramp + self.high
@@ -203,6 +212,7 @@ def clock_points(timing, slew, vdd):
     """PWL points of the clock; each edge is a straight ramp whose 10 to 90 percent time is `slew`."""
     ramp = slew / 0.8
     *edges, stop = timing.edges(slew)
+    edges = [*timing.pre_edges(slew), *edges]
     points = [(0.0, 0.0)]
     level = 0.0
     for edge in edges:
@@ -249,8 +259,7 @@ def read_initial(bit, vdd):
     """Stated levels of the read: both cells, the sense amplifier's latch and the precharged lines."""
     port = bit.port
     one, zero = storage_node(bit), storage_node(bit.partner)
-    # the lines' stated level is the precharged one; the deck gives the lines and the latch to its
-    # operating point as .nodeset, as the full netlist does, so that no line is held there
+    # the lines' stated level is the precharged one (start_cards)
     sense = spice_name(f"xbank0.xport_data{port}.xsense_amp_array{port}.xsa_d{bit.bit}")
     initial = {one: vdd, f"{one}_bar": 0.0, zero: 0.0, f"{zero}_bar": vdd,
                f"{sense}.dint": 0.0, f"{sense}.dint_bar": vdd,
@@ -284,8 +293,13 @@ def slice_initial(bit, nodes, vdd):
     return initial
 
 
-# a cell's storage node, held at its stated level in the read deck's operating point; a free cell could
-# settle there in the other state
+# the read deck's starts: "held" holds every stated level in the operating point, the lines at the
+# precharged level, which reads slower than the full netlist's start and than lines held at the level
+# that the precharge leaves (1.67 V) at TT 1.8 V 100 C; "idle" is the full netlist's start, after a
+# deselected spell, in which the lines settle to their leakage balance
+READ_STARTS = ("held", "idle")
+# a cell's storage node, held at its stated level in either start; a free cell could settle in the
+# other state, as it did with gear and KLU
 STORAGE = re.compile(r"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r\d+_c\d+\.q(_bar)?")
 
 
@@ -296,9 +310,27 @@ def read_saved(bit):
     return nets
 
 
-def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS, saved=()):
+def start_cards(stated, start):
+    """The cards that give the operating point the stated levels: with the start "held" every stated node is
+    held there with .ic; with "idle" only the cells' storage nodes are, and the lines and latches are hints
+    (.nodeset), so that a line settles to its leakage balance as in the full netlist's start."""
+    if start not in READ_STARTS:
+        raise DeckError(f"no read start {start!r}; the starts are {', '.join(READ_STARTS)}")
+
+    def card(name, levels):
+        return f"{name} " + " ".join(f"v({node})={level:g}" for node, level in levels.items())
+
+    if start == "held":
+        return card(".ic", stated)
+    held = {node: level for node, level in stated.items() if STORAGE.fullmatch(node)}
+    return "\n".join([card(".ic", held), card(".nodeset", {n: v for n, v in stated.items() if n not in held})])
+
+
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS, saved=(), start="held"):
     """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF). `saved` adds
-    nets to the deck's own; those that are no node of the deck are left out."""
+    nets to the deck's own; those that are no node of the deck are left out. `start` is the operating
+    point's (start_cards): the tables and the clock take "held", the comparison with the full netlist
+    "idle", its own."""
     vdd = corner.vdd
     port = bit.port
     if lines is None:
@@ -309,8 +341,6 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     models, devices = device_text(lines, corner)
     nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
     stated = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd)
-    held = {node: level for node, level in stated.items() if STORAGE.fullmatch(node)}
-    initial = {node: level for node, level in stated.items() if node not in held}
     extra = "".join(f" v({net})" for net in saved if net in nodes and net not in read_saved(bit))
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
@@ -319,6 +349,5 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
         controls="\n".join(read_controls(bit, vdd, slew, timing)), dout=pin_name(f"dout{port}[{bit.bit}]"),
         load=f"{load:g}p", devices=devices, one=one, zero=zero,
         bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)) + extra,
-        held=" ".join(f"v({node})={level:g}" for node, level in held.items()),
-        initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
+        start=start_cards(stated, start),
         step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")

@@ -121,11 +121,11 @@ def test_nets_saved_for_a_comparison_are_added_once_and_only_where_they_are_node
         more.replace(re.search(r"^\.save .*$", more, re.MULTILINE)[0], "")
 
 
-def test_read_deck_holds_the_cells_and_gives_the_lines_as_hints():
+def test_the_idle_start_holds_the_cells_and_gives_the_lines_as_hints():
     # the full netlist starts from an operating point with .nodeset on these levels; a held line would
     # start the read deck from another history (architecture, full-netlist reference), and a free cell
     # could settle in the other state
-    text = decks.read_deck(decks.Bit(127, 63, 0), CORNER, SLEW, LOAD)
+    text = decks.read_deck(decks.Bit(127, 63, 0), CORNER, SLEW, LOAD, start="idle")
     hints = re.search(r"^\.nodeset (.*)$", text, re.MULTILINE)[1]
     held = re.search(r"^\.ic (.*)$", text, re.MULTILINE)[1]
     for line in ("bl_0_63", "br_0_63", "bl_0_62", "br_0_62"):
@@ -134,3 +134,27 @@ def test_read_deck_holds_the_cells_and_gives_the_lines_as_hints():
     assert "xbit_r127_c63.q)=1.8" in held and "xbit_r127_c63.q_bar)=0" in held
     assert "xbit_r127_c62.q)=0" in held and "xbit_r127_c0.q)=1.8" in held
     assert ".q" not in hints
+
+
+def test_the_held_start_holds_every_stated_level():
+    text = decks.read_deck(decks.Bit(127, 63, 0), CORNER, SLEW, LOAD)
+    assert not re.search(r"^\.nodeset ", text, re.MULTILINE)
+    held = re.search(r"^\.ic (.*)$", text, re.MULTILINE)[1]
+    assert "v(xbank0.bl_0_63)=1.8" in held and "xbit_r127_c63.q)=1.8" in held and "xsa_d31.dint)=0" in held
+
+
+def test_an_unknown_start_fails():
+    with pytest.raises(decks.DeckError, match="no read start 'nokit'"):
+        decks.read_deck(decks.Bit(127, 63, 0), CORNER, SLEW, LOAD, start="nokit")
+
+
+def test_a_read_before_the_first_moves_every_edge_by_one_cycle():
+    plain = decks.Timing(1.0, 5.0, 4.0, first_low=8.0)
+    early = decks.Timing(1.0, 5.0, 4.0, first_low=8.0, pre_read=True)
+    ramp = 0.02 / 0.8
+    # the extra cycle's high and low phases are the clock's own, the long first low phase stays after it
+    assert [round(b - a, 9) for a, b in zip(plain.edges(0.02), early.edges(0.02))] == [round(2 * ramp + 9.0, 9)] * 7
+    points = decks.clock_points(early, 0.02, 1.8)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0.0 and w == 1.8 and t > 0]
+    assert rises[0] == 1.0 and rises[1] == early.edges(0.02)[0]
+    assert len(points) == len(decks.clock_points(plain, 0.02, 1.8)) + 4

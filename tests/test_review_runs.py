@@ -46,7 +46,7 @@ def test_wire_deck_adds_20_ff_on_dout(texts):
 
 def test_port_1_decks_free_the_bit_lines_and_start_them_high(texts):
     for key in ("port1_row", "port1_follow"):
-        initial = next(line for line in texts[key].splitlines() if line.startswith(".nodeset "))
+        initial = next(line for line in texts[key].splitlines() if line.startswith(".ic "))
         for net in review.port1_bitlines(review.FAR):
             assert f"v({net})=1.8" in initial, (key, net)
     # the row's cell sits on a wire section of the bit line

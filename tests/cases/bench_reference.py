@@ -52,10 +52,11 @@ def bench_deck(corner, header, netlist, timing, stop):
 def report_text(result):
     """The bench's figures of both far bits as a short report."""
     timing = result["timing"]
-    lines = [f"Read bench of the macro model on the reference clock at {result['corner']}, run {result['run']}",
+    clock = "committed" if result.get("clock") == "committed" else "reference"
+    lines = [f"Read bench of the macro model on the {clock} clock at {result['corner']}, run {result['run']}",
              f"Written by tests/cases/bench_reference.py. The bench that signoff runs, with every wire section "
              f"starting at its line's level, on {timing['high']:g} ns high and {timing['low']:g} ns low phases "
-             f"({result['shift_ns']:g} ns later than the full runs' clock), cut at {result['stop_ns']:g} ns after the "
+             f"({result['shift_ns']:g} ns later than the full runs' start), cut at {result['stop_ns']:g} ns after the "
              f"reset of the read of 1; {result['points']} points, {result['core_seconds']:.0f} core-seconds, peak "
              f"{result['peak_mb']:.0f} MB. Times in ns after the clock edge, levels in V at the falling edge of the "
              "read of 1.", "",
@@ -69,6 +70,12 @@ def report_text(result):
     return "\n".join(lines) + "\n"
 
 
+def report_path(result):
+    """The report of a run on the reference clock, or of one on the committed clock."""
+    own = "_committed" if result.get("clock") == "committed" else ""
+    return ROOT / "reports" / f"bench_reference{own}_{result['corner']}.txt"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="TT_1p8V_100C")
@@ -77,13 +84,15 @@ def main():
                         help="the macro model, written by python3 -m ixcor.macro")
     parser.add_argument("--build", default=str(ROOT / "build" / "bench_reference"))
     parser.add_argument("--run-id", help="name of a new run")
+    parser.add_argument("--committed", action="store_true",
+                        help="run on the committed clock, as signoff's bench does, instead of the reference clock")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report from the bench_run.json in --build and run nothing")
     args = parser.parse_args()
     folder = Path(args.build)
     if args.report_only:
         result = json.loads((folder / "bench_run.json").read_text())
-        report = ROOT / "reports" / f"bench_reference_{result['corner']}.txt"
+        report = report_path(result)
         report.write_text(report_text(result))
         print(report.read_text())
         return 0
@@ -94,6 +103,8 @@ def main():
     reference_clock = reference.full_timing(corner_plan(), corner.name)
     # the bench starts from stated levels with every other node at 0 V, so it keeps its longer warm-up
     committed = signoff_bench.bench_timing(corner)
+    if args.committed:
+        reference_clock = replace(committed, warm=reference.WARM_NS)
     timing = replace(reference_clock, warm=committed.warm, max_step=committed.max_step)
     shift = timing.warm - reference.WARM_NS
     stop = reference.reset_stop(reference_clock, signoff_bench.SLEW) + shift
@@ -101,13 +112,14 @@ def main():
                        folder, "read")
     header = read_header(chz.shipped_liberty())
     raw = Renamed(read_raw(outcome.raw))
-    result = dict(run=args.run_id, corner=corner.name, timing=timing.__dict__, shift_ns=shift, stop_ns=stop,
+    result = dict(run=args.run_id, corner=corner.name, clock="committed" if args.committed else "reference",
+                  timing=timing.__dict__, shift_ns=shift, stop_ns=stop,
                   points=raw.points, core_seconds=outcome.core_seconds, peak_mb=outcome.peak_mb, ports={})
     for port, bit in FAR.items():
         figures = reference.measure_through_reset(raw, bit, corner, signoff_bench.SLEW, timing, header)
         result["ports"][bit.label] = figures
     (folder / "bench_run.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
-    (ROOT / "reports" / f"bench_reference_{corner.name}.txt").write_text(report_text(result))
+    report_path(result).write_text(report_text(result))
     print(report_text(result))
     return 0
 

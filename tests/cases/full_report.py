@@ -45,7 +45,7 @@ def reduced_table(run, folder, header):
     # the same clock and start as the full run, on the read decks' own step limit
     timing = replace(decks.Timing(**run["timing"]), max_step=cycle.table_timing(1.0, 1.0).max_step)
     figures, wrong, outcome = chz.run_read(bit, corner, run["slew"], run["load"], timing, header, folder,
-                                           decks.reduced_lines(bit)[0])
+                                           decks.reduced_lines(bit)[0], start="idle")
     if wrong:
         raise SystemExit(f"the reduced deck's read failed: {wrong}")
     return figures, outcome.core_seconds
@@ -65,7 +65,7 @@ def reduced_reset(run, folder, header, full_settings=False):
         options = decks.READ_OPTIONS
     lines = decks.reduced_lines(bit)[0]
     text = decks.read_deck(bit, corner, run["slew"], run["load"], timing, lines=lines, options=options,
-                           saved=reference.full_saved(bit))
+                           saved=reference.full_saved(bit), start="idle")
     outcome = run_deck(text, folder)
     figures = reference.measure_through_reset(outcome.raw, bit, corner, run["slew"], timing, header)
     return figures, outcome.core_seconds, outcome.raw
@@ -135,7 +135,7 @@ def reduced_verdict(run, folder):
     bit = bit_of(run["bit"])
     timing = cycle.scan_timing(run["timing"]["high"])
     passed, failure, cost = cycle.read_verdict(bit, corner, run["slew"], run["load"], timing, folder,
-                                               decks.reduced_lines(bit)[0])
+                                               decks.reduced_lines(bit)[0], start="idle")
     return ("pass" if passed else f"fail: {failure}"), cost
 
 

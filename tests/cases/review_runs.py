@@ -109,7 +109,7 @@ def port1_deck(bit, slew, load, timing, follow=False):
         start = clock_plan(timing, slew)["fall_1"] - FOLLOW_LEAD
         text = insert_line(text, "cload", follow_source(bit, start), "port 1 follow")
         saved.append("wl1_row")
-    text = extend_card(text, ".nodeset", " ".join(f"v({net})={CORNER.vdd:g}" for net in nets), "port 1 deck")
+    text = extend_card(text, ".ic", " ".join(f"v({net})={CORNER.vdd:g}" for net in nets), "port 1 deck")
     return extend_card(text, ".save", " ".join(f"v({net})" for net in saved), "port 1 deck")
 
 
