@@ -8,7 +8,8 @@ architecture and the specification.
 The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
 device models, the array model and the full netlist F12 to F17, its integration F18, the rise
-transition's two regimes F19, the bench's start under signoff F20 and the hardest start on the column slices F21. Each row gives the failing case, its severity, the fix or the reason there is none, and what
+transition's two regimes F19, the bench's start under signoff F20, the hardest start on the column slices F21,
+the history before the first read F22 and the full netlist's step at the rise transition F23. Each row gives the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
 
@@ -202,19 +203,33 @@ key is removed.
      - high
      - The full run and the reduced deck on its clock give the 50 % times of
        ``br`` and ``s_en`` after the falling edge, and the comparison report
-       prints them against the 1 % bound. No full run has finished, so
-       nothing is compared yet.
-     - ``tests/test_full_measure.py``, pending ``plan:reference``
+       prints them against the 1 % bound. The full runs of both far cells at
+       TT 1.8 V 100 C finished (run ``TT_1p8V_100C-reset28-20261221``), and
+       with the full netlist's start the reduced deck's ``br`` and ``s_en``
+       cross 50 % within 0.23 % of the full netlist's on both ports (run
+       ``TT_1p8V_100C-fullnodeset-20261221``).
+     - ``tests/test_full_measure.py``, ``tests/test_full_report.py``,
+       ``reports/full_netlist.txt``
    * - R20
      - The full netlist's operating point does not start from the reduced
        decks' state.
      - medium
-     - The full netlist starts from an operating point with ``.nodeset`` on
-       the stated cell data; the reduced decks still start from one with
-       ``.ic`` on the read's nodes, so the starts are not the same yet. The
+     - The read deck has two starts. ``idle`` is the full netlist's: the
+       cells held at their stated data with ``.ic``, the lines and latches
+       given as ``.nodeset``, so that each line settles to its leakage
+       balance; every deck compared with a full run takes it. ``held``
+       holds every stated level and is the tables' start (F22). The
        comparison report prints ``bl``, ``br``, ``dint`` and ``dint_bar`` of
-       both at the measured read's falling edge against the 20 mV bound.
-     - ``tests/test_full_measure.py``, pending ``plan:reference``
+       both at the measured read's falling edge against the 20 mV bound: on
+       the full netlist's settings the reduced deck stands within 0.4 mV on
+       every line and 25.9 mV (port 0) and 0.2 mV (port 1) on the latch, on
+       its own settings within 1.1 mV and 17.5 and 22.4 mV. The power-up
+       state of the address registers still differs (the reduced deck
+       selects the far column before the first rising edge), which moves no
+       compared figure beyond 3.8 ps.
+     - ``tests/test_read_deck.py``
+       (``test_the_idle_start_holds_the_cells_and_gives_the_lines_as_hints``),
+       ``reports/full_netlist.txt`` (run ``TT_1p8V_100C-fullnodeset-20261221``)
    * - R21
      - Dividing the tolerances by four does not make the step four times
        shorter.
@@ -237,7 +252,11 @@ key is removed.
        which costs five to six times as much (run
        ``TT_1p8V_100C-slices-20261221``). Against the macro model's bench
        the resets come within 4.1 and 0.6 %, the select lines follow it
-       within 17 mV, and the far bit's latch still does not. The write deck
+       within 17 mV, and the far bit's latch does not; the full netlist
+       shows that the latch follows the history before the first read
+       (F22), not the other columns. On the full netlist's start and
+       settings the merged deck gives every figure of both far cells within
+       3.8 ps of the full netlist (run ``TT_1p8V_100C-fullnodeset-20261221``). The write deck
        sets every mask bit and keeps every data register and write driver
        with its cells, merged by byte. TT 1.8 V 100 C was taken again on the
        merged decks (run ``TT_1p8V_100C-merged-20261221``: Time4 1.023 ns,
@@ -334,11 +353,15 @@ key is removed.
        The access arcs agree within 4.5 % and 4.9 %
        (``reports/read_bench_TT_1p8V_100C.txt``, run ``bench-session6``).
      - high
-     - The reset tables of TT 1.8 V 100 C are left out of its Liberty until a
-       read deck holds the data block of its port in full.
+     - The reset tables of TT 1.8 V 100 C were left out of its Liberty until
+       the read decks kept the other columns as slices (R22) and agreed with
+       the full netlist. Port 1's reset is now written: 0.30 and 1.03 % from
+       the full netlist and 0.6 and 4.2 % from the bench (F22). Port 0's
+       transition still misses the bench by 10.3 %.
      - the read bench's rows in ``signoff/ixcor.toml`` (rebuilt on every CI
-       run), pending ``arc:TT_1p8V_100C/dout0/reset``,
-       ``arc:TT_1p8V_100C/dout1/reset``
+       run), ``reports/offgrid_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-offgrid-20261221``), pending
+       ``arc:TT_1p8V_100C/dout0/reset``
    * - F6
      - A bench that starts from 0 V on every node and measures the first read
        finds the replica bit line not yet precharged, and reads fast.
@@ -557,3 +580,49 @@ key is removed.
      - ``reports/long_high_TT_1p8V_100C.txt`` (run
        ``TT_1p8V_100C-longhigh-20261221``), ``tests/test_clock_check.py``,
        ``tests/test_listing.py``, pending ``start:TT_1p8V_100C``
+   * - F22
+     - The read decks and the full netlist did not start from the same
+       history. The read decks held every stated level in their operating
+       point, the lines at 1.8 V; the full netlist's operating point leaves
+       each line at its leakage balance (1.57 V on port 0's far column at
+       TT 1.8 V 100 C), as after a long spell deselected. With the lower
+       lines the far bit's latch follows the far column during the
+       precharge before the read of 1, and the read is faster: against the
+       full netlist the read deck gave port 0's and port 1's far cells an
+       access 5.4 and 6.0 % longer and a rise transition 28 and 43 %
+       longer, while on the full netlist's start it agrees within 0.05 and
+       0.13 % on the access. With one read before the first cycle, as in a
+       run of reads, the deck's access lies within 0.6 % of the held
+       start's and its rise transition within 1.2 %.
+     - high
+     - The read deck has two starts: ``idle``, the full netlist's, which
+       every deck compared with a full run takes, and ``held``, which the
+       tables and the clock keep because a run of reads is as slow. Full
+       runs with a read before the first cycle (``--pre-read``, run
+       ``TT_1p8V_100C-preread-20261221``) were started to check the tables'
+       history and had not finished when this was written; the rise tables
+       of both ports stay out until they do. The resets differ by at most
+       1.0 % between the histories, and port 1's is written.
+     - ``reports/full_netlist.txt`` (run
+       ``TT_1p8V_100C-fullnodeset-20261221``),
+       ``reports/start_history_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-starts-20261221``), ``tests/test_read_deck.py``,
+       ``tests/test_start_history.py``, pending ``plan:reference``,
+       ``arc:TT_1p8V_100C/dout0/rise``, ``arc:TT_1p8V_100C/dout1/rise``
+   * - F23
+     - The full netlist's settings (gear at the default tolerances, 10 ps)
+       do not hold the architecture's rule at port 0's rise transition at
+       TT 1.8 V 100 C: after its first passage of 90 % ``dout`` dips back
+       below that level before the latch fires, and a 10 ps gear step
+       passes over the dip. On the full netlist's start the reduced deck
+       gives 0.5695 ns with those settings, as the full netlist does
+       (0.5704 ns), and 0.8376 ns with gear at 2.5 ps, 0.8372 ns on its own
+       settings and 0.8375 ns on them at 1.25 ps.
+     - medium
+     - Not fixed: a full run at a 2.5 ps step would cost about four times a
+       run. Port 0's rise transition is not compared with the full netlist
+       where the reduced deck shows such a dip, and its table stays out
+       (F22 keeps it out as well).
+     - ``reports/start_history_TT_1p8V_100C.txt`` (run
+       ``TT_1p8V_100C-starts-20261221``), pending
+       ``arc:TT_1p8V_100C/dout0/rise``

@@ -8,7 +8,7 @@ The kit netlist is flattened into 143,910 devices. A read deck keeps in full the
 
 A read opens every cell of the accessed row, so every column discharges one of its bit lines and the precharge restores it, and these lines couple through the column mux into the select lines and through the precharge into its enable. The other 31 data bits of the row are therefore kept switching as column slices: the data bit's two cells on the row, their bit lines on their wire sections with the other rows' access devices as stubs, the dummy cells, the precharge and column mux of both columns and the sense amplifier, with the write driver's output devices as stubs. Slices that reach the same select lines and enables, hold the same data on the row (after a swap of `bl` and `br`, under which only the cell's drain-only devices and the sense amplifier's output inverter change sides, and these then stay apart) and lie in the same band of the word line form one class. A class is its first slice with `m` equal to the class size on every device, R divided and C multiplied by the class size on its bit lines, and its cells on the word-line section nearest the class's centroid, which keeps the far cell's word-line delay. The cells keep the data that the reduction states, 1 in every column but the two read ones, and the other port's lines stay tied. One band is used: at TT 1.8 V 100 C every figure of both ports' far cells lies within 0.18 ps of the same deck with each of the 62 columns in full, and within 0.06 ps with 8 bands (`reports/column_slices.txt`, run `TT_1p8V_100C-slices-20261221`).
 
-Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column stands at 1.675 and 1.825 V 1 and 2 ns after the rising edge before the read of 1, above the supply as in the bench (1.659 and 1.819 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The bench differs from the decks in reading both ports at once, holding 0 in the even columns of the row, starting with `uic` and in its 64-cell sections, and which of these moves the latch was not measured. Run `bench-session6`, whose figures the corner table quotes, ran the bench as signoff hands it a file that only includes the macro model, and the bench then found no wire section and started every section node at 0 V. With every section at its line's level the bench gives the far bits an access of 3.071 and 3.224 ns and rise transitions of 0.840 and 0.576 ns (ports 0 and 1), against 3.041, 3.147, 0.583 and 0.583 ns, while its resets agree within 3.4 ps (`reports/bench_reference_TT_1p8V_100C.txt`, run `TT_1p8V_100C-benchref-20261221`). The bench now follows the include.
+Against the macro model's read bench at that point the slices bring the far cells' reset from 20.5 and 18.1 % to 4.1 and 0.6 % of the bench, and its transition from 51.5 and 84.9 % to 10.3 and 3.5 %, while the access moves from 3.5 and 2.4 % to 4.9 and 3.7 % and the rise transition from -3.5 and 55.2 % to -13.2 and 41.2 % (ports 0 and 1). The select line of the far column stands at 1.675 and 1.825 V 1 and 2 ns after the rising edge before the read of 1, above the supply as in the bench (1.659 and 1.819 V), but the far bit's latch does not follow the far column in that high phase as it does in the bench (`dint` 1.205 V and `dint_bar` 1.417 V 2 ns after the edge, against 1.371 and 1.221 V). The full netlist later showed that the latch follows the history before the first read, not the other columns: on the full netlist's start the decks' latch follows the far column as the full netlist's does (see Full netlist). Run `bench-session6` ran the bench as signoff hands it a file that only includes the macro model, and the bench then found no wire section and started every section node at 0 V. With every section at its line's level the bench gives the far bits an access of 3.071 and 3.224 ns and rise transitions of 0.840 and 0.576 ns (ports 0 and 1), against 3.041, 3.147, 0.583 and 0.583 ns, while its resets agree within 3.4 ps (`reports/bench_reference_TT_1p8V_100C.txt`, run `TT_1p8V_100C-benchref-20261221`). The bench now follows the include.
 
 Every transistor of a deck is a plain MOSFET on a top-level model card. Each distinct device of the macro (5 kinds in 21 sizes) is bound once per process section: the card of the bin that its W and L select in the kit's own library, read at run time from `$PDK_ROOT`, with every expression of the kit's wrapper evaluated, and the instance parameters that the wrapper sets (`nrd` and `nrs` of 0.14/W, `delvto`) on each instance line. The kit's `scale` option comes with the cards. The binding is checked against the wrappers in every test run: the drain current of each of the 47 device variants of the macro (kind, size and multiplier) at (Vgs, Vds) of (1.8, 1.8), (0.9, 1.8), (1.8, 0.1) and (0.6, 0.6) V at -40 C and 125 C must agree within a relative 1e-6 (the largest difference is 3.1e-10), and the bit cell's read, the sense amplifier's output inverter and a flip-flop within 0.5 % or 0.2 ps. The netlist that signoff simulates keeps the kit's device names.
 
@@ -82,9 +82,11 @@ The clock edges of `dout0` and `dout1` are described in `doc/dout_edges.rst`, th
 
 A full run takes hours, so `ixcor reference` writes `progress.json` in its run folder every minute (state, simulated time, core-seconds and peak memory, with every earlier entry), and a run that does not finish is reported at its last simulated time and cost. A finished run's figures are measured again from its folder, and its entry in `reference/` is keyed by the SHA-256 of the deck's text without its start voltages and of the stimulus (corner, slew, load, port, pin, edge and clock). A missing entry fails with the command that fills it. `tests/cases/full_report.py` writes `reports/full_netlist.txt` from the runs' records and the reduced decks on the same clock.
 
-The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), were first run as `TT_1p8V_100C-reset-20261221` and stopped unfinished at 23.4 and 20.1 ns of 30.0 ns after 14,166 and 12,586 core-seconds. They were run again, cut 3 ns after the rising edge that ends the read of 1, as `TT_1p8V_100C-reset28-20261221`, each pinned to a core of its own, and when `reports/full_netlist.txt` was written both were still running at 23.6 ns of 28.0 ns after about 14,900 core-seconds, so they have delivered nothing yet. No reduced-deck figure or verdict is compared with the full netlist, and the reduction's error and the reset and rise arcs' misses stay listed (`plan:reference`, `arc:TT_1p8V_100C/dout0/reset`). `tests/cases/full_report.py --bench` sets the macro model's bench on the same clock (`tests/cases/bench_reference.py`) beside the reduced deck, each with the first net that parts from the full netlist's.
+The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), finished as `TT_1p8V_100C-reset28-20261221`, each on a core of its own: 2,862 points in 17,883 and 17,867 core-seconds at a peak of 670 MB, over the architecture's four core-hours on a machine shared with other runs (`plan:reference`). Both stand in `reference/`. `tests/cases/full_report.py` sets beside each the reduced deck on the full netlist's start, on its own settings and on the full netlist's (gear, 10 ps), and the macro model's bench (`reports/full_netlist.txt`, run `TT_1p8V_100C-fullnodeset-20261221`). On the full netlist's start and settings the reduced deck gives every figure of both far cells within 3.8 ps and its lines within 0.4 mV at the measured read's falling edge, so the reduction holds at this point. On its own settings it misses only port 0's rise transition, 0.8372 against 0.5704 ns, and that miss is the full netlist's: at a 10 ps step gear passes over the dip of `dout` below 90 % after its first passage, and the reduced deck gives 0.5695 ns at 10 ps but 0.8376 ns at 2.5 ps (F23 of `doc/design_review.rst`).
 
-Run side by side over the first 5 ns, the `.nodeset` start took 3,847 core-seconds, 1,312 of them before its transient's first progress entry, and the `uic` start 2,834 (`reports/full_netlist.txt`).
+The read decks had started from an operating point in which every stated level was held, the lines at the precharged 1.8 V. The full netlist's operating point leaves every line to its leakage balance (1.57 V at this corner), as after a long spell deselected, and with that history the far bit's latch follows the far column during the precharge before the read of 1, so the read is faster: the access is 5.4 and 6.0 % shorter and the rise transition 28 and 43 % shorter (ports 0 and 1). The read deck therefore has two starts (`decks.start_cards`): `idle`, the full netlist's, which every deck compared with a full run takes, and `held`, the tables' and the clock's. With one read of the first address before the first cycle, whose precharge leaves the lines where a run of reads leaves them, the deck reads within 0.6 % of the held start's access and 1.2 % of its rise transition (`reports/start_history_TT_1p8V_100C.txt`, run `TT_1p8V_100C-starts-20261221`), so the held start stays the tables' and a run of reads is the history that a full run must check. Those full runs (`ixcor reference --pre-read`, run `TT_1p8V_100C-preread-20261221`) were started and had not finished when this was written, so they have delivered nothing, and the rise tables of both ports stay out until they do (`arc:TT_1p8V_100C/dout0/rise`, `arc:TT_1p8V_100C/dout1/rise`). The resets do not follow the history: the tables' deck gives them within 1.0 % of the full netlist on both ports. Port 1's reset is written, and port 0's stays out because its transition lies 10.3 % from the macro model's bench, which itself lies 9.45 % from the full netlist (`arc:TT_1p8V_100C/dout0/reset`).
+
+An earlier pair of runs, `TT_1p8V_100C-reset-20261221`, stopped unfinished at 23.4 and 20.1 ns of 30.0 ns after 14,166 and 12,586 core-seconds and delivered nothing. Run side by side over the first 5 ns, the `.nodeset` start took 3,847 core-seconds, 1,312 of them before its transient's first progress entry, and the `uic` start 2,834 (`reports/full_netlist.txt`, runs `TT_1p8V_100C_p0_r127_c63_reset-20261221` and `TT_1p8V_100C_p0_r127_c63_uic-20261221`).
 
 ## Set-up
 
@@ -102,14 +104,14 @@ The tests:
 
 | corner | clock (high and low phase) and what limits it | outcome | run |
 | --- | --- | --- | --- |
-| TT 1.8 V 100 C | 5 ns; Time3 of port 1, 4.093 ns, gives `minimum_period` 9.824 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out while it misses the macro model's read bench: the access agrees within 4.5 % and 4.9 %, but the rise transitions lie 39.8 % and 54.6 % apart, and an access is not written without its transition, and the resets 18.3 to 88.2 % (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`) | `TT_1p8V_100C-20261221` |
+| TT 1.8 V 100 C | 4.9 ns; Time3 of port 1, 4.082 ns, gives `minimum_period` 9.798 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances, the clocks' `min_pulse_width` and `minimum_period`, and `dout1`'s reset (`cell_fall` and `fall_transition` on the rising edge of `clk1`), which lies within 0.30 and 1.03 % of the full netlist and 0.6 and 4.2 % of the macro model's bench at the bench's point and within 0.38 and 1.43 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-20261221`). The rise tables of both ports wait for the full runs on a run of reads, and `dout0`'s reset stays out while its transition misses the bench by 10.3 % (see Full netlist) | clock `TT_1p8V_100C-merged-20261221`, tables `TT_1p8V_100C-held-20261221` |
 | TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-20261221` |
 | TT 1.5 V -40 C | not measured on today's decks; in the span's map, on the decks without wire, the read fails from 1 to 128 ns and passes at 256 ns on both ports (`reports/span_TT.txt`) | not characterised (listed as `corner:TT_1p5V_n40C/present`) | none |
 | TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); CI reads port 0 again at 256 ns on today's decks and fails unless that read fails too | void | `TT_1p2V_n40C-session5` |
 
 A corner is written only when its clock holds (a Time4 scan that passes from some phase on, and a functional run at the committed period), every read of the grid passes its function check and, at the shipped corner, the kit median is within the specification's bound. A corner that is left out keeps its `[[corner]]` in `signoff/ixcor.toml` without `lib` and stands in `signoff/pending` as `corner:CORNER/present`, and a table left out of a written corner stands there as `arc:CORNER/PIN/reset` or `arc:CORNER/PIN/rise`, each with its measured error. `ixcor check` fails when the corners and tables that a run leaves out differ from those that `signoff/ixcor.toml`, `corners.toml` and the pending list leave out. A corner whose `sample` is `"none"` in `corners.toml` is characterised outside CI only, and `ixcor check` takes its committed Liberty as its outcome.
 
-The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, a long first low phase of 8 ns and each rise at its last passage, those of TT 1.8 V 100 C on the column slices (run `TT_1p8V_100C-merged-20261221`) and those of TT 1.8 V 25 C on the decks with the other columns as static stubs (run `TT_1p8V_25C-20261221`), which CI's sample of that corner no longer uses. The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
+The clocks and tables of TT 1.8 V 100 C and 25 C were taken on bound cards with the array's wire, the read decks' held start, a long first low phase of 8 ns and each rise at its last passage, those of TT 1.8 V 100 C on the column slices (clock run `TT_1p8V_100C-merged-20261221`, tables run `TT_1p8V_100C-held-20261221`, whose decks are those of the clock run) and those of TT 1.8 V 25 C on the decks with the other columns as static stubs (run `TT_1p8V_25C-20261221`), which CI's sample of that corner no longer uses. The clock report of TT 1.2 V -40 C and the span's map were taken earlier, on the kit's wrappers without wire, and were not run again.
 
 Runs are named by the corner and the date (`--run-id`, for example `TT_1p8V_100C-20261221`). A committed report keeps the name of the run that wrote it until it is taken again.
 
@@ -128,7 +130,7 @@ At -40 C the read fails at every phase up to 256 ns at 1.2 to 1.4 V, so these su
 
 The project needs the `signoff` command, run from the root as `signoff run signoff/ixcor.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`. `signoff/ixcor.limits.toml` is the specification's part of the configuration and is kept equal to the locked copy.
 
-signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks between its grid points; while `corners.toml` leaves every `dout` table of the corner out, as it does for TT 1.8 V 100 C, it reports N/A with that reason and runs no deck, and it still fails on a table that the Liberty lacks without its being left out.
+signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks of the far and near cells of both ports at the middle of the grid's last interval in slew and in load; with `dout1`'s reset written at TT 1.8 V 100 C it runs four decks, and it fails on a table that misses or that the Liberty lacks without its being left out.
 
 CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). On the merged column slices the same check found two: the read 1 % below the committed Time4 passed, and the read after a long high phase was not faster than the table's start (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`, 9 decks in 1,547 core-seconds). The clock was then measured again on these decks (run `TT_1p8V_100C-merged-20261221`), and on its 4.9 ns phases the read after a long high phase is still slower (`reports/long_high_TT_1p8V_100C.txt`). A slower long high phase fails the check unless `signoff/pending` lists it as `start:CORNER`, and a listed corner whose long high phase is not slower fails it too. The `min_pulse_width` definition is declared to signoff under `[models] differs`.
 
@@ -151,4 +153,4 @@ Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a 
 
 Corner core-seconds include the two pin-capacitance runs, and the deck devices leave out the wire elements. On the kit's wrappers a read of port 0's far cell at TT 1.8 V 100 C cost 138.1 core-seconds and 448 MB against 80.2 and 193 MB on bound cards, run side by side (`reports/bound_read.txt`, run `bound-read-session6`); the binding's check against the wrappers takes 16 small runs and 65 core-seconds (`reports/binding.txt`). The reads of this loaded machine are over the architecture's budget of 60 core-seconds a read (`plan:step_rule`). The read bench of the macro model took 833 core-seconds and 2,774 MB on one core (`reports/read_bench_TT_1p8V_100C.txt`, run `bench-session6`). The tables and clocks above were taken on the decks with static stubs. On the merged column slices 20 reads of CI's sample of TT 1.8 V 100 C (the far and near cells of both ports at the grid's four corners and at the bench's point) cost 144 core-seconds on average and 180 at most, against 124 and 153 on the decks with static stubs in the same run, at the same peak of 213 MB, and the deck of every column in full cost five to six times a merged read (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`; `reports/column_slices.txt`).
 
-The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C. `ixcor offgrid` runs no deck there while every `dout` table of TT 1.8 V 100 C is left out. The whole run's time on 2 cores is given with each landing.
+The CI sample (`corners.toml`) is the far cell of port 0 of TT 1.8 V 25 C on the whole grid, both ports of TT 1.8 V 100 C on the whole grid and the read of port 0 of TT 1.2 V -40 C at the longest high phase, with the clock check of TT 1.8 V 100 C. `ixcor offgrid` runs four reads of TT 1.8 V 100 C. The whole run's time on 2 cores is given with each landing.
