@@ -76,8 +76,8 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
 
     `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
     library = read_liberty(liberty_path)
-    held = [kind for pin in PINS for timing in _timings(library, liberty_path, pin) for kind in KINDS
-            if kind in timing.tables]
+    held = {port for port, pin in enumerate(PINS) for timing in _timings(library, liberty_path, pin)
+            for kind in KINDS if kind in timing.tables}
     if not held:
         # no table to compare, so the missing ones pass or fail on corners.toml without a read
         return table_rows(library, liberty_path, {0: [], 1: []}, None, None, leave_out, limit_pct, limit_ps,
@@ -89,7 +89,8 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
         raise OffGridError(f"{liberty_path}: no lu_table_template(CELL_TABLE) for the tables' grid")
     slew, load = midpoints(template.index_1), midpoints(template.index_2)
     timing = chz.read_timing(corner, corners)
-    bits = [cell for port in (0, 1) for cell in far_and_near(port)]
+    # a port whose tables are all left out has nothing to compare, so its cells are not read
+    bits = [cell for port in sorted(held) for cell in far_and_near(port)]
 
     def job(bit):
         def run():

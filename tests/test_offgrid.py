@@ -235,3 +235,18 @@ def test_missing_or_garbled_liberty_fails_with_its_name(tmp_path, capsys, no_rea
     assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, BOTH, BOTH))) == 2
     err = capsys.readouterr().err
     assert f"the written Liberty cannot be read: {path}: {words}" in err
+
+
+@pytest.mark.parametrize("left, read", [("dout0", {1}), ("dout1", {0})])
+def test_a_port_whose_tables_are_all_left_out_is_not_read(tmp_path, monkeypatch, capsys, left, read):
+    liberty(tmp_path, without_reset=[left], without_rise=[left])
+    ports = []
+
+    def recorded(bit, *args, **kwargs):
+        ports.append(bit.port)
+        return dict(READ), None, None
+
+    monkeypatch.setattr(chz, "run_read", recorded)
+    assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, [left], [left]))) == 0
+    assert set(ports) == read and len(ports) == 2
+    assert "MISS" not in (tmp_path / "reports" / "offgrid_TT_1p8V_100C.txt").read_text()
