@@ -33,16 +33,17 @@ def middle_delays(liberty_path, port):
                 index_1, index_2 = timing.indexes[kind]
                 delays[kind] = interpolate(index_1, index_2, timing.tables[kind],
                                            index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-    if "cell_rise" not in delays:
-        raise VerilogError(f"{liberty_path}: dout{port} has no cell_rise")
-    return delays["cell_rise"], delays.get("cell_fall")
+    if not delays:
+        raise VerilogError(f"{liberty_path}: dout{port} has no cell_rise and no cell_fall")
+    return delays.get("cell_rise"), delays.get("cell_fall")
 
 
 def model_text(kit_text, liberty_path, source="kit model", left_out=()):
     """The kit's behavioural model with its memory declared before use and a specify block from Liberty.
 
-    A port whose rise tables `left_out` names (the corner plan leaves them out of the Liberty) gets no
-    specify path; any other port without a cell_rise fails."""
+    A path carries the delays that the Liberty holds: a port whose rise tables `left_out` names (the corner
+    plan leaves them out of the Liberty) carries its reset delay alone, or no path without one; any other
+    port without a cell_rise fails."""
     found = MEMORY.search(kit_text)
     if not found:
         raise VerilogError(f"{source}: no declaration of mem")
@@ -55,12 +56,21 @@ def model_text(kit_text, liberty_path, source="kit model", left_out=()):
 
     lines = ["  specify"]
     for port in (0, 1):
+        try:
+            rise, fall = middle_delays(liberty_path, port)
+        except VerilogError:
+            if f"dout{port}" in left_out:
+                continue
+            raise
         if f"dout{port}" in left_out:
-            continue
-        rise, fall = middle_delays(liberty_path, port)
-        # a reset left out of the Liberty gives the path its rise delay alone
-        delays = f"{rise:.4f}" if fall is None else f"{rise:.4f}, {fall:.4f}"
-        lines.append(f"    (clk{port} *> dout{port}) = ({delays});")
+            rise = None
+            if fall is None:
+                continue
+        elif rise is None:
+            raise VerilogError(f"{liberty_path}: dout{port} has no cell_rise")
+        # a table left out of the Liberty gives the path the other delay alone
+        delays = [f"{value:.4f}" for value in (rise, fall) if value is not None]
+        lines.append(f"    (clk{port} *> dout{port}) = ({', '.join(delays)});")
     lines.append("  endspecify")
     end = text.rfind("endmodule")
     if end < 0:

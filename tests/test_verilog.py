@@ -97,3 +97,18 @@ def test_left_out_rise_gives_the_port_no_path(tmp_path):
     text = model_text(kit_model().read_text(), LIBERTY, left_out=["dout0"])
     specify = text[text.index("  specify"):text.index("  endspecify")]
     assert "(clk0 *> dout0)" not in specify and "(clk1 *> dout1)" in specify
+
+
+def test_left_out_rise_with_a_reset_gives_the_reset_delay_alone():
+    # the written corner keeps dout1's reset and leaves out dout0's tables and dout1's rise
+    written = Path(__file__).parents[1] / "libs" / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+    rise, fall = middle_delays(written, 1)
+    assert rise is None and fall == pytest.approx(1.4465, abs=5e-4)
+    model = model_text(kit_model().read_text(), written, left_out=["dout0", "dout1"])
+    specify = model[model.index("  specify"):model.index("  endspecify")]
+    assert "(clk0 *> dout0)" not in specify
+    assert f"(clk1 *> dout1) = ({fall:.4f});" in specify
+    with pytest.raises(VerilogError, match="dout1 has no cell_rise"):
+        model_text(kit_model().read_text(), written, left_out=["dout0"])
+    with pytest.raises(VerilogError, match="dout0 has no cell_rise and no cell_fall"):
+        model_text(kit_model().read_text(), written, left_out=["dout1"])
