@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks
+from . import decks, step
 from .clock import committed_clock, table_timing
 from .corners import CORNERS, corner_plan
 from .header import read_header
@@ -244,10 +244,11 @@ class CornerResult:
 def function_report(result, timing):
     """The reads of a corner that measured wrong data, with the clock they ran on."""
     runs = len(result.reads) + len(result.errors)
+    policy = step.READ if timing.max_step is None else step.Policy(step.READ.options, timing.max_step)
     lines = [f"Function check of {result.corner}, run {result.run_id}",
              f"Written by 'ixcor corner {result.corner}'. {len(result.errors)} of {runs} reads measured wrong data, "
-             f"on a clock of {timing.high:g} ns high and {timing.low:g} ns low with a {timing.max_step * 1000:g} ps "
-             "maximum step; the verdicts hold for that clock only.", ""]
+             f"on a clock of {timing.high:g} ns high and {timing.low:g} ns low ({policy.label}); the verdicts hold for "
+             "that clock only.", ""]
     lines += [f"  {error}" for error in result.errors]
     return "\n".join(lines) + "\n"
 

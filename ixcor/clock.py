@@ -27,7 +27,7 @@ def committed_clock(plan, name):
 LONG_LOW = 8.0
 
 
-def table_timing(high, low, max_step=0.005):
+def table_timing(high, low, max_step=None):
     """The hardest legal start: a long low phase runs the first read's bit line down, then a high phase
     of `high` precharges, and the measured read has a low phase of `low`.
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise as chz
-from . import decks, write
+from . import decks, step, write
 from .clock import LONG_LOW, table_timing
 from .corners import CLOCK_GRAIN
 from .layout import far_and_near
@@ -275,7 +275,7 @@ FIRST_ROUND = 10.0
 ROUNDS = 6
 
 
-def duty_timing(phase, max_step=0.005):
+def duty_timing(phase, max_step=None):
     """Every phase equal: the clock at minimum_period with 50% duty."""
     return decks.Timing(1.0, phase, phase, max_step)
 
@@ -484,7 +484,7 @@ def clock_report(clock, run_id, slew, load):
         lines += scan_lines(port, result)
     if clock.rounds:
         lines += ["", "Time1 to Time3 with the hardest legal start (a long low phase, then high and low phases "
-                  "of the phase tried, step limit 5 ps):"]
+                  f"of the phase tried; read decks {step.READ.label}, write deck {step.WRITE.label}):"]
         for entry in clock.rounds:
             if "failures" in entry:
                 lines.append(f"  {entry['phase']:g} ns: " + "; ".join(entry["failures"]))
@@ -524,7 +524,7 @@ class ClockCheck:
     start_problem: str | None = None
 
 
-def long_high_timing(high, low, max_step=0.005):
+def long_high_timing(high, low, max_step=None):
     """The hardest start's plan with every high phase long: the same read after a full precharge."""
     start = table_timing(high, low, max_step)
     return decks.Timing(start.warm, max(LONG_LOW, 2 * high), low, max_step, first_low=start.first_low)

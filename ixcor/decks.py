@@ -3,7 +3,7 @@ from string import Template
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import array_model, ladder
+from . import array_model, ladder, step
 from .binding import ModelLibrary, bound_lines, model_text
 from .kit import KIT, MACRO, Bit, DeckError, kit_root
 from .netlist import Reduction, read_netlist, spice_name
@@ -177,11 +177,12 @@ class Timing:
     or writes). `first_low`, when given, is the first cycle's low phase: a long one gives the hardest
     legal start, in which the first read runs its bit line down before a high phase of `high`.
     `pre_read` puts one more cycle of `high` and `low` before them, reading the first cycle's address, so
-    that its precharge leaves the lines where a run of reads leaves them before the first read."""
+    that its precharge leaves the lines where a run of reads leaves them before the first read. A
+    `max_step` of None takes the step limit of the deck family's step policy."""
     warm: float = 1.0
     high: float = 3.0
     low: float = 4.0
-    max_step: float = 0.005
+    max_step: float | None = None
     first_low: float | None = None
     pre_read: bool = False
 
@@ -226,10 +227,7 @@ def pin_name(name):
     return spice_name(name)
 
 
-# the charge tolerance is near one small gate's charge, so that the step follows each logic edge.
-# reltol is a twentieth of the default because dout can peak only a few mV above its 90 percent
-# level before the latch fires, and that crossing moves by about 5 ps for each mV.
-READ_OPTIONS = "method=trap reltol=5e-5 chgtol=1e-16"
+READ_OPTIONS = step.READ.options
 
 
 def read_controls(bit, vdd, slew, timing):
@@ -336,6 +334,7 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
     if lines is None:
         lines, _, _ = reduced_lines(bit)
     stop = timing.edges(slew)[-1]
+    max_step = step.READ.max_step if timing.max_step is None else timing.max_step
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
     models, devices = device_text(lines, corner)
@@ -350,4 +349,4 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
         load=f"{load:g}p", devices=devices, one=one, zero=zero,
         bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)) + extra,
         start=start_cards(stated, start),
-        step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
+        step=f"{max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:g}n")

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as chz
-from . import decks
+from . import decks, step
 from .corners import Corner
 from .header import read_header
 from .ladder import line_level, section_line
@@ -49,16 +49,11 @@ def address_source(name, zero, one, switches, vdd):
             f"{second:.6g}n {vdd * one:g} {second + 0.05:.6g}n {vdd * zero:g})")
 
 
-# the bench keeps the read decks' earlier 10 ps step: their step rule would double its 14 minutes in
-# CI, and a crossing moves by about 6 ps at this step, against the bench's 5 percent bound
-BENCH_STEP = 0.01
-
-
 def bench_timing(corner):
     """The read decks' clock plan on the corner's committed clock, with a longer warm-up in which the
-    logic settles from 0 V."""
+    logic settles from 0 V, and the bench's step policy."""
     timing = chz.read_timing(corner)
-    return decks.Timing(timing.warm * 3, timing.high, timing.low, BENCH_STEP, first_low=timing.first_low)
+    return decks.Timing(timing.warm * 3, timing.high, timing.low, None, first_low=timing.first_low)
 
 
 def _section_lines(netlist, depth=0):
@@ -102,9 +97,10 @@ def start_levels(netlist, vdd, data):
     return initial
 
 
-def deck_text(corner, header, netlist, ports, timing):
+def deck_text(corner, header, netlist, ports, timing, options=step.BENCH.options):
     """Port 0 reads addresses 254, 255 and 254, and port 1 reads 1, 0 and 1, from data set by .ic."""
     vdd = corner.vdd
+    max_step = step.BENCH.max_step if timing.max_step is None else timing.max_step
     rise_0, fall_0, rise_1, fall_1, rise_2, fall_2, stop = timing.edges(SLEW)
     switches = (fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2)
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in decks.clock_points(timing, SLEW, vdd))
@@ -129,8 +125,8 @@ def deck_text(corner, header, netlist, ports, timing):
     saved = ["v(clk0)", "v(clk1)"] + [f"v(dout{p}_{b})" for p in (0, 1) for b in range(32)]
     # the operating point of the whole macro model takes longer than the reads, so the run starts
     # from these levels and every other node at 0 V, and the first low phase lets the logic settle
-    lines += [".save " + " ".join(saved), ".options method=gear",
-              f".tran {timing.max_step / 10:g}n {stop:.6g}n 0 {timing.max_step:g}n uic", ".end"]
+    lines += [".save " + " ".join(saved), f".options {options}",
+              f".tran {max_step / 10:g}n {stop:.6g}n 0 {max_step:g}n uic", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,7 @@ from functools import lru_cache
 from pathlib import Path
 from string import Template
 
-from . import decks
+from . import decks, step
 from .characterise import CharacterisationError, check_level, check_run_down, run_measured
 from .measure import crossing
 from .netlist import Reduction, matches, spice_name
@@ -121,12 +121,13 @@ def switch_times(timing, slew):
     return fall_0 + timing.low_0 / 2, fall_1 + timing.low / 2
 
 
-def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS):
+def write_deck(bit, corner, slew, timing, lines=None, options=step.WRITE.options):
     """Deck text for a read of 0, a write of 1 and a write of 0 on one cell of port 0, at one clock slew (ns)."""
     vdd = corner.vdd
     if lines is None:
         lines, _, _ = write_lines(bit)
     *_, stop = timing.edges(slew)
+    max_step = step.WRITE.max_step if timing.max_step is None else timing.max_step
     first, second = switch_times(timing, slew)
 
     def steps(*levels):
@@ -180,7 +181,7 @@ def write_deck(bit, corner, slew, timing, lines=None, options=decks.READ_OPTIONS
         initial=" ".join(f"v({node})={level:g}" for node, level in initial.items()),
         saved=" ".join(f"v({node})" for node in saved),
         bitlines=" ".join(f"v({decks.bitline(bit, line)})" for line in ("bl", "br")),
-        step=f"{timing.max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{timing.max_step:g}n")
+        step=f"{max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:g}n")
 
 
 def measure_write(raw_path, bit, corner, slew, timing, cells=None):

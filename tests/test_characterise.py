@@ -617,8 +617,11 @@ def test_function_report_lists_every_wrong_read_with_its_clock():
     result.reads.append(dict(bit=BITS[0]))
     text = chz.function_report(result, Timing(1.5, 6.0, 8.0, 0.02))
     assert text.splitlines()[0] == "Function check of TT_1p2V_n40C, run cold-3"
-    assert "2 of 3 reads measured wrong data, on a clock of 6 ns high and 8 ns low with a 20 ps maximum step" in text
+    assert (f"2 of 3 reads measured wrong data, on a clock of 6 ns high and 8 ns low ({chz.step.READ.options}, "
+            "step limit 20 ps)") in text
     assert all(f"  {error}" in text.splitlines() for error in errors)
+    text = chz.function_report(result, Timing(1.5, 6.0, 8.0))
+    assert f"on a clock of 6 ns high and 8 ns low ({chz.step.READ.label})" in text
 
 
 def test_left_out_rise_drops_the_access_with_its_transition():

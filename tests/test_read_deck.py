@@ -1,10 +1,11 @@
 import importlib.util
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from ixcor import decks
+from ixcor import decks, step
 from ixcor.corners import Corner
 
 SCRIPT = Path(__file__).parent / "cases" / "step_rule.py"
@@ -19,7 +20,7 @@ LOAD = 0.00689
 READ = dict(access=1.8805, rise_transition=1.0483, fall_delay=2.1693, fall_transition=0.3801)
 
 
-# the step rule on the committed clock is run outside CI by tests/cases/read_step.py (reports/read_step.txt)
+# the step rule on the committed clock is run outside CI by tests/cases/step_policy.py (reports/step_policy.txt)
 
 def test_moves_are_in_ps_and_signed_in_both_orders():
     later = dict(READ, access=READ["access"] + 0.00015)
@@ -80,10 +81,17 @@ def test_no_move_at_all_is_no_verdict():
         step_rule.holds({})
 
 
-def test_read_deck_uses_the_committed_integration():
-    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, lines=decks.Reduced([], []))
-    assert f".options {decks.READ_OPTIONS}\n" in text
-    assert step_rule.committed(CORNER) in step_rule.SETTINGS
+def test_read_deck_takes_its_step_policy_unless_told_otherwise():
+    timing = decks.Timing()
+    stop = timing.edges(SLEW)[-1]
+    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, timing, lines=decks.Reduced([], []))
+    assert f".options {step.READ.options}\n" in text and decks.READ_OPTIONS == step.READ.options
+    assert f".tran {step.READ.max_step / 10:g}n {stop:.6g}n 0 {step.READ.max_step:g}n\n" in text
+    finer = step.READ.finer(1)
+    text = decks.read_deck(BIT, CORNER, SLEW, LOAD, replace(timing, max_step=finer.max_step),
+                           lines=decks.Reduced([], []), options=finer.options)
+    assert f".options {finer.options}\n" in text
+    assert f".tran {finer.max_step / 10:g}n {stop:.6g}n 0 {finer.max_step:g}n\n" in text
 
 
 def test_read_deck_holds_the_two_cells_and_the_sense_amplifier():

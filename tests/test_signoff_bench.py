@@ -1,11 +1,12 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from ixcor import signoff_bench
+from ixcor import signoff_bench, step
 from ixcor import characterise as chz
 from ixcor.characterise import CornerResult
 from ixcor.corners import Corner
@@ -322,7 +323,22 @@ def test_bench_clock_is_the_read_decks_with_a_longer_warm_up_and_its_own_step():
         decks_timing, timing = chz.read_timing(corner), bench_timing(corner)
         assert (timing.high, timing.low, timing.warm) == (decks_timing.high, decks_timing.low, 3 * decks_timing.warm)
         assert timing.first_low == decks_timing.first_low
-    assert bench_timing(Corner("TT", 1.8, 100)).max_step == pytest.approx(0.01)
+    assert bench_timing(Corner("TT", 1.8, 100)).max_step is None
+
+
+def test_bench_takes_its_step_policy_unless_told_otherwise(tmp_path):
+    netlist = tmp_path / "macro.sp"
+    netlist.write_text("RW0_0 xbank0.bl_0_5 xbank0.bl_0_5_s1 87.8\n")
+    stop = TIMING[0].edges(0.005)[-1]
+    text = signoff_bench.deck_text(Corner("TT", 1.8, 100), "header.sp", netlist, ["clk0"], TIMING[0])
+    policy = step.BENCH
+    assert f"\n.options {policy.options}\n" in text
+    assert f"\n.tran {policy.max_step / 10:g}n {stop:.6g}n 0 {policy.max_step:g}n uic\n" in text
+    finer = policy.finer(1)
+    text = signoff_bench.deck_text(Corner("TT", 1.8, 100), "header.sp", netlist, ["clk0"],
+                                   replace(TIMING[0], max_step=finer.max_step), finer.options)
+    assert f"\n.options {finer.options}\n" in text
+    assert f"\n.tran {finer.max_step / 10:g}n {stop:.6g}n 0 {finer.max_step:g}n uic\n" in text
 
 
 def test_section_nodes_come_from_the_wire_resistors(tmp_path):

@@ -1,10 +1,11 @@
 import shutil
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from ixcor import characterise as chz
-from ixcor import decks, write
+from ixcor import decks, step, write
 from ixcor.characterise import CharacterisationError, DeckFailure, FunctionError
 from ixcor.corners import Corner
 from ixcor.decks import Bit, Timing
@@ -119,7 +120,18 @@ def test_write_deck_switches_inputs_in_the_middle_of_the_low_phases():
     assert "vaddr7 addr0_7 0 1.8\n" in text and "clk1" not in text
     others = " ".join(f"v({node})" for _, node, _ in write.row_cells(BIT)[2:] + write.written_cells(BIT))
     assert f".save v(clk0) v({CELL}) v({PARTNER}) v({REPLICA}) {others} i(vvdd)\n" in text
-    assert f".options {decks.READ_OPTIONS}\n" in text
+
+
+def test_write_deck_takes_its_step_policy_unless_told_otherwise():
+    timing = Timing(1.0, 3.0, 4.0, first_low=20.0)
+    text = write.write_deck(BIT, CORNER, SLEW, timing, lines=decks.Reduced([], []))
+    assert f".options {step.WRITE.options}\n" in text
+    assert f".tran {step.WRITE.max_step / 10:g}n {STOP:.6g}n 0 {step.WRITE.max_step:g}n\n" in text
+    finer = step.WRITE.finer(2)
+    text = write.write_deck(BIT, CORNER, SLEW, replace(timing, max_step=finer.max_step), lines=decks.Reduced([], []),
+                            options=finer.options)
+    assert f".options {finer.options}\n" in text
+    assert f".tran {finer.max_step / 10:g}n {STOP:.6g}n 0 {finer.max_step:g}n\n" in text
 
 
 def test_port_1_has_no_write_deck():
@@ -322,7 +334,7 @@ def test_run_write_with_a_simulator_failure_is_a_deck_failure(tmp_path, monkeypa
         run(tmp_path / "run")
 
 
-# the far cell on the real deck; tests/cases/write_step.py compares it with a four times smaller step
+# the far cell on the real deck; tests/cases/step_policy.py compares it with its finer run
 
 def test_the_far_cell_reads_0_and_takes_1_and_0(deck_runs):
     figures, wrong, _ = deck_runs["write_own"]

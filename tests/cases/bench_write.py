@@ -8,7 +8,7 @@ import importlib.util
 import json
 from pathlib import Path
 
-from ixcor import decks, reference, signoff_bench, write
+from ixcor import decks, reference, signoff_bench, step, write
 from ixcor.clock import table_timing
 from ixcor.corners import corner_plan, parse_corner
 from ixcor.raw import read_raw
@@ -95,7 +95,7 @@ def main():
     clock = reference.full_timing(corner_plan(), corner.name)
     own = table_timing(clock.high, clock.low)
     # the bench starts from stated levels with every other node at 0 V, so it keeps its longer warm-up
-    bench = decks.Timing(signoff_bench.bench_timing(corner).warm, own.high, own.low, signoff_bench.BENCH_STEP,
+    bench = decks.Timing(signoff_bench.bench_timing(corner).warm, own.high, own.low, step.BENCH.max_step,
                          first_low=own.first_low)
     folder = Path(args.build)
 

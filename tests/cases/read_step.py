@@ -5,7 +5,7 @@ import importlib.util
 from pathlib import Path
 
 from ixcor import characterise as chz
-from ixcor import decks
+from ixcor import decks, step
 from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.run import run_all, run_deck
@@ -31,7 +31,7 @@ def main():
     args = parser.parse_args()
 
     header = read_header(chz.shipped_liberty())
-    own = chz.read_timing(CORNER)
+    own = dataclasses.replace(chz.read_timing(CORNER), max_step=step.READ.max_step)
     quarter = dataclasses.replace(own, max_step=own.max_step / 4)
     lines = decks.reduced_lines(BIT)[0]
     folder = Path(args.build)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ixcor import characterise, decks, measure
+from ixcor import characterise, decks, measure, step
 from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.raw import read_raw
@@ -75,7 +75,7 @@ def holds(change):
 
 def committed(corner):
     """Name of the setting that the read decks use at the corner."""
-    own = (decks.READ_OPTIONS, characterise.read_timing(corner).max_step, 10)
+    own = (step.READ.options, step.READ.max_step, 10)
     for name, values in SETTINGS.items():
         if values == own:
             return name

@@ -5,7 +5,7 @@ import importlib.util
 from pathlib import Path
 
 from ixcor import characterise as chz
-from ixcor import write
+from ixcor import step, write
 from ixcor.corners import Corner
 from ixcor.header import read_header
 from ixcor.layout import far_and_near
@@ -29,7 +29,7 @@ def main():
 
     header = read_header(chz.shipped_liberty())
     slew = header.templates["CELL_TABLE"].index_1[-1]
-    own = chz.read_timing(CORNER)
+    own = dataclasses.replace(chz.read_timing(CORNER), max_step=step.WRITE.max_step)
     quarter = dataclasses.replace(own, max_step=own.max_step / 4)
     bit = far_and_near(0)[0]
     lines = write.write_lines(bit)[0]
