@@ -61,4 +61,23 @@ def main(args):
             print(f"| {corner} | {run} | {kind} | {runs} | {seconds:.0f} | {scan} |")
             total += seconds
     print(f"\nall corners: {total:.0f} core-seconds, {total / 2 / 60:.1f} minutes on 2 cores")
+    for path in getattr(args, "steps", None) or []:
+        print()
+        print("\n".join(step_rows(path)))
     return 0
+
+
+def step_rows(path):
+    """Each deck's cost with its fixed step limit before the step policy, with the policy and in its finer run,
+    from the steps.json of tests/cases/step_policy.py."""
+    try:
+        data = json.loads(Path(path).read_text())
+        rows = [f"| {deck['deck']} | {data['run']} | {deck['before']['settings']} | {deck['before']['core_seconds']:.0f}"
+                f" | {deck['before']['points']} | {deck['policy']['settings']} | {deck['policy']['core_seconds']:.0f}"
+                f" | {deck['policy']['points']} | {deck['finer']['core_seconds']:.0f} |" for deck in data["decks"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CharacterisationError(f"{path}: cannot read the step policy's costs ({error})") from error
+    if not rows:
+        raise CharacterisationError(f"{path}: no deck in the step policy's costs")
+    return ["| deck | run | before | core-s | points | policy | core-s | points | finer runs core-s |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"] + rows

@@ -434,6 +434,8 @@ def main(argv=None):
     bench.add_argument("results", nargs="+", help="results.json files of characterised corners")
     bench.add_argument("--clocks", nargs="*", help="clock.json and clock_check.json files of the same runs")
     bench.add_argument("--machine", default=None, help="a sentence on the machine the runs shared, for the header")
+    bench.add_argument("--steps", nargs="*", help="steps.json of the step policy's runs: each deck's cost before and "
+                                                   "after the policy")
     bench.set_defaults(func=command_bench)
 
     between = sub.add_parser("offgrid", help="compare a written Liberty with read decks between its grid points")
