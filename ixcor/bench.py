@@ -72,6 +72,8 @@ def step_rows(path):
     from the steps.json of tests/cases/step_policy.py."""
     try:
         data = json.loads(Path(path).read_text())
+        title = (f"Each deck at {data['corner']} with its fixed step limit before the step policy and with the policy, "
+                 f"and the step rule's finer runs of the policy (run {data['run']}):")
         rows = [f"| {deck['deck']} | {data['run']} | {deck['before']['settings']} | {deck['before']['core_seconds']:.0f}"
                 f" | {deck['before']['points']} | {deck['policy']['settings']} | {deck['policy']['core_seconds']:.0f}"
                 f" | {deck['policy']['points']} | {deck['finer']['core_seconds']:.0f} |" for deck in data["decks"]]
@@ -79,5 +81,5 @@ def step_rows(path):
         raise CharacterisationError(f"{path}: cannot read the step policy's costs ({error})") from error
     if not rows:
         raise CharacterisationError(f"{path}: no deck in the step policy's costs")
-    return ["| deck | run | before | core-s | points | policy | core-s | points | finer runs core-s |",
+    return [title, "", "| deck | run | before | core-s | points | policy | core-s | points | finer runs core-s |",
             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"] + rows

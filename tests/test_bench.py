@@ -99,7 +99,7 @@ def test_a_clock_measurement_takes_its_run_from_the_corner_beside_it(tmp_path, c
         bench.main(SimpleNamespace(results=[], clocks=[scan]))
 
 
-STEPS = {"run": "TT_1p8V_100C-step-20261221", "decks": [
+STEPS = {"corner": "TT_1p8V_100C", "run": "TT_1p8V_100C-step-20261221", "decks": [
     {"deck": "read p0", "before": {"settings": "trap, 5 ps", "core_seconds": 121.6, "points": 8139},
      "policy": {"settings": "trap, 100 ps", "core_seconds": 77.3, "points": 3857},
      "finer": {"core_seconds": 475.5}}]}
@@ -114,10 +114,12 @@ def test_step_costs_are_printed_before_and_after_the_policy(tmp_path, capsys):
     assert ("| read p0 | TT_1p8V_100C-step-20261221 | trap, 5 ps | 122 | 8139 | trap, 100 ps | 77 | 3857 | 476 |"
             in text)
     assert text.index("all corners") < text.index("| read p0 |")
+    assert "Each deck at TT_1p8V_100C with its fixed step limit before the step policy" in text
 
 
-@pytest.mark.parametrize("text", ["{", json.dumps({"run": "r"}), json.dumps({"run": "r", "decks": []}),
-                                  json.dumps({"run": "r", "decks": [{"deck": "read p0", "before": {}}]})])
+@pytest.mark.parametrize("text", ["{", json.dumps({"corner": "c", "run": "r"}), json.dumps({"run": "r", "decks": []}),
+                                  json.dumps({"corner": "c", "run": "r", "decks": []}),
+                                  json.dumps({"corner": "c", "run": "r", "decks": [{"deck": "read p0", "before": {}}]})])
 def test_garbled_step_costs_fail(tmp_path, text):
     results = saved(tmp_path, "TT_1p8V_100C", [60.0, 80.0])
     steps = tmp_path / "steps.json"
