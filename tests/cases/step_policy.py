@@ -411,7 +411,7 @@ def report(records, run_id):
             failed.append(f"{deck.name}: {judged['reason']}")
 
     lines += ["Candidates. Core-seconds are those of the policy run and of every finer run tried; the runs shared "
-              "three", "cores with one another and the machine with other simulations, so they scatter.", ""]
+              "the", "study's cores with one another and the machine with other simulations, so they scatter.", ""]
     rows = [["deck", "candidate", "points", "core-s", "lowerings", "finer core-s", "least ratio", "largest move ps",
              "rule"]]
     for deck in DECKS:
