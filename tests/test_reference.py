@@ -1,8 +1,9 @@
 import re
+from dataclasses import replace
 
 import pytest
 
-from ixcor import array_model, decks, reference
+from ixcor import array_model, decks, reference, step
 from ixcor.characterise import read_timing
 from ixcor.corners import Corner
 from ixcor.raw import RawError, read_operating_point
@@ -11,11 +12,13 @@ from ixcor.run import run_deck
 
 CORNER = Corner("TT", 1.8, 25)
 BIT = decks.Bit(127, 63)
+# the full deck takes the step limit that its timing names
+OWN = replace(read_timing(CORNER), max_step=step.READ.max_step)
 
 
 @pytest.fixture(scope="module")
 def operating_point_deck():
-    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current())
+    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, OWN, array_model.current())
     return text, timing
 
 
@@ -42,7 +45,7 @@ def test_the_operating_point_is_found_without_the_wire_sections(operating_point_
 def transient_deck():
     start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
     start.update({"xbank0.bl_0_63": 0.7, "xcontrol0.some_inner_node": 1.234})
-    text, _ = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(),
+    text, _ = reference.full_deck(BIT, CORNER, 0.04, 0.02756, OWN, array_model.current(),
                                   start=start)
     return text
 
@@ -92,7 +95,7 @@ def test_the_transient_starts_from_an_operating_point_set_to_the_stated_levels(t
 
 def test_the_forced_start_holds_the_same_levels_with_uic():
     start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
-    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(),
+    text, timing = reference.full_deck(BIT, CORNER, 0.04, 0.02756, OWN, array_model.current(),
                                        start=start, stop=5.0, start_kind="uic")
     initial = " ".join(line for line in text.splitlines() if line.startswith(".ic"))
     assert "v(xbank0.bl_0_63_s17)=1.8" in initial and not re.search(r"^\.nodeset", text, re.MULTILINE)
@@ -101,7 +104,7 @@ def test_the_forced_start_holds_the_same_levels_with_uic():
 
 def test_an_unknown_start_fails():
     with pytest.raises(reference.ReferenceError, match="no start 'cold'"):
-        reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(), start={},
+        reference.full_deck(BIT, CORNER, 0.04, 0.02756, OWN, array_model.current(), start={},
                             start_kind="cold")
 
 
@@ -122,7 +125,7 @@ def test_a_start_that_lacks_a_node_fails():
     start = {spice_name(n): 0.5 for d in decks.macro_devices() for n in d.nodes}
     del start["xcontrol0.xdelay_chain.dout_7"]
     with pytest.raises(reference.ReferenceError, match="no voltage of 1 nodes"):
-        reference.full_deck(BIT, CORNER, 0.04, 0.02756, read_timing(CORNER), array_model.current(), start=start)
+        reference.full_deck(BIT, CORNER, 0.04, 0.02756, OWN, array_model.current(), start=start)
 
 
 def test_the_operating_point_is_read_by_node(tmp_path):
@@ -183,7 +186,7 @@ def test_a_corner_without_a_reference_clock_has_no_full_run(tmp_path):
 def test_the_cache_key_of_a_deck_does_not_need_its_operating_point(transient_deck):
     from ixcor import cache
 
-    timing = read_timing(CORNER)
+    timing = OWN
     key, stimulus = reference.deck_key_of(BIT, CORNER, 0.04, 0.02756, timing, array_model.current(), "table")
     assert stimulus["clock"] == [timing.high, timing.low] and stimulus["pin"] == "dout0"
     # the fixture's deck starts from other voltages
