@@ -234,9 +234,14 @@ key is removed.
      - Dividing the tolerances by four does not make the step four times
        shorter.
      - medium
-     - Not built: the step policy with a count of time points in each
-       window.
-     - pending ``plan:step_policy``
+     - Each deck family's step policy is kept in one place, and the step
+       rule's finer run lowers the tolerances until every measured window
+       holds four times the policy run's time points. The read and write
+       decks hold the rule at TT 1.8 V 100 C, and the bench does not
+       (5.437 ps).
+     - ``tests/test_step.py``, ``tests/test_step_policy.py``,
+       ``reports/step_policy.txt`` (run ``TT_1p8V_100C-step-20261221b``),
+       pending ``plan:step_policy``, ``plan:step_rule``
    * - R22, R23, R24
      - The read and write decks keep the other columns of the accessed row
        as static stubs, their sense amplifiers too, and the write deck keeps

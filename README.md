@@ -38,7 +38,7 @@ and the reports also give the figure from Time1 to Time3 alone, as the thesis de
 
 `ixcor corner` measures the clock, writes it into `corners.toml` (high and low phase, each `min_pulse_width` rounded up to 0.1 ns, the longer Time4 and its port, and the run) and its report into `reports/clock_CORNER.txt`, then takes the tables on that clock with the hardest legal start. Every deck of the corner and the macro model's read bench use the committed clock. The Liberty carries `min_pulse_width` and `minimum_period` on `clk0` and `clk1` as scalar groups, as the shipped cell does. OpenSTA 3.1.0 reads them without a warning, but it applies them only to a cell that has a setup or hold arc on that clock, which the written cell does not have yet.
 
-Each read deck integrates with the trapezoidal method (`reltol` 5e-5, `chgtol` 1e-16) and a 5 ps maximum step, at which a run with a four times smaller step moves no crossing by more than 0.2 ps (0.125 ps at most, Time3 0.022 ps, on bound cards with the wire and the committed clock at TT 1.8 V 25 C, `reports/read_step.txt`, run `read-step-session6`; the write deck's Time1 and Time2 0.025 ps, `reports/write_step.txt`, run `write-step-session6`). These comparisons run outside CI, which cannot hold the quarter-step decks within its 60 minutes.
+Each deck family takes its integration from its step policy (`ixcor/step.py`): the read and write decks the trapezoidal method with `reltol` 5e-5, `chgtol` 1e-16 and a 5 ps step limit, and the macro model's read bench gear at the default tolerances with a 10 ps limit. The step rule compares a policy run with a finer run at a quarter of the step limit, whose `reltol` and `chgtol` are divided by 4 once for each lowering, from one lowering up to three, until every measured window holds at least four times the policy run's time points. A read's windows run from the falling clock edge to the end of `dout`'s rise and from the next rising edge to the end of its fall, and a write's are those of Time1 and Time2. The rule holds when no figure moves by more than 0.2 ps and no verdict changes. At TT 1.8 V 100 C on the committed clock (far cells at slew 0.005 ns and load 6.89 fF, the tables' start) the read decks hold it with two lowerings (largest move 0.196 ps, Time3 of port 0, and 0.062 ps on port 1), and so does the write deck (0.093 ps). The bench does not: its finer run moves port 0's access by 5.437 ps and the reset delays of both ports by 3.2 ps, with no verdict changed (`reports/step_policy.txt`, run `TT_1p8V_100C-step-20261221b`). Its step and tolerances stay until the corner is taken again on a finer policy. A finer run costs 6.3 to 8.0 times its policy run, so the rule is checked outside CI.
 
 A read that returns wrong data voids its corner, and its reads are listed in `reports/function_CORNER.txt`. A deck that ngspice cannot run, or whose raw file cannot be measured, stops `ixcor corner`, `span`, `offgrid` and `check` with the deck's run folder and never voids a corner.
 
