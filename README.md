@@ -132,7 +132,7 @@ The project needs the `signoff` command, run from the root as `signoff run signo
 
 signoff reads the written Liberty with OpenSTA and Yosys and checks its pins and conditions against the Verilog model, which `python3 -m ixcor.verilog` writes from the kit's model (the kit's file declares its memory after using it, which iverilog rejects) with specify delays from the Liberty. signoff's own logic run of the macro model (`python3 -m ixcor.macro`, then 6,958 devices with every column's data path and rows 0 and 127 in full, without wire) passed all 64 items at TT 1.8 V 100 C, but it took 4,381 s, and its arcs run then ends in an error after 6,379 s because no input sequence of the vectors shows it a delay (`reports/signoff_logic_TT_1p8V_100C.txt`, run `signoff-logic-session4`). Neither fits CI's 60 minutes, so a read bench of the same netlist stands in (`ixcor/signoff_bench.py`). The macro model carries the array model's wire on every bit line, the replica columns' bit lines and the kept rows' word lines, in sections of 64 cells (7,482 devices; 64-cell sections moved the read deck's access by 0.198 % against one section a cell, `reports/ladder_read.txt`), and the bench starts every section node at its line's level. In the bench both ports read 0, 1 and 0 on every bit, and the far bits' access and transitions are compared with the Liberty, or with the read decks where the Liberty leaves a table out, within the specification's arc error; a left-out table's row is a stretch row whose miss is printed. The bench keeps a 10 ps step to fit CI. The corner's Liberty is also rebuilt by CI and compared with the committed file. `ixcor offgrid` compares each written `dout` table with fresh read decks of the far and near cells of both ports at the middle of the grid's last interval in slew and in load; with `dout1`'s reset written at TT 1.8 V 100 C it runs four decks, and it fails on a table that misses or that the Liberty lacks without its being left out.
 
-CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). On the merged column slices the same check found two: the read 1 % below the committed Time4 passed, and the read after a long high phase was not faster than the table's start (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`, 9 decks in 1,547 core-seconds). The clock was then measured again on these decks (run `TT_1p8V_100C-merged-20261221`), and on its 4.9 ns phases the read after a long high phase is still slower (`reports/long_high_TT_1p8V_100C.txt`). A slower long high phase fails the check unless `signoff/pending` lists it as `start:CORNER`, and a listed corner whose long high phase is not slower fails it too. The `min_pulse_width` definition is declared to signoff under `[models] differs`.
+CI runs signoff alongside the clock check and the off-grid reads, because signoff's read bench keeps one core busy for about 20 minutes, and fails when any of them fails. CI does not repeat the clock scan. `ixcor clock TT_1p8V_100C` runs the read at the committed Time4 plus and minus 1 % (it must pass above and fail below), takes Time1 to Time3 afresh at the committed clock, runs the functional run at the committed period, and reads one table entry again after a long high phase, which must not be slower than the table's start. It fails when a fresh `(1 + FMAX_MARGIN) * max(Time1, Time2, Time3, Time4)` exceeds the committed phase. Taken last on the reads of run `TT_1p8V_100C-20261221`, the check ran 7 decks in 770 core-seconds on a loaded machine and found no problem (`reports/clock_check_TT_1p8V_100C.txt`, run `TT_1p8V_100C-clockcheck-20261221`). On the merged column slices the same check found two: the read 1 % below the committed Time4 passed, and the read after a long high phase was not faster than the table's start (`reports/slice_sample_TT_1p8V_100C.txt`, run `TT_1p8V_100C-slicesample-20261221`, 9 decks in 1,547 core-seconds). The clock was then measured again on these decks (run `TT_1p8V_100C-merged-20261221`), and on its 4.9 ns phases the read after a long high phase is still slower (`reports/long_high_TT_1p8V_100C.txt`). A slower long high phase fails the check unless `signoff/pending` lists it as `start:CORNER`, and a listed corner whose long high phase is not slower fails it too. The `min_pulse_width` definition is declared to signoff under `[models] differs`.
 
 Port 1 must take its deselect at a rising edge of `clk1` before port 0 writes a row that port 1 read last. A port 1 read left open with `clk1` held low keeps its word line up, and in the macro model port 0's writes to that row then did not flip its cells (`reports/signoff_logic_TT_1p8V_100C.txt`). The kit's Verilog model does not show this, and the vectors in `signoff/ixcor.toml` raise `clk1` with the first write of each round.
 
