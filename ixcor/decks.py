@@ -292,9 +292,9 @@ def slice_initial(bit, nodes, vdd):
 
 
 # the read deck's starts: "held" holds every stated level in the operating point, the lines at the
-# precharged level, which reads slower than the full netlist's start and than lines held at the level
-# that the precharge leaves (1.67 V) at TT 1.8 V 100 C; "idle" is the full netlist's start, after a
-# deselected spell, in which the lines settle to their leakage balance
+# precharged level, and reads about as slowly as after a run of reads; "idle" is the full netlist's
+# start, after a deselected spell, in which the lines settle to their leakage balance and the read is
+# faster
 READ_STARTS = ("held", "idle")
 # a cell's storage node, held at its stated level in either start; a free cell could settle in the
 # other state, as it did with gear and KLU
