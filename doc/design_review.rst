@@ -9,7 +9,7 @@ The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
 device models, the array model and the full netlist F12 to F17, its integration F18, the rise
 transition's two regimes F19, the bench's start under signoff F20, the hardest start on the column slices F21,
-the history before the first read F22 and the full netlist's step at the rise transition F23. Each row gives the failing case, its severity, the fix or the reason there is none, and what
+the history before the first read F22, the full netlist's step at the rise transition F23 and the next read after a reset F24. Each row gives the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
 
@@ -631,3 +631,10 @@ key is removed.
      - ``reports/start_history_TT_1p8V_100C.txt`` (run
        ``TT_1p8V_100C-starts-20261221``), pending
        ``arc:TT_1p8V_100C/dout0/rise``
+   * - F24
+     - ``dout1``'s reset after a read of 1 depends on every bit's next read;
+       the table is the earliest reset.
+     - medium
+     - Kept: within 1.2 % of that history; bits reading 1 again reset later.
+     - ``reports/read_run_TT_1p8V_100C.txt``, pending
+       ``review:reset_history``

@@ -64,7 +64,19 @@ second pass over the characterisation plan).
 
 The reset is slow because ``dint_bar`` is charged through the NMOS column mux,
 which passes at most the supply less a threshold, and through the PMOS
-isolation device with its gate at 0 V. At TT 1.2 V -40 C this path does not
+isolation device with its gate at 0 V. The mux's gate is the select line of
+the partner column, which drives the column mux of every data bit, so the
+other bits' next read reaches the reset. In a run of reads on port 1 of the
+macro model at TT 1.8 V 100 C, at slew 0.005 ns and load 27.56 fF, with all
+the other bits reading 1 again rather than switching to a partner holding 0,
+that select line stands at 1.346 rather than 1.234 V 0.8 ns after the rising
+edge and peaks at 1.873 rather than 1.880 V, the sense enable falls through
+50 percent 1.5 ps later, and the far bit's ``dint_bar`` stands at 1.171
+rather than 1.210 V 2 ns after the edge, so the NMOS that it drives pulls
+``dout`` down more slowly: the fall transition is 0.6306 against 0.5635 ns
+(``reports/read_run_TT_1p8V_100C.txt``, run
+``TT_1p8V_100C-readrun-20261222``). Which of these nets sets the transition
+was not measured. At TT 1.2 V -40 C this path does not
 lift the latch out of its state within any high phase up to 256 ns, which is
 why the read of the opposite level fails there (see the corner table in the
 README).

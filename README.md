@@ -14,7 +14,7 @@ Every transistor of a deck is a plain MOSFET on a top-level model card. Each dis
 
 Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 773 devices in full, 208 merged stubs and 369 wire elements (674, 171 and 229 with the other columns as static stubs). With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
 
-Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). Input capacitance is the charge drawn over an edge divided by the swing.
+Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). The reset after a read of 1 depends on the next read of every data bit. It is earliest when every bit's next read switches the column mux to a partner cell holding 0, whose line on the `dint_bar` side is still high; a bit whose next read returns 1 again waits for the precharge to lift its discharged line, and it also slows the reset of the bits that switch (see `doc/dout_edges.rst`). The reset tables hold for the earliest reset: in a run of reads on port 1 of the macro model at TT 1.8 V 100 C, with every bit switching, `dout1`'s tables lie within 0.6 % of the fastest bit's `cell_fall` and 1.2 % of its `fall_transition` from the second read of 1 on, while on the first, one cycle after the bench's start, the table's `fall_transition` lies up to 7.0 % below the bench's. With half or all of the other bits reading 1 again, the table's `fall_transition` lies 3.6 to 6.4 % and 11.6 % below that of the bits that switch, and the bits that read 1 again reset 26 to 28 % later than the table (`reports/read_run_TT_1p8V_100C.txt`, run `TT_1p8V_100C-readrun-20261222`, `review:reset_history`). Input capacitance is the charge drawn over an edge divided by the swing.
 
 The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of every data bit in full, because a write with every mask bit set drives one bit line of each selected column: every write-mask register and AND gate, and each data bit's register and write driver, merged with its slice. A write driver is not symmetric in `bl` and `br`, so the write deck merges only slices of equal data, and since each byte has its own driver enable its classes are the four bytes: 1,372 devices, 392 stubs and 789 wire elements. It reads the far cell while it holds 0, then every data bit writes 1 and then 0. It checks that the far cell flips both ways, that each class's cell on the far cell's select line holds its 1 and takes the 0, and that the partner, the replica cell on the row and each class's other cell keep their data. Against the macro model writing all 32 bits of the address, Time1 and Time2 agree within 0.26 % at TT 1.8 V 100 C on a 5 ns clock (`reports/bench_write_TT_1p8V_100C.txt`, run `TT_1p8V_100C-benchwrite-20261221`, `tests/cases/bench_write.py`).
 
@@ -84,7 +84,7 @@ A full run takes hours, so `ixcor reference` writes `progress.json` in its run f
 
 The reads of the far cells of both ports at TT 1.8 V 100 C through the reset of the read of 1, on the reference clock at the bench's point (slew 0.005 ns, load 6.89 fF), finished as `TT_1p8V_100C-reset28-20261221`, each on a core of its own: 2,862 points in 17,883 and 17,867 core-seconds at a peak of 670 MB, over the architecture's four core-hours on a machine shared with other runs (`plan:reference`). Both stand in `reference/`. `tests/cases/full_report.py` sets beside each the reduced deck on the full netlist's start, on its own settings and on the full netlist's (gear, 10 ps), and the macro model's bench (`reports/full_netlist.txt`, run `TT_1p8V_100C-fullnodeset-20261221`). On the full netlist's start and settings the reduced deck gives every figure of both far cells within 3.8 ps and its lines within 0.4 mV at the measured read's falling edge, so the reduction holds at this point. On its own settings it misses only port 0's rise transition, 0.8372 against 0.5704 ns, and that miss is the full netlist's: at a 10 ps step gear passes over the dip of `dout` below 90 % after its first passage, and the reduced deck gives 0.5695 ns at 10 ps but 0.8376 ns at 2.5 ps (F23 of `doc/design_review.rst`).
 
-The read decks had started from an operating point in which every stated level was held, the lines at the precharged 1.8 V. The full netlist's operating point leaves every line to its leakage balance (1.57 V at this corner), as after a long spell deselected, and with that history the far bit's latch follows the far column during the precharge before the read of 1, so the read is faster: the access is 5.4 and 6.0 % shorter and the rise transition 28 and 43 % shorter (ports 0 and 1). The read deck therefore has two starts (`decks.start_cards`): `idle`, the full netlist's, which every deck compared with a full run takes, and `held`, the tables' and the clock's. With one read of the first address before the first cycle, whose precharge leaves the lines where a run of reads leaves them, the deck reads within 0.6 % of the held start's access and 1.2 % of its rise transition (`reports/start_history_TT_1p8V_100C.txt`, run `TT_1p8V_100C-starts-20261221`), so the held start stays the tables' and a run of reads is the history that a full run must check. Those full runs (`ixcor reference --pre-read`, run `TT_1p8V_100C-preread-20261221`) were started and had not finished when this was written, so they have delivered nothing, and the rise tables of both ports stay out until they do (`arc:TT_1p8V_100C/dout0/rise`, `arc:TT_1p8V_100C/dout1/rise`). The resets do not follow the history: the tables' deck gives them within 1.0 % of the full netlist on both ports. Port 1's reset is written, and port 0's stays out because its transition lies 10.3 % from the macro model's bench, which itself lies 9.45 % from the full netlist (`arc:TT_1p8V_100C/dout0/reset`).
+The read decks had started from an operating point in which every stated level was held, the lines at the precharged 1.8 V. The full netlist's operating point leaves every line to its leakage balance (1.57 V at this corner), as after a long spell deselected, and with that history the far bit's latch follows the far column during the precharge before the read of 1, so the read is faster: the access is 5.4 and 6.0 % shorter and the rise transition 28 and 43 % shorter (ports 0 and 1). The read deck therefore has two starts (`decks.start_cards`): `idle`, the full netlist's, which every deck compared with a full run takes, and `held`, the tables' and the clock's. With one read of the first address before the first cycle, whose precharge leaves the lines where a run of reads leaves them, the deck reads within 0.6 % of the held start's access and 1.2 % of its rise transition (`reports/start_history_TT_1p8V_100C.txt`, run `TT_1p8V_100C-starts-20261221`), so the held start stays the tables' and a run of reads is the history that a full run must check. Those full runs (`ixcor reference --pre-read`, run `TT_1p8V_100C-preread-20261221`) were started and had not finished when this was written, so they have delivered nothing, and the rise tables of both ports stay out until they do (`arc:TT_1p8V_100C/dout0/rise`, `arc:TT_1p8V_100C/dout1/rise`). The resets do not follow the start: the tables' deck gives them within 1.0 % of the full netlist on both ports. Port 1's reset is written, and port 0's stays out because its transition lies 10.3 % from the macro model's bench, which itself lies 9.45 % from the full netlist (`arc:TT_1p8V_100C/dout0/reset`).
 
 An earlier pair of runs, `TT_1p8V_100C-reset-20261221`, stopped unfinished at 23.4 and 20.1 ns of 30.0 ns after 14,166 and 12,586 core-seconds and delivered nothing. Run side by side over the first 5 ns, the `.nodeset` start took 3,847 core-seconds, 1,312 of them before its transient's first progress entry, and the `uic` start 2,834 (`reports/full_netlist.txt`, runs `TT_1p8V_100C_p0_r127_c63_reset-20261221` and `TT_1p8V_100C_p0_r127_c63_uic-20261221`).
 
@@ -104,7 +104,7 @@ The tests:
 
 | corner | clock (high and low phase) and what limits it | outcome | run |
 | --- | --- | --- | --- |
-| TT 1.8 V 100 C | 4.9 ns; Time3 of port 1, 4.082 ns, gives `minimum_period` 9.798 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances, the clocks' `min_pulse_width` and `minimum_period`, and `dout1`'s reset (`cell_fall` and `fall_transition` on the rising edge of `clk1`), which lies within 0.30 and 1.03 % of the full netlist and 0.6 and 4.2 % of the macro model's bench at the bench's point and within 0.38 and 1.43 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-20261221`). The rise tables of both ports wait for the full runs on a run of reads, and `dout0`'s reset stays out while its transition misses the bench by 10.3 % (see Full netlist) | clock `TT_1p8V_100C-merged-20261221`, tables `TT_1p8V_100C-held-20261221` |
+| TT 1.8 V 100 C | 4.9 ns; Time3 of port 1, 4.082 ns, gives `minimum_period` 9.798 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances, the clocks' `min_pulse_width` and `minimum_period`, and `dout1`'s reset (`cell_fall` and `fall_transition` on the rising edge of `clk1`), which lies within 0.30 and 1.03 % of the full netlist and 0.6 and 4.2 % of the macro model's bench at the bench's point and within 0.38 and 1.43 % of fresh read decks between grid points (`reports/offgrid_TT_1p8V_100C.txt`, run `TT_1p8V_100C-offgrid-20261221`). It holds for the earliest reset, where every bit's next read switches the column mux to a partner cell holding 0; when the next read on a bit returns 1 again, `dout1` resets later than the table (see Design). The rise tables of both ports wait for the full runs on a run of reads, and `dout0`'s reset stays out while its transition misses the bench by 10.3 % (see Full netlist) | clock `TT_1p8V_100C-merged-20261221`, tables `TT_1p8V_100C-held-20261221` |
 | TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-20261221` |
 | TT 1.5 V -40 C | not measured on today's decks; in the span's map, on the decks without wire, the read fails from 1 to 128 ns and passes at 256 ns on both ports (`reports/span_TT.txt`) | not characterised (listed as `corner:TT_1p5V_n40C/present`) | none |
 | TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); CI reads port 0 again at 256 ns on today's decks and fails unless that read fails too | void | `TT_1p2V_n40C-session5` |
