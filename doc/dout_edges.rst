@@ -38,9 +38,12 @@ What the runs showed
 A written corner therefore carries ``cell_rise`` and ``rise_transition`` of
 ``dout0`` and ``dout1`` in a ``falling_edge`` group and ``cell_fall`` and
 ``fall_transition`` in a ``rising_edge`` group. At TT 1.8 V 100 C, the only
-corner written, both groups are left out while they miss the read bench of
-the macro model. The shipped file puts both on the falling edge, so the kit
-median reports its ``cell_fall`` and ``fall_transition`` apart.
+corner written, ``dout1``'s ``rising_edge`` group, its reset, is written;
+``dout0``'s reset and the ``falling_edge`` groups of both ports are left out
+and listed (``arc:TT_1p8V_100C/dout0/reset``, ``arc:TT_1p8V_100C/dout0/rise``,
+``arc:TT_1p8V_100C/dout1/rise``). The shipped file puts both on the falling
+edge, so the kit median reports its ``cell_fall`` and ``fall_transition``
+apart.
 
 The access depends on the precharge before it. The tables are taken on the
 corner's committed clock after the hardest legal start (README, Cycle timing),
