@@ -14,7 +14,7 @@ Every transistor of a deck is a plain MOSFET on a top-level model card. Each dis
 
 Word and bit lines carry the array model's wire: per cell, R and C of `wl0 wl1 bl0 br0 bl1 br1` from a Magic extraction of the bit-cell array (`python3 -m ixcor.array_model`, `reports/array_model.txt`, which names the layout's hash and is refused once the kit's layout changes). The read and write decks put one pi section (C/2, R, C/2) on every 8 cells of each kept word and bit line, the replica column's bit lines among them, with the periphery at the line's own end and each section's cells at its far end, so the far cell sees the whole line. The replica column carries the same wire as the array, because its bit line times the sense enable and the end of the precharge. Even so the precharge ends before the bit lines are restored: at TT 1.8 V 100 C the bit lines of port 0's two read columns stand at 1.469 to 1.588 V 2 ns after the rising edge and still at only 1.647 to 1.687 V at the end of the 5 ns high phase (`reports/precharge.txt`, run `precharge-session6`, listed as `review:precharge`). A port 0 read deck holds 773 devices in full, 208 merged stubs and 369 wire elements (674, 171 and 229 with the other columns as static stubs). With one section a cell the far cell's access at TT 1.8 V 25 C moved by 0.029 % against these sections, and without any wire it was 30.2 % shorter (`reports/ladder_read.txt`, run `ladder-read-session6`).
 
-Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). The reset after a read of 1 depends on the next read of every data bit. It is earliest when every bit's next read switches the column mux to a partner cell holding 0, whose line on the `dint_bar` side is still high; a bit whose next read returns 1 again waits for the precharge to lift its discharged line, and it also slows the reset of the bits that switch (see `doc/dout_edges.rst`). The reset tables hold for the earliest reset: in a run of reads on port 1 of the macro model at TT 1.8 V 100 C, with every bit switching, `dout1`'s tables lie within 0.6 % of the fastest bit's `cell_fall` and 1.2 % of its `fall_transition` from the second read of 1 on, while on the first, one cycle after the bench's start, the table's `fall_transition` lies up to 7.0 % below the bench's. With half or all of the other bits reading 1 again, the table's `fall_transition` lies 3.6 to 6.4 % and 11.6 % below that of the bits that switch, and the bits that read 1 again reset 26 to 28 % later than the table (`reports/read_run_TT_1p8V_100C.txt`, run `TT_1p8V_100C-readrun-20261222`, `review:reset_history`). Input capacitance is the charge drawn over an edge divided by the swing.
+Each deck reads the 0, the 1 and the 0 again through one port, the other port idle, with a clock ramp whose 10 to 90 percent time is the table's slew, into a capacitor equal to the table's load. The clock edge of each `dout` transition, the access, the reset and the transitions are taken from the binary raw file with the shipped header's thresholds, after a check that every read returned the right data and that both cells kept it. Before the sense amplifier latches, `dout` drifts up and can pass a level and dip back, so the access, the rise transition and Time3 are taken at the last passage of each level before the next rising edge. The far and near cells of each port are found from the placement of its decoder and data block in the macro's layout (port 0: row 127 column 63 and row 0 column 0; port 1 the mirror). The bus value of each table is the slowest bit for the rise (it feeds setup checks downstream) and the fastest for the reset fall (it feeds hold checks). The reset after a read of 1 depends on the next read of every data bit. It is earliest when every bit's next read switches the column mux to a partner cell holding 0, whose line on the `dint_bar` side is still high; a bit whose next read returns 1 again waits for the precharge to lift its discharged line, and it also slows the reset of the bits that switch (see `doc/dout_edges.rst`). `dout1`'s reset tables at TT 1.8 V 100 C hold for the earliest reset: in a run of reads on port 1 of the macro model, with every bit switching, they lie within 0.6 % of the fastest bit's `cell_fall` and 1.2 % of its `fall_transition` from the second read of 1 on, while on the first, one cycle after the bench's start, the table's `fall_transition` lies up to 7.0 % below the bench's. With half or all of the other bits reading 1 again, the table's `fall_transition` lies 3.6 to 6.4 % and 11.6 % below that of the bits that switch, and the bits that read 1 again reset 26 to 28 % later than the table (`reports/read_run_TT_1p8V_100C.txt`, run `TT_1p8V_100C-readrun-20261222`, `review:reset_history`). Input capacitance is the charge drawn over an edge divided by the swing.
 
 The write deck of port 0 (`decks/write.sp`) is the read deck's reduction with the write path of every data bit in full, because a write with every mask bit set drives one bit line of each selected column: every write-mask register and AND gate, and each data bit's register and write driver, merged with its slice. A write driver is not symmetric in `bl` and `br`, so the write deck merges only slices of equal data, and since each byte has its own driver enable its classes are the four bytes: 1,372 devices, 392 stubs and 789 wire elements. It reads the far cell while it holds 0, then every data bit writes 1 and then 0. It checks that the far cell flips both ways, that each class's cell on the far cell's select line holds its 1 and takes the 0, and that the partner, the replica cell on the row and each class's other cell keep their data. Against the macro model writing all 32 bits of the address, Time1 and Time2 agree within 0.26 % at TT 1.8 V 100 C on a 5 ns clock (`reports/bench_write_TT_1p8V_100C.txt`, run `TT_1p8V_100C-benchwrite-20261221`, `tests/cases/bench_write.py`).
 
