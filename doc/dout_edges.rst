@@ -74,7 +74,7 @@ macro model at TT 1.8 V 100 C, at slew 0.005 ns and load 27.56 fF, with all
 the other bits reading 1 again rather than switching to a partner holding 0,
 that select line stands at 1.346 rather than 1.234 V 0.8 ns after the rising
 edge and peaks at 1.873 rather than 1.880 V, the sense enable falls through
-50 percent 1.5 ps later, and the far bit's ``dint_bar`` stands at 1.171
+50 percent 1.0 ps later, and the far bit's ``dint_bar`` stands at 1.171
 rather than 1.210 V 2 ns after the edge, so the NMOS that it drives pulls
 ``dout`` down more slowly: the fall transition is 0.6306 against 0.5635 ns
 (``reports/read_run_TT_1p8V_100C.txt``, run

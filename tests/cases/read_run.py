@@ -9,7 +9,6 @@ with the partner word 0x00000000 every bit's next read switches to a partner hol
 with its clock running, and every dout bit carries the table's load."""
 import argparse
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -105,7 +104,7 @@ def deck_text(corner, header, netlist, ports, slew, load, reads, policy, high, l
     saved += [f"v(x0.{net})" for net in probes if not net.startswith(("clk", "dout"))]
     lines += [".save " + " ".join(dict.fromkeys(saved)), f".options {policy.options}",
               f".tran {policy.max_step / 10:g}n {stop:.6g}n 0 {policy.max_step:g}n uic", ".end"]
-    return "\n".join(lines) + "\n", rises, falls, stop
+    return "\n".join(lines) + "\n"
 
 
 def table_value(liberty, kind, slew, load):
@@ -214,8 +213,7 @@ def report_text(results, liberty):
              "read of 1 follows the bench's start by one cycle. Tables interpolated from "
              f"{Path(liberty).name}. Times in ns.", ""]
     for result in results:
-        partner = result.get("partner", PARTNER)
-        lines.append(f"partner word 0x{partner:08x}, slew {result['slew']:g} ns, load {result['load']:g} pF, "
+        lines.append(f"partner word 0x{result['partner']:08x}, slew {result['slew']:g} ns, load {result['load']:g} pF, "
                      f"{result['policy']} step policy ({result['options']}, {result['max_step']:g} ns); "
                      f"{result['points']} points, {result['core_seconds']:.0f} core-seconds")
         table = {kind: result[f"table_{kind}"] for kind in ("cell_fall", "fall_transition")}
@@ -244,7 +242,7 @@ def one_run(corner, folder, header, netlist, ports, slew, load, reads, policy_na
     policy = POLICIES[policy_name]
     place = folder / f"s{slew:g}_l{load:g}_{policy_name}_{partner:08x}"
     record = place / "run.json"
-    text, _, _, _ = deck_text(corner, header, netlist, ports, slew, load, reads, policy, clock["high"], clock["low"],
+    text = deck_text(corner, header, netlist, ports, slew, load, reads, policy, clock["high"], clock["low"],
                               partner)
     if record.exists():
         kept = json.loads(record.read_text())
@@ -291,18 +289,17 @@ def main():
             # a run whose raw file is kept is measured again, so that the report follows this measurement
             raw_path = path.parent / "read.raw"
             if raw_path.exists():
-                partner = result.get("partner", PARTNER)
-                result["ones"] = measure(read_raw(raw_path), corner, read_header(chz.shipped_liberty()),
-                                         result["slew"], result["reads"], partner)
-                result["rows"] = summary(result["ones"], partner)
-                result["latch"] = latch_probe(read_raw(raw_path), corner, result["ones"][-1]["edge"])
-                result["partner"] = partner
+                raw = read_raw(raw_path)
+                result["ones"] = measure(raw, corner, read_header(chz.shipped_liberty()), result["slew"],
+                                         result["reads"], result["partner"])
+                result["rows"] = summary(result["ones"], result["partner"])
+                result["latch"] = latch_probe(raw, corner, result["ones"][-1]["edge"])
                 path.write_text(json.dumps(result, indent=1) + "\n")
             results.append(result)
         if not results:
             raise SystemExit(f"{folder}: no run.json")
         # fewest bits that read 1 again first
-        results.sort(key=lambda r: (bin(r.get("partner", PARTNER)).count("1"), r["policy"], r["slew"], r["load"]))
+        results.sort(key=lambda r: (bin(r["partner"]).count("1"), r["policy"], r["slew"], r["load"]))
         report.write_text(report_text(results, liberty))
         print(report.read_text())
         return 0
