@@ -9,7 +9,7 @@ The runs of the first corners added the findings F1 to F6, the repairs
 after the first landing F7 to F9, the cycle timing F10 and F11, and the bound
 device models, the array model and the full netlist F12 to F17, its integration F18, the rise
 transition's two regimes F19, the bench's start under signoff F20, the hardest start on the column slices F21,
-the history before the first read F22, the full netlist's step at the rise transition F23 and the next read after a reset F24. Each row gives the failing case, its severity, the fix or the reason there is none, and what
+the history before the first read F22, the full netlist's step at the rise transition F23 and the other bits' data at a reset F24. Each row gives the failing case, its severity, the fix or the reason there is none, and what
 covers it. A row that names a key of ``signoff/pending`` is open until that
 key is removed.
 
@@ -360,13 +360,13 @@ key is removed.
      - high
      - The reset tables of TT 1.8 V 100 C were left out of its Liberty until
        the read decks kept the other columns as slices (R22) and agreed with
-       the full netlist. Port 1's reset is now written: 0.30 and 1.03 % from
-       the full netlist and 0.6 and 4.2 % from the bench (F22). Port 0's
-       transition still misses the bench by 10.3 %.
+       the full netlist. Port 1's reset, 0.30 and 1.03 % from the full
+       netlist and 0.6 and 4.2 % from the bench (F22), is left out again for
+       its miss in a run of reads (F24). Port 0's transition still misses the
+       bench by 10.3 %.
      - the read bench's rows in ``signoff/ixcor.toml`` (rebuilt on every CI
-       run), ``reports/offgrid_TT_1p8V_100C.txt`` (run
-       ``TT_1p8V_100C-offgrid-20261221``), pending
-       ``arc:TT_1p8V_100C/dout0/reset``
+       run), pending ``arc:TT_1p8V_100C/dout0/reset`` and
+       ``arc:TT_1p8V_100C/dout1/reset``
    * - F6
      - A bench that starts from 0 V on every node and measures the first read
        finds the replica bit line not yet precharged, and reads fast.
@@ -632,9 +632,9 @@ key is removed.
        ``TT_1p8V_100C-starts-20261221``), pending
        ``arc:TT_1p8V_100C/dout0/rise``
    * - F24
-     - ``dout1``'s reset after a read of 1 depends on every bit's next read;
-       the table is the earliest reset.
+     - ``dout1``'s reset depends on the other bits' data; on the four-row
+       netlist no deck meets the earliest history.
      - medium
-     - Kept: within 1.2 % of that history; bits reading 1 again reset later.
-     - ``reports/read_run_TT_1p8V_100C.txt``, pending
-       ``review:reset_history``
+     - Left out; reset decks, the other bits switching 0 to 1, kept.
+     - ``reports/read_run_four_rows_TT_1p8V_100C.txt``, pending
+       ``arc:TT_1p8V_100C/dout1/reset``

@@ -38,12 +38,11 @@ What the runs showed
 A written corner therefore carries ``cell_rise`` and ``rise_transition`` of
 ``dout0`` and ``dout1`` in a ``falling_edge`` group and ``cell_fall`` and
 ``fall_transition`` in a ``rising_edge`` group. At TT 1.8 V 100 C, the only
-corner written, ``dout1``'s ``rising_edge`` group, its reset, is written;
-``dout0``'s reset and the ``falling_edge`` groups of both ports are left out
-and listed (``arc:TT_1p8V_100C/dout0/reset``, ``arc:TT_1p8V_100C/dout0/rise``,
-``arc:TT_1p8V_100C/dout1/rise``). The shipped file puts both on the falling
-edge, so the kit median reports its ``cell_fall`` and ``fall_transition``
-apart.
+corner written, both groups of both ports are left out and listed
+(``arc:TT_1p8V_100C/dout0/reset``, ``arc:TT_1p8V_100C/dout1/reset``,
+``arc:TT_1p8V_100C/dout0/rise``, ``arc:TT_1p8V_100C/dout1/rise``). The shipped
+file puts both on the falling edge, so the kit median reports its
+``cell_fall`` and ``fall_transition`` apart.
 
 The access depends on the precharge before it. The tables are taken on the
 corner's committed clock after the hardest legal start (README, Cycle timing),
@@ -69,17 +68,27 @@ The reset is slow because ``dint_bar`` is charged through the NMOS column mux,
 which passes at most the supply less a threshold, and through the PMOS
 isolation device with its gate at 0 V. The mux's gate is the select line of
 the partner column, which drives the column mux of every data bit, so the
-other bits' next read reaches the reset. In a run of reads on port 1 of the
-macro model at TT 1.8 V 100 C, at slew 0.005 ns and load 27.56 fF, with all
-the other bits reading 1 again rather than switching to a partner holding 0,
-that select line stands at 1.346 rather than 1.234 V 0.8 ns after the rising
-edge and peaks at 1.873 rather than 1.880 V, the sense enable falls through
-50 percent 1.0 ps later, and the far bit's ``dint_bar`` stands at 1.171
-rather than 1.210 V 2 ns after the edge, so the NMOS that it drives pulls
-``dout`` down more slowly: the fall transition is 0.6306 against 0.5635 ns
+other bits' data reach the reset. In a run of reads on port 1 of the macro
+model at TT 1.8 V 100 C, at slew 0.005 ns and load 27.56 fF, with all the
+other bits reading 1 again rather than switching to a partner holding 0, that
+select line stands at 1.346 rather than 1.234 V 0.8 ns after the rising edge
+and peaks at 1.873 rather than 1.880 V, the sense enable falls through 50
+percent 1.0 ps later, and the far bit's ``dint_bar`` stands at 1.171 rather
+than 1.210 V 2 ns after the edge, so the NMOS that it drives pulls ``dout``
+down more slowly: the fall transition is 0.6306 against 0.5635 ns
 (``reports/read_run_TT_1p8V_100C.txt``, run
-``TT_1p8V_100C-readrun-20261222``). Which of these nets sets the transition
-was not measured. At TT 1.2 V -40 C this path does not
+``TT_1p8V_100C-readrun-20261222``). On the four-row netlist at the same point
+the same nets move with the transition: with the other bits
+switching from 0 to 1 the select line stands at 1.229 V 0.8 ns after the edge,
+``dint_bar`` at 1.286 V 2 ns after it and the fall transition is 0.4973 ns;
+with every bit switching 1.233 V, 1.210 V and 0.5631 ns; with the other bits
+reading 0 again 1.294 V, 1.159 V and 0.6609 ns
+(``reports/read_run_four_rows_TT_1p8V_100C.txt``, run
+``TT_1p8V_100C-fourrows-20261222``). Which of these nets sets the transition
+was not measured. The read decks keep the other bits reading 1 again, so a
+written reset is taken on reset decks, whose other bits switch from 0 to 1;
+neither meets that run at TT 1.8 V 100 C, where ``dout1``'s reset is left out
+(README, Design). At TT 1.2 V -40 C this path does not
 lift the latch out of its state within any high phase up to 256 ns, which is
 why the read of the opposite level fails there (see the corner table in the
 README).

@@ -5,7 +5,8 @@ from .characterise import CharacterisationError, CornerResult
 
 
 def summary(result):
-    reads = result.reads
+    # the reset decks are read runs as well
+    reads = result.reads + result.resets
     runs = len(reads) + len(result.errors)
     read_seconds = result.read_core_seconds or sum(r["core_seconds"] for r in reads)
     return {

@@ -203,6 +203,8 @@ class CornerResult:
     loads: list
     bits: list
     reads: list = field(default_factory=list)
+    # the reset decks' reads, whose other bits switch from 0 to 1, of the ports whose reset is written
+    resets: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
     core_seconds: float = 0.0
@@ -210,20 +212,27 @@ class CornerResult:
     peak_mb: float = 0.0
     deck_devices: dict = field(default_factory=dict)
 
-    def table(self, bit, key):
+    def table(self, bit, key, resets=False):
+        """A table of `key` for `bit` from the reads, or from the reset decks' reads with `resets`."""
         rows = []
         for slew in self.slews:
-            rows.append([self._read(bit, slew, load)[key] for load in self.loads])
+            rows.append([self._read(bit, slew, load, resets)[key] for load in self.loads])
         return np.array(rows)
 
-    def _read(self, bit, slew, load):
-        for read in self.reads:
+    def _read(self, bit, slew, load, resets=False):
+        for read in self.resets if resets else self.reads:
             if read["bit"] == bit and math.isclose(read["slew"], slew) and math.isclose(read["load"], load):
                 return read
-        raise CharacterisationError(f"{self.corner}: no read of {bit} at slew {slew} ns, load {load} pF")
+        deck = "reset deck" if resets else "read"
+        raise CharacterisationError(f"{self.corner}: no {deck} of {bit} at slew {slew} ns, load {load} pF")
 
-    def fall_edge(self, bits=None):
-        edges = {read["fall_edge"] for read in self.reads if bits is None or read["bit"] in bits}
+    def reset_bits(self, bits):
+        """Those of `bits` that have reset decks."""
+        return [bit for bit in bits if any(read["bit"] == bit for read in self.resets)]
+
+    def fall_edge(self, bits=None, resets=False):
+        edges = {read["fall_edge"] for read in (self.resets if resets else self.reads)
+                 if bits is None or read["bit"] in bits}
         if len(edges) != 1:
             raise CharacterisationError(f"{self.corner}: dout falls on different clock edges across the grid: {sorted(edges)}")
         return edges.pop()
@@ -243,7 +252,7 @@ class CornerResult:
 
 def function_report(result, timing):
     """The reads of a corner that measured wrong data, with the clock they ran on."""
-    runs = len(result.reads) + len(result.errors)
+    runs = len(result.reads) + len(result.resets) + len(result.errors)
     policy = step.READ if timing.max_step is None else step.Policy(step.READ.options, timing.max_step)
     lines = [f"Function check of {result.corner}, run {result.run_id}",
              f"Written by 'ixcor corner {result.corner}'. {len(result.errors)} of {runs} reads measured wrong data, "
@@ -281,9 +290,10 @@ def run_measured(text, folder, measure):
     return figures, None, outcome
 
 
-def run_read(bit, corner, slew, load, timing, header, folder, lines=None, start="held"):
-    """One read deck run and measured, as run_measured gives it."""
-    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, start=start)
+def run_read(bit, corner, slew, load, timing, header, folder, lines=None, start="held", others="ones"):
+    """One read deck run and measured, as run_measured gives it; `others` is the other bits' history
+    (decks.OTHERS)."""
+    text = decks.read_deck(bit, corner, slew, load, timing, lines=lines, start=start, others=others)
     return run_measured(text, folder, lambda raw: measure_read(raw, bit, corner, slew, load, timing, header))
 
 
@@ -305,8 +315,10 @@ def stopping(jobs):
     return [guarded(job) for job in jobs]
 
 
-def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None, timing=None):
-    """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult.
+def characterise(corner, folder, bits=None, points=None, workers=None, run_id=None, timing=None, reset_ports=()):
+    """Read decks of every bit at every grid point, and pin capacitances, into one CornerResult. The bits of
+    `reset_ports` also run reset decks, whose other bits switch from 0 to 1 where the read's bit resets, at every
+    point; their reset tables come from these.
 
     A read that measured wrong data voids the corner and is kept in `errors`; any other failure of a deck
     raises DeckFailure with its run folder."""
@@ -321,29 +333,39 @@ def characterise(corner, folder, bits=None, points=None, workers=None, run_id=No
     result = CornerResult(corner.name, corner.vdd, corner.temp, run_id, slews, loads, [b.label for b in bits])
     timing = timing or read_timing(corner)
 
+    unknown = sorted(set(reset_ports) - {bit.port for bit in bits})
+    if unknown:
+        raise CharacterisationError(f"reset decks asked for port {unknown}, which has no bit read")
     lines = {}
     for bit in bits:
         text, full, stubs = decks.reduced_lines(bit)
-        lines[bit] = text
+        lines[bit, "ones"] = text
         result.deck_devices[bit.label] = {"full": full, "stubs": stubs}
+        if bit.port in reset_ports:
+            lines[bit, "switching"], _, _ = decks.reduced_lines(bit, others="switching")
 
-    def job(bit, slew, load):
+    def job(bit, slew, load, others):
         def run():
-            name = f"{bit.label}_s{slew:g}_c{load:g}"
-            figures, wrong, outcome = run_read(bit, corner, slew, load, timing, header, folder / name, lines[bit])
+            name = f"{bit.label}_s{slew:g}_c{load:g}" + ("_reset" if others == "switching" else "")
+            figures, wrong, outcome = run_read(bit, corner, slew, load, timing, header, folder / name,
+                                               lines[bit, others], others=others)
+            deck = "reset deck " if others == "switching" else ""
             if wrong:
-                return {"error": f"{bit.label} slew {slew:g} ns load {load:g} pF: {wrong}",
+                return {"error": f"{deck}{bit.label} slew {slew:g} ns load {load:g} pF: {wrong}",
                         "core_seconds": outcome.core_seconds, "peak_mb": outcome.peak_mb}
             figures.update(bit=bit.label, slew=slew, load=load, core_seconds=outcome.core_seconds,
-                           peak_mb=outcome.peak_mb)
+                           peak_mb=outcome.peak_mb, others=others)
             return figures
         return run
 
-    jobs = [job(bit, slew, load) for bit in bits for slew, load in chosen]
+    jobs = [job(bit, slew, load, "ones") for bit in bits for slew, load in chosen]
+    jobs += [job(bit, slew, load, "switching") for bit in bits if bit.port in reset_ports for slew, load in chosen]
     outcomes = run_all(stopping(jobs), PER_RUN_MB, workers, label=f"{corner.name} reads")
     for outcome in outcomes:
         if "error" in outcome:
             result.errors.append(outcome["error"])
+        elif outcome["others"] == "switching":
+            result.resets.append(outcome)
         else:
             result.reads.append(outcome)
 
@@ -377,9 +399,11 @@ def cell_figures(result, leave_out=(), clock=None, leave_out_rise=()):
         pin, clock_pin = f"dout{port[1:]}", f"clk{port[1:]}"
         rise = {kind: worst([result.table(b, key) for b in bits], kind)
                 for kind, key in (("cell_rise", "access"), ("rise_transition", "rise_transition"))}
-        fall = {kind: worst([result.table(b, key) for b in bits], kind)
+        # a port with reset decks takes its reset tables from them, on every one of its bits
+        resets = bool(result.reset_bits(bits))
+        fall = {kind: worst([result.table(b, key, resets) for b in bits], kind)
                 for kind, key in (("cell_fall", "fall_delay"), ("fall_transition", "fall_transition"))}
-        edge = result.fall_edge(bits)
+        edge = result.fall_edge(bits, resets)
         if pin in leave_out_rise:
             if pin not in leave_out:
                 arcs.append(Arc(pin=pin, related_pin=clock_pin, timing_type=edge, template="CELL_TABLE",

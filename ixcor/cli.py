@@ -125,8 +125,11 @@ def command_corner(args):
             return _void(corner.name, f"{bit.label} fails at the longest high phase, {longest:g} ns: {failure}",
                          status_path)
         timing = cycle.table_timing(committed["high"], committed["low"])
+        # only both ports on the whole grid can be written, and each written reset comes from reset decks
+        writable = sorted(args.ports) == [0, 1] and not args.points and not args.far_only
+        reset_ports = [port for port in args.ports if writable and f"dout{port}" not in leave_out]
         result = chz.characterise(corner, folder, bits=bits, points=points, workers=args.workers, run_id=run_id,
-                                  timing=timing)
+                                  timing=timing, reset_ports=reset_ports)
     except chz.DeckFailure as failure:
         _status(status_path, corner.name, stopped=failure.summary)
         return stopped(corner.name, failure)
@@ -184,7 +187,8 @@ def report(result, header, args, leave_out=(), clock=None, timing=None, leave_ou
         written, reasons = False, ["one port only"]
     elif not written and not reasons:
         reasons = ["partial grid"]
-    print(f"{result.corner}: {len(result.reads)} reads, {len(result.errors)} failed the function check, "
+    print(f"{result.corner}: {len(result.reads)} reads and {len(result.resets)} reset decks, "
+          f"{len(result.errors)} failed the function check, "
           f"{result.core_seconds:.0f} core-seconds, peak {result.peak_mb:.0f} MB")
     for error in result.errors:
         print(f"  {error}")

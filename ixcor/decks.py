@@ -81,14 +81,33 @@ def _cell_prefixes(devices, pattern, nets):
 # deck of every column in full (reports/column_slices.txt)
 BANDS = 1
 
+# the data of the other bits' cells on the accessed row, which sets their history: "ones" holds 1 on both mux
+# inputs, so they read 1 in every cycle (the access, the rise and the clock); "switching" holds the complement
+# of the read's cells, 0 on the read cell's mux input and 1 on its partner's, so they switch from 0 to 1 at the
+# edge where the read's bit resets (the reset tables, README, Design)
+OTHERS = ("ones", "switching")
 
-def read_reduction(bit, bands=BANDS, slices=True):
+
+def other_levels(bit, others):
+    """Stated levels of the other bits' cells on the accessed row, before the rule that every other cell holds 1."""
+    if others not in OTHERS:
+        raise DeckError(f"no history {others!r} of the other bits; the histories are {', '.join(OTHERS)}")
+    if others == "ones":
+        return []
+    cell = rf"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r{bit.row}_c\d*"
+    own, other = ("02468", "13579") if bit.column % 2 == 0 else ("13579", "02468")
+    return [(rf"{cell}[{own}]\.q", "0"), (rf"{cell}[{own}]\.q_bar", "vdd"),
+            (rf"{cell}[{other}]\.q", "vdd"), (rf"{cell}[{other}]\.q_bar", "0")]
+
+
+def read_reduction(bit, bands=BANDS, slices=True, others="ones"):
     """Reads of `bit` (holding 1) and its partner (holding 0) through one port: the path in full,
     loads as stubs, the other port idle with its word lines low and its bit lines precharged.
 
     With `slices` the other columns of the accessed row switch as well: their cells on the row, their
     bit lines, precharge, column mux and sense amplifier, merged into classes within `bands` bands of
-    the word line, or each kept in full when `bands` is None. Without it they are static stubs."""
+    the word line, or each kept in full when `bands` is None. Without it they are static stubs. `others`
+    (OTHERS) is the data of their cells on the row."""
     devices = macro_devices()
     row, one, zero, port = bit.row, bit.column, bit.partner.column, bit.port
     other = 1 - port
@@ -127,6 +146,7 @@ def read_reduction(bit, bands=BANDS, slices=True):
         (rf".*\.xbit_r\d+_c{one}\.q_bar", "vdd"),
         (rf".*\.xbit_r\d+_c{zero}\.q", "vdd"),
         (rf".*\.xbit_r\d+_c{zero}\.q_bar", "0"),
+        *other_levels(bit, others),
         (r".*\.xbit_r\d+_c\d+\.q", "vdd"),
         (r".*\.xbit_r\d+_c\d+\.q_bar", "0"),
         (r".*\.xrbc_\d+\.q", "0"),
@@ -166,8 +186,8 @@ def on_ladders(reduction, group=None):
     return Reduced(full, stubs, elements)
 
 
-def reduced_lines(bit, group=None):
-    reduced = on_ladders(read_reduction(bit), group)
+def reduced_lines(bit, group=None, others="ones"):
+    reduced = on_ladders(read_reduction(bit, others=others), group)
     return reduced, len(reduced.full), len(reduced.stubs)
 
 
@@ -268,11 +288,11 @@ def read_initial(bit, vdd):
     return initial
 
 
-def slice_initial(bit, nodes, vdd):
+def slice_initial(bit, nodes, vdd, others="ones"):
     """Stated levels of the slices' nodes among `nodes`: their cells on the accessed row as the reduction
-    states them, their latches as the read's latch and their bit lines precharged."""
+    with the history `others` states them, their latches as the read's latch and their bit lines precharged."""
     port, row = bit.port, bit.row
-    rules = [(re.compile(pattern), level) for pattern, level in read_reduction(bit, slices=False).levels]
+    rules = [(re.compile(pattern), level) for pattern, level in read_reduction(bit, slices=False, others=others).levels]
     read = {bit.column, bit.partner.column}
     cell = re.compile(rf"xbank0\.xbitcell_array\.xbitcell_array\.xbit_r{row}_c(\d+)\.q(_bar)?")
     latch = re.compile(rf"xbank0\.xport_data{port}\.xsense_amp_array{port}\.xsa_d(\d+)\.dint(_bar)?")
@@ -324,22 +344,32 @@ def start_cards(stated, start):
     return "\n".join([card(".ic", held), card(".nodeset", {n: v for n, v in stated.items() if n not in held})])
 
 
-def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS, saved=(), start="held"):
+def history_comment(bit, others):
+    """A comment line on the other bits' data above the start cards, or none for "ones"."""
+    if others == "ones":
+        return ""
+    return (f"* the other data bits' cells on row {bit.row} hold 0 on the read cell's mux input and 1 on its "
+            "partner's, so they switch from 0 to 1 where the read's bit resets\n")
+
+
+def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ_OPTIONS, saved=(), start="held",
+              others="ones"):
     """Deck text for reads of 0, 1 and 0 on one data bit, at one clock slew (ns) and load (pF). `saved` adds
     nets to the deck's own; those that are no node of the deck are left out. `start` is the operating
     point's (start_cards): the tables and the clock take "held", the comparison with the full netlist
-    "idle", its own."""
+    "idle", its own. `others` is the other bits' history (OTHERS); `lines`, when given, must be reduced
+    with it."""
     vdd = corner.vdd
     port = bit.port
     if lines is None:
-        lines, _, _ = reduced_lines(bit)
+        lines, _, _ = reduced_lines(bit, others=others)
     stop = timing.edges(slew)[-1]
     max_step = step.READ.max_step if timing.max_step is None else timing.max_step
     clock = " ".join(f"{t:.6g}n {v:g}" for t, v in clock_points(timing, slew, vdd))
     one, zero = storage_node(bit), storage_node(bit.partner)
     models, devices = device_text(lines, corner)
     nodes = {node for line in devices.splitlines() for node in line.split()[1:5]}
-    stated = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd)
+    stated = read_initial(bit, vdd) | slice_initial(bit, nodes, vdd, others)
     extra = "".join(f" v({net})" for net in saved if net in nodes and net not in read_saved(bit))
     template = Template((DECK_DIR / "read.sp").read_text())
     return template.substitute(
@@ -348,5 +378,5 @@ def read_deck(bit, corner, slew, load, timing=Timing(), lines=None, options=READ
         controls="\n".join(read_controls(bit, vdd, slew, timing)), dout=pin_name(f"dout{port}[{bit.bit}]"),
         load=f"{load:g}p", devices=devices, one=one, zero=zero,
         bitlines=" ".join(f"v({bitline(cell, line)})" for line in ("bl", "br") for cell in (bit, bit.partner)) + extra,
-        start=start_cards(stated, start),
+        start=history_comment(bit, others) + start_cards(stated, start),
         step=f"{max_step / 10:g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:g}n")

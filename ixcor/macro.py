@@ -69,8 +69,9 @@ def _node_names(ports):
     return names
 
 
-def build(source=None, rows=ROWS_KEPT):
-    """The reduced macro as subcircuit text, with its count of kept and stub devices."""
+def build(source=None, rows=ROWS_KEPT, section_cells=SECTION_CELLS):
+    """The reduced macro as subcircuit text, with its count of kept and stub devices: `rows` in full, the others
+    frozen as their access devices, word and bit lines in pi sections of `section_cells` cells."""
     source = Path(source) if source else macro_netlist_path()
     netlist = read_netlist(source)
     if MACRO not in netlist.subckts:
@@ -80,7 +81,7 @@ def build(source=None, rows=ROWS_KEPT):
         if supply not in ports:
             raise NetlistError(f"{source}: {MACRO} has no port {supply}")
     devices = netlist.flatten(MACRO)
-    full, stubs, wires = reduce_on_ladders(devices, macro_reduction(devices, rows), current(), SECTION_CELLS,
+    full, stubs, wires = reduce_on_ladders(devices, macro_reduction(devices, rows), current(), section_cells,
                                            ground="vssd1")
 
     # a net named like a rail or a port would be joined to it by the renaming below
@@ -94,7 +95,7 @@ def build(source=None, rows=ROWS_KEPT):
 
     lines = [f"* {MACRO}, rows {' and '.join(str(r) for r in rows)} in full, other rows as merged stubs",
              f"* other rows' cells hold q at vssd1 and q_bar at vccd1",
-             f"* word and bit lines in pi sections of {SECTION_CELLS} cells from the array model",
+             f"* word and bit lines in pi sections of {section_cells} cells from the array model",
              f".subckt {MACRO} {' '.join(ports)}"]
     lines += device_lines(full, "XF")
     lines += device_lines(stubs, "XS")

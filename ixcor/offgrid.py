@@ -72,16 +72,17 @@ def error(table_value, measured, limit_pct, limit_ps):
 
 def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), workers=None, corners=None,
             leave_out_rise=()):
-    """Read decks at one point between the grid points, against the Liberty's interpolated tables.
+    """Read decks at one point between the grid points, against the Liberty's interpolated tables: the rise
+    tables against the read decks, the reset tables against the reset decks, from which they are taken.
 
     `leave_out` names the outputs whose reset tables corners.toml leaves out of the Liberty."""
     library = read_liberty(liberty_path)
-    held = {port for port, pin in enumerate(PINS) for timing in _timings(library, liberty_path, pin)
-            for kind in KINDS if kind in timing.tables}
+    held = {(port, "reset" if kind in RESET_KINDS else "rise") for port, pin in enumerate(PINS)
+            for timing in _timings(library, liberty_path, pin) for kind in KINDS if kind in timing.tables}
     if not held:
         # no table to compare, so the missing ones pass or fail on corners.toml without a read
-        return table_rows(library, liberty_path, {0: [], 1: []}, None, None, leave_out, limit_pct, limit_ps,
-                          leave_out_rise)
+        return table_rows(library, liberty_path, {0: [], 1: []}, {0: [], 1: []}, None, None, leave_out, limit_pct,
+                          limit_ps, leave_out_rise)
 
     header = read_header(chz.shipped_liberty())
     template = library.templates.get("CELL_TABLE")
@@ -90,24 +91,32 @@ def compare(liberty_path, corner, folder, limit_pct, limit_ps, leave_out=(), wor
     slew, load = midpoints(template.index_1), midpoints(template.index_2)
     timing = chz.read_timing(corner, corners)
     # a port whose tables are all left out has nothing to compare, so its cells are not read
-    bits = [cell for port in sorted(held) for cell in far_and_near(port)]
+    decks = [(cell, part) for port, part in sorted(held) for cell in far_and_near(port)]
 
-    def job(bit):
+    def job(bit, part):
         def run():
-            figures, wrong, _ = chz.run_read(bit, corner, slew, load, timing, header, Path(folder) / bit.label)
+            others = "switching" if part == "reset" else "ones"
+            name = bit.label + ("_reset" if part == "reset" else "")
+            figures, wrong, _ = chz.run_read(bit, corner, slew, load, timing, header, Path(folder) / name,
+                                             others=others)
             if wrong:
                 raise OffGridError(f"{corner.name}: the read between grid points measured wrong data: {wrong}")
-            return bit, figures
+            return bit, part, figures
         return run
 
-    measured = run_all(chz.stopping([job(bit) for bit in bits]), chz.PER_RUN_MB, workers,
+    measured = run_all(chz.stopping([job(bit, part) for bit, part in decks]), chz.PER_RUN_MB, workers,
                        label=f"{corner.name} off-grid")
-    reads = {port: [figures for bit, figures in measured if bit.port == port] for port in (0, 1)}
-    return table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps, leave_out_rise)
+    reads = {port: [figures for bit, part, figures in measured if bit.port == port and part == "rise"]
+             for port in (0, 1)}
+    resets = {port: [figures for bit, part, figures in measured if bit.port == port and part == "reset"]
+              for port in (0, 1)}
+    return table_rows(library, liberty_path, reads, resets, slew, load, leave_out, limit_pct, limit_ps,
+                      leave_out_rise)
 
 
-def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, limit_ps, leave_out_rise=()):
-    """One row a table of each port: the Liberty's value at the point against the worst bit's reads.
+def table_rows(library, liberty_path, reads, resets, slew, load, leave_out, limit_pct, limit_ps, leave_out_rise=()):
+    """One row a table of each port: the Liberty's value at the point against the worst bit of the read decks
+    (`reads`) for a rise table and of the reset decks (`resets`) for a reset table, each by port.
 
     A missing table passes only when it is a reset table that `leave_out` names, or a rise table that
     `leave_out_rise` names."""
@@ -127,7 +136,8 @@ def table_rows(library, liberty_path, reads, slew, load, leave_out, limit_pct, l
             group = groups[0]
             index_1, index_2 = group.indexes[kind]
             table_value = interpolate(index_1, index_2, group.tables[kind], slew, load)
-            value = float(chz.worst([np.array([[r[key]]]) for r in reads[port]], kind)[0, 0])
+            runs = resets[port] if kind in RESET_KINDS else reads[port]
+            value = float(chz.worst([np.array([[r[key]]]) for r in runs], kind)[0, 0])
             percent, picoseconds, ok = error(table_value, value, limit_pct, limit_ps)
             rows.append(dict(pin=pin, kind=kind, timing_type=group.timing_type, slew=slew, load=load,
                              liberty=table_value, ngspice=value, error_pct=percent, error_ps=picoseconds, ok=ok))
@@ -140,7 +150,8 @@ def report(rows, corner_name, run_id, reason=None):
                 "Written by 'ixcor offgrid'.\n\n"
                 f"N/A: {reason}. No read deck was run.\n")
     lines = [f"Liberty between grid points for {corner_name}, run {run_id}",
-             "Written by 'ixcor offgrid'; each value is the worst bit of the read decks at the point.", "",
+             "Written by 'ixcor offgrid'; each value is the worst bit of the read decks at the point, and of the "
+             "reset decks for a reset table.", "",
              "pin    table            edge          slew ns  load pF   Liberty ns  ngspice ns  error",
              ]
     for row in rows:

@@ -131,18 +131,20 @@ def deck_text(corner, header, netlist, ports, timing, options=step.BENCH.options
 
 
 def deck_value(results, port, kind):
-    """The bus value of one table of the read decks at the bench's grid point."""
+    """The bus value of one table of the read decks at the bench's grid point; a reset table of a port with reset
+    decks comes from those, as the Liberty's would."""
     key = {"cell_rise": "access", "rise_transition": "rise_transition", "cell_fall": "fall_delay",
            "fall_transition": "fall_transition"}[kind]
     bits = [label for label in results.bits if label.startswith(f"p{port}_")]
     if not bits:
         raise BenchError(f"the read decks of {results.corner} hold no bit of port {port}")
+    resets = kind in ("cell_fall", "fall_transition") and bool(results.reset_bits(bits))
     try:
         row = next(i for i, value in enumerate(results.slews) if math.isclose(value, SLEW))
         column = next(i for i, value in enumerate(results.loads) if math.isclose(value, LOAD))
     except StopIteration:
         raise BenchError(f"the read decks of {results.corner} hold no point at {SLEW} ns, {LOAD} pF") from None
-    return float(chz.worst([results.table(bit, key) for bit in bits], kind)[row, column])
+    return float(chz.worst([results.table(bit, key, resets) for bit in bits], kind)[row, column])
 
 
 def figures(raw_path, corner, liberty, results=None):
@@ -178,7 +180,8 @@ def figures(raw_path, corner, liberty, results=None):
         if "cell_fall" in edges:
             fall_edge = edges["cell_fall"]
         elif results is not None:
-            fall_edge = results.fall_edge([label for label in results.bits if label.startswith(f"p{port}_")])
+            bits = [label for label in results.bits if label.startswith(f"p{port}_")]
+            fall_edge = results.fall_edge(bits, bool(results.reset_bits(bits)))
         else:
             raise BenchError(f"{liberty}: dout{port} has no cell_fall and no read decks give its edge")
         fall_start = rise_2 if fall_edge == "rising_edge" else fall_2

@@ -1,5 +1,5 @@
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
-  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-held-20261221";
+  comment : "written by ixcor from ngspice runs, run TT_1p8V_100C-resetout-20261222";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -183,23 +183,6 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       related_ground_pin : vssd1;
       memory_read () {
         address : addr1;
-      }
-      pin (dout1[31:0]) {
-        timing () {
-          related_pin : "clk1";
-          timing_type : rising_edge;
-          timing_sense : non_unate;
-          cell_fall (CELL_TABLE) {
-            values ("1.37339, 1.44624, 1.66521", \
-                    "1.37372, 1.44648, 1.66501", \
-                    "1.3805, 1.45251, 1.66702");
-          }
-          fall_transition (CELL_TABLE) {
-            values ("0.117556, 0.217737, 0.559118", \
-                    "0.117377, 0.217335, 0.557379", \
-                    "0.115737, 0.213793, 0.541951");
-          }
-        }
       }
     }
 

@@ -630,3 +630,97 @@ def test_left_out_rise_drops_the_access_with_its_transition():
     arcs = cell_figures(result, leave_out=["dout0"], leave_out_rise=["dout0", "dout1"]).arcs
     # dout0 loses both groups; dout1 keeps its reset on the edge the runs showed
     assert [(arc.pin, arc.cell_rise is None, arc.cell_fall is None) for arc in arcs] == [("dout1", True, False)]
+
+
+# reset decks
+
+PORT_BITS = ["p0_r127_c63", "p0_r0_c0", "p1_r0_c0", "p1_r127_c63"]
+
+
+def with_resets(result, values, bits=("p1_r0_c0", "p1_r127_c63")):
+    """Reset decks of `bits` at every point of `result`, each bit's reset from values[bit]."""
+    for read in list(result.reads):
+        if read["bit"] in bits:
+            result.resets.append(dict(read, access=99.0, fall_delay=values[read["bit"]],
+                                      fall_transition=values[read["bit"]] / 10, others="switching"))
+    return result
+
+
+@pytest.mark.parametrize("fast_first", [True, False])
+def test_a_port_with_reset_decks_takes_its_reset_tables_from_them_in_either_order(fast_first):
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=PORT_BITS)
+    fast, slow = ("p1_r0_c0", "p1_r127_c63") if fast_first else ("p1_r127_c63", "p1_r0_c0")
+    with_resets(result, {fast: 0.7, slow: 0.8})
+    arcs = {(arc.pin, arc.timing_type): arc for arc in cell_figures(result).arcs}
+    assert np.all(arcs["dout1", "rising_edge"].cell_fall == 0.7)
+    assert np.allclose(arcs["dout1", "rising_edge"].fall_transition, 0.07)
+    # the rise stays the read decks', and port 0 without reset decks keeps its reads' reset
+    assert np.all(arcs["dout1", "falling_edge"].cell_rise == 1.0)
+    assert np.all(arcs["dout0", "rising_edge"].cell_fall == 1.0)
+
+
+def test_a_port_whose_reset_decks_miss_a_bit_fails():
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=PORT_BITS)
+    with_resets(result, {"p1_r0_c0": 0.7}, bits=("p1_r0_c0",))
+    with pytest.raises(CharacterisationError, match="no reset deck of p1_r127_c63 at slew 0.00125 ns"):
+        cell_figures(result)
+
+
+def test_the_reset_decks_edge_is_taken_apart_from_the_reads():
+    result = made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=PORT_BITS, edge="falling_edge")
+    with_resets(result, {"p1_r0_c0": 0.7, "p1_r127_c63": 0.8})
+    for read in result.resets:
+        read["fall_edge"] = "rising_edge"
+    assert result.fall_edge(["p1_r0_c0", "p1_r127_c63"], resets=True) == "rising_edge"
+    assert result.fall_edge(["p1_r0_c0", "p1_r127_c63"]) == "falling_edge"
+    arcs = [(arc.pin, arc.timing_type) for arc in cell_figures(result).arcs]
+    assert arcs == [("dout0", "falling_edge"), ("dout1", "falling_edge"), ("dout1", "rising_edge")]
+
+
+def test_results_round_trip_with_reset_decks(tmp_path):
+    result = with_resets(made_up(lambda bit, i, j: dict.fromkeys(KEYS, 1.0), bits=PORT_BITS),
+                         {"p1_r0_c0": 0.7, "p1_r127_c63": 0.8})
+    result.save(tmp_path / "results.json")
+    assert CornerResult.load(tmp_path / "results.json").resets == result.resets
+
+
+def characterised(tmp_path, monkeypatch, reset_ports):
+    runs = []
+
+    def run_read(bit, corner, slew, load, timing, header, folder, lines=None, start="held", others="ones"):
+        runs.append((bit.label, others, folder.name, lines))
+        value = 0.5 if others == "switching" else 1.0
+        figures = dict(access=2.0, rise_transition=0.3, fall_edge="rising_edge", fall_delay=value,
+                       fall_transition=value / 10, time3=2.5, points=10)
+        return figures, None, Run(folder, None, 1.0, 10.0, 1.0)
+
+    monkeypatch.setattr(chz, "run_read", run_read)
+    monkeypatch.setattr(decks, "reduced_lines", lambda bit, group=None, others="ones": (f"{bit.label} {others}", 1, 1))
+    from ixcor import pins
+    monkeypatch.setattr(pins, "measure_capacitances",
+                        lambda corner, folder, workers=None: ({"clk0": 0.002}, {"core_seconds": 0.0, "peak_mb": 0.0}))
+    bits = [Bit(127, 63, 0), Bit(0, 0, 1)]
+    result = chz.characterise(Corner("TT", 1.8, 100), tmp_path, bits=bits, points=[(0, 0), (2, 2)], workers=1,
+                              run_id="made-up", timing=Timing(), reset_ports=reset_ports)
+    return result, runs
+
+
+def test_reset_decks_run_for_the_named_ports_only_on_their_own_lines(tmp_path, monkeypatch):
+    result, runs = characterised(tmp_path, monkeypatch, [1])
+    resets = [run for run in runs if run[1] == "switching"]
+    assert sorted(name for _, _, name, _ in resets) == ["p1_r0_c0_s0.00125_c0.0017225_reset",
+                                                         "p1_r0_c0_s0.04_c0.02756_reset"]
+    assert {lines for _, _, _, lines in resets} == {"p1_r0_c0 switching"}
+    assert len(result.reads) == 4 and len(result.resets) == 2
+    assert all(read["others"] == "switching" and read["fall_delay"] == 0.5 for read in result.resets)
+    assert all(read["others"] == "ones" and read["fall_delay"] == 1.0 for read in result.reads)
+
+
+def test_no_reset_port_runs_no_reset_deck(tmp_path, monkeypatch):
+    result, runs = characterised(tmp_path, monkeypatch, [])
+    assert {run[1] for run in runs} == {"ones"} and result.resets == []
+
+
+def test_reset_decks_of_a_port_without_a_read_bit_fail(tmp_path, monkeypatch):
+    with pytest.raises(CharacterisationError, match=r"reset decks asked for port \[2\]"):
+        characterised(tmp_path, monkeypatch, [1, 2])

@@ -39,7 +39,7 @@ def combined(monkeypatch):
 @pytest.fixture(autouse=True)
 def small_decks(monkeypatch):
     # the decks' devices do not matter to a stand-in simulator, and reading the netlist takes seconds
-    monkeypatch.setattr(decks, "reduced_lines", lambda bit: (decks.Reduced([], []), 0, 0))
+    monkeypatch.setattr(decks, "reduced_lines", lambda bit, group=None, others="ones": (decks.Reduced([], []), 0, 0))
 
 
 @pytest.fixture(params=sorted(STANDINS))
@@ -249,3 +249,26 @@ def test_partial_corner_ends_with_its_reason(tmp_path, monkeypatch):
     (tmp_path / "build" / "TT_1p8V_100C").mkdir(parents=True)
     assert cli.main(corner_argv(tmp_path, "TT_1p8V_100C")) == 0
     assert last_line(output) == "TT_1p8V_100C: not written (partial grid)"
+
+
+@pytest.mark.parametrize("extra, leave_out, expected", [
+    ([], [], [0, 1]), ([], ["dout0"], [1]), ([], ["dout0", "dout1"], []), (["--points", "2,2"], [], []),
+    (["--far-only"], [], []), (["--ports", "1"], [], []),
+])
+def test_reset_decks_run_for_each_reset_that_the_corner_can_write(tmp_path, monkeypatch, extra, leave_out, expected):
+    asked = []
+
+    def characterise(corner, folder, **kwargs):
+        asked.append(kwargs["reset_ports"])
+        raise chz.DeckFailure(folder, "stopped by the test")
+
+    monkeypatch.setattr(chz, "characterise", characterise)
+    corners = tmp_path / "corners.toml"
+    corners.write_text('[[corner]]\nname = "TT_1p8V_100C"\n'
+                       f'leave_out_reset = {json.dumps(leave_out)}\n'
+                       'clock = { high = 3.4, low = 3.5, time4 = 0.43, time4_port = 0, run = "r" }\n')
+    folders = paths(tmp_path)
+    argv = ["corner", "TT_1p8V_100C", "--workers", "1", "--corners", str(corners), "--committed-clock",
+            "--build", str(folders["build"]), "--libs", str(folders["libs"]), "--reports", str(folders["reports"])]
+    assert cli.main(argv + extra) == 1
+    assert asked == [expected]

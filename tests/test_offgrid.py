@@ -71,7 +71,7 @@ def liberty(tmp_path, without_reset=(), without_rise=()):
 
 def rows(path, leave_out):
     reads = {0: [dict(READ)], 1: [dict(READ)]}
-    return table_rows(read_header(path), path, reads, 0.0225, 0.017225, leave_out, 5, 2)
+    return table_rows(read_header(path), path, reads, reads, 0.0225, 0.017225, leave_out, 5, 2)
 
 
 def failing(rows):
@@ -133,8 +133,8 @@ def test_offgrid_command_takes_the_left_out_resets_from_the_plan(tmp_path, monke
 
 def test_rise_left_out_by_the_plan_passes_for_that_pin_only(tmp_path):
     path = liberty(tmp_path, without_rise=["dout0", "dout1"])
-    result = table_rows(read_header(path), path, {0: [dict(READ)], 1: [dict(READ)]}, 0.0225, 0.017225, [], 5, 2,
-                        ["dout1"])
+    reads = {0: [dict(READ)], 1: [dict(READ)]}
+    result = table_rows(read_header(path), path, reads, reads, 0.0225, 0.017225, [], 5, 2, ["dout1"])
     assert failing(result) == [("dout0", "cell_rise"), ("dout0", "rise_transition")]
     left = [(row["pin"], row["kind"]) for row in result if row["timing_type"] == "left out"]
     assert left == [("dout1", "cell_rise"), ("dout1", "rise_transition")]
@@ -240,13 +240,30 @@ def test_missing_or_garbled_liberty_fails_with_its_name(tmp_path, capsys, no_rea
 @pytest.mark.parametrize("left, read", [("dout0", {1}), ("dout1", {0})])
 def test_a_port_whose_tables_are_all_left_out_is_not_read(tmp_path, monkeypatch, capsys, left, read):
     liberty(tmp_path, without_reset=[left], without_rise=[left])
-    ports = []
+    runs = []
 
-    def recorded(bit, *args, **kwargs):
-        ports.append(bit.port)
+    def recorded(bit, *args, others="ones", **kwargs):
+        runs.append((bit.port, others))
         return dict(READ), None, None
 
     monkeypatch.setattr(chz, "run_read", recorded)
     assert cli.main(offgrid_argv(tmp_path, plan_file(tmp_path, [left], [left]))) == 0
-    assert set(ports) == read and len(ports) == 2
+    # the far and near cells, each on a read deck for the rise and a reset deck for the reset
+    port = read.pop()
+    assert sorted(runs) == [(port, "ones"), (port, "ones"), (port, "switching"), (port, "switching")]
     assert "MISS" not in (tmp_path / "reports" / "offgrid_TT_1p8V_100C.txt").read_text()
+
+
+@pytest.mark.parametrize("reset_fall, verdict", [(0.3, True), (0.2, False)])
+def test_reset_tables_are_compared_with_the_reset_decks_and_rise_tables_with_the_read_decks(tmp_path, reset_fall,
+                                                                                             verdict):
+    path = liberty(tmp_path)
+    # the read decks' reset is far from the table, the reset decks' at the table or a third short of it
+    reads = {port: [dict(READ, fall_transition=0.6)] for port in (0, 1)}
+    resets = {port: [dict(READ, access=9.0, fall_transition=reset_fall)] for port in (0, 1)}
+    result = table_rows(read_header(path), path, reads, resets, 0.0225, 0.017225, [], 5, 2)
+    by_kind = {(row["pin"], row["kind"]): row for row in result}
+    for pin in ("dout0", "dout1"):
+        assert by_kind[pin, "fall_transition"]["ngspice"] == reset_fall
+        assert by_kind[pin, "fall_transition"]["ok"] is verdict
+        assert by_kind[pin, "cell_rise"]["ngspice"] == 2.0 and by_kind[pin, "cell_rise"]["ok"]

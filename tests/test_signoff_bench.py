@@ -186,6 +186,22 @@ def test_deck_value_is_the_slowest_rise_and_the_fastest_fall(port, slow_first):
     assert deck_value(results, port, "fall_transition") == 0.20
 
 
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_a_port_with_reset_decks_takes_its_reset_from_them_and_its_rise_from_the_reads(slow_first):
+    results = deck_results({"p1_r0_c0": SLOW_RISE, "p1_r127_c63": SLOW_RISE})
+    bits = ["p1_r0_c0", "p1_r127_c63"] if slow_first else ["p1_r127_c63", "p1_r0_c0"]
+    for bit, fall in zip(bits, (0.25, 0.22)):
+        for read in results.reads:
+            if read["bit"] == bit:
+                results.resets.append(dict(read, fall_edge="rising_edge", fall_transition=fall, fall_delay=fall * 5,
+                                           access=0.1))
+    assert deck_value(results, 1, "fall_transition") == 0.22
+    assert deck_value(results, 1, "cell_fall") == pytest.approx(1.10)
+    assert deck_value(results, 1, "cell_rise") == 1.80
+    # port 0 has no reset decks, so its reset comes from its reads
+    assert deck_value(results, 0, "fall_transition") == 0.02
+
+
 def test_deck_value_without_bits_of_the_port_fails():
     results = deck_results({"p0_r127_c63": SLOW_RISE}, bits=["p0_r127_c63"])
     with pytest.raises(BenchError, match="hold no bit of port 1"):

@@ -100,8 +100,8 @@ def test_left_out_rise_gives_the_port_no_path(tmp_path):
 
 
 def test_left_out_rise_with_a_reset_gives_the_reset_delay_alone():
-    # the written corner keeps dout1's reset and leaves out dout0's tables and dout1's rise
-    written = Path(__file__).parents[1] / "libs" / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+    # an earlier Liberty of the corner, written by ixcor with dout1's reset and without dout0's tables and dout1's rise
+    written = Path(__file__).parent / "cases" / "dout1_reset_only_TT_1p8V_100C.lib"
     rise, fall = middle_delays(written, 1)
     assert rise is None and fall == pytest.approx(1.4465, abs=5e-4)
     model = model_text(kit_model().read_text(), written, left_out=["dout0", "dout1"])
@@ -112,3 +112,11 @@ def test_left_out_rise_with_a_reset_gives_the_reset_delay_alone():
         model_text(kit_model().read_text(), written, left_out=["dout0"])
     with pytest.raises(VerilogError, match="dout0 has no cell_rise and no cell_fall"):
         model_text(kit_model().read_text(), written, left_out=["dout1"])
+
+
+def test_a_liberty_without_dout_tables_gives_an_empty_specify_block_only_when_all_are_left_out():
+    written = Path(__file__).parents[1] / "libs" / "sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib"
+    model = model_text(kit_model().read_text(), written, left_out=["dout0", "dout1"])
+    assert model[model.index("  specify"):].startswith("  specify\n  endspecify")
+    with pytest.raises(VerilogError, match="dout1 has no cell_rise and no cell_fall"):
+        model_text(kit_model().read_text(), written, left_out=["dout0"])
