@@ -104,7 +104,7 @@ The tests:
 
 | corner | clock (high and low phase) and what limits it | outcome | run |
 | --- | --- | --- | --- |
-| TT 1.8 V 100 C | 4.9 ns; Time3 of port 1, 4.082 ns, gives `minimum_period` 9.798 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out and listed. `dout1`'s reset misses a run of reads on the four-row netlist: with the other bits switching from 0 to 1, the earliest history run, the reset decks give a `fall_transition` 12.1 % short and the read decks one 12.1 % long at 27.56 fF (see Design). `dout0`'s reset misses the macro model's bench by 10.3 %, and the rise tables of both ports wait for the full runs on a run of reads (see Full netlist) | clock `TT_1p8V_100C-merged-20261221`, reads `TT_1p8V_100C-held-20261221`, and on the same decks `TT_1p8V_100C-resetout-20261222`, which wrote the Liberty |
+| TT 1.8 V 100 C | 4.9 ns; Time3 of port 1, 4.082 ns, gives `minimum_period` 9.798 ns (`reports/clock_TT_1p8V_100C.txt`) | written, `libs/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C.lib`, with the pins, their capacitances and the clocks' `min_pulse_width` and `minimum_period`; every `dout` table is left out and listed. `dout1`'s reset transition depends on the data of the other bits, and no deck meets a run of reads on the four-row netlist: with the other bits switching from 0 to 1, the earliest history run, the reset decks give a `fall_transition` 12.1 % short and the read decks one 12.1 % long at 27.56 fF, and with every bit switching the read decks lie 6.6 % short of the run's first reset, though within 1.0 % of the later ones (see Design). `dout0`'s reset misses the macro model's bench by 10.3 %, and the rise tables of both ports wait for the full runs on a run of reads (see Full netlist) | clock `TT_1p8V_100C-merged-20261221`, reads `TT_1p8V_100C-held-20261221`, and on the same decks `TT_1p8V_100C-resetout-20261222`, which wrote the Liberty |
 | TT 1.8 V 25 C | 4.8 ns; Time3 of port 1, 3.998 ns (`reports/clock_TT_1p8V_25C.txt`) | left out: kit median 1966.3 % against the shipped tables (`reports/kit_median_TT_1p8V_25C.txt`) | `TT_1p8V_25C-20261221` |
 | TT 1.5 V -40 C | not measured on today's decks; in the span's map, on the decks without wire, the read fails from 1 to 128 ns and passes at 256 ns on both ports (`reports/span_TT.txt`) | not characterised (listed as `corner:TT_1p5V_n40C/present`) | none |
 | TT 1.2 V -40 C | none: on the decks without wire the read fails at every high phase from 1 to 256 ns on both ports (`reports/clock_TT_1p2V_n40C.txt`); CI reads port 0 again at 256 ns on today's decks and fails unless that read fails too | void | `TT_1p2V_n40C-session5` |
