@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import pytest
 from synthetic import write_waves
 
+from ixcor import reference
 from ixcor.corners import parse_corner
 from ixcor.raw import RawError, read_raw
 
@@ -259,16 +260,26 @@ def test_a_finished_run_without_a_record_is_measured_again_not_run(tmp_path, sta
     (tmp_path / "read.sp").write_text("deck" if same_deck else "another deck")
     if raw:
         (tmp_path / "read.raw").write_bytes(b"raw")
-    (tmp_path / "progress.json").write_text(json.dumps(dict(state=state, core_seconds=6260.5, peak_mb=2882.2,
-                                                            wall_seconds=6314.7)))
+    (tmp_path / "progress.json").write_text(json.dumps(dict(state=state, reached_ns=71.7, stop_ns=None,
+                                                            core_seconds=6260.5, peak_mb=2882.2,
+                                                            history=[[60.0, 1.0, 59.0], [6314.7, 71.7, 6260.5]])))
     run = read_run.finished_run(tmp_path, "deck")
     if not found:
         assert run is None
         return
-    assert (run.raw, run.core_seconds, run.peak_mb) == (tmp_path / "read.raw", 6260.5, 2882.2)
+    assert (run.raw, run.core_seconds, run.peak_mb, run.wall_seconds) == (tmp_path / "read.raw", 6260.5, 2882.2,
+                                                                          6314.7)
 
 
 def test_no_progress_file_means_no_finished_run(tmp_path):
     (tmp_path / "read.sp").write_text("deck")
     (tmp_path / "read.raw").write_bytes(b"raw")
     assert read_run.finished_run(tmp_path, "deck") is None
+
+
+def test_a_garbled_progress_file_of_a_finished_looking_run_fails(tmp_path):
+    (tmp_path / "read.sp").write_text("deck")
+    (tmp_path / "read.raw").write_bytes(b"raw")
+    (tmp_path / "progress.json").write_text('{"state": "finished"')
+    with pytest.raises(reference.ReferenceError, match="cannot read the run's progress"):
+        read_run.finished_run(tmp_path, "deck")

@@ -1,9 +1,9 @@
-"""Port 1 of a reduced macro netlist in a run of reads on a corner's committed clock, against dout1's reset tables;
-run outside CI.
+"""Port 1 of a reduced macro netlist in a run of reads on a corner's committed clock, against dout1's reset tables or
+the decks that take them; run outside CI.
 
-Port 1 reads row 0 on alternate mux inputs: address 1, whose word is the partner word (--partner, 0xf0f0f0f0
-unless given), then address 0, whose word is --word (0xffffffff unless given), and so on, ending with address
-1. Every data bit of the row is live, because both netlists keep every column's data path in full. The reset
+Port 1 reads row 0 on alternate mux inputs: address 1, whose word is the partner word, then address 0, and so
+on, ending with address 1 (--words WORD0/PARTNER, address 0's word and the partner word, ffffffff/f0f0f0f0 unless
+given). Every data bit of the row is live, because both netlists keep every column's data path in full. The reset
 is taken on the bits that hold 1 at address 0: a bit whose partner holds 0 reads 0, 1, 0, ... as the read
 decks' far bit does, and a bit whose partner holds 1 reads 1 in every cycle; the bits that hold 0 at address 0
 read 0 again or switch from 0 to 1, as their partner holds. Port 0 is deselected with its clock running, and
@@ -32,7 +32,7 @@ from ixcor.layout import far_and_near
 from ixcor.measure import crossing, interpolate, last_crossing, transition
 from ixcor.netlist import spice_name
 from ixcor.raw import read_raw
-from ixcor.reference import full_saved
+from ixcor.reference import full_saved, read_progress
 from ixcor.run import Run, run_deck
 from ixcor.signoff_bench import bench_timing, port_list, start_levels
 
@@ -364,16 +364,16 @@ def place_of(folder, slew, load, policy_name, words):
 
 def finished_run(place, text):
     """A run of this deck in `place` that finished without a record, as when its measurement failed: its raw file
-    and cost, so that hours of simulation are measured again rather than lost; None when there is none."""
-    progress = place / "progress.json"
-    if not (progress.exists() and (place / "read.raw").exists() and (place / "read.sp").exists()):
+    and cost, so that hours of simulation are measured again rather than lost; None when there is none. A
+    garbled progress file fails."""
+    if not all((place / name).exists() for name in ("progress.json", "read.raw", "read.sp")):
         return None
     if (place / "read.sp").read_text() != text:
         return None
-    state = json.loads(progress.read_text())
-    if state.get("state") != "finished":
+    progress = read_progress(place)
+    if progress["state"] != "finished":
         return None
-    return Run(place, place / "read.raw", state["core_seconds"], state["peak_mb"], state["wall_seconds"])
+    return Run(place, place / "read.raw", progress["core_seconds"], progress["peak_mb"], progress["history"][-1][0])
 
 
 def one_run(corner, folder, header, netlist, ports, slew, load, reads, policy_name, words, run_id, clock, liberty,
