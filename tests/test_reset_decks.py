@@ -21,7 +21,7 @@ def test_the_other_bits_hold_0_on_the_read_cells_mux_input_and_1_on_its_partners
     row = f"{ARRAY}.xbit_r{bit.row}_c"
     assert (level(levels, f"{row}{own}.q"), level(levels, f"{row}{own}.q_bar")) == ("0", "vdd")
     assert (level(levels, f"{row}{other}.q"), level(levels, f"{row}{other}.q_bar")) == ("vdd", "0")
-    # two-digit columns of both parities, other rows and the dummy rows keep the read decks' levels
+    # a two-digit column of the read cell's parity holds 0 too; other rows and the dummy rows keep the read decks' levels
     assert level(levels, f"{row}{own + 10 if own < 50 else own - 10}.q") == "0"
     other_row = 5
     assert level(levels, f"{ARRAY}.xbit_r{other_row}_c{own}.q") == "vdd"
